@@ -1,0 +1,271 @@
+# Loop bench decks
+
+# Bench parts shared by the decks
+# The logic pins are driven through two kit inverters on a bench supply, so the
+# core sees real edges and the core supply carries only the core's current.
+proc bench_common {header netlist root vdd} {
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @CORE@ [file join $root analog tc_core.spice] @VDD@ $vdd] {
+.include @HEADER@
+.include @NETLIST@
+.include @CORE@
+.option method=trap
+
+.subckt bench_driver in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_driver
+
+vcore vdd 0 @VDD@
+vbench vdd_bench 0 @VDD@
+cspine clk_out 0 200f
+
+xcore vdd 0 ref band0 band1 c0 c1 c2 c3 drive dac_en pfd_en div_rst inj_req oe_req
++ n0 n1 n2 n3 clk_out slip rail_hi rail_lo divclk vctrl vint tc_core
+}]
+}
+
+# Verilog-A models that a behavioural netlist needs
+proc osdi_lines {netlist root} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {[string match -nocase *tc_ring_va* $text]} {
+        return "pre_osdi [file join $root build model tc_ring_va.osdi]"
+    }
+    return ""
+}
+
+# Drivers for a list of core pins from sources named v_<pin>
+proc bench_drivers {pins} {
+    set text ""
+    foreach pin $pins {
+        append text "xdrv_$pin v_$pin $pin vdd_bench 0 bench_driver\n"
+    }
+    return $text
+}
+
+set core_inputs {band0 band1 c0 c1 c2 c3 drive dac_en pfd_en div_rst inj_req oe_req n0 n1 n2 n3}
+
+# Ring frequency in the core at chosen codes
+# vctrl and vint are held at each code's DAC tap with the pump off, and the
+# ring runs free into its real loads. One line a code: sweep code C mhz F.
+proc sweep_deck {header netlist root vdd codes} {
+    global core_inputs
+    set text "treeclock ring sweep in the core\n"
+    append text [bench_common $header $netlist $root $vdd]
+    append text [bench_drivers $core_inputs]
+    append text [string map [list @VDD@ $vdd] {
+.param vtap=0.4 b0=0 b1=0 k0=0 k1=0 k2=0 k3=0
+vfix_ctrl vctrl 0 {vtap}
+vfix_int vint 0 {vtap}
+vref_in v_ref 0 0
+xdrv_ref v_ref ref vdd_bench 0 bench_driver
+v_band0 v_band0 0 {@VDD@*b0}
+v_band1 v_band1 0 {@VDD@*b1}
+v_c0 v_c0 0 {@VDD@*k0}
+v_c1 v_c1 0 {@VDD@*k1}
+v_c2 v_c2 0 {@VDD@*k2}
+v_c3 v_c3 0 {@VDD@*k3}
+v_drive v_drive 0 0
+v_dac_en v_dac_en 0 @VDD@
+v_pfd_en v_pfd_en 0 0
+v_div_rst v_div_rst 0 0
+v_inj_req v_inj_req 0 0
+v_oe_req v_oe_req 0 0
+v_n0 v_n0 0 @VDD@
+v_n1 v_n1 0 @VDD@
+v_n2 v_n2 0 @VDD@
+v_n3 v_n3 0 @VDD@
+.ic v(xcore.fb)=0
+
+.control
+@OSDI@
+set num_threads=1
+foreach code @CODES@
+  let volts = @VDD@*(0.22 + ($code - 16*floor($code/16))*0.56/15)
+  alterparam vtap = $&volts
+  let bit = floor($code/32)
+  alterparam b1 = $&bit
+  let bit = floor($code/16) - 2*floor($code/32)
+  alterparam b0 = $&bit
+  reset
+  tran 20p 60n
+  meas tran t_first when v(xcore.ring_out)=@HALF@ rise=4
+  meas tran t_last when v(xcore.ring_out)=@HALF@ rise=12
+  let mhz = 8/(t_last - t_first)/1e6
+  echo "sweep code $code mhz $&mhz"
+  destroy all
+end
+.endc
+.end
+}]
+    return [string map [list @HALF@ [expr {$vdd / 2.0}] @OSDI@ [osdi_lines $netlist $root] @CODES@ $codes] $text]
+}
+
+# SAR emulation on the measured curve
+# The comparator counts W reference cycles: higher at W+2 or more, lower at
+# W-2 or less, otherwise a timeout. Band bits use W = 64, DAC bits W = 32.
+# lookup is a command prefix that returns the frequency of a code.
+proc sar_search {lookup f_target} {
+    set code 0
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        set window [expr {$bit >= 4 ? 64 : 32}]
+        set count [expr {int(floor($window * [{*}$lookup $trial] / $f_target))}]
+        if {$count >= $window + 2} {
+            continue
+        } elseif {$count <= $window - 2} {
+            set code $trial
+        } elseif {$bit >= 4} {
+            continue
+        } else {
+            return $trial
+        }
+    }
+    return $code
+}
+
+# Preset code and hand-over error
+# The preset is the tap of the SAR's final band whose error is the largest
+# that the comparator lets through (6.25%), fast side first.
+proc preset_code {lookup f_target} {
+    set sar_code [sar_search $lookup $f_target]
+    set band [expr {$sar_code >> 4}]
+    set best {}
+    foreach sign {1 -1} {
+        for {set tap 0} {$tap < 16} {incr tap} {
+            set code [expr {$band * 16 + $tap}]
+            set frequency [{*}$lookup $code]
+            set error [expr {$frequency / $f_target - 1}]
+            if {$error * $sign < 0 || abs($error) > 0.0625} continue
+            if {$best eq {} || abs($error) > abs([dict get $best error])} {
+                set best [dict create code $code error $error frequency $frequency]
+            }
+        }
+        if {$best ne {}} break
+    }
+    if {$best eq {}} {
+        error "loop: no tap of band $band lies within 6.25% of [expr {$f_target / 1e6}] MHz"
+    }
+    dict set best sar_code $sar_code
+    return $best
+}
+
+# Reference edges and logic events, in reference cycles
+# rst_n rises at cycle 2, MANUAL is written at edge 6 and CTRL at edge 7, so
+# the hold ends at edge 24 and the first comparison is at edge 25.
+proc loop_schedule {f_ref phase_step {cycles 220}} {
+    set period [expr {1.0 / $f_ref}]
+    set edges {}
+    for {set index 0} {$index <= $cycles} {incr index} {
+        set time [expr {5e-9 + $index * $period}]
+        if {$index >= 25} { set time [expr {$time + $phase_step}] }
+        lappend edges $time
+    }
+    return [dict create period $period edges $edges first_compare 25 \
+        fine_start [lindex $edges end-10] stop [lindex $edges end] write_manual 6 write_ctrl 7]
+}
+
+# Reference waveform as a PWL source
+proc reference_pwl {schedule vdd} {
+    set period [dict get $schedule period]
+    set points "0 0"
+    foreach edge [dict get $schedule edges] {
+        append points [format " %.6e 0 %.6e %s %.6e %s %.6e 0" [expr {$edge - 50e-12}] [expr {$edge + 50e-12}] $vdd \
+            [expr {$edge + $period / 2 - 50e-12}] $vdd [expr {$edge + $period / 2 + 50e-12}]]
+    }
+    return "vref_in v_ref 0 pwl($points)"
+}
+
+# Register writes for d_source
+# Columns: rst_n we addr[1:0] wdata[7:0] n_strap[3:0] unused. Each change sits
+# on a falling reference edge, half a period before the edge that samples it.
+proc bus_vectors {schedule manual ctrl} {
+    set strap "1s 1s 1s 1s"
+    set manual_edge [dict get $schedule write_manual]
+    set ctrl_edge [dict get $schedule write_ctrl]
+    set lines [list "0 0s 0s 0s 0s [bits 0 8] $strap 0s"]
+    lappend lines "[falling_edge $schedule 1] 1s 0s 0s 0s [bits 0 8] $strap 0s"
+    lappend lines "[falling_edge $schedule [expr {$manual_edge - 1}]] 1s 1s 0s 1s [bits $manual 8] $strap 0s"
+    lappend lines "[falling_edge $schedule [expr {$ctrl_edge - 1}]] 1s 1s 0s 0s [bits $ctrl 8] $strap 0s"
+    lappend lines "[falling_edge $schedule $ctrl_edge] 1s 0s 0s 0s [bits 0 8] $strap 0s"
+    return [join $lines "\n"]
+}
+
+# Time of the falling reference edge after rising edge index
+proc falling_edge {schedule index} {
+    format %.6e [expr {[lindex [dict get $schedule edges] $index] + [dict get $schedule period] / 2}]
+}
+
+# Digital states of a value, most significant bit first
+proc bits {value width} {
+    set result {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend result "[expr {($value >> $bit) & 1}]s"
+    }
+    return [join $result " "]
+}
+
+# Closed loop from the preset
+proc loop_deck {header netlist root vdd n code schedule work} {
+    global core_inputs
+    set band [expr {$code >> 4}]
+    set tap [expr {$code & 15}]
+    set manual [expr {($tap << 2) | $band}]
+    set ctrl [expr {$n | (2 << 4) | (1 << 6)}]
+    set channel [open [file join $work bus.txt] w]
+    puts $channel [bus_vectors $schedule $manual $ctrl]
+    close $channel
+
+    set ring_period [expr {[dict get $schedule period] / $n}]
+    set step_max [expr {$ring_period / 50}]
+    set fine_period [expr {$ring_period / 50}]
+    set fine_start [dict get $schedule fine_start]
+    set stop [dict get $schedule stop]
+
+    set text "treeclock closed loop\n"
+    append text [bench_common $header $netlist $root $vdd]
+    append text [reference_pwl $schedule $vdd]\n
+    append text "xdrv_ref v_ref ref vdd_bench 0 bench_driver\n"
+    append text [bench_drivers $core_inputs]
+    append text [string map [list @HALF@ [expr {$vdd / 2.0}] @VDD@ $vdd @STEP@ $step_max @STOP@ $stop \
+        @FINE_START@ $fine_start @FINE@ $fine_period @FINE_QUARTER@ [expr {$fine_period / 4}] \
+        @OSDI@ [osdi_lines $netlist $root]] {
+* logic inputs
+aref_in [ref slip rail_hi rail_lo divclk] [ref_d slip_d rail_hi_d rail_lo_d divclk_d] logic_in_bridge
+.model logic_in_bridge adc_bridge(in_low=@HALF@ in_high=@HALF@ rise_delay=10p fall_delay=10p)
+abus [rst_n we addr1 addr0 w7 w6 w5 w4 w3 w2 w1 w0 s3 s2 s1 s0 unused] bus
+.model bus d_source(input_file="bus.txt")
+
+* logic
+alogic [ref_d rst_n we addr1 addr0 w7 w6 w5 w4 w3 w2 w1 w0 s3 s2 s1 s0 divclk_d slip_d rail_hi_d rail_lo_d unused]
++ [band1 band0 dac3 dac2 dac1 dac0 drive pfd_en div_rst inj_req oe_req n3 n2 n1 n0
++ locked loss_of_lock out_of_range injecting dac_en] tc_logic
+.model tc_logic d_cosim(simulation="./tc_logic_cosim.so" delay=100p)
+
+* logic outputs to levels
+alevels [band1 band0 dac3 dac2 dac1 dac0 drive pfd_en div_rst inj_req oe_req n3 n2 n1 n0 dac_en locked]
++ [v_band1 v_band0 v_c3 v_c2 v_c1 v_c0 v_drive v_pfd_en v_div_rst v_inj_req v_oe_req v_n3 v_n2 v_n1 v_n0 v_dac_en v_locked] level_bridge
+.model level_bridge dac_bridge(out_low=0 out_high=@VDD@ t_rise=100p t_fall=100p)
+
+* breakpoints that refine the last ten reference cycles
+vfine fine 0 pulse(0 1 @FINE_START@ @FINE_QUARTER@ @FINE_QUARTER@ @FINE_QUARTER@ @FINE@)
+rfine fine 0 1k
+
+.save v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) v(v_locked) i(vcore) v(vctrl) v(vint) v(v_pfd_en) v(v_inj_req)
+
+.control
+@OSDI@
+set num_threads=1
+tran 10p @STOP@ 0 @STEP@
+set wr_singlescale
+set wr_vecnames
+set wr_precision = 9
+wrdata loop.txt v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) v(v_locked) i(vcore) v(vctrl) v(vint) v(v_pfd_en) v(v_inj_req)
+.endc
+.end
+}]
+    return $text
+}

@@ -1,0 +1,252 @@
+# Waveform measurements
+
+namespace eval measure {
+    namespace export read_table crossings periods ring_counts phase_errors lock_decision tone spur_dbc mean_power
+}
+
+# Read an ngspice wrdata table
+# The file is written with wr_singlescale and wr_vecnames, so the first line
+# names the columns and every later line holds exactly that many numbers.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "measure: $path holds fewer than two samples"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    if {$width < 2 || [string is double -strict [lindex $names 0]]} {
+        error "measure: $path has no header of vector names"
+    }
+    foreach name $names { dict set table $name {} }
+    set columns [lrepeat $width {}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "measure: $path line $number has [llength $fields] fields, expected $width"
+        }
+        set index 0
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "measure: $path line $number holds '$field', not a number"
+            }
+            lset columns $index end+1 $field
+            incr index
+        }
+    }
+    set table [dict create]
+    foreach name $names column $columns { dict set table $name $column }
+    return $table
+}
+
+# Interpolated threshold crossings
+# direction is rise or fall. Times are interpolated linearly between samples.
+proc measure::crossings {times values threshold direction} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: time and value lists differ in length"
+    }
+    if {$direction ni {rise fall}} {
+        error "measure: direction must be rise or fall, not $direction"
+    }
+    set result {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set below_before [expr {$previous_value < $threshold}]
+        set below_now [expr {$value < $threshold}]
+        if {($direction eq "rise" && $below_before && !$below_now) ||
+            ($direction eq "fall" && !$below_before && $below_now)} {
+            set fraction [expr {($threshold - $previous_value) / double($value - $previous_value)}]
+            lappend result [expr {$previous_time + $fraction * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $result
+}
+
+# Differences of successive edge times
+proc measure::periods {edges} {
+    set result {}
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        lappend result [expr {$later - $earlier}]
+    }
+    return $result
+}
+
+# Ring edges in each reference cycle
+# Returns one count for every interval between successive reference edges.
+proc measure::ring_counts {ref_edges ring_edges} {
+    set counts {}
+    set index 0
+    set total [llength $ring_edges]
+    foreach start [lrange $ref_edges 0 end-1] stop [lrange $ref_edges 1 end] {
+        while {$index < $total && [lindex $ring_edges $index] < $start} { incr index }
+        set count 0
+        while {$index < $total && [lindex $ring_edges $index] < $stop} {
+            incr count
+            incr index
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
+# Phase error at each reference edge
+# The error is the feedback edge time minus the reference edge time, taken for
+# the feedback edge nearest each reference edge, so a late feedback is positive.
+proc measure::phase_errors {ref_edges feedback_edges} {
+    if {[llength $feedback_edges] == 0} {
+        error "measure: no feedback edges"
+    }
+    set result {}
+    foreach ref $ref_edges {
+        set best {}
+        foreach edge $feedback_edges {
+            set error [expr {$edge - $ref}]
+            if {$best eq {} || abs($error) < abs($best)} { set best $error }
+        }
+        lappend result $best
+    }
+    return $result
+}
+
+# Lock decision over the last cycles
+# Locked means the lock flag rose and stayed high to the end, and each of the
+# last `cycles` reference cycles held exactly n ring cycles with a phase error
+# below the threshold. Returns a dict of locked, worst phase error and counts.
+proc measure::lock_decision {flag_times flag_values ref_edges ring_edges feedback_edges n threshold cycles} {
+    set half [expr {([::tcl::mathfunc::max {*}$flag_values] + [::tcl::mathfunc::min {*}$flag_values]) / 2.0}]
+    set rises [crossings $flag_times $flag_values $half rise]
+    set falls [crossings $flag_times $flag_values $half fall]
+    set flag_ok [expr {[llength $rises] > 0 && [lindex $flag_values end] > $half}]
+    if {$flag_ok && [llength $falls] > 0 && [lindex $falls end] > [lindex $rises end]} {
+        set flag_ok 0
+    }
+    if {[llength $ref_edges] < $cycles + 1} {
+        error "measure: only [llength $ref_edges] reference edges, $cycles cycles needed"
+    }
+    set window [lrange $ref_edges end-$cycles end]
+    set counts [ring_counts $window $ring_edges]
+    set errors [phase_errors [lrange $window 1 end] $feedback_edges]
+    set worst 0.0
+    foreach error $errors {
+        if {abs($error) > abs($worst)} { set worst $error }
+    }
+    set counts_ok 1
+    foreach count $counts {
+        if {$count != $n} { set counts_ok 0 }
+    }
+    set locked [expr {$flag_ok && $counts_ok && abs($worst) < $threshold}]
+    return [dict create locked $locked worst_error $worst counts $counts flag_ok $flag_ok]
+}
+
+# Amplitude of one tone
+# Samples are uniform over an exact number of the tone's periods, so one DFT
+# bin (Goertzel) gives the amplitude without a window.
+proc measure::tone {values step frequency} {
+    set count [llength $values]
+    if {$count < 8} {
+        error "measure: too few samples for a tone"
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency * $step}]
+    set real 0.0
+    set imaginary 0.0
+    set index 0
+    foreach value $values {
+        set angle [expr {$omega * $index}]
+        set real [expr {$real + $value * cos($angle)}]
+        set imaginary [expr {$imaginary - $value * sin($angle)}]
+        incr index
+    }
+    return [expr {2.0 * hypot($real, $imaginary) / $count}]
+}
+
+# Reference spur relative to the carrier
+# The larger of the two sidebands at carrier +- reference is returned in dBc.
+proc measure::spur_dbc {values step carrier reference} {
+    set main [tone $values $step $carrier]
+    if {$main <= 0} {
+        error "measure: no carrier at $carrier Hz"
+    }
+    set lower [tone $values $step [expr {$carrier - $reference}]]
+    set upper [tone $values $step [expr {$carrier + $reference}]]
+    set side [expr {max($lower, $upper)}]
+    if {$side <= 0} { return -300.0 }
+    return [expr {20.0 * log10($side / $main)}]
+}
+
+# Uniform resampling
+# Linear interpolation of a waveform onto count points from start with step.
+proc measure::resample {times values start step count} {
+    set result {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    if {$start < [lindex $times 0] || $start + ($count - 1) * $step > [lindex $times end] * (1 + 1e-12)} {
+        error "measure: resampling window lies outside the waveform"
+    }
+    for {set point 0} {$point < $count} {incr point} {
+        set time [expr {$start + $point * $step}]
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $time} { incr index }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        if {$t1 == $t0} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+# Waveform values at given times
+# Times must be in ascending order and inside the waveform.
+proc measure::resample_at {times values at} {
+    set result {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    foreach time $at {
+        if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+            error "measure: time $time lies outside the waveform"
+        }
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $time} { incr index }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        lappend result [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    }
+    return $result
+}
+
+# Mean supply power over a window
+# current is the current into the supply source's positive node (ngspice sign),
+# so a delivering supply shows a negative current.
+proc measure::mean_power {times currents supply start stop} {
+    if {$stop <= $start} {
+        error "measure: empty power window"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end] * (1 + 1e-12)} {
+        error "measure: power window lies outside the waveform"
+    }
+    set energy 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $stop)}]
+        if {$b <= $a} continue
+        set ia [expr {$i0 + ($i1 - $i0) * ($a - $t0) / ($t1 - $t0)}]
+        set ib [expr {$i0 + ($i1 - $i0) * ($b - $t0) / ($t1 - $t0)}]
+        set energy [expr {$energy + 0.5 * ($ia + $ib) * ($b - $a)}]
+    }
+    return [expr {-$supply * $energy / ($stop - $start)}]
+}
+
+package provide measure 1.0

@@ -1,0 +1,207 @@
+// treeclock logic top
+
+`timescale 1ns / 1ps
+
+module tc_logic (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       we,
+    input  logic [1:0] addr,
+    input  logic [7:0] wdata,
+    output logic [7:0] rdata,
+    input  logic [3:0] n_strap,
+    input  logic       divclk,
+    input  logic       slip,
+    input  logic       rail_hi,
+    input  logic       rail_lo,
+    output logic [1:0] band,
+    output logic [3:0] dac,
+    output logic       drive,
+    output logic       pfd_en,
+    output logic       div_rst,
+    output logic       inj_req,
+    output logic       oe_req,
+    output logic [3:0] n,
+    output logic       locked,
+    output logic       loss_of_lock,
+    output logic       out_of_range,
+    output logic       calibrating,
+    output logic       injecting,
+    output logic       bad_write,
+    output logic       dac_en
+);
+
+  localparam logic [1:0] MODE_FALLBACK = 2'd1;
+  localparam logic [1:0] MODE_MANUAL = 2'd2;
+
+  logic       rst_ref_n;
+  logic       slip_sync;
+  logic       rail_hi_sync;
+  logic       rail_lo_sync;
+  logic [1:0] mode;
+  logic [1:0] manual_band;
+  logic [3:0] manual_dac;
+  logic       restart;
+  logic       lock_clean;
+  logic       lock_lost;
+  logic       lock_count_enable;
+  logic       lock_loss_enable;
+  logic       seq_drive;
+  logic       seq_out_of_range;
+  logic       rail_hi_held;
+  logic       rail_lo_held;
+  logic       fc_start;
+  logic       fc_wide;
+  logic       fc_done;
+  logic       fc_higher;
+  logic       fc_lower;
+  logic       fc_timeout;
+  logic       sar_busy;
+  logic       sar_drive;
+  logic [5:0] sar_code;
+  logic       sar_done;
+  logic       sar_out_of_range;
+  logic       step_busy;
+  logic [5:0] step_code;
+  logic       step_out_of_range;
+  logic [5:0] code;
+
+  // Release reset in step with the reference
+  tc_sync reset_sync (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .d    (1'b1),
+      .q    (rst_ref_n)
+  );
+
+  assign dac_en = rst_ref_n;
+
+  // Synchronise the analog flags
+  tc_sync #(
+      .WIDTH(3)
+  ) flag_sync (
+      .clk  (clk),
+      .rst_n(rst_ref_n),
+      .d    ({slip, rail_hi, rail_lo}),
+      .q    ({slip_sync, rail_hi_sync, rail_lo_sync})
+  );
+
+  tc_regs regs (
+      .clk         (clk),
+      .rst_n       (rst_ref_n),
+      .we          (we),
+      .addr        (addr),
+      .wdata       (wdata),
+      .rdata       (rdata),
+      .n_strap     (n_strap),
+      .locked      (locked),
+      .lock_lost   (lock_lost),
+      .out_of_range(out_of_range),
+      .calibrating (calibrating),
+      .injecting   (injecting),
+      .code        (code),
+      .n           (n),
+      .mode        (mode),
+      .manual_band (manual_band),
+      .manual_dac  (manual_dac),
+      .restart     (restart),
+      .loss_of_lock(loss_of_lock),
+      .bad_write   (bad_write)
+  );
+
+  tc_lock lock (
+      .clk         (clk),
+      .rst_n       (rst_ref_n),
+      .slip        (slip_sync),
+      .count_enable(lock_count_enable),
+      .loss_enable (lock_loss_enable),
+      .clean       (lock_clean),
+      .lost        (lock_lost)
+  );
+
+  tc_seq seq (
+      .clk              (clk),
+      .rst_n            (rst_ref_n),
+      .mode             (mode),
+      .restart          (restart),
+      .rail_hi          (rail_hi_sync),
+      .rail_lo          (rail_lo_sync),
+      .lock_clean       (lock_clean),
+      .lock_lost        (lock_lost),
+      .lock_count_enable(lock_count_enable),
+      .lock_loss_enable (lock_loss_enable),
+      .drive            (seq_drive),
+      .pfd_en           (pfd_en),
+      .div_rst          (div_rst),
+      .inj_req          (inj_req),
+      .oe_req           (oe_req),
+      .locked           (locked),
+      .rail_hi_held     (rail_hi_held),
+      .rail_lo_held     (rail_lo_held),
+      .out_of_range     (seq_out_of_range)
+  );
+
+  // divclk skips the synchronisers because the comparator counts it in its own domain and
+  // crosses only the count.
+  tc_fc fc (
+      .clk    (clk),
+      .rst_n  (rst_ref_n),
+      .divclk (divclk),
+      .start  (fc_start),
+      .wide   (fc_wide),
+      .done   (fc_done),
+      .higher (fc_higher),
+      .lower  (fc_lower),
+      .timeout(fc_timeout)
+  );
+
+  // Start neither search, so SAR and fallback modes stay idle
+  tc_sar sar (
+      .clk         (clk),
+      .rst_n       (rst_ref_n),
+      .start       (1'b0),
+      .busy        (sar_busy),
+      .drive       (sar_drive),
+      .fc_start    (fc_start),
+      .fc_wide     (fc_wide),
+      .fc_done     (fc_done),
+      .fc_higher   (fc_higher),
+      .fc_lower    (fc_lower),
+      .fc_timeout  (fc_timeout),
+      .code        (sar_code),
+      .done        (sar_done),
+      .out_of_range(sar_out_of_range)
+  );
+
+  tc_fallback stepper (
+      .clk         (clk),
+      .rst_n       (rst_ref_n),
+      .start       (1'b0),
+      .load        (sar_done),
+      .load_code   (sar_code),
+      .rail_hi     (rail_hi_held),
+      .rail_lo     (rail_lo_held),
+      .busy        (step_busy),
+      .step        (),
+      .code        (step_code),
+      .out_of_range(step_out_of_range)
+  );
+
+  // Pick the code in use
+  always_comb
+    case (mode)
+      MODE_MANUAL:   code = {manual_band, manual_dac};
+      MODE_FALLBACK: code = step_code;
+      default:       code = sar_code;
+    endcase
+
+  assign band = code[5:4];
+  assign dac  = code[3:0];
+
+  // Merge the acquisition outputs
+  assign drive        = seq_drive || sar_drive;
+  assign injecting    = inj_req;
+  assign calibrating  = sar_busy || step_busy;
+  assign out_of_range = seq_out_of_range || sar_out_of_range || step_out_of_range;
+
+endmodule
