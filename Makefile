@@ -5,7 +5,7 @@ ROOT := $(abspath .)
 CONFIG := signoff/treeclock.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop ring blocks test unit-test signoff lock-copy clean
+.PHONY: all loop ring blocks test unit-test clean
 
 all: cosim-lib model
 
@@ -20,9 +20,16 @@ loop: all
 ring:
 	for corner in $(CORNERS); do signoff sim $(CONFIG) ring --corner $$corner || exit 1; done
 
+# Block testbenches at every corner, outside sign-off
+BLOCK_BENCHES := bias dac outbuf div pfd_cp
+blocks:
+	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	  signoff sim bench/blocks.toml $$bench --corner $$corner || exit 1; done; done
+
 # Unit tests of the measurement code
 unit-test:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_preset.tcl
 
 # Unit tests, logic tests and the whole sign-off run
 test: all unit-test logic-test cosim-check

@@ -1,7 +1,7 @@
 * treeclock DAC, T-switch and rail comparators
 .subckt tc_dac vdd vss ibias en c0 c1 c2 c3 drive vint vrep clk rail_hi rail_lo
 
-* enable and drive buffers
+* buffer enable and drive, minimum logic
 xmn_enb enb en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp_enb enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmn_eni eni enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -12,11 +12,14 @@ xmn_drivei drivei driveb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xmp_drivei drivei driveb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_drivei drivei vss 3f
 Cw_driveb driveb vss 2f
+Cw_enb enb vss 2f
+Cw_eni eni vss 2f
 
-* resistor string
+* divide the supply into 16 taps
 * The ends are 5 units plus 1 unit across 8, which gives 5.889 units for the 5.893 that
 * 0.22 vdd needs, so every tap stays ratiometric with identical segments at every corner.
-* top end, unit segments of res_high_po_1p41
+* 393 Ohm unit segments make 10.5 kOhm in all at tt, so the middle tap sits near 2.6 kOhm
+* form the top end
 xr_rt1 vdd rt1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rt2 rt1 rt2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rt3 rt2 rt3 vss sky130_fd_pr__res_high_po_1p41 l=0.5
@@ -31,7 +34,7 @@ xr_rtp5 rtp4 rtp5 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rtp6 rtp5 rtp6 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rtp7 rtp6 rtp7 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rtp8 rtp7 tap15 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-* 15 units between taps
+* step between taps
 xr_tap15 tap15 tap14 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_tap14 tap14 tap13 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_tap13 tap13 tap12 vss sky130_fd_pr__res_high_po_1p41 l=0.5
@@ -47,7 +50,7 @@ xr_tap4 tap4 tap3 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_tap3 tap3 tap2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_tap2 tap2 tap1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_tap1 tap1 tap0 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-* bottom end
+* form the bottom end
 xr_rb1 tap0 rb1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rb2 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rb3 rb2 rb3 vss sky130_fd_pr__res_high_po_1p41 l=0.5
@@ -62,10 +65,10 @@ xr_rbp5 rbp4 rbp5 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rbp6 rbp5 rbp6 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rbp7 rbp6 rbp7 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rbp8 rbp7 foot vss sky130_fd_pr__res_high_po_1p41 l=0.5
-* wide footer, so its drop moves the taps by about a millivolt
+* switch off the string, wide so its drop moves a tap by 1 mV at most
 xmn_foot foot eni vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
-* code predecode
+* predecode the code, minimum logic
 xmn_cb0 cb0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp_cb0 cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmn_cb1 cb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -115,9 +118,9 @@ Cw_b1 b1 vss 2f
 Cw_b2 b2 vss 2f
 Cw_b3 b3 vss 2f
 
-* tap switches, the inner half of the T-switch
+* select one tap while drive is high
 * A tap switch closes only while drive is high, so the 16 switches form the inner gate of the T.
-* low-Vt and wide to keep the on-resistance down near mid-supply
+* low-Vt and wide, because both halves of a standard gate are nearly off near 1 V
 xmna_sel0 selb0 a0 na_sel0 vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 xmnb_sel0 na_sel0 b0 nb_sel0 vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 xmnc_sel0 nb_sel0 drivei vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
@@ -280,47 +283,55 @@ xmn_tap15 tap15 sel15 mid vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as
 xmp_tap15 tap15 selb15 mid vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 Cw_mid mid vss 3f
 
-* outer gate onto vint and the hold switch to vrep
+* connect the T onto vint and hold its middle on vrep
+* The outer gate sees only vint - vrep while open, so its leakage is junction leakage alone.
 xmn_out mid drivei vint vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmp_out mid driveb vint vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* small, because the hold switch carries only the leakage of the inner gate
 xmn_hold mid driveb vrep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_hold mid drivei vrep vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bias
+* mirror the bias, 1:1 legs of 10 uA
+* low-Vt diode keeps the pin near 0.8 V at ss -40 C
 * The pin is pulled to vdd while en is low, which turns every mirror off.
-xmp_bias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_bias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_biasoff ibias eni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_nfeed nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_nfeed nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_nbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_nbiasoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_ibias ibias vss 2f
+Cw_tap0 tap0 vss 2f
+Cw_tap15 tap15 vss 2f
 Cw_nbias nbias vss 2f
 
-* high rail comparator, NMOS pair for the top tap
+* compare vint with the top tap, NMOS pair for its 1.4 V common mode
+* long devices for gain and matching
 xmn_hitail hitail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_hiplus hix vint hitail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_himinus hi1 tap15 hitail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * low-Vt load keeps the pair out of triode at 1.71 V
 xmp_hix hix hix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_hi1 hi1 hix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_hi2 hi2 hi1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twice the load, so the second stage balances at zero input
+xmp_hi2 hi2 hi1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_hi2 hi2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_hi3 hi3 hi2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp_hi3 hi3 hi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* low rail comparator, PMOS pair for the bottom tap
-xmp_lotail lotail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* compare vint with the bottom tap, PMOS pair for its 0.4 V common mode
+xmp_lotail lotail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * low-Vt pair keeps the tail in saturation at 1.71 V
 xmp_loplus lox vint lotail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_lominus lo1 tap0 lotail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_lox lox lox vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_lo1 lo1 lox vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_lo2 lo2 lo1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_lo2 lo2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* twice the load, so the second stage balances at zero input
+xmn_lo2 lo2 lo1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_lo2 lo2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_lo3 lo3 lo2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp_lo3 lo3 lo2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* clock buffer
+* buffer the clock, minimum logic
 xmn_clkb clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp_clkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmn_clki clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -328,7 +339,7 @@ xmp_clki clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.37
 Cw_clkb clkb vss 2f
 Cw_clki clki vss 2f
 
-* high rail flop, master open while clk is low
+* sample the high decision on the rising clk edge, minimum static flop
 xmn_him hi3 clkb him vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_him hi3 clki him vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_himq himq him vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -345,7 +356,7 @@ xmn_hisf hisf hiq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xmp_hisf hisf hiq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_hisk hisf clkb his vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_hisk hisf clki his vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* low rail flop, master open while clk is low
+* sample the low decision on the rising clk edge, minimum static flop
 xmn_lom lo3 clkb lom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_lom lo3 clki lom vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_lomq lomq lom vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -363,7 +374,7 @@ xmp_losf losf loq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xmn_losk losf clkb los vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_losk losf clki los vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* outputs, held low while disabled
+* hold the outputs low while disabled, sized for the synchroniser wire
 xmna_railhi rail_hi his vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnb_railhi rail_hi enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpa_railhi n_railhi his vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,29 +1,33 @@
 * treeclock TSPC divider
 .subckt tc_div vdd vss clk tap n0 n1 n2 n3 rst inj_req oe_req sel divclk mux_sel oe
 
-* tap input, the only load on the ring node
-Xn_tap tap_b tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same gate as the PFD input on fb
-Xp_tap tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same gate as the PFD input on fb
+* tap input
+* The counter runs on tap rather than clk, so the windows need no crossing
+* from the clk domain and move only while tap is low.
+Xn_tap tap_b tap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low Vt, 1.5x the PFD input gate, sets the sel delay
+Xp_tap tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ 1.5x the PFD input gate
 
 * window gates
-Xna_sel sel tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the PFD gate fast
-Xnb_sel sel window_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the PFD gate fast
-Xpa_sel sel tap_b sel_s vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ drives the PFD gate fast
-Xpb_sel sel_s window_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ drives the PFD gate fast
-Xna_mux mux_sel tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives two small mux gates
-Xnb_mux mux_sel inject_window_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives two small mux gates
-Xpa_mux mux_sel tap_b mux_s vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives two small mux gates
-Xpb_mux mux_s inject_window_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives two small mux gates
+Xna_sel sel tap_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low Vt, shuts sel before fb falls
+Xnb_sel sel window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds sel low between windows
+Xpa_sel sel tap_b sel_s vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ opens sel into the PFD gate before fb rises
+Xpb_sel sel_s window_b vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 2x, keeps the window side out of the way
+Xna_mux mux_sel tap_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ low Vt, shuts mux_sel before fb falls
+Xnb_mux mux_sel inject_window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds mux_sel low between windows
+Xpa_mux mux_sel tap_b mux_s vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ opens mux_sel into two mux gates
+Xpb_mux mux_s inject_window_b vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 2x, keeps the window side out of the way
 
 * counter clock, rising at the tap fall
-Xn_clock1 clock_mid tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps tap_b light
+Xn_clock1 clock_mid tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps tap_b light
 Xp_clock1 clock_mid tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeps tap_b light
 Xn_clock2 clock clock_mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives nine flip-flops
 Xp_clock2 clock clock_mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives nine flip-flops
-Xn_clock3 clock_window clock_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ early clock for the two window flip-flops
-Xp_clock3 clock_window clock_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ early clock for the two window flip-flops
+Xn_clock3 clock_window clock_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ early clock for the window flip-flops
+Xp_clock3 clock_window clock_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ early clock for the window flip-flops
 
 * reset synchroniser
+* Flip-flops and gates use minimum NMOS and 0.84 um PMOS (1.26 um in three-high
+* stacks) unless noted, enough for 1.2 GHz at ss and 1.5 GHz at ff.
 Xp1_reset1 reset1_xs rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xp2_reset1 reset1_x clock reset1_xs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xn1_reset1 reset1_x rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,7 +59,7 @@ Xpb_load load_s reset_sync vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 Xn_load load load_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp_load load load_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* down count
+* decrement
 Xn_count0 count0 count0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp_count0 count0 count0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xn_count1 count1 count1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -101,7 +105,7 @@ Xpa2_down3 down3_sp zero012 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 Xpb1_down3 down3 count3_b down3_sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpb2_down3 down3 zero012_b down3_sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* load mux, inverted into the flip-flops
+* load mux and count flip-flops, stored inverted
 Xna1_next0 next0_b load next0_sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xna2_next0 next0_sa n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnb1_next0 next0_b load_b next0_sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -222,8 +226,8 @@ Xn3_window window_ys clock_window vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 Xp4_window window_z window_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xn4_window window_z clock_window window_zs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xn5_window window_zs window_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnq_window window_b window_z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast window edge
-Xpq_window window_b window_z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fast window edge
+Xnq_window window_b window_z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, fast window edge
+Xpq_window window_b window_z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x, fast window edge
 Xp1_inject_window inject_window_xs inject2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xp2_inject_window inject_window_x clock_window inject_window_xs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xn1_inject_window inject_window_x inject2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -233,8 +237,8 @@ Xn3_inject_window inject_window_ys clock_window vss vss sky130_fd_pr__nfet_01v8 
 Xp4_inject_window inject_window_z inject_window_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xn4_inject_window inject_window_z clock_window inject_window_zs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xn5_inject_window inject_window_zs inject_window_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnq_inject_window inject_window_b inject_window_z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast window edge
-Xpq_inject_window inject_window_b inject_window_z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fast window edge
+Xnq_inject_window inject_window_b inject_window_z vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, fast window edge
+Xpq_inject_window inject_window_b inject_window_z vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x, fast window edge
 
 * decode count 6, mid-count
 Xna_edge6 edge6 count3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -250,7 +254,7 @@ Xpc_mid mid_b count1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 Xn_mid mid mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp_mid mid mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* request retiming at mid-count
+* sample the requests at mid-count
 Xna1_inject_hold inject_hold_b mid inject_hold_sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xna2_inject_hold inject_hold_sa inj_req vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnb1_inject_hold inject_hold_b mid_b inject_hold_sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -303,6 +307,7 @@ Xn_divclk divclk count3_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.188
 Xp_divclk divclk count3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the logic input
 
 * oe synchroniser on the clk fall
+* Two flip-flops, because the tap and clk phases are not related by design.
 Xn_clk clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives two flip-flops
 Xp_clk clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives two flip-flops
 Xp1_oe_meta oe_meta_xs oe_retimed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -330,8 +335,8 @@ Xpq_oe_sync oe oe_sync_z vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654
 
 * wire estimates
 Cw_tap_b tap_b vss 2f
-Cw_clock clock vss 5f
 Cw_clock_mid clock_mid vss 0.5f
+Cw_clock clock vss 5f
 Cw_clock_window clock_window vss 1f
 Cw_clk_b clk_b vss 1.5f
 Cw_reset_sync reset_sync vss 1.5f
@@ -345,6 +350,8 @@ Cw_count0_b count0_b vss 1f
 Cw_count1_b count1_b vss 1f
 Cw_count2_b count2_b vss 1f
 Cw_count3_b count3_b vss 1.5f
+Cw_zero01 zero01 vss 0.5f
+Cw_zero012 zero012 vss 0.5f
 Cw_decode2 decode2 vss 1f
 Cw_decode2_b decode2_b vss 1f
 Cw_terminal terminal vss 1f
@@ -354,7 +361,5 @@ Cw_inject inject vss 1f
 Cw_mid mid vss 1f
 Cw_mid_b mid_b vss 1f
 Cw_oe_retimed oe_retimed vss 2f
-Cw_zero01 zero01 vss 0.5f
-Cw_zero012 zero012 vss 0.5f
 
 .ends tc_div

@@ -1,13 +1,11 @@
 tc_bias start-up, output currents and compliance
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 27
 .include ../analog/tc_bias.spice
 
 .option method=trap
 .csparam supply={vdd}
 
-* step supply, consumers as diode PMOS
+* step the supply, with diode PMOS consumers
 vstep step 0 pwl(0 0 20n {vdd})
 rstep step vdd_step 1
 xstep vdd_step 0 cp_step amp_step ring_step dac_step tc_bias
@@ -20,7 +18,7 @@ xlamp amp_step amp_step amp_load vdd_step sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.5
 xlring ring_step ring_step ring_load vdd_step sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldac dac_step dac_step dac_load vdd_step sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 10 us supply ramp
+* ramp the supply over 10 us
 vramp ramp 0 pwl(0 0 10u {vdd})
 rramp ramp vdd_ramp 1
 xramp vdd_ramp 0 cp_ramp amp_ramp ring_ramp dac_ramp tc_bias
@@ -30,7 +28,7 @@ xlampr amp_ramp amp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.
 xlringr ring_ramp ring_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldacr dac_ramp dac_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* compliance, ibias_cp forced over its output range
+* force ibias_cp over its output range
 vsup sup 0 {vdd}
 xdc sup 0 cp_dc amp_dc ring_dac dac_dc tc_bias
 vforce cp_dc 0 0.9
@@ -43,7 +41,7 @@ set num_threads=1
 echo "bias: start-up transient"
 tran 2n 14u 0 5n
 
-* settled currents of the step instance
+* measure the settled currents after the step
 let i_cp = -1
 let i_amp = -1
 let i_ring = -1
@@ -59,7 +57,7 @@ if i_cp < 2u | i_amp < 2u | i_ring < 2u | i_dac < 2u
   set failed
 end
 
-* start-up on the step, from the start of the supply edge
+* time the start-up from the start of the supply edge
 let step_start = -1
 let level = 0.9 * i_cp
 meas tran step_start when i(vcp)=level rise=1
@@ -68,7 +66,7 @@ if step_start < 0
   set failed
 end
 
-* start-up on the ramp, against its own settled current
+* time the start-up on the ramp against its own settled current
 let ramp_final = -1
 let ramp_start = -1
 let ramp_half = -1

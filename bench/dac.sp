@@ -1,88 +1,77 @@
 tc_dac taps, settling, hold leakage and rail comparators
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 27
 .include ../analog/tc_dac.spice
 
 .option method=trap
-.csparam supply={vdd}
 .param lsb={0.56*vdd/15}
 .param tap_low={0.22*vdd}
 .param tap_high={0.78*vdd}
+.csparam supply={vdd}
+.csparam lsb={lsb}
 
-* shared supply, clock and enable
+* share the supply and clock
 vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclock clock_source clk 200
-ven en_source 0 {vdd}
-ren en_source en 200
+vhigh high 0 {vdd}
 vlow low 0 0
 
-* settling: codes 0, 15, 6, 9 at 0, 1, 2 and 3 us, drive high throughout
+* step the code through 0, 15, 6 and 9 at 0, 0.5, 1.2 and 1.8 us, drive high throughout
 vdda vdda 0 {vdd}
 ia ibias_a 0 10u
-vc0a c0s 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0 3u 0 3.0001u {vdd})
-vc1a c1s 0 pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0)
-vc3a c3s 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0 3u 0 3.0001u {vdd})
+vc0a c0s 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.2u {vdd} 1.2001u 0 1.8u 0 1.8001u {vdd})
+vc1a c1s 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.8u {vdd} 1.8001u 0)
+vc3a c3s 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.2u {vdd} 1.2001u 0 1.8u 0 1.8001u {vdd})
 rc0a c0s c0a 200
 rc1a c1s c1a 200
 rc2a c1s c2a 200
 rc3a c3s c3a 200
-vdrive_a drive_source_a 0 {vdd}
-rdrive_a drive_source_a drive_a 200
+rdrive_a high drive_a 200
+ren_a high en_a 200
 vrep_a rep_source_a 0 0.9
 rrep_a rep_source_a rep_a 500
-xa vdda 0 ibias_a en c0a c1a c2a c3a drive_a vint_a rep_a clk hi_a lo_a tc_dac
+xa vdda 0 ibias_a en_a c0a c1a c2a c3a drive_a vint_a rep_a clk hi_a lo_a tc_dac
 c1a vint_a 0 20p
 chi_a hi_a 0 5f
 clo_a lo_a 0 5f
 
-* leakage with drive low, vint and vrep 0.9 V above the bottom tap (b) and below the top tap (c)
+* open the switch with vint and vrep 0.9 V above the bottom tap (b) and below the top tap (c)
+* Hold vint with a source and read the leakage from it, because a drift of 0.1 nA on 20 pF
+* stays inside the simulator's voltage tolerance.
 ib ibias_b 0 10u
 vrep_b rep_b 0 {tap_low + 0.9}
-xb vdd 0 ibias_b en low low low low low vint_b rep_b clk hi_b lo_b tc_dac
+vint_b vint_b 0 {tap_low + 0.9}
+xb vdd 0 ibias_b high low low low low low vint_b rep_b clk hi_b lo_b tc_dac
 c1b vint_b 0 20p
 ic ibias_c 0 10u
 vrep_c rep_c 0 {tap_high - 0.9}
-vcode_c code_c 0 {vdd}
-xc vdd 0 ibias_c en code_c code_c code_c code_c low vint_c rep_c clk hi_c lo_c tc_dac
+vint_c vint_c 0 {tap_high - 0.9}
+xc vdd 0 ibias_c high high high high high low vint_c rep_c clk hi_c lo_c tc_dac
 c1c vint_c 0 20p
-.ic v(vint_b)={tap_low + 0.9} v(vint_c)={tap_high - 0.9}
 
-* the same, with vint held by a source that reads the leakage
-ibh ibias_bh 0 10u
-vint_bh vint_bh 0 {tap_low + 0.9}
-xbh vdd 0 ibias_bh en low low low low low vint_bh vint_bh clk hi_bh lo_bh tc_dac
-ich ibias_ch 0 10u
-vint_ch vint_ch 0 {tap_high - 0.9}
-xch vdd 0 ibias_ch en code_c code_c code_c code_c low vint_ch vint_ch clk hi_ch lo_ch tc_dac
-
-* rail comparators: vint swept slowly through each end tap
-vint_d vint_source_d 0 pwl(0 0.3 0.2u {tap_low - 0.03} 1.2u {tap_low + 0.03} 1.4u 0.9
-+ 1.6u {tap_high - 0.03} 2.6u {tap_high + 0.03} 2.8u {vdd - 0.2} 3u {vdd - 0.2})
+* sweep vint slowly through each end tap, then drop en at 1.8 us
+vint_d vint_source_d 0 pwl(0 0.3 0.1u {tap_low - 0.03} 0.7u {tap_low + 0.03} 0.8u 0.9
++ 0.9u {tap_high - 0.03} 1.5u {tap_high + 0.03} 1.6u {vdd - 0.2})
 rint_d vint_source_d vint_d 1k
+ven_d en_source_d 0 pwl(0 {vdd} 1.8u {vdd} 1.8001u 0)
+ren_d en_source_d en_d 200
+vddd vddd 0 {vdd}
 id ibias_d 0 10u
-xd vdd 0 ibias_d en low low low low low vint_d vint_d clk hi_d lo_d tc_dac
+xd vddd 0 ibias_d en_d low low low low low vint_d vint_d clk hi_d lo_d tc_dac
 chi_d hi_d 0 5f
 clo_d lo_d 0 5f
 
-* disabled
-ie ibias_e 0 10u
-vdde vdde 0 {vdd}
-xe vdde 0 ibias_e low low low low low low vint_e vint_e clk hi_e lo_e tc_dac
-rint_e vint_e 0 1meg
-
 .control
 set num_threads=1
-echo "dac: transient, 4 us"
-tran 0.1n 4u 0 1n uic
+echo "dac: transient, 2.4 us"
+tran 0.1n 2.4u 0 2n
 
-* tap voltages against 0.22 vdd + k 0.56 vdd / 15
+* compare the taps with 0.22 vdd + k 0.56 vdd / 15
 let k = 0
 let tap_error = 0
 while k < 16
   let tap_now = 0
-  meas tran tap_now find v(xa.tap$&k) at=0.9u
+  meas tran tap_now find v(xa.tap$&k) at=0.45u
   let ideal = supply * (0.22 + k * 0.56 / 15)
   let error = abs(tap_now - ideal)
   if error > tap_error
@@ -92,101 +81,92 @@ while k < 16
 end
 let tap0 = 0
 let tap15 = 0
-meas tran tap0 find v(xa.tap0) at=0.9u
-meas tran tap15 find v(xa.tap15) at=0.9u
+meas tran tap0 find v(xa.tap0) at=0.45u
+meas tran tap15 find v(xa.tap15) at=0.45u
 let tap_error_mv = tap_error * 1000
 echo "tap0_v = $&tap0"
 echo "tap15_v = $&tap15"
 echo "tap_error_max_mv = $&tap_error_mv"
 
-* full-scale settling, tap 0 to tap 15
+* time the full-scale step from tap 0 to tap 15
 let level = tap15 - lsb / 2
 let t_half = -1
-meas tran t_half when v(vint_a)=level rise=1 from=1u
+meas tran t_half when v(vint_a)=level rise=1 from=0.5u
 let level = tap15 - 1m
 let t_mv = -1
-meas tran t_mv when v(vint_a)=level rise=1 from=1u
+meas tran t_mv when v(vint_a)=level rise=1 from=0.5u
 if t_half < 0 | t_mv < 0
   echo "dac: full-scale step did not settle"
   set failed
 end
-let settle_half_lsb_ns = (t_half - 1u) * 1e9
-let settle_1mv_ns = (t_mv - 1u) * 1e9
+let settle_half_lsb_ns = (t_half - 0.5u) * 1e9
+let settle_1mv_ns = (t_mv - 0.5u) * 1e9
 echo "settle_half_lsb_ns = $&settle_half_lsb_ns"
 echo "settle_1mv_ns = $&settle_1mv_ns"
 
-* Thevenin resistance from the tap 6 to tap 9 step, through its 63 % point
+* find the Thevenin resistance from the 63 % point of the tap 6 to tap 9 step
 let v6 = 0
 let v9 = 0
-meas tran v6 find v(vint_a) at=2.99u
-meas tran v9 find v(xa.tap9) at=3.99u
+meas tran v6 find v(vint_a) at=1.79u
+meas tran v9 find v(xa.tap9) at=2.39u
 let level = v6 + 0.632 * (v9 - v6)
 let t_tau = -1
-meas tran t_tau when v(vint_a)=level rise=1 from=3u
+meas tran t_tau when v(vint_a)=level rise=1 from=1.8u
 if t_tau < 0
   echo "dac: tap 6 to 9 step not found"
   set failed
 end
-let rth_kohm = (t_tau - 3u) / 20p / 1000
+let rth_kohm = (t_tau - 1.8u) / 20p / 1000
 echo "rth_step_kohm = $&rth_kohm"
 
-* power with the string on and the clock running
+* measure power with the string on and the clock running, and with en low
 let i_supply = 0
-meas tran i_supply avg i(vdda) from=0.2u to=0.9u
+meas tran i_supply avg i(vdda) from=0.1u to=0.45u
 let power_mw = -i_supply * supply * 1000
 echo "power_mw = $&power_mw"
+let pin = 0
+meas tran pin avg v(ibias_a) from=0.1u to=0.45u
+echo "ibias_pin_v = $&pin"
 let i_off = 0
-meas tran i_off avg i(vdde) from=0.2u to=3.9u
+meas tran i_off avg i(vddd) from=2u to=2.4u
 let off_ua = -i_off * 1e6
 echo "disabled_current_ua = $&off_ua"
 
-* leakage into vint with drive low
-let vb1 = 0
-let vb2 = 0
-let vc1 = 0
-let vc2 = 0
-meas tran vb1 find v(vint_b) at=1u
-meas tran vb2 find v(vint_b) at=4u
-meas tran vc1 find v(vint_c) at=1u
-meas tran vc2 find v(vint_c) at=4u
-let leak_drift_low_na = 20p * (vb2 - vb1) / 3u * 1e9
-let leak_drift_high_na = 20p * (vc2 - vc1) / 3u * 1e9
-let ib_held = 0
-let ic_held = 0
-meas tran ib_held avg i(vint_bh) from=1u to=4u
-meas tran ic_held avg i(vint_ch) from=1u to=4u
-let leak_held_low_na = ib_held * 1e9
-let leak_held_high_na = ic_held * 1e9
-echo "leak_drift_low_tap_na = $&leak_drift_low_na"
-echo "leak_drift_high_tap_na = $&leak_drift_high_na"
-echo "leak_held_low_tap_na = $&leak_held_low_na"
-echo "leak_held_high_tap_na = $&leak_held_high_na"
+* read the leakage into vint with drive low
+let leak_b = 0
+let leak_c = 0
+meas tran leak_b avg i(vint_b) from=0.4u to=2.4u
+meas tran leak_c avg i(vint_c) from=0.4u to=2.4u
+let leak_low_na = leak_b * 1e9
+let leak_high_na = leak_c * 1e9
+echo "leak_low_tap_na = $&leak_low_na"
+echo "leak_high_tap_na = $&leak_high_na"
 
-* rail comparator decisions
+* check the rail decisions
 let half = supply / 2
 let checks = 0
 let hi_check = 0
 let lo_check = 0
-meas tran hi_check find v(hi_d) at=0.15u
-meas tran lo_check find v(lo_d) at=0.15u
+meas tran hi_check find v(hi_d) at=0.09u
+meas tran lo_check find v(lo_d) at=0.09u
 if hi_check > half | lo_check < half
   echo "dac: wrong decision below the bottom tap"
   let checks = checks + 1
 end
-meas tran hi_check find v(hi_d) at=1.35u
-meas tran lo_check find v(lo_d) at=1.35u
+meas tran hi_check find v(hi_d) at=0.85u
+meas tran lo_check find v(lo_d) at=0.85u
 if hi_check > half | lo_check > half
   echo "dac: wrong decision inside the range"
   let checks = checks + 1
 end
-meas tran hi_check find v(hi_d) at=2.95u
-meas tran lo_check find v(lo_d) at=2.95u
+meas tran hi_check find v(hi_d) at=1.75u
+meas tran lo_check find v(lo_d) at=1.75u
 if hi_check < half | lo_check > half
   echo "dac: wrong decision above the top tap"
   let checks = checks + 1
 end
-meas tran hi_check find v(hi_e) at=2.95u
-meas tran lo_check find v(lo_e) at=2.95u
+meas tran hi_check find v(hi_d) at=2.3u
+meas tran lo_check find v(lo_d) at=2.3u
 if hi_check > half | lo_check > half
   echo "dac: rail output high while disabled"
   let checks = checks + 1
@@ -196,11 +176,11 @@ if checks > 0
   set failed
 end
 
-* thresholds, read at the clock edge that made each decision
+* read the thresholds at the clock edge that made each decision
 let t_lo = -1
 let t_hi = -1
-meas tran t_lo when v(lo_d)=half fall=1 from=0.2u
-meas tran t_hi when v(hi_d)=half rise=1 from=1.4u
+meas tran t_lo when v(lo_d)=half fall=1 from=0.1u
+meas tran t_hi when v(hi_d)=half rise=1 from=0.9u
 if t_lo < 0 | t_hi < 0
   echo "dac: a rail output never switched"
   set failed

@@ -1,4 +1,4 @@
-# Closed transistor loop
+# Closed loop bench
 
 set root [pwd]
 source [file join $root bench measure.tcl]
@@ -14,30 +14,34 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 set work $env(SIGNOFF_DIR)
-set library [file join $root build rtl tc_logic_cosim.so]
-if {![file exists $library]} {
-    puts stderr "loop: $library is missing, run make first"
-    exit 1
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+foreach needed [list [file join build rtl tc_logic_cosim.so] [file join build model tc_ring_va.osdi]] {
+    if {![file exists [file join $root $needed]]} {
+        puts stderr "loop: $needed is missing, run make first"
+        exit 1
+    }
 }
-file copy -force $library [file join $work tc_logic_cosim.so]
+file copy -force [file join $root build rtl tc_logic_cosim.so] [file join $work tc_logic_cosim.so]
 
 set n 15
 set f_ref 50e6
 set f_target [expr {$n * $f_ref}]
 set t_ld 100e-12
+set half [expr {$vdd / 2.0}]
 
 # Run ngspice on one deck
 proc spice {work name text} {
-    set here [pwd]
-    cd $work
     set deck [file join $work $name.sp]
     set channel [open $deck w]
     puts $channel $text
     close $channel
+    set here [pwd]
+    cd $work
     set started [clock milliseconds]
     set status [catch {exec ngspice -b $deck 2>@1} output]
-    cd $here
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    cd $here
     set log [open [file join $work $name.log] w]
     puts $log $output
     close $log
@@ -51,73 +55,103 @@ proc spice {work name text} {
             exit 1
         }
     }
+    puts [format "loop: %s took %.0f s" $name $seconds]
     return [list $output $seconds]
 }
 
-# Ring frequency at one code, measured once
-set curve [dict create]
-proc ring_frequency {code} {
-    global curve work env root vdd
-    if {![dict exists $curve $code]} {
-        set codes [list $code]
-        if {[dict size $curve] >= 6} {
-            # Sweep the rest of the band in one run
-            set codes {}
-            for {set tap 0} {$tap < 16} {incr tap} {
-                set other [expr {($code & 48) | $tap}]
-                if {![dict exists $curve $other]} { lappend codes $other }
-            }
-        }
-        lassign [spice $work sweep [sweep_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $vdd $codes]] output seconds
-        foreach other $codes {
-            if {![regexp -line "^sweep code $other mhz (\\S+)\$" $output line value] || ![string is double -strict $value] || $value <= 0} {
-                puts stderr "loop: the ring gave no frequency at code $other"
-                exit 1
-            }
-            dict set curve $other [expr {$value * 1e6}]
-        }
-        puts [format "loop: %d codes swept in %.0f s" [llength $codes] $seconds]
+# Rising feedback edges inside the divider's window
+proc gated_edges {table half} {
+    set times [dict get $table time]
+    set edges [measure::crossings $times [dict get $table v(xcore.fb)] $half rise]
+    set gated {}
+    foreach edge $edges gate [measure::resample_at $times [dict get $table v(xcore.sel)] $edges] {
+        if {$gate > $half} { lappend gated $edge }
     }
-    return [dict get $curve $code]
+    return $gated
 }
 
-# Pick the preset
-puts "loop: emulating the SAR on the ring at $corner"
-set preset [preset_code ring_frequency $f_target]
-dict with preset {}
-puts [format "loop: SAR ends on code %d (%.1f MHz), preset code %d (%.1f MHz, %+.2f%%)" \
-    $sar_code [expr {[dict get $curve $sar_code] / 1e6}] $code [expr {$frequency / 1e6}] [expr {100 * $error}]]
+# Measure the ring
+puts "loop: ring bench at $corner"
+lassign [spice $work ring [ring_deck $header $netlist $root]] output seconds
+set curve [ring_curve $output]
+proc ring_frequency {code} {
+    global curve
+    dict get $curve $code frequency
+}
 
-# Run the loop from the preset
-# Ring fast means fb leads, so the reference moves late by 1 ns to add to it.
+# Pick the preset and the hand-over step
+set handover [handover_step ring_frequency $f_target $vdd]
+set code [dict get $handover sar_code]
+set error [dict get $handover error]
+puts [format "loop: SAR ends on code %d (%.1f MHz), vint steps %+.1f mV after the hold for %+.2f%%" \
+    $code [expr {[dict get $handover frequency] / 1e6}] [expr {1e3 * [dict get $handover step]}] [expr {100 * $error}]]
+
+# Settling run
+# The ring and divider are models fitted to the ring bench just run, the
+# other blocks are transistors. Ring fast means fb leads, so the reference
+# moves 1 ns late at the end of the hold to add to the error.
+set channel [open [file join $root model behav tc_ring.spice] r]
+set ring_model [read $channel]
+close $channel
+set ring_model [string range $ring_model 0 [expr {[string first ".ends" $ring_model] + 4}]]
+set channel [open [file join $root model behav tc_div.spice] r]
+set divider_model [read $channel]
+close $channel
+set settle_cells [file join $work settle_cells.spice]
+set channel [open $settle_cells w]
+puts $channel [replace_cells $netlist {tc_ring tc_div} "$ring_model\n[ring_model_card $curve $vdd]\n$divider_model"]
+close $channel
+
 set phase_step [expr {$error >= 0 ? 1e-9 : -1e-9}]
 set schedule [loop_schedule $f_ref $phase_step]
-puts "loop: pull-in run at $corner, N = $n, band [expr {$code >> 4}], DAC code [expr {$code & 15}]"
-lassign [spice $work loop [loop_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $vdd $n $code $schedule $work]] output seconds
-puts [format "loop: pull-in run took %.0f s" $seconds]
+puts "loop: settling run at $corner, N = $n, band [expr {$code >> 4}], DAC code [expr {$code & 15}]"
+lassign [spice $work settle [loop_deck $header $settle_cells $root $vdd $n $code $schedule $work [dict get $handover step]]] output settle_seconds
 
-# Measure lock
 set table [measure::read_table [file join $work loop.txt]]
 set times [dict get $table time]
-set half [expr {$vdd / 2.0}]
 set ref_edges [measure::crossings $times [dict get $table v(ref)] $half rise]
 set ring_edges [measure::crossings $times [dict get $table v(xcore.ring_out)] $half rise]
-set feedback_edges {}
-foreach edge [measure::crossings $times [dict get $table v(xcore.fb)] $half rise] \
-        gate [measure::resample_at $times [dict get $table v(xcore.sel)] [measure::crossings $times [dict get $table v(xcore.fb)] $half rise]] {
-    if {$gate > $half} { lappend feedback_edges $edge }
-}
-set decision [measure::lock_decision $times [dict get $table v(locked)] $ref_edges $ring_edges $feedback_edges $n $t_ld 10]
-set flag_rises [measure::crossings $times [dict get $table v(locked)] $half rise]
-set locked [dict get $decision locked]
-if {$locked && ([dict get $schedule stop] - [lindex $flag_rises end]) < 30 / $f_ref} {
+set feedback_edges [gated_edges $table $half]
+set decision [measure::lock_decision $times [dict get $table v(v_locked)] $ref_edges $ring_edges $feedback_edges $n $t_ld 10]
+set flag_rises [measure::crossings $times [dict get $table v(v_locked)] $half rise]
+set settled [dict get $decision locked]
+if {$settled && ([dict get $schedule stop] - [lindex $flag_rises end]) < 30 / $f_ref} {
     puts "loop: the lock flag rose too late to be held for 20 cycles"
-    set locked 0
+    set settled 0
 }
+set start_errors [measure::phase_errors [lrange $ref_edges [dict get $schedule first_compare] end] $feedback_edges]
+puts "loop: settling run lock flag at [expr {[llength $flag_rises] ? [format %.2f [expr {[lindex $flag_rises 0] * 1e6}]] : {never}}] us, counts [dict get $decision counts]"
 
-# Measure spur and power over the last 10 reference cycles
-set window_start [dict get $schedule fine_start]
-set window_stop [dict get $schedule stop]
+# Transistor cycles
+set band [expr {$code >> 4}]
+set volts [control_voltage $curve $band [expr {$f_target * 1.01}]]
+set cycles 12
+puts [format "loop: transistor run at %s from vctrl = %.3f V (1%% fast)" $corner $volts]
+lassign [spice $work cycles [transistor_deck $header $netlist $root $vdd $n $code $volts $cycles]] output cycle_seconds
+
+set table [measure::read_table [file join $work cycles.txt]]
+set times [dict get $table time]
+set ref_edges [measure::crossings $times [dict get $table v(ref)] $half rise]
+set ring_edges [measure::crossings $times [dict get $table v(xcore.ring_out)] $half rise]
+set feedback_edges [gated_edges $table $half]
+if {[llength $feedback_edges] < 6} {
+    puts stderr "loop: the transistor run gave [llength $feedback_edges] divided edges"
+    exit 1
+}
+set counts [measure::ring_counts $feedback_edges $ring_edges]
+set counts_right [expr {[lsort -unique $counts] eq $n}]
+set errors [measure::phase_errors $feedback_edges $ref_edges]
+set error_sum 0.0
+foreach value [lrange $errors 1 end] { set error_sum [expr {$error_sum - $value}] }
+set vctrl_moves [measure::resample_at $times [dict get $table v(vctrl)] [list [lindex $feedback_edges 1] [lindex $feedback_edges end]]]
+set vctrl_change [expr {[lindex $vctrl_moves 1] - [lindex $vctrl_moves 0]}]
+set sign_right [expr {$error_sum * $vctrl_change > 0}]
+puts [format "loop: transistor counts %s, mean fb error %.0f ps, vctrl moves %+.1f mV" \
+    $counts [expr {1e12 * $error_sum / ([llength $errors] - 1)}] [expr {1e3 * $vctrl_change}]]
+
+# Power and spur over the last 10 reference cycles
+set window_stop [expr {5e-9 + $cycles / $f_ref}]
+set window_start [expr {$window_stop - 10 / $f_ref}]
 set step [expr {1.0 / ($f_target * 200)}]
 set count [expr {int(round(($window_stop - $window_start) / $step))}]
 set samples [measure::resample $times [dict get $table v(clk_out)] $window_start $step $count]
@@ -125,12 +159,15 @@ set spur [measure::spur_dbc $samples $step $f_target $f_ref]
 set power [measure::mean_power $times [dict get $table i(vcore)] $vdd $window_start $window_stop]
 
 # Report
-set start_errors [measure::phase_errors [lrange $ref_edges [dict get $schedule first_compare] end] $feedback_edges]
-puts "loop: lock flag rose at [expr {[llength $flag_rises] ? [format %.2f [expr {[lindex $flag_rises 0] * 1e6}]] : {never}}] us"
-puts "loop: cycle counts [dict get $decision counts]"
-puts [format "phase_error_start_ps = %.1f" [expr {[lindex $start_errors 0] * 1e12}]]
-puts [format "preset_error_pct = %.2f" [expr {100 * $error}]]
-puts [format "pullin_cpu_s = %.0f" $seconds]
+set locked [expr {$settled && $counts_right && $sign_right}]
+puts [format "settle_phase_error_start_ps = %.1f" [expr {[lindex $start_errors 0] * 1e12}]]
+puts [format "handover_error_pct = %.2f" [expr {100 * $error}]]
+puts [format "sar_code = %d" $code]
+puts [format "settle_cpu_s = %.0f" $settle_seconds]
+puts [format "cycles_cpu_s = %.0f" $cycle_seconds]
+puts "settle_locked = $settled"
+puts "cycles_count_right = $counts_right"
+puts "cycles_sign_right = $sign_right"
 puts "locked = $locked"
 puts [format "phase_error_ps = %.1f" [expr {abs([dict get $decision worst_error]) * 1e12}]]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]

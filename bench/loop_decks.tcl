@@ -50,7 +50,10 @@ set core_inputs {band0 band1 c0 c1 c2 c3 drive dac_en pfd_en div_rst inj_req oe_
 
 # Ring frequency in the core at chosen codes
 # vctrl and vint are held at each code's DAC tap with the pump off, and the
-# ring runs free into its real loads. One line a code: sweep code C mhz F.
+# ring runs free into its real loads. The reference runs and the divider is
+# held in reset, which is how the logic starts it, so that whatever state the
+# operating point leaves in the divider is cleared. One line a code:
+# sweep code C mhz F.
 proc sweep_deck {header netlist root vdd codes} {
     global core_inputs
     set text "treeclock ring sweep in the core\n"
@@ -60,7 +63,7 @@ proc sweep_deck {header netlist root vdd codes} {
 .param vtap=0.4 b0=0 b1=0 k0=0 k1=0 k2=0 k3=0
 vfix_ctrl vctrl 0 {vtap}
 vfix_int vint 0 {vtap}
-vref_in v_ref 0 0
+vref_in v_ref 0 pulse(0 @VDD@ 5n 100p 100p 9.9n 20n)
 xdrv_ref v_ref ref vdd_bench 0 bench_driver
 v_band0 v_band0 0 {@VDD@*b0}
 v_band1 v_band1 0 {@VDD@*b1}
@@ -71,7 +74,7 @@ v_c3 v_c3 0 {@VDD@*k3}
 v_drive v_drive 0 0
 v_dac_en v_dac_en 0 @VDD@
 v_pfd_en v_pfd_en 0 0
-v_div_rst v_div_rst 0 0
+v_div_rst v_div_rst 0 @VDD@
 v_inj_req v_inj_req 0 0
 v_oe_req v_oe_req 0 0
 v_n0 v_n0 0 @VDD@
@@ -91,10 +94,10 @@ foreach code @CODES@
   let bit = floor($code/16) - 2*floor($code/32)
   alterparam b0 = $&bit
   reset
-  tran 20p 60n
-  meas tran t_first when v(xcore.ring_out)=@HALF@ rise=4
-  meas tran t_last when v(xcore.ring_out)=@HALF@ rise=12
-  let mhz = 8/(t_last - t_first)/1e6
+  tran 20p 35n
+  meas tran t_first when v(xcore.ring_out)=@HALF@ rise=1 td=15n
+  meas tran t_last when v(xcore.ring_out)=@HALF@ rise=5 td=15n
+  let mhz = 4/(t_last - t_first)/1e6
   echo "sweep code $code mhz $&mhz"
   destroy all
 end
@@ -127,31 +130,42 @@ proc sar_search {lookup f_target} {
     return $code
 }
 
-# Preset code and hand-over error
-# The preset is the tap of the SAR's final band whose error is the largest
-# that the comparator lets through (6.25%), fast side first.
-proc preset_code {lookup f_target} {
+# Hand-over error
+# The SAR's final code is the preset. The comparator lets through up to 6.25%
+# of frequency error, so the bench steps vint after the hold by the voltage
+# that moves the ring from the SAR's tap to 6.25% fast, interpolating ln f
+# between taps of the final band. Where the band cannot reach that, the step
+# goes 6.25% slow instead.
+proc handover_step {lookup f_target vdd} {
     set sar_code [sar_search $lookup $f_target]
-    set band [expr {$sar_code >> 4}]
-    set best {}
+    set band_base [expr {$sar_code & 48}]
+    set sar_tap [expr {$sar_code & 15}]
+    set tap_volts [lambda_tap $vdd]
+    set start [{*}$tap_volts $sar_tap]
+    if {abs([{*}$lookup $sar_code] / $f_target - 1) > 0.0625} {
+        error "loop: the SAR ends on code $sar_code, [format %.1f [expr {[{*}$lookup $sar_code] / 1e6}]] MHz, outside the comparator's window"
+    }
     foreach sign {1 -1} {
-        for {set tap 0} {$tap < 16} {incr tap} {
-            set code [expr {$band * 16 + $tap}]
-            set frequency [{*}$lookup $code]
-            set error [expr {$frequency / $f_target - 1}]
-            if {$error * $sign < 0 || abs($error) > 0.0625} continue
-            if {$best eq {} || abs($error) > abs([dict get $best error])} {
-                set best [dict create code $code error $error frequency $frequency]
+        set goal [expr {$f_target * (1 + $sign * 0.0625)}]
+        set previous_tap $sar_tap
+        set previous [{*}$lookup $sar_code]
+        for {set tap [expr {$sar_tap + $sign}]} {$tap >= 0 && $tap < 16} {incr tap $sign} {
+            set frequency [{*}$lookup [expr {$band_base | $tap}]]
+            if {($frequency - $goal) * $sign >= 0} {
+                set fraction [expr {log($goal / $previous) / log($frequency / $previous)}]
+                set volts [expr {[{*}$tap_volts $previous_tap] + $fraction * ([{*}$tap_volts $tap] - [{*}$tap_volts $previous_tap])}]
+                return [dict create sar_code $sar_code error [expr {$sign * 0.0625}] step [expr {$volts - $start}] \
+                    start $start frequency [{*}$lookup $sar_code]]
             }
+            set previous_tap $tap
+            set previous $frequency
         }
-        if {$best ne {}} break
     }
-    if {$best eq {}} {
-        error "loop: no tap of band $band lies within 6.25% of [expr {$f_target / 1e6}] MHz"
-    }
-    dict set best sar_code $sar_code
-    return $best
+    error "loop: band [expr {$band_base >> 4}] reaches 6.25% from [expr {$f_target / 1e6}] MHz on neither side"
 }
+
+# DAC tap voltage as a command prefix
+proc lambda_tap {vdd} { list apply {{vdd tap} {expr {$vdd * (0.22 + $tap * 0.56 / 15)}}} $vdd }
 
 # Reference edges and logic events, in reference cycles
 # rst_n rises at cycle 2, MANUAL is written at edge 6 and CTRL at edge 7, so
@@ -209,7 +223,7 @@ proc bits {value width} {
 }
 
 # Closed loop from the preset
-proc loop_deck {header netlist root vdd n code schedule work} {
+proc loop_deck {header netlist root vdd n code schedule work step} {
     global core_inputs
     set band [expr {$code >> 4}]
     set tap [expr {$code & 15}]
@@ -225,6 +239,10 @@ proc loop_deck {header netlist root vdd n code schedule work} {
     set fine_start [dict get $schedule fine_start]
     set stop [dict get $schedule stop]
 
+    # Charge for the vint step, on C1 + C2 at their drawn values
+    set step_start [expr {[lindex [dict get $schedule edges] 24] + 2e-9}]
+    set step_current [expr {$step * 20.67e-12 / 10e-9}]
+
     set text "treeclock closed loop\n"
     append text [bench_common $header $netlist $root $vdd]
     append text [reference_pwl $schedule $vdd]\n
@@ -232,7 +250,7 @@ proc loop_deck {header netlist root vdd n code schedule work} {
     append text [bench_drivers $core_inputs]
     append text [string map [list @HALF@ [expr {$vdd / 2.0}] @VDD@ $vdd @STEP@ $step_max @STOP@ $stop \
         @FINE_START@ $fine_start @FINE@ $fine_period @FINE_QUARTER@ [expr {$fine_period / 4}] \
-        @OSDI@ [osdi_lines $netlist $root]] {
+        @OSDI@ [osdi_lines $netlist $root] @STEP_CURRENT@ $step_current @STEP_START@ $step_start] {
 * logic inputs
 aref_in [ref slip rail_hi rail_lo divclk] [ref_d slip_d rail_hi_d rail_lo_d divclk_d] logic_in_bridge
 .model logic_in_bridge adc_bridge(in_low=@HALF@ in_high=@HALF@ rise_delay=10p fall_delay=10p)
@@ -250,10 +268,14 @@ alevels [band1 band0 dac3 dac2 dac1 dac0 drive pfd_en div_rst inj_req oe_req n3 
 + [v_band1 v_band0 v_c3 v_c2 v_c1 v_c0 v_drive v_pfd_en v_div_rst v_inj_req v_oe_req v_n3 v_n2 v_n1 v_n0 v_dac_en v_locked] level_bridge
 .model level_bridge dac_bridge(out_low=0 out_high=@VDD@ t_rise=100p t_fall=100p)
 
+* hand-over error: a charge step onto C1 after the hold
+istep 0 vint pulse(0 @STEP_CURRENT@ @STEP_START@ 100p 100p 9.9n 1)
+
 * breakpoints that refine the last ten reference cycles
 vfine fine 0 pulse(0 1 @FINE_START@ @FINE_QUARTER@ @FINE_QUARTER@ @FINE_QUARTER@ @FINE@)
 rfine fine 0 1k
 
+.ic v(xcore.fb)=0
 .save v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) v(v_locked) i(vcore) v(vctrl) v(vint) v(v_pfd_en) v(v_inj_req)
 
 .control
@@ -268,4 +290,199 @@ wrdata loop.txt v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) v(v
 .end
 }]
     return $text
+}
+
+# Ring bench deck at the corner
+# The ring bench's own model and cell lines give way to the corner's header
+# and netlist, as sign-off does when it runs the deck.
+proc ring_deck {header netlist root} {
+    set channel [open [file join $root bench ring.sp] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set text "[lindex $lines 0]\n.include $header\n.include $netlist\n"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.(include|lib)\s} $line]} continue
+        append text $line\n
+    }
+    return $text
+}
+
+# Ring curve from the ring bench's table
+# One line a code: band B tap K vctrl V f_mhz F icp_ua I.
+proc ring_curve {output} {
+    set curve [dict create]
+    foreach {line band tap volts mhz microamps} [regexp -all -line -inline \
+            {^band (\d+) tap (\d+) vctrl (\S+) f_mhz (\S+) icp_ua (\S+)$} $output] {
+        foreach value [list $volts $mhz $microamps] {
+            if {![string is double -strict $value]} {
+                error "loop: ring table line '$line' holds no number"
+            }
+        }
+        if {$mhz <= 0 || $microamps <= 0} {
+            error "loop: the ring did not run at band $band tap $tap"
+        }
+        dict set curve [expr {$band * 16 + $tap}] [dict create volts $volts frequency [expr {$mhz * 1e6}] current [expr {$microamps * 1e-6}]]
+    }
+    if {[dict size $curve] != 64} {
+        error "loop: the ring table holds [dict size $curve] of 64 codes"
+    }
+    return $curve
+}
+
+# Least-squares polynomial
+# Returns the coefficients c0 .. c<degree> of y = sum c_i x^i.
+proc polyfit {xs ys degree} {
+    set size [expr {$degree + 1}]
+    if {[llength $xs] != [llength $ys] || [llength $xs] < $size} {
+        error "loop: a fit of degree $degree needs at least $size points"
+    }
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column < $size} {incr column} {
+            set sum 0.0
+            foreach x $xs { set sum [expr {$sum + pow($x, $row + $column)}] }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach x $xs y $ys { set sum [expr {$sum + $y * pow($x, $row)}] }
+        lappend line $sum
+        lappend matrix $line
+    }
+
+    # Eliminate with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} { set best $row }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-300} {
+            error "loop: the fit is singular"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Ring model card fitted to the ring bench
+# Each band's ln f is a cubic in vctrl above the bottom tap, and the pump
+# reference is a straight line in vctrl. The line's offset can be negative
+# because the transistor pump reference bends upwards.
+proc ring_model_card {curve vdd} {
+    set v_low [expr {0.22 * $vdd}]
+    set card ".model tc_ring_curves tc_ring_va\n+ v_low=$v_low v_high=[expr {0.78 * $vdd}]\n"
+    set volts_all {}
+    set currents {}
+    for {set band 0} {$band < 4} {incr band} {
+        set xs {}
+        set ys {}
+        for {set tap 0} {$tap < 16} {incr tap} {
+            set point [dict get $curve [expr {$band * 16 + $tap}]]
+            lappend xs [expr {[dict get $point volts] - $v_low}]
+            lappend ys [expr {log([dict get $point frequency])}]
+            lappend volts_all [dict get $point volts]
+            lappend currents [dict get $point current]
+        }
+        lassign [polyfit $xs $ys 3] c0 c1 c2 c3
+        append card "+ f_b$band=[expr {exp($c0)}] c1_b$band=$c1 c2_b$band=$c2 c3_b$band=$c3\n"
+    }
+    lassign [polyfit $volts_all $currents 1] intercept slope
+    if {$slope <= 0 || $intercept + $slope * $v_low <= 0} {
+        error "loop: the pump reference is not positive and rising over the control range"
+    }
+    append card "+ alpha=1 r_deg=[expr {1.0 / $slope}] i_fixed=$intercept\n"
+    return $card
+}
+
+# Netlist with chosen cells replaced
+# Drops the named subcircuits from the corner's netlist and appends the
+# replacement text.
+proc replace_cells {netlist names replacement} {
+    set channel [open $netlist r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set text ""
+    set skipping 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && [lsearch -exact $names [string tolower $name]] >= 0} {
+            set skipping 1
+        }
+        if {!$skipping} { append text $line\n }
+        if {$skipping && [regexp -nocase {^\s*\.ends} $line]} { set skipping 0 }
+    }
+    return $text$replacement
+}
+
+# Ten reference cycles on transistors
+# The ring starts from the control voltage that gives 1% more than the target,
+# the pump is on and the divider leaves reset on a reference edge. The run
+# shows the divider's count and the sign of the pump's correction.
+proc transistor_deck {header netlist root vdd n code volts cycles} {
+    global core_inputs
+    set period [expr {1.0 / 50e6}]
+    set ring_period [expr {$period / $n}]
+    set stop [expr {5e-9 + $cycles * $period}]
+    set fine [expr {$ring_period / 50}]
+    set levels [dict create band0 [expr {($code >> 4) & 1}] band1 [expr {($code >> 5) & 1}] \
+        c0 [expr {$code & 1}] c1 [expr {($code >> 1) & 1}] c2 [expr {($code >> 2) & 1}] c3 [expr {($code >> 3) & 1}] \
+        drive 0 dac_en 1 pfd_en 1 inj_req 0 oe_req 1 \
+        n0 [expr {$n & 1}] n1 [expr {($n >> 1) & 1}] n2 [expr {($n >> 2) & 1}] n3 [expr {($n >> 3) & 1}]]
+
+    set text "treeclock transistor cycles\n"
+    append text [bench_common $header $netlist $root $vdd]
+    append text [bench_drivers $core_inputs]
+    dict for {pin level} $levels {
+        append text "v_$pin v_$pin 0 [expr {$level * $vdd}]\n"
+    }
+    append text [string map [list @VDD@ $vdd @STOP@ $stop @FINE@ $fine @FINE_QUARTER@ [expr {$fine / 4}] @VOLTS@ $volts @RELEASE@ [expr {5e-9 + 0.5 * $period}]] {
+vref_in v_ref 0 pulse(0 @VDD@ 4.95n 100p 100p 9.9n 20n)
+xdrv_ref v_ref ref vdd_bench 0 bench_driver
+v_div_rst v_div_rst 0 pwl(0 @VDD@ @RELEASE@ @VDD@ {@RELEASE@+100p} 0)
+.ic v(vint)=@VOLTS@ v(vctrl)=@VOLTS@ v(xcore.fb)=0
+
+* breakpoints for 200 steps a ring cycle
+vfine fine 0 pulse(0 1 0 @FINE_QUARTER@ @FINE_QUARTER@ @FINE_QUARTER@ @FINE@)
+rfine fine 0 1k
+
+.save v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint)
+
+.control
+set num_threads=1
+tran 10p @STOP@ 0 @FINE@
+set wr_singlescale
+set wr_vecnames
+set wr_precision = 9
+wrdata cycles.txt v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint)
+.endc
+.end
+}]
+    return $text
+}
+
+# Control voltage for a frequency, interpolating ln f between taps of a band
+proc control_voltage {curve band frequency} {
+    for {set tap 0} {$tap < 15} {incr tap} {
+        set low [dict get $curve [expr {$band * 16 + $tap}]]
+        set high [dict get $curve [expr {$band * 16 + $tap + 1}]]
+        set f_low [dict get $low frequency]
+        set f_high [dict get $high frequency]
+        if {$frequency >= $f_low && $frequency <= $f_high} {
+            set fraction [expr {log($frequency / $f_low) / log($f_high / $f_low)}]
+            return [expr {[dict get $low volts] + $fraction * ([dict get $high volts] - [dict get $low volts])}]
+        }
+    }
+    error "loop: band $band does not reach [expr {$frequency / 1e6}] MHz"
 }

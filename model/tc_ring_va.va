@@ -29,7 +29,7 @@ module tc_ring_va(vdd, vss, vctrl, band0, band1, ref, mux_sel, fb, tap, out, icp
     parameter real c3_b3 = 0.0;
 
     // V-to-I and pump reference
-    parameter real i_fixed = 10e-6 from [0:inf);
+    parameter real i_fixed = 10e-6;
     parameter real r_deg = 40e3 from (0:inf);
     parameter real alpha = 0.67 from [0:inf);
     parameter real r_bias = 70e3 from (0:inf);

@@ -1,0 +1,167 @@
+* treeclock ring oscillator
+.subckt tc_ring vdd vss vctrl band0 band1 ref mux_sel fb tap out icp_ref ibias
+
+* bias input
+* 1 um L for matching, tails 10 uA (PMOS pair) and 2.5 uA (NMOS pair), fixed part 1.25 uA
+xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpt tailp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpn bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpf nv ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnt tailn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* amplifier input pairs
+* The PMOS pair covers the bottom of the control range and the NMOS pair the top, where
+* 0.22*vdd of headroom is too little for a PMOS pair. Each pair sits in its own well.
+xmp1 a vs tailp tailp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmp2 a2 vctrl tailp tailp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmn1 c vs tailn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 d vctrl tailn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fold and sum
+* short L keeps the mirror poles above 300 MHz, low-Vt so the PMOS pair stays saturated at ss
+xmpc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd d d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpcs a2 c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpds a d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna a a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna2 a2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output stage
+xmno g a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne e a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpe e e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpo g e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_g g vss 1f
+
+* forced resistor
+* The compensation capacitor goes from g to vdd, not across xmpr, because a Miller
+* capacitor's current would pass through the copy and put a zero near 7 MHz in I_vtoi.
+* xmpr is wide enough to stay saturated with 0.22*vdd across it at the top of the range.
+xmpr vs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrdeg vs vss vss sky130_fd_pr__res_high_po_0p69 l=103
+xcg g vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+Cw_vs vs vss 2f
+
+* copy of the resistor current plus the fixed part
+xmprc nv g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Cw_nv nv vss 2f
+
+* charge pump reference
+* alpha = 8.8/16 = 0.55
+xmncp icp_ref nv vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 ad=2.552 as=2.552 pd=18.18 ps=18.18
+
+* band decode
+xmdn1 t1b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdn2 t1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdp1 t1m band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdp2 t1b band1 t1m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdn3 t1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdp3 t1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdn4 t3b band0 t3m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdn5 t3m band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdp4 t3b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdp5 t3b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdn6 t3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdp6 t3 t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cw_t1 t1 vss 1f
+Cw_t3 t3 vss 1f
+
+* band legs
+* Thermometer legs give mirror ratios of 0.6, 0.925, 1.425 and 2.2 (legs over xmnv).
+* Leg 0 has a switch tied on so that every leg sees the same drop.
+xmnl0 leg0 nv vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xmnw0 vbp vdd leg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnl1 leg1 nv vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmnw1 vbp t1 leg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnl2 leg2 nv vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmnw2 vbp band1 leg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnl3 leg3 nv vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=1 nf=2 ad=1.798 as=3.596 pd=12.98 ps=25.96
+xmnw3 vbp t3 leg3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* starving bias
+* diodes at a quarter of the starving devices, so the bias poles stay above 15 MHz
+xmpbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+Cw_vbp vbp vss 3f
+Cw_vbn vbn vss 3f
+
+* starved inverters
+* Switches are at minimum L with low-Vt NMOS for ss. Starving devices are at twice the
+* minimum L for flicker (0.35 um is the low-Vt PMOS minimum), sized for the ss band 3 top.
+xmps1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xmpi1 n1 n5 sp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmni1 n1 n5 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xmns1 sn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+
+xmps2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xmpi2 tap n1 sp2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmni2 tap n1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xmns2 sn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+
+xmps3 sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xmpi3 n3 tap sp3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmni3 n3 tap sn3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xmns3 sn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+
+xmps4 sp4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xmpi4 fb n3 sp4 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmni4 fb n3 sn4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xmns4 sn4 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+
+* select buffer
+* mux_sel sees one small inverter, and the select reaches the mux a few gate delays later
+xmnsa sela mux_sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpsa sela mux_sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnss sel sela vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpss sel sela vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmnsb selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpsb selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Cw_sel sel vss 2f
+Cw_selb selb vss 2f
+
+* injection mux
+* out = !((fb & !sel) | (ref & sel)) as two series branches each way. The pull-up needs only
+* the fb/selb-off and ref/sel-off pairs because sel and selb are complementary, and then the
+* ring path never depends on ref. Both branches match, so ref and fb see the same delay.
+* Select devices are twice as wide so the extra series device costs little.
+xmps5 sp5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xmpmd pr sel sp5 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xmpma n5 fb pr vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmpmb pf selb sp5 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xmpmc n5 ref pf vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmnma n5 fb nr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xmnmb nr selb sn5 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+xmnmc n5 ref nf vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xmnmd nf sel sn5 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9
+xmns5 sn5 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+
+* output buffer
+* first stage the size of the PFD gate on fb, second stage for about 15 fF
+xmnob ob n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpob ob n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmnout out ob vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmpout out ob vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
+Cw_ob ob vss 1f
+
+* dummy loads
+* NAND2 gates like the PFD input, so n3 and n5 load the ring as fb and tap do
+xmnd3a dm3 n3 dx3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnd3b dx3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd3a dm3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpd3b dm3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmnd5a dm5 n5 dx5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnd5b dx5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpd5a dm5 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpd5b dm5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* ring wires
+* fb and tap carry 3 fF more outside the block, so the inner nodes get it here
+Cw_n1 n1 vss 5f
+Cw_tap tap vss 2f
+Cw_n3 n3 vss 5f
+Cw_fb fb vss 2f
+Cw_n5 n5 vss 5f
+.ends tc_ring

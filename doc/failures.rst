@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each failure met while the first loop was built is kept here with its cause and fix, so that you do not meet it again.
+
+Logic and its simulation link
+-----------------------------
+
+Relock timer never started
+   A loss of lock from the locked state left the loop in pull-in for good, because the branch that clears the timer while locked had priority over the loss. The logic testbench's 256-cycle restart case showed it. The timer is now armed by the loss itself, and a testbench case checks that a second loss while relocking keeps the first deadline.
+
+Two d_cosim libraries in one ngspice run
+   ngspice crashed when a deck loaded two Verilator libraries, because both export the same entry points and d_cosim loads them globally. Each deck now loads one library, so the bit-order check is two decks.
+
+Testbench race
+   Checks that ran at the same instant as the edge monitor read stale values. The monitor now records 0.5 ns after the edge and the checks run at 1 ns.
+
+vlnggen output name
+   ngspice's vlnggen script names its library after the first argument that ends in ``.v``, so ``.sv`` sources gave a library under another name. The build links each top in as a ``.v`` file first.
+
+Ring model and behavioural loop
+-------------------------------
+
+Phase model diverged at the first reference edge
+   OpenVAF turned a ``ddt()`` inside an if/else into an implicit equation that failed with a time step too small. The derivative is now taken outside the branch.
+
+No operating point for the phase
+   The first transient point is not ``analysis("static")``, so the phase started wrong. The model also tests ``$abstime <= 0``.
+
+Static lag under injection
+   The injection pull let go late and left 66 to 86 ps of lag behind ref, which the loop would turn into a spur. The pull's target now leads by the pull's own settling, which leaves 0.1 ps.
+
+fb edge moved by injection
+   A wide plateau window moved the Nth fb edge by 23 ps when the ring lagged. A narrower window and a faster catch-up keep it in place.
+
+XSPICE flip-flops added 1 ns
+   ``d_dff`` and ``d_dlatch`` add their own rise and fall delays on top of the clock delay. Both are set to 1 ps in the stand-ins.
+
+Register writes lost after reset
+   The logic releases its registers through a two-flop reset synchroniser, so a write in the first cycles after reset is ignored. Benches write two cycles later.
+
+Singular operating point on the spare bias output
+   ibias_amp has no consumer in the behavioural loop. It is terminated there as in the core.
+
+Bias
+----
+
+Start-up circuit never let go
+   At tt the start-up node sat at 1.18 V and the output was 6.8 µA, and at ff and at ss -40 C it stuck near 1.69 V. The pull-down was too weak against the pull-up, so it became a 4:1 mirror of the bias node.
+
+Model error at ss
+   ngspice stopped with "Pclm is not positive" on a 20 µm long PMOS. The device is 10 µm long now.
+
+No headroom at ss, -40 C, 1.71 V
+   A standard-Vt PMOS mirror over the NMOS pair gave 0.25 µA. A low-Vt PMOS mirror gives 6.9 µA there.
+
+DAC
+---
+
+Thevenin resistance too high
+   A standard-Vt transmission gate is about 2.5 kΩ near 1 V at ss, so three in series passed 4 kΩ. The switches are low-Vt now, and the tap switches form the inner half of the T-switch.
+
+Top tap low by 3.5 mV
+   The wide PMOS power-down switch at the top of the string dropped 4.7 mV. An NMOS switch at the bottom drops about 1 mV.
+
+rail_hi tripped 30 mV early
+   The comparator's second stage mixed a standard-Vt PMOS with a low-Vt load. Matched device types and twice the load W/L hold both thresholds within 4 mV.
+
+Bias pin near its limit
+   The DAC's ibias pin sat at 0.36 V at ss, -40 C, close to the 0.3 V that tc_bias needs. A low-Vt diode raised it to 0.79 V.
+
+Leakage read from drift
+   Reading the leakage into vint from its drift on 20 pF stepped between 0 and -0.25 nA. The testbench holds vint with a source and reads the current instead.
+
+Output buffer
+-------------
+
+Slow rise at ss
+   The rise into 200 fF was 116 ps at ss. A larger last inverter gives 88 ps.
+
+Testbench missed a bypassed latch
+   Without the enable latch, 130 ps pulses still reached full swing and the runt check passed. The testbench also fails on any pulse shorter than 0.4 of a period now, and it fails a copy with the latch bypassed.
+
+Divider
+-------
+
+Counter clocked from the ring output
+   Clocked from the buffered ring output, the window would have needed a crossing into the tap domain whose safe phase depends on the ring's buffer delay. The counter is clocked from tap, so the window changes only while tap is low.
+
+sel opened late
+   sel reached 90% only 76 ps ahead of fb at tt and 780 MHz because two gates followed tap, one pulling up through stacked PMOS. A wider tap inverter with a low-Vt NMOS and wider pull-ups give 136 ps at tt and 102 ps at ss.
+
+Window flip-flop late
+   The window flip-flop shared the counter's clock and settled 167 ps before tap rose at ss. It has its own early clock now.
+
+Testbench checks
+   The first mux_sel check counted mux_sel's own edges, which follow sel by design, and the first margin check assumed a 50% tap duty. The checks now read the request node inside the block and take the margin from the tap fall.
+
+Benches overrode the corner
+   Decks that set ``.param vdd`` or ``.temp`` override the corner that sign-off supplies, because the deck's line comes last. The block testbenches now take both from the corner.

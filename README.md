@@ -1,0 +1,49 @@
+# treeclock
+
+treeclock is a multiplying DLL for SKY130 at 1.8 V. It is the fabric clock of a network-on-chip switch die and multiplies a 50 MHz reference by an integer N from 10 to 15, so it drives 500 to 750 MHz into the clock spine. A five-stage current-starved ring runs at N times the reference. A frequency comparator and a 6-bit successive-approximation register choose one of four ring bands and a DAC voltage, a charge pump pulls the ring in, and then the reference edge is injected into the ring once every reference cycle. The output stays gated until lock.
+
+```
+ ref ──┬─────────────────┬───────────────────────────────────┐
+       │                 │                                   │ ref (injected)
+       ▼                 ▼                                   ▼
+   ┌────────┐ up,dn  ┌──────┐ vctrl ┌──────────────────────────────┐ ring ┌────────┐
+   │  PFD   ├───────►│  CP  ├──┬───►│ ring: forced V-to-I, 4 bands,├─────►│ outbuf ├──► clk_out
+   │ fb gate│        │ +rep │  │    │ 4 starved inverters + mux    │      │ + gate │   (200 fF)
+   └───▲────┘        └──▲───┘  │    └──┬──────┬──────────▲─────────┘      └───▲────┘
+       │ fb, sel        │icp  R, C2    │ fb   │ tap      │ mux_sel           │ oe
+       │                │   C1 (vint)  │      ▼          │                   │
+       └────────────────┼──── T-switch ◄─ DAC ┌──────────┴───────────────────┴──┐
+                        │               rails │ TSPC ÷N: sel, divclk, retiming  │◄── ring
+                   ┌────┴─────┐               └─────────────────────────────────┘
+                   │ bias     │   ┌──────────────────────────────────────────────┐
+                   │ (β-mult) │   │ logic (ref domain): sequencer, FC + SAR,     │
+                   └──────────┘   │ fallback stepper, lock detector, registers   │
+                                  └──────────────────────────────────────────────┘
+```
+
+## Results
+
+@RESULTS@
+
+## Using it
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Tcl 8.6 with tcllib's tcltest, and `signoff`, the project's sign-off tool. `signoff` judges every figure against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | builds the logic's d_cosim library and the Verilog-A ring model |
+| `make loop` | runs the closed transistor loop at the typical corner and prints its figures |
+| `make test` | runs the unit and logic tests and then `signoff run signoff/treeclock.toml`, whole (this is what CI runs) |
+| `make ring` | runs the ring bench at the typical, slow and fast corners |
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `analog/` | one SPICE subcircuit a block, and `tc_core.spice`, which wires them |
+| `bench/` | ngspice testbenches and the loop bench with its measurement code |
+| `model/` | the Verilog-A ring and the behavioural stand-in blocks |
+| `rtl/`, `tb/` | the SystemVerilog logic and its testbenches |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review, the design failures and the datasheet |
+| `tests/` | unit tests, test cases and fixtures |
