@@ -5,7 +5,7 @@ ROOT := $(abspath .)
 CONFIG := signoff/treeclock.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop ring blocks test unit-test clean
+.PHONY: all loop loop-full ring blocks test unit-test clean
 
 all: cosim-lib model
 
@@ -15,6 +15,11 @@ include model/Makefile.inc
 # Closed transistor loop at the typical corner
 loop: all
 	signoff sim $(CONFIG) loop --corner tt
+
+# Whole pull-in on transistors at the typical corner, both signs of phase error
+loop-full: all
+	signoff sim bench/blocks.toml loop_full --corner tt
+	signoff sim bench/blocks.toml loop_full_opposite --corner tt
 
 # Ring bench at every corner
 ring:

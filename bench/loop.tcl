@@ -24,6 +24,14 @@ foreach needed [list [file join build rtl tc_logic_cosim.so] [file join build mo
 }
 file copy -force [file join $root build rtl tc_logic_cosim.so] [file join $work tc_logic_cosim.so]
 
+# Choose the run
+# With no argument the bench makes the two-run split: a settling run on
+# fitted ring and divider models and ten reference cycles on transistors.
+# With "full" it makes the whole pull-in on transistors, and "opposite" turns
+# the reference phase step against the frequency error.
+set full [expr {"full" in $argv}]
+set opposite [expr {"opposite" in $argv}]
+
 set n 15
 set f_ref 50e6
 set f_target [expr {$n * $f_ref}]
@@ -31,7 +39,12 @@ set t_ld 100e-12
 set half [expr {$vdd / 2.0}]
 
 # Run ngspice on one deck
+# The kit's compatibility mode must be set before the deck is read, or a
+# device with nf fingers takes w as the width of each finger.
 proc spice {work name text} {
+    set init [open [file join $work .spiceinit] w]
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck"
+    close $init
     set deck [file join $work $name.sp]
     set channel [open $deck w]
     puts $channel $text
@@ -101,11 +114,14 @@ set settle_cells [file join $work settle_cells.spice]
 set channel [open $settle_cells w]
 puts $channel [replace_cells $netlist {tc_ring tc_div} "$ring_model\n[ring_model_card $curve $vdd]\n$divider_model"]
 close $channel
+if {$full} {
+    set settle_cells $netlist
+}
 
-set phase_step [expr {$error >= 0 ? 1e-9 : -1e-9}]
+set phase_step [expr {($error >= 0) == !$opposite ? 1e-9 : -1e-9}]
 set schedule [loop_schedule $f_ref $phase_step]
-puts "loop: settling run at $corner, N = $n, band [expr {$code >> 4}], DAC code [expr {$code & 15}]"
-lassign [spice $work settle [loop_deck $header $settle_cells $root $vdd $n $code $schedule $work [dict get $handover step]]] output settle_seconds
+puts "loop: [expr {$full ? {full transistor} : {settling}}] run at $corner, N = $n, band [expr {$code >> 4}], DAC code [expr {$code & 15}]"
+lassign [spice $work settle [loop_deck $header $settle_cells $root $vdd $n $code $schedule $work [dict get $handover step] $full]] output settle_seconds
 
 set table [measure::read_table [file join $work loop.txt]]
 set times [dict get $table time]
@@ -121,6 +137,22 @@ if {$settled && ([dict get $schedule stop] - [lindex $flag_rises end]) < 30 / $f
 }
 set start_errors [measure::phase_errors [lrange $ref_edges [dict get $schedule first_compare] end] $feedback_edges]
 puts "loop: settling run lock flag at [expr {[llength $flag_rises] ? [format %.2f [expr {[lindex $flag_rises 0] * 1e6}]] : {never}}] us, counts [dict get $decision counts]"
+
+# Full run figures
+if {$full} {
+    set window_start [dict get $schedule fine_start]
+    set window_stop [dict get $schedule stop]
+    set step [expr {1.0 / ($f_target * 200)}]
+    set count [expr {int(round(($window_stop - $window_start) / $step))}]
+    set samples [measure::resample $times [dict get $table v(clk_out)] $window_start $step $count]
+    puts [format "full_phase_error_start_ps = %.1f" [expr {[lindex $start_errors 0] * 1e12}]]
+    puts [format "full_cpu_s = %.0f" $settle_seconds]
+    puts "full_locked = $settled"
+    puts [format "full_phase_error_ps = %.1f" [expr {abs([dict get $decision worst_error]) * 1e12}]]
+    puts [format "full_power_mw = %.3f" [expr {[measure::mean_power $times [dict get $table i(vcore)] $vdd $window_start $window_stop] * 1e3}]]
+    puts [format "full_spur_dbc = %.1f" [measure::spur_dbc $samples $step $f_target $f_ref]]
+    exit 0
+}
 
 # Transistor cycles
 set band [expr {$code >> 4}]
@@ -150,6 +182,8 @@ puts [format "loop: transistor counts %s, mean fb error %.0f ps, vctrl moves %+.
     $counts [expr {1e12 * $error_sum / ([llength $errors] - 1)}] [expr {1e3 * $vctrl_change}]]
 
 # Power and spur over the last 10 reference cycles
+# This run has injection off, so its spur is the pump's ripple alone and is
+# printed under its own name, apart from the specification's reference spur.
 set window_stop [expr {5e-9 + $cycles / $f_ref}]
 set window_start [expr {$window_stop - 10 / $f_ref}]
 set step [expr {1.0 / ($f_target * 200)}]
@@ -171,4 +205,4 @@ puts "cycles_sign_right = $sign_right"
 puts "locked = $locked"
 puts [format "phase_error_ps = %.1f" [expr {abs([dict get $decision worst_error]) * 1e12}]]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
-puts [format "spur_dbc = %.1f" $spur]
+puts [format "spur_injection_off_dbc = %.1f" $spur]

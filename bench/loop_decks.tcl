@@ -222,8 +222,16 @@ proc bits {value width} {
     return [join $result " "]
 }
 
+# Breakpoints that refine the last ten reference cycles
+# ngspice keeps one maximum step for a whole run, so a pulse source on a
+# spare node forces four steps a period from start on.
+proc refine_lines {start period} {
+    set quarter [expr {$period / 4}]
+    return "vfine fine 0 pulse(0 1 $start $quarter $quarter $quarter $period)\nrfine fine 0 1k\n"
+}
+
 # Closed loop from the preset
-proc loop_deck {header netlist root vdd n code schedule work step} {
+proc loop_deck {header netlist root vdd n code schedule work step {refine 0}} {
     global core_inputs
     set band [expr {$code >> 4}]
     set tap [expr {$code & 15}]
@@ -250,7 +258,8 @@ proc loop_deck {header netlist root vdd n code schedule work step} {
     append text [bench_drivers $core_inputs]
     append text [string map [list @HALF@ [expr {$vdd / 2.0}] @VDD@ $vdd @STEP@ $step_max @STOP@ $stop \
         @FINE_START@ $fine_start @FINE@ $fine_period @FINE_QUARTER@ [expr {$fine_period / 4}] \
-        @OSDI@ [osdi_lines $netlist $root] @STEP_CURRENT@ $step_current @STEP_START@ $step_start] {
+        @OSDI@ [osdi_lines $netlist $root] @STEP_CURRENT@ $step_current @STEP_START@ $step_start \
+        @REFINE@ [expr {$refine ? [refine_lines $fine_start $fine_period] : ""}]] {
 * logic inputs
 aref_in [ref slip rail_hi rail_lo divclk] [ref_d slip_d rail_hi_d rail_lo_d divclk_d] logic_in_bridge
 .model logic_in_bridge adc_bridge(in_low=@HALF@ in_high=@HALF@ rise_delay=10p fall_delay=10p)
@@ -271,10 +280,7 @@ alevels [band1 band0 dac3 dac2 dac1 dac0 drive pfd_en div_rst inj_req oe_req n3 
 * hand-over error: a charge step onto C1 after the hold
 istep 0 vint pulse(0 @STEP_CURRENT@ @STEP_START@ 100p 100p 9.9n 1)
 
-* breakpoints that refine the last ten reference cycles
-vfine fine 0 pulse(0 1 @FINE_START@ @FINE_QUARTER@ @FINE_QUARTER@ @FINE_QUARTER@ @FINE@)
-rfine fine 0 1k
-
+@REFINE@
 .ic v(xcore.fb)=0
 .save v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) v(v_locked) i(vcore) v(vctrl) v(vint) v(v_pfd_en) v(v_inj_req)
 
@@ -435,7 +441,7 @@ proc transistor_deck {header netlist root vdd n code volts cycles} {
     set period [expr {1.0 / 50e6}]
     set ring_period [expr {$period / $n}]
     set stop [expr {5e-9 + $cycles * $period}]
-    set fine [expr {$ring_period / 50}]
+    set fine [expr {$ring_period / 200}]
     set levels [dict create band0 [expr {($code >> 4) & 1}] band1 [expr {($code >> 5) & 1}] \
         c0 [expr {$code & 1}] c1 [expr {($code >> 1) & 1}] c2 [expr {($code >> 2) & 1}] c3 [expr {($code >> 3) & 1}] \
         drive 0 dac_en 1 pfd_en 1 inj_req 0 oe_req 1 \
@@ -452,10 +458,6 @@ vref_in v_ref 0 pulse(0 @VDD@ 4.95n 100p 100p 9.9n 20n)
 xdrv_ref v_ref ref vdd_bench 0 bench_driver
 v_div_rst v_div_rst 0 pwl(0 @VDD@ @RELEASE@ @VDD@ {@RELEASE@+100p} 0)
 .ic v(vint)=@VOLTS@ v(vctrl)=@VOLTS@ v(xcore.fb)=0
-
-* breakpoints for 200 steps a ring cycle
-vfine fine 0 pulse(0 1 0 @FINE_QUARTER@ @FINE_QUARTER@ @FINE_QUARTER@ @FINE@)
-rfine fine 0 1k
 
 .save v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint)
 

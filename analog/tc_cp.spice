@@ -1,0 +1,65 @@
+* treeclock charge pump
+.subckt tc_cp vdd vss up upb dn dnb ibias icp_ref vctrl vrep
+
+* pump current reference
+xp0 icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 4 um long for output resistance
+* down reference, wide-swing cascode so the sink sees the same drain voltage as its diode
+xp2 dref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ copy of p0
+xn0c dref vcasc dref_x vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion, low headroom
+xn0 dref_x dref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion, 2 um long
+* cascode bias, a narrow diode on a quarter of the pump current
+xp3 vcasc icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ quarter copy
+xnb vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets about 0.2 V across n0 and n1
+Cw_dref dref vss 2f
+Cw_vcasc vcasc vss 2f
+
+* up source and its steering pair
+xp1 src_up icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ copy of p0
+xsu1 vctrl upb src_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, min L
+xsu2 vrep up src_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, min L
+Cw_src_up src_up vss 1f
+
+* down sink and its steering pair
+xn1 sink_x dref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of n0
+xn1c src_dn vcasc sink_x vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of n0c
+xsd1 vctrl dn src_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, min L
+xsd2 vrep dnb src_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, min L
+Cw_src_dn src_dn vss 1f
+
+* amplifier bias
+xpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA diode
+xpt tail_p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of pb
+xpn bias_n ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of pb
+xnbd bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode
+xnt tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of nbd
+Cw_ibias ibias vss 1f
+Cw_bias_n bias_n vss 1f
+
+* replica amplifier, n and p input pairs for the whole control range
+* n pair
+xan1 an_l vctrl tail_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low Vt, weak inversion
+xan2 an_r vrep tail_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xal1 an_l an_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt diode for headroom
+xal2 an_r an_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xao1_0 vrep an_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output source, unit copies
+xac1 an_m an_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy to the sink side
+xac2 an_m an_m vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode
+xao2_0 vrep an_m vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output sink, unit copies
+* p pair
+xap1 ap_l vctrl tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low Vt, weak inversion
+xap2 ap_r vrep tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbl1 ap_l ap_l vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode
+xbl2 ap_r ap_r vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbo1_0 vrep ap_l vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output sink, unit copies
+xbc1 ap_m ap_r vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy to the source side
+xbc2 ap_m ap_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode
+xbo2_0 vrep ap_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output source, unit copies
+Cw_tail_n tail_n vss 1f
+Cw_tail_p tail_p vss 1f
+
+* dummy node
+Xcd0 vrep vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xcd1 vrep vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Cw_vrep vrep vss 3f
+
+.ends tc_cp
