@@ -98,3 +98,45 @@ Testbench checks
 
 Benches overrode the corner
    Decks that set ``.param vdd`` or ``.temp`` override the corner that sign-off supplies, because the deck's line comes last. The block testbenches now take both from the corner.
+
+Ring
+----
+
+Finger width under the wrong compatibility mode
+   ngspice run without the kit's compatibility mode (``set ngbehavior=hsa``) takes w as the width of each finger when nf is above 1, so every multi-finger device was nf times too wide and the first band plan came out 35% fast. Every ngspice run here now starts with that mode: sign-off writes it for its own decks, and the loop bench writes it into its run folder.
+
+PMOS-only V-to-I amplifier
+   A PMOS input pair cannot force the top of the control range, where 0.22·vdd of headroom is less than its source-gate voltage plus the tail. An NMOS pair beside it covers the top.
+
+Miller capacitor across the forcing device
+   Its current flowed through the current copy and put a zero near 7 MHz, with up to 12 dB of peaking, into I_vtoi. The compensation capacitor now runs from the amplifier output to vdd.
+
+PMOS pair in triode at the bottom of the range at ss
+   The summing diodes sat too high and the amplifier's loop gain collapsed. Low-Vt diodes fixed it.
+
+Slow starving bias
+   With a 1:8 diode ratio the bias pole sat near 11 MHz at ss. It is 1:4 now.
+
+Band plan short at ss cold
+   The first plan topped out at 822 MHz at ss and -40 C, where the starved ring is threshold-limited. The band spread was widened.
+
+Injection skew (open)
+   With injection on at tt and 750 MHz, the ring's own fb edge arrives about 209 ps before ref at matched NAND gates, because the mux answers the slow starved fb edge early and the sharp ref edge late. By the plan's spur estimate that is near -16 dBc. The reference spur row stays pending until the mux or the reference path is matched.
+
+Loop bench
+----------
+
+Ring stalled by the divider's starting state
+   The first ring sweep held ref low and the divider out of reset. The operating point left the divider's window flip-flop set, so mux_sel stayed high and the ring sat on the static reference. The sweep now runs the reference and holds the divider in reset, as the logic does at start.
+
+Behavioural ring at its metastable point
+   The ring model's fb started at exactly vdd/2, the threshold of the logic's input bridge, and ngspice gave up after too many analog and event-driven alternations. The loop decks set fb low at the start.
+
+Pump reference fit
+   A straight line through the ring's icp_ref current has a negative offset, because the current bends upwards with vctrl, and the ring model refused a negative fixed current. The model takes any offset now, and the fit checks that the current is positive over the control range.
+
+Breakpoints that slowed the run
+   A pulse source on a spare node forced 200 steps a ring cycle, but ngspice cuts its step after every breakpoint, so ten refined reference cycles cost more than the rest of the run. The settling run no longer refines, and the transistor cycles run with a maximum step of a two-hundredth of a ring period instead.
+
+Full transistor pull-in too long
+   The whole pull-in on transistors needs about 220 reference cycles at 50 steps a ring cycle. A first attempt with behavioural PFD and pump was stopped after 30 minutes of CPU time, unfinished, so CI uses the two-run split.

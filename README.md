@@ -23,7 +23,11 @@ treeclock is a multiplying DLL for SKY130 at 1.8 V. It is the fabric clock of a 
 
 ## Results
 
-@RESULTS@
+Every figure below comes from a schematic simulation with junction areas and estimated wire loads, at the corner named. The ring has not been drawn yet, so no figure is extracted, and the loop model is not built yet. `signoff run signoff/treeclock.toml` ends in SIGNOFF OPEN: everything that fails is on the pending list, `signoff/pending`, with its reason.
+
+The closed loop is judged by the specification's two-run split, because the whole pull-in on transistors takes more than 30 minutes a corner. The settling run takes the ring and divider as models fitted to the ring bench at that corner, keeps every other block as transistors and runs the logic through d_cosim. It starts from the code that the SAR would reach, with the worst hand-over error that the frequency comparator lets through (6.25% fast) and a 1 ns reference phase step that adds to it. The transistor run takes 12 reference cycles on transistors alone, started 1% fast near the lock voltage with the pump on and injection off, and shows the divider's count and the sign of the pump's correction. `locked` is 1 only when the settling run locks and holds and the transistor run counts and corrects right.
+
+@TABLE@
 
 ## Using it
 
