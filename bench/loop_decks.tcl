@@ -441,9 +441,9 @@ proc transistor_deck {header netlist root vdd n code volts cycles} {
     set period [expr {1.0 / 50e6}]
     set ring_period [expr {$period / $n}]
     set stop [expr {5e-9 + $cycles * $period}]
-    # 100 steps a ring cycle: at 200, ngspice's step control failed at the
-    # first pump edge with a time step too small
-    set fine [expr {$ring_period / 100}]
+    # 50 steps a ring cycle, as in the settling run: at 100 and 200, ngspice's
+    # step control failed at a pump edge with a time step too small
+    set fine [expr {$ring_period / 50}]
     set levels [dict create band0 [expr {($code >> 4) & 1}] band1 [expr {($code >> 5) & 1}] \
         c0 [expr {$code & 1}] c1 [expr {($code >> 1) & 1}] c2 [expr {($code >> 2) & 1}] c3 [expr {($code >> 3) & 1}] \
         drive 0 dac_en 1 pfd_en 1 inj_req 0 oe_req 1 \
