@@ -170,14 +170,18 @@ if {[llength $feedback_edges] < 6} {
     puts stderr "loop: the transistor run gave [llength $feedback_edges] divided edges"
     exit 1
 }
-set counts [measure::ring_counts $feedback_edges $ring_edges]
+# The first divided period runs from the divider's reset release, so the
+# count is judged from the second on. The ring starts 1% fast and its phase
+# at the first comparison is wherever the release left it, so the pump's
+# correction is right when vctrl falls over the run.
+set counts [lrange [measure::ring_counts $feedback_edges $ring_edges] 1 end]
 set counts_right [expr {[lsort -unique $counts] eq $n}]
 set errors [measure::phase_errors $feedback_edges $ref_edges]
 set error_sum 0.0
 foreach value [lrange $errors 1 end] { set error_sum [expr {$error_sum - $value}] }
 set vctrl_moves [measure::resample_at $times [dict get $table v(vctrl)] [list [lindex $feedback_edges 1] [lindex $feedback_edges end]]]
 set vctrl_change [expr {[lindex $vctrl_moves 1] - [lindex $vctrl_moves 0]}]
-set sign_right [expr {$error_sum * $vctrl_change > 0}]
+set sign_right [expr {$vctrl_change < 0}]
 puts [format "loop: transistor counts %s, mean fb error %.0f ps, vctrl moves %+.1f mV" \
     $counts [expr {1e12 * $error_sum / ([llength $errors] - 1)}] [expr {1e3 * $vctrl_change}]]
 
