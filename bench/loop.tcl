@@ -185,15 +185,10 @@ set sign_right [expr {$vctrl_change < 0}]
 puts [format "loop: transistor counts %s, mean fb error %.0f ps, vctrl moves %+.1f mV" \
     $counts [expr {1e12 * $error_sum / ([llength $errors] - 1)}] [expr {1e3 * $vctrl_change}]]
 
-# Power and spur over the last 10 reference cycles
-# This run has injection off, so its spur is the pump's ripple alone and is
-# printed under its own name, apart from the specification's reference spur.
+# Power over the last 10 reference cycles
+# This run has injection off and runs 1% fast, so it gives no reference spur.
 set window_stop [expr {5e-9 + $cycles / $f_ref}]
 set window_start [expr {$window_stop - 10 / $f_ref}]
-set step [expr {1.0 / ($f_target * 200)}]
-set count [expr {int(round(($window_stop - $window_start) / $step))}]
-set samples [measure::resample $times [dict get $table v(clk_out)] $window_start $step $count]
-set spur [measure::spur_dbc $samples $step $f_target $f_ref]
 set power [measure::mean_power $times [dict get $table i(vcore)] $vdd $window_start $window_stop]
 
 # Report
@@ -209,4 +204,3 @@ puts "cycles_sign_right = $sign_right"
 puts "locked = $locked"
 puts [format "phase_error_ps = %.1f" [expr {abs([dict get $decision worst_error]) * 1e12}]]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
-puts [format "spur_injection_off_dbc = %.1f" $spur]

@@ -140,3 +140,9 @@ Breakpoints that slowed the run
 
 Full transistor pull-in too long
    The whole pull-in on transistors needs about 220 reference cycles at 50 steps a ring cycle. A first attempt with behavioural PFD and pump was stopped after 30 minutes of CPU time, unfinished, so CI uses the two-run split.
+
+Time step too small in the transistor cycles
+   At 200 and then 100 steps a ring cycle, ngspice stopped at a pump edge with a time step too small on an internal source node of the pump's replica amplifier (tt at 25 ns, ss at 45 ns). The same pump ran the whole settling run at 50 steps a ring cycle, so the transistor cycles now run at 50 steps a ring cycle too. The pump's replica amplifier should be looked at when the pump is finished.
+
+Correction sign judged against the wrong pairing
+   The first check paired each divided edge with its nearest reference edge. After the divider's reset release the first divided edge lands 2.5 to 5 ns after a reference edge, and the PFD, which had set UP on an earlier reference edge, paired it with the next one instead, so the pump pulled vctrl down while the nearest-edge error said the ring lagged. The check now judges the correction against the ring's known 1% excess, and the count from the second divided period on, because the first runs from the reset release (23 ring cycles at tt).
