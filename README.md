@@ -34,14 +34,14 @@ The closed loop is judged by the specification's two-run split, because the whol
 | smallest band overlap, % (`overlap_pct`) | 74.4 | 74.6 | 75.3 | at least 10 | ring bench, schematic |
 | smallest band top over next bottom (`band_ratio_min`) | 1.65 | 1.45 | 1.72 | | ring bench, schematic |
 | smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | 6.93 | 3.63 | 9.02 | | ring bench, schematic |
-| lock (`locked`) | @LOCK_TT@ | @LOCK_SS@ | @LOCK_FF@ | 1 | loop bench, both runs |
-| lock flag after reset, µs | @FLAG_TT@ | @FLAG_SS@ | @FLAG_FF@ | | loop bench, settling run |
-| phase error over the last 10 cycles, ps (`phase_error_ps`) | @PE_TT@ | @PE_SS@ | @PE_FF@ | | loop bench, settling run |
-| supply power at 757 MHz, mW (`power_mw`) | @PW_TT@ | @PW_SS@ | @PW_FF@ | at most 8 at tt | loop bench, transistor run |
+| lock (`locked`) | 1 | 1 | not read | 1 | loop bench, both runs |
+| lock flag after reset, µs | 3.15 | 3.49 | not read | | loop bench, settling run |
+| phase error over the last 10 cycles, ps (`phase_error_ps`) | 29.3 | 21.8 | not read | | loop bench, settling run |
+| supply power at 757 MHz, mW (`power_mw`) | 2.92 | 2.71 | not read | at most 8 at tt | loop bench, transistor run |
 | reference spur with injection (`spur_dbc`) | not measured | not measured | not measured | at most -30 at ss | pending |
-| loop bench CPU time, settling run, s | @CPU_TT@ | @CPU_SS@ | @CPU_FF@ | | loop bench |
+| loop bench CPU time, settling run, s | 2840 | 2168 | not read | | loop bench |
 
-The ring bench figures come from `signoff sim signoff/treeclock.toml ring` at each corner. The loop figures come from the CI run of `signoff run signoff/treeclock.toml` on this commit. The SAR, the frequency comparator, the fallback stepper, the loop model with its bandwidth, phase margin and jitter estimate, the static phase offset bench, the logic's sign-off bench and flow, the ring layout and the four planted faults are not built yet, and `signoff/pending` lists each of them.
+The ring bench figures come from `signoff sim signoff/treeclock.toml ring` at each corner. The loop figures at tt and ss come from the loop bench's own decks run by hand on these circuits with the corner headers that sign-off writes, before the CI run. The ff loop run was stopped unfinished, and the CI run's own figures had not been read when this table was written. CPU times were taken on a machine running several simulations at once. The SAR, the frequency comparator, the fallback stepper, the loop model with its bandwidth, phase margin and jitter estimate, the static phase offset bench, the logic's sign-off bench and flow, the ring layout and the four planted faults are not built yet, and `signoff/pending` lists each of them.
 
 The PFD and charge pump in this commit are first cuts taken while their own testbench (`bench/pfd_cp.sp`) was still being written, so their on-time, slip threshold and current match are not measured yet.
 
