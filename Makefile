@@ -26,7 +26,7 @@ ring:
 	for corner in $(CORNERS); do signoff sim $(CONFIG) ring --corner $$corner || exit 1; done
 
 # Block testbenches at every corner, outside sign-off
-BLOCK_BENCHES := bias dac outbuf div
+BLOCK_BENCHES := bias dac outbuf div pfd_cp
 blocks:
 	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim bench/blocks.toml $$bench --corner $$corner || exit 1; done; done

@@ -12,10 +12,8 @@ Xna_sel sel tap_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as
 Xnb_sel sel window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds sel low between windows
 Xpa_sel sel tap_b sel_s vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ opens sel into the PFD gate before fb rises
 Xpb_sel sel_s window_b vdd vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.15 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 $ 2x, keeps the window side out of the way
-Xna_mux mux_sel tap_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ low Vt, shuts mux_sel before fb falls
-Xnb_mux mux_sel inject_window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds mux_sel low between windows
-Xpa_mux mux_sel tap_b mux_s vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ opens mux_sel into two mux gates
-Xpb_mux mux_s inject_window_b vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 2x, keeps the window side out of the way
+Xn_mux mux_sel inject_window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ whole Nth cycle, the ring times the select itself
+Xp_mux mux_sel inject_window_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two gates in the ring
 
 * counter clock, rising at the tap fall
 Xn_clock1 clock_mid tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps tap_b light

@@ -19,12 +19,13 @@ vlow low 0 0
 * step the code through 0, 15, 6 and 9 at 0, 0.5, 1.2 and 1.8 us, drive high throughout
 vdda vdda 0 {vdd}
 ia ibias_a 0 10u
-vc0a c0s 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.2u {vdd} 1.2001u 0 1.8u 0 1.8001u {vdd})
-vc1a c1s 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.8u {vdd} 1.8001u 0)
-vc3a c3s 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.2u {vdd} 1.2001u 0 1.8u 0 1.8001u {vdd})
+vc0a c0s 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.2u {vdd} 1.2001u 0 1.8u 0 1.8001u {vdd})
+vc1a c1s 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.8u {vdd} 1.8001u 0)
+vc2a c2s 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.8u {vdd} 1.8001u 0)
+vc3a c3s 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.2u {vdd} 1.2001u 0 1.8u 0 1.8001u {vdd})
 rc0a c0s c0a 200
 rc1a c1s c1a 200
-rc2a c1s c2a 200
+rc2a c2s c2a 200
 rc3a c3s c3a 200
 rdrive_a high drive_a 200
 ren_a high en_a 200
@@ -32,6 +33,8 @@ vrep_a rep_source_a 0 0.9
 rrep_a rep_source_a rep_a 500
 xa vdda 0 ibias_a en_a c0a c1a c2a c3a drive_a vint_a rep_a clk hi_a lo_a tc_dac
 c1a vint_a 0 20p
+* probe vint for the small-signal sweep over every code, idle in the transient
+iprobe_a 0 vint_a dc 0 ac 1
 chi_a hi_a 0 5f
 clo_a lo_a 0 5f
 
@@ -119,6 +122,36 @@ end
 let rth_kohm = (t_tau - 1.8u) / 20p / 1000
 echo "rth_step_kohm = $&rth_kohm"
 
+* sweep every code with drive high and read the resistance at vint from the probe
+let code = 0
+let rth_max = 0
+let rth_worst_code = -1
+while code < 16
+  let bit0 = supply * (code - 2 * floor(code / 2))
+  let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let bit2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let bit3 = supply * floor(code / 8)
+  alter vc0a dc = $&bit0
+  alter vc1a dc = $&bit1
+  alter vc2a dc = $&bit2
+  alter vc3a dc = $&bit3
+  ac lin 1 1 1
+  set sweep_plot = $curplot
+  setplot tran1
+  let rth_now = mag({$sweep_plot}.v(vint_a)) / 1000
+  if rth_now > rth_max
+    let rth_max = rth_now
+    let rth_worst_code = code
+  end
+  let code = code + 1
+end
+echo "rth_max_kohm = $&rth_max"
+echo "rth_worst_code = $&rth_worst_code"
+if rth_max > 4 | rth_worst_code < 0
+  echo "dac: Thevenin resistance above 4 kOhm"
+  set failed
+end
+
 * measure power with the string on and the clock running, and with en low
 let i_supply = 0
 meas tran i_supply avg i(vdda) from=0.1u to=0.45u
@@ -141,6 +174,10 @@ let leak_low_na = leak_b * 1e9
 let leak_high_na = leak_c * 1e9
 echo "leak_low_tap_na = $&leak_low_na"
 echo "leak_high_tap_na = $&leak_high_na"
+if abs(leak_low_na) > 5 | abs(leak_high_na) > 5
+  echo "dac: hold leakage above 5 nA"
+  set failed
+end
 
 * check the rail decisions
 let half = supply / 2

@@ -72,6 +72,9 @@ set num_threads=1
 * divclk periods, then the sel and mux_sel margins of two windows. fb is
 * taken to follow tap by per/5 on both edges, as the ring node two stages
 * on does. A window is open at 90% and shut at 10%, fb switches at 50%.
+* mux_sel spans the whole Nth ring cycle, because the ring opens its own
+* select on fb's fall and closes it on the tap's fall, so mux_sel must rise
+* well before fb's Nth rise and fall only after the tap's fall.
 * The 1.5 GHz run is the band-3 top at ff only. At ss the counter tops out
 * near 1.2 GHz, above that corner's fastest ring, and divides wrongly here.
 compose runs_per values 1.2821e-9 2.0833e-9 6.6667e-9 1e-9 0.66667e-9
@@ -128,11 +131,10 @@ foreach tag n10_780 n15_480 n10_150 n15_1000 n10_1500
       meas tran tap_down when v(tap)=$&vmid fall=1 from=$&tap_up
       meas tran mux_down when v(mux_sel)=$&vlo fall=1 from=$&mux_up
       let fb_up = tap_up + per/5
-      let fb_down = tap_down + per/5
       let open = (fb_up - mux_up)*1e12
-      let close_fb_fall = (fb_down - mux_down)*1e12
+      let close_after_tap = (mux_down - tap_down)*1e12
       echo mux_sel_open_{$tag}_ps = $&open
-      echo mux_sel_close_before_fb_fall_{$tag}_ps = $&close_fb_fall
+      echo mux_sel_close_after_tap_{$tag}_ps = $&close_after_tap
       let k = k + 1
     end
   end
@@ -142,8 +144,9 @@ end
 
 * Requests, reset and power at 750 MHz, N = 15. inj_req, oe_req and rst
 * move at times unrelated to the count. mux_sel must never be in transit
-* while sel is fully open, every sel and mux_sel pulse must be a whole
-* window, oe must move only while clk is low, and reset must clear them.
+* while sel is fully open, every sel pulse must be a whole window and every
+* mux_sel pulse must hold a whole sel pulse, oe must move only while clk is
+* low, and reset must clear them.
 alterparam per=1.3333n
 alterparam nset=15
 alterparam tra=201.3n
@@ -220,7 +223,8 @@ let sel_width_max_pct = widest/per*100
 print sel_width_min_pct sel_width_max_pct
 
 let narrowest = 1
-let offset = 0
+let lead = 1
+let lag = 1
 let k = 1
 while k <= mux_sel_pulses
   meas tran pulse_up when v(mux_sel)=$&vmid rise=$&k
@@ -229,22 +233,20 @@ while k <= mux_sel_pulses
   if width < narrowest
     let narrowest = width
   end
-  let from = pulse_up - per/2
-  meas tran window_up when v(sel)=$&vmid rise=1 from=$&from
+  meas tran window_up when v(sel)=$&vmid rise=1 from=$&pulse_up
   meas tran window_down when v(sel)=$&vmid fall=1 from=$&window_up
-  let rising = abs(pulse_up - window_up)
-  if rising > offset
-    let offset = rising
+  if window_up - pulse_up < lead
+    let lead = window_up - pulse_up
   end
-  let falling = abs(pulse_down - window_down)
-  if falling > offset
-    let offset = falling
+  if pulse_down - window_down < lag
+    let lag = pulse_down - window_down
   end
   let k = k + 1
 end
 let mux_sel_width_min_pct = narrowest/per*100
-let mux_sel_edge_offset_max_ps = offset*1e12
-print mux_sel_width_min_pct mux_sel_edge_offset_max_ps
+let mux_sel_before_sel_min_ps = lead*1e12
+let mux_sel_after_sel_min_ps = lag*1e12
+print mux_sel_width_min_pct mux_sel_before_sel_min_ps mux_sel_after_sel_min_ps
 
 * time from each oe edge to the next clk rise
 let earliest = 1

@@ -8,7 +8,7 @@ proc bench_common {header netlist root vdd} {
 .include @HEADER@
 .include @NETLIST@
 .include @CORE@
-.option method=trap
+.option method=trap klu
 
 .subckt bench_driver in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -231,7 +231,7 @@ proc refine_lines {start period} {
 }
 
 # Closed loop from the preset
-proc loop_deck {header netlist root vdd n code schedule work step {refine 0}} {
+proc loop_deck {header netlist root vdd n code schedule work step {refine 0} {hold 0}} {
     global core_inputs
     set band [expr {$code >> 4}]
     set tap [expr {$code & 15}]
@@ -259,7 +259,9 @@ proc loop_deck {header netlist root vdd n code schedule work step {refine 0}} {
     append text [string map [list @HALF@ [expr {$vdd / 2.0}] @VDD@ $vdd @STEP@ $step_max @STOP@ $stop \
         @FINE_START@ $fine_start @FINE@ $fine_period @FINE_QUARTER@ [expr {$fine_period / 4}] \
         @OSDI@ [osdi_lines $netlist $root] @STEP_CURRENT@ $step_current @STEP_START@ $step_start \
-        @REFINE@ [expr {$refine ? [refine_lines $fine_start $fine_period] : ""}]] {
+        @REFINE@ [expr {$refine ? [refine_lines $fine_start $fine_period] : ""}] \
+        @STOP_RULE@ [expr {$hold > 0 ? [lindex [hold_lines $vdd $stop $hold] 0] : ""}] \
+        @RESUME@ [expr {$hold > 0 ? [lindex [hold_lines $vdd $stop $hold] 1] : ""}]] {
 * logic inputs
 aref_in [ref slip rail_hi rail_lo divclk] [ref_d slip_d rail_hi_d rail_lo_d divclk_d] logic_in_bridge
 .model logic_in_bridge adc_bridge(in_low=@HALF@ in_high=@HALF@ rise_delay=10p fall_delay=10p)
@@ -287,7 +289,10 @@ istep 0 vint pulse(0 @STEP_CURRENT@ @STEP_START@ 100p 100p 9.9n 1)
 .control
 @OSDI@
 set num_threads=1
+@STOP_RULE@
 tran 10p @STOP@ 0 @STEP@
+@RESUME@
+rusage all
 set wr_singlescale
 set wr_vecnames
 set wr_precision = 9
@@ -298,9 +303,27 @@ wrdata loop.txt v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) v(v
     return $text
 }
 
+# Control lines that end the run hold seconds after the lock flag rises
+# ngspice pauses when the flag's level crosses half the supply, drops that
+# condition, and resumes up to the flag time plus hold. A flag that never rises
+# lets the run go to its full length.
+proc hold_lines {vdd stop hold} {
+    set before "stop when v(v_locked) > [expr {$vdd / 2.0}]"
+    set after [string map [list @STOP@ $stop @HOLD@ $hold] {let flag_time = time[length(time) - 1]
+if flag_time < @STOP@
+  let end_time = flag_time + @HOLD@
+  echo "flag at $&flag_time s, run ends at $&end_time s"
+  delete all
+  stop when time > $&end_time
+  resume
+end}]
+    return [list $before $after]
+}
+
 # Ring bench deck at the corner
 # The ring bench's own model and cell lines give way to the corner's header
-# and netlist, as sign-off does when it runs the deck.
+# and netlist, as sign-off does when it runs the deck, and the run reports
+# its CPU time.
 proc ring_deck {header netlist root} {
     set channel [open [file join $root bench ring.sp] r]
     set lines [split [read $channel] "\n"]
@@ -308,6 +331,7 @@ proc ring_deck {header netlist root} {
     set text "[lindex $lines 0]\n.include $header\n.include $netlist\n"
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.(include|lib)\s} $line]} continue
+        if {[regexp -nocase {^\s*\.endc} $line]} { append text "rusage all\n" }
         append text $line\n
     }
     return $text
@@ -432,50 +456,6 @@ proc replace_cells {netlist names replacement} {
     return $text$replacement
 }
 
-# Ten reference cycles on transistors
-# The ring starts from the control voltage that gives 1% more than the target,
-# the pump is on and the divider leaves reset on a reference edge. The run
-# shows the divider's count and the sign of the pump's correction.
-proc transistor_deck {header netlist root vdd n code volts cycles} {
-    global core_inputs
-    set period [expr {1.0 / 50e6}]
-    set ring_period [expr {$period / $n}]
-    set stop [expr {5e-9 + $cycles * $period}]
-    # 50 steps a ring cycle, as in the settling run: at 100 and 200, ngspice's
-    # step control failed at a pump edge with a time step too small
-    set fine [expr {$ring_period / 50}]
-    set levels [dict create band0 [expr {($code >> 4) & 1}] band1 [expr {($code >> 5) & 1}] \
-        c0 [expr {$code & 1}] c1 [expr {($code >> 1) & 1}] c2 [expr {($code >> 2) & 1}] c3 [expr {($code >> 3) & 1}] \
-        drive 0 dac_en 1 pfd_en 1 inj_req 0 oe_req 1 \
-        n0 [expr {$n & 1}] n1 [expr {($n >> 1) & 1}] n2 [expr {($n >> 2) & 1}] n3 [expr {($n >> 3) & 1}]]
-
-    set text "treeclock transistor cycles\n"
-    append text [bench_common $header $netlist $root $vdd]
-    append text [bench_drivers $core_inputs]
-    dict for {pin level} $levels {
-        append text "v_$pin v_$pin 0 [expr {$level * $vdd}]\n"
-    }
-    append text [string map [list @VDD@ $vdd @STOP@ $stop @FINE@ $fine @FINE_QUARTER@ [expr {$fine / 4}] @VOLTS@ $volts @RELEASE@ [expr {5e-9 + 0.5 * $period}]] {
-vref_in v_ref 0 pulse(0 @VDD@ 4.95n 100p 100p 9.9n 20n)
-xdrv_ref v_ref ref vdd_bench 0 bench_driver
-v_div_rst v_div_rst 0 pwl(0 @VDD@ @RELEASE@ @VDD@ {@RELEASE@+100p} 0)
-.ic v(vint)=@VOLTS@ v(vctrl)=@VOLTS@ v(xcore.fb)=0
-
-.save v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint)
-
-.control
-set num_threads=1
-tran 10p @STOP@ 0 @FINE@
-set wr_singlescale
-set wr_vecnames
-set wr_precision = 9
-wrdata cycles.txt v(ref) v(xcore.fb) v(xcore.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint)
-.endc
-.end
-}]
-    return $text
-}
-
 # Control voltage for a frequency, interpolating ln f between taps of a band
 proc control_voltage {curve band frequency} {
     for {set tap 0} {$tap < 15} {incr tap} {
@@ -489,4 +469,78 @@ proc control_voltage {curve band frequency} {
         }
     }
     error "loop: band $band does not reach [expr {$frequency / 1e6}] MHz"
+}
+
+# Reference cycles on transistors with injection on
+# The ring starts free at volts with the divider in reset and the pump off.
+# The divider leaves reset at release, the PFD is enabled at pfd_on, and the
+# reference runs on the given rising edges. With inject set the request rises
+# at the release, as the logic would raise it, so the divider's first
+# mid-count arms the mux window. A request that is high at the operating point
+# can leave mux_sel high and the ring parked on a low reference. steps
+# sets the maximum time step as a fraction of a ring period. A charge pulse
+# onto the filter at step_time moves vint by step volts (C1 + C2 at their
+# drawn values), so that runs at different vint stay alike until then.
+proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inject stop steps name {step 0.0} {step_time 1}} {
+    global core_inputs
+    set period [expr {1.0 / 50e6}]
+    set ring_period [expr {$period / $n}]
+    set levels [dict create band0 [expr {($code >> 4) & 1}] band1 [expr {($code >> 5) & 1}] \
+        c0 [expr {$code & 1}] c1 [expr {($code >> 1) & 1}] c2 [expr {($code >> 2) & 1}] c3 [expr {($code >> 3) & 1}] \
+        drive 0 dac_en 1 oe_req 1 \
+        n0 [expr {$n & 1}] n1 [expr {($n >> 1) & 1}] n2 [expr {($n >> 2) & 1}] n3 [expr {($n >> 3) & 1}]]
+
+    set text "treeclock reference cycles on transistors\n"
+    append text [bench_common $header $netlist $root $vdd]
+    append text [bench_drivers $core_inputs]
+    dict for {pin level} $levels {
+        append text "v_$pin v_$pin 0 [expr {$level * $vdd}]\n"
+    }
+    append text [reference_pwl [dict create period $period edges $edges] $vdd]\n
+    set vectors {v(ref) v(xcore.fb) v(xcore.tap) v(div_rst) v(xcore.sel) v(xcore.mux_sel) v(xcore.xring.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint) v(slip)}
+    append text [string map [list @VDD@ $vdd @STOP@ $stop @STEP@ [expr {$ring_period / $steps}] @VOLTS@ $volts \
+        @RELEASE@ $release @PFD_ON@ $pfd_on @NAME@ $name @VECTORS@ $vectors @INJECT@ [expr {$inject * $vdd}] \
+        @STEP_CURRENT@ [expr {$step * 20.67e-12 / 10e-9}] @STEP_TIME@ $step_time] {
+xdrv_ref v_ref ref vdd_bench 0 bench_driver
+v_div_rst v_div_rst 0 pwl(0 @VDD@ @RELEASE@ @VDD@ {@RELEASE@+100p} 0)
+v_pfd_en v_pfd_en 0 pwl(0 0 @PFD_ON@ 0 {@PFD_ON@+100p} @VDD@)
+v_inj_req v_inj_req 0 pwl(0 0 @RELEASE@ 0 {@RELEASE@+100p} @INJECT@)
+istep 0 vint pulse(0 @STEP_CURRENT@ @STEP_TIME@ 100p 100p 9.9n 1)
+.ic v(vint)=@VOLTS@ v(vctrl)=@VOLTS@ v(xcore.fb)=0
+
+.save @VECTORS@
+
+.control
+set num_threads=1
+tran 10p @STOP@ 0 @STEP@
+rusage all
+set wr_singlescale
+set wr_vecnames
+set wr_precision = 9
+wrdata @NAME@.txt @VECTORS@
+.endc
+.end
+}]
+    return $text
+}
+
+# Reference edges on a grid through one time
+# Rising edges every period through anchor, up to cycles periods past it.
+# steps is a dict of reference cycle index (counted from the anchor edge) and
+# the phase shift applied from that edge on. Every grid starts with one edge
+# at 1 ns and leaves out grid edges in the period after it, because the mux
+# select can come out of the operating point high and park the ring on a low
+# reference. The first edge frees it at the same time in every run, so the
+# divider's windows fall at the same times after its release.
+proc reference_grid {anchor period cycles {steps {}}} {
+    set first [expr {-int(floor(($anchor - 1e-9 - $period) / $period))}]
+    set edges [list 1e-9]
+    for {set index $first} {$index <= $cycles} {incr index} {
+        set shift 0.0
+        dict for {from amount} $steps {
+            if {$index >= $from} { set shift $amount }
+        }
+        lappend edges [expr {$anchor + $index * $period + $shift}]
+    }
+    return $edges
 }

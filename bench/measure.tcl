@@ -2,6 +2,7 @@
 
 namespace eval measure {
     namespace export read_table crossings periods ring_counts phase_errors lock_decision tone spur_dbc mean_power
+    namespace export between slope injected_period_errors window_misses select_margins
 }
 
 # Read an ngspice wrdata table
@@ -247,6 +248,97 @@ proc measure::mean_power {times currents supply start stop} {
         set energy [expr {$energy + 0.5 * ($ia + $ib) * ($b - $a)}]
     }
     return [expr {-$supply * $energy / ($stop - $start)}]
+}
+
+# Edges inside a time span, ends included
+proc measure::between {edges start stop} {
+    set result {}
+    foreach edge $edges {
+        if {$edge >= $start && $edge <= $stop} { lappend result $edge }
+    }
+    return $result
+}
+
+# Least-squares slope of values taken once a cycle, in units a cycle
+proc measure::slope {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "measure: a slope needs at least two values"
+    }
+    set mean_x [expr {($count - 1) / 2.0}]
+    set mean_y [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set sum_xy 0.0
+    set sum_xx 0.0
+    set index 0
+    foreach value $values {
+        set sum_xy [expr {$sum_xy + ($index - $mean_x) * ($value - $mean_y)}]
+        set sum_xx [expr {$sum_xx + ($index - $mean_x) ** 2}]
+        incr index
+    }
+    return [expr {$sum_xy / $sum_xx}]
+}
+
+# Period at the injected edge minus the mean of the other periods
+# The injected ring edge is the first ring edge at or after each reference
+# edge, and its period runs from the ring edge before it. Returns one value for
+# every reference cycle that holds exactly n ring edges with one edge before.
+proc measure::injected_period_errors {ref_edges ring_edges n} {
+    if {$n < 2} {
+        error "measure: a period error needs n of at least 2"
+    }
+    set result {}
+    foreach start [lrange $ref_edges 0 end-1] stop [lrange $ref_edges 1 end] {
+        set inside {}
+        set before {}
+        foreach edge $ring_edges {
+            if {$edge < $start} { set before $edge }
+            if {$edge >= $start && $edge < $stop} { lappend inside $edge }
+        }
+        if {[llength $inside] != $n || $before eq {}} continue
+        set cycle_periods [periods [concat [list $before] $inside]]
+        set others [lrange $cycle_periods 1 end]
+        lappend result [expr {[lindex $cycle_periods 0] - [::tcl::mathop::+ {*}$others] / double($n - 1)}]
+    }
+    return $result
+}
+
+# Edges at which a gate waveform is below its threshold
+# Counts the edges that fall outside every window of the gate.
+proc measure::window_misses {times gate edges threshold} {
+    set misses 0
+    foreach level [resample_at $times $gate $edges] {
+        if {$level < $threshold} { incr misses }
+    }
+    return $misses
+}
+
+# Margins of a select window around two edges
+# For each pair of edges (the ring's own edge and the reference edge of one
+# cycle), lead is the earlier edge minus the last opening before it, and lag
+# the first closing after the later edge minus that edge. Returns a list of
+# {lead lag} pairs, one for each cycle.
+proc measure::select_margins {opens closes first second} {
+    set result {}
+    foreach a $first b $second {
+        if {$a eq {} || $b eq {}} {
+            error "measure: select margins need edges in pairs"
+        }
+        set early [expr {min($a, $b)}]
+        set late [expr {max($a, $b)}]
+        set open {}
+        foreach time $opens {
+            if {$time < $early} { set open $time }
+        }
+        set close {}
+        foreach time $closes {
+            if {$time > $late} { set close $time; break }
+        }
+        if {$open eq {} || $close eq {}} {
+            error "measure: no select window around the edges at $early"
+        }
+        lappend result [list [expr {$early - $open}] [expr {$close - $late}]]
+    }
+    return $result
 }
 
 package provide measure 1.0

@@ -69,8 +69,29 @@ rail_hi tripped 30 mV early
 Bias pin near its limit
    The DAC's ibias pin sat at 0.36 V at ss, -40 C, close to the 0.3 V that tc_bias needs. A low-Vt diode raised it to 0.79 V.
 
+Binary tap tree settled slowly
+   A four-level tree on c0 to c3 met 4 kΩ, but half of its switches are always on, so about 5 pF of channel capacitance hung on the string and vint and full-scale settling was 23% slower. A two-level one-hot select (one switch per tap within a group of four, one switch per group carrying drive) keeps five switches on, halves the DAC's CPU and settles within 2% of the old decode on SAR-size steps.
+
+Lone PMOS near 0.9 V at ss cold
+   A PMOS-only path to the upper taps reached 4.26 kΩ at tap 8 at ss and -40 °C. NMOS devices in parallel on the paths to taps 8 and 9 bring it to 3.43 kΩ.
+
+Step-based resistance read low
+   The resistance taken from the 6 to 9 step can read low, because charge left on other switch nodes helps the step. The testbench now sweeps every code with an AC probe and fails above 4 kΩ or above 5 nA of leakage.
+
 Leakage read from drift
    Reading the leakage into vint from its drift on 20 pF stepped between 0 and -0.25 nA. The testbench holds vint with a source and reads the current instead.
+
+PFD and pump
+------------
+
+Lag overshoot at ss (open)
+   UP minus DN matches a leading reference within 0 to 28 ps, but overshoots a lagging one by 30 to 46 ps at tt and ff and by 46 to 64 ps at ss, so ``dn_lag_ok`` is 0 at ss in ``bench/pfd_cp.sp``. With aligned inputs DN is 13 to 21 ps longer than UP. Widening sel changes the aligned case only. A likely cause, not yet checked, is that the DN flip-flop enters reset from a lower q level than the UP flip-flop when fb leads, because the gated fb pulse ends and only a weak keeper holds q_dn.
+
+Leaner slip path not found
+   A latch that sets once t_ld has passed with exactly one output high, and clears when both are high before that, has a dead band of about 100 ps of phase error in which neither write finishes, so slip keeps its old value. A lean slip path still needs a regenerative sample on one clock edge, and the slip path keeps its 78 transistors for now.
+
+Testbench scripting
+   In an ngspice control block, ``<``, ``>`` and ``|`` are taken as redirection and pipe, ``compose`` reads ``a -b`` as a subtraction, and vectors made after a ``tran`` are lost when the next run's plot takes over. The testbench uses ``lt``, ``gt`` and ``or``, brackets negative values, and copies results into variables before ``destroy all``.
 
 Output buffer
 -------------
@@ -120,6 +141,9 @@ Slow starving bias
 Band plan short at ss cold
    The first plan topped out at 822 MHz at ss and -40 C, where the starved ring is threshold-limited. The band spread was widened.
 
+Select reached the mux after the ring's own edge
+   With injection on in the transistor cycles at tt, the select opened on the tap's rise reached the mux 10 to 120 ps after fb's own Nth edge, because the ring's fb edge reaches the mux about 200 ps ahead of ref. fb's edge passed, the mux then turned to the still-low reference, and the period at the injected edge came out about 180 ps long with a partial runt. The divider's mux_sel now spans the whole Nth ring cycle, and the ring opens its own select on fb's fall, while fb and ref are both low, and closes it on the tap's fall. The select gate and its matching dummy loads on the other ring nodes slowed the ring by about 8% at tt.
+
 Injection skew (open)
    With injection on at tt and 750 MHz, the ring's own fb edge arrives about 209 ps before ref at matched NAND gates, because the mux answers the slow starved fb edge early and the sharp ref edge late. By the plan's spur estimate that is near -16 dBc. The reference spur row stays pending until the mux or the reference path is matched.
 
@@ -142,7 +166,36 @@ Full transistor pull-in too long
    The whole pull-in on transistors needs about 220 reference cycles at 50 steps a ring cycle. A first attempt with behavioural PFD and pump was stopped after 30 minutes of CPU time, unfinished, so CI uses the two-run split.
 
 Time step too small in the transistor cycles
-   At 200 and then 100 steps a ring cycle, ngspice stopped at a pump edge with a time step too small on an internal source node of the pump's replica amplifier (tt at 25 ns, ss at 45 ns). The same pump ran the whole settling run at 50 steps a ring cycle, so the transistor cycles now run at 50 steps a ring cycle too. The pump's replica amplifier should be looked at when the pump is finished.
+   At 200 and then 100 steps a ring cycle, ngspice stopped at a pump edge with a time step too small on an internal source node of the pump's replica amplifier (tt at 25 ns, ss at 45 ns). The replica amplifier could give vrep only about one 10 µA tail while the pump steered 10 to 30 µA onto it, so vrep ran up to 137 mV away from vctrl and the idle input pair's tail node collapsed to millivolts. Each pair now drives vrep through 1:4 mirrors of 1 µm length, which keeps vrep within about 43 mV at every corner. The failure was not reproduced in a reduced deck, so the link is likely but unproven. The lock run of the transistor cycles now runs at 200 steps a ring cycle.
+
+Reference level moves the ring's period (open)
+   With injection off, the ring's period is 1.4% longer while the reference is high than while it is low, and each reference edge moves the next ring edge by 20 to 45 ps. The mux's idle reference branch switches its inner node onto n5 with the reference level. Moving the reference branch's select device to n5 removed the effect but made the injected path 300 to 700 ps slower than the fb path, a larger skew than the one it removed, so the mux was put back as it was. It stays open with the spur row.
+
+Reference driver in the bench too weak for a wider mux
+   With the reference devices of the mux doubled, the bench's two-inverter reference driver took 204 ps instead of 150 ps, and the ring in the core ran 3% slower than the ring bench's curve predicted. The mux change was dropped, and the transistor cycles now scale their search points by the ratio of the core's ring frequency to the ring bench's, measured in the alignment run.
+
+Search run outside the mux window
 
 Correction sign judged against the wrong pairing
-   The first check paired each divided edge with its nearest reference edge. After the divider's reset release the first divided edge lands 2.5 to 5 ns after a reference edge, and the PFD, which had set UP on an earlier reference edge, paired it with the next one instead, so the pump pulled vctrl down while the nearest-edge error said the ring lagged. The check now judges the correction against the ring's known 1% excess, and the count from the second divided period on, because the first runs from the reset release (23 ring cycles at tt).
+   The first check paired each divided edge with its nearest reference edge. After the divider's reset release the first divided edge lands 2.5 to 5 ns after a reference edge, and the PFD, which had set UP on an earlier reference edge, paired it with the next one instead, so the pump pulled vctrl down while the nearest-edge error said the ring lagged. That check also judged the correction against the ring's starting 1% excess, which the first transient could erase. The transistor cycles now start in lock with injection on, and each step cycle's correction is judged against that cycle's own phase error.
+
+Ring parked by the operating point
+   The mux select can come out of the operating point high, and with the reference low the mux then holds the ring still until the reference rises. Each transistor run had its own first reference edge, so the ring started at a different time in each and the divider's first window moved by 1.5 ns between the alignment run and the search runs. Every transistor-cycle run now gives the reference one edge at 1 ns, and the injection request rises at the divider's release, as the logic raises it.
+
+Reference placed late by its bench driver
+   The reference was placed on the first divided edge at its source, but the two bench inverters delay it by about 150 ps at the core pin, which used up the mux window's early margin. The alignment run now measures that delay and the reference is placed so that it reaches the core on the divided edge.
+
+Init file rewritten under a running deck
+   With the settling run and the transistor cycles started side by side, each start rewrote the run folder's ngspice init file, and the settling run read it while it was empty. It then ran without the kit's compatibility mode and stopped on a model check of a multi-finger device. The init file is now written once per run folder, by a rename.
+
+Divider released on a tap edge
+   The divider's reset synchroniser samples on the tap's fall. A release about 170 ps from that edge left reset a ring cycle earlier or later depending on the time step, so the lock run at 200 steps a ring cycle missed the window that the alignment run at 50 steps had found. Two alignment runs now release half a ring period apart, and the one whose release lies farther from a tap fall is used.
+
+Runs at different vint left reset at different counts
+   Search runs started at their own vint reached the divider's release with the ring's phase moved by up to 0.5 ns, which again moved the first window by a ring cycle. Every transistor-cycle run now starts at the lock voltage, exactly like the alignment run, and a charge pulse onto the filter after the first injected edge moves vint to the run's own point.
+
+UP held for a cycle after the PFD was enabled
+   In one step run the PFD was enabled while the vint step's transient had fb lagging the reference by about 160 ps. UP then stayed on for most of the next reference period, vctrl rose 130 mV and slip was set. The same enable with fb leading worked. The cause in the PFD has not been found, and the PFD is now enabled only once injection has held the ring for four cycles, with fb leading by about 70 ps. The case stays open with the PFD testbench.
+
+Search run outside the mux window
+   A search run started at the ring's own lock voltage lagged the reference, so the reference edge arrived before the mux window opened, the ring was never injected and its phase walked away by 150 ps a cycle. Both search runs now start fast, and a search run with a reference edge outside the mux window stops the bench.
