@@ -36,9 +36,10 @@ unit-test:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_preset.tcl
 
-# Unit tests, logic tests and the whole sign-off run
+# Unit tests, logic tests and the whole sign-off run of both configurations
 test: all unit-test logic-test cosim-check
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=1; \
+	  signoff run signoff/tc_ring.toml || status=1; exit $$status
 
 clean:
 	rm -rf build

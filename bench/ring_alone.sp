@@ -1,0 +1,247 @@
+* treeclock ring bench, ring alone
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include analog/tc_ring.spice
+.option method=trap klu
+
+* supply, control and band select
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vctl vctrl 0 0.9
+vb0 band0 0 0
+vb1 band1 0 0
+
+* bias from a bench sink at the 10 uA that tc_bias gives at tt
+ibias_src ibias 0 10u
+
+* reference held low, select held high for 0.5 ns to start the ring from a known state
+vref_src refd 0 0
+vsel_src seld 0 pwl(0 0 0.5n 0 0.55n {vdd})
+xrn ref refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp ref refd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn mux_sel seld vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp mux_sel seld vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_ref ref vss 8f
+cw_mux_sel mux_sel vss 3f
+
+xring vdd vss vctrl band0 band1 ref mux_sel fb tap out icp_ref ibias tc_ring
+cw_vctrl vctrl vss 5f
+
+* PFD input gate on fb, enable side open
+xfn1 fbg fb fbm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfn2 fbm vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfp1 fbg fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xfp2 fbg vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+cw_fb fb vss 3f
+cfbg fbg vss 2f
+
+* divider input on tap
+xtn tapg tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtp tapg tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+cw_tap tap vss 3f
+ctapg tapg vss 2f
+
+* divider clock, output buffer input and spare gate on out, about 15 fF
+xon1 og1 out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xop1 og1 out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xon2 og2 out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop2 og2 out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xon3 og3 out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xop3 og3 out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cw_out out vss 5f
+cog1 og1 vss 2f
+cog2 og2 vss 2f
+cog3 og3 vss 2f
+
+* charge pump reference diode on icp_ref
+vicp icpd icp_ref 0
+xcp icpd icpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_icp_ref icp_ref vss 3f
+
+.control
+set num_threads=1
+save fb vdd vicp#branch
+op
+let supply = v(vdd)
+set vs = "$&supply"
+let half = supply/2
+set vmid = "$&half"
+destroy $curplot
+
+* sweep bands and DAC taps
+setplot new
+set tab = $curplot
+let ftab = vector(64)
+let itab = vector(64)
+let vtab = vector(16)
+let bad = 0
+let fband = 0
+let b = 0
+while b < 4
+  let b0 = $vs*(b - 2*floor(b/2))
+  let b1 = $vs*floor(b/2)
+  alter vb0 dc = $&b0
+  alter vb1 dc = $&b1
+  let fprev = fband
+  let k = 0
+  while k < 16
+    let vtab[k] = (0.22 + k*0.56/15)*$vs
+    let vc = vtab[k]
+    alter vctl dc = $&vc
+
+    * The bias nodes need about 5e-6/f seconds (12 ns at most) to settle after the
+    * start, so the count begins there. Stop after four periods of the previous point,
+    * and retry at 40 ns on a miss.
+    let tdel = 12e-9
+    let tstop = 40e-9
+    if fprev > 0
+      let tdel = 5e-6/fprev
+      if tdel > 12e-9
+        let tdel = 12e-9
+      end
+      let tstop = tdel + 0.6e-9 + 4/(fprev*1e6)
+    end
+    set tdel = "$&tdel"
+    let freq = 0
+    let icp = 0
+    let try = 0
+    while try < 2
+      set tstop = "$&tstop"
+      tran 10p $tstop
+      let ta = -1
+      let tb = -1
+      let ia = 0
+      meas tran ta when v(fb)=$vmid rise=1 td=$tdel
+      meas tran tb when v(fb)=$vmid rise=4 td=$tdel
+      if ta > 0 and tb > ta
+        meas tran ia avg i(vicp) from=$&ta to=$&tb
+      end
+      let fx = 0
+      if ta > 0 and tb > ta
+        let fx = 3/(tb - ta)/1e6
+      end
+      let ix = ia*1e6
+      set fx = "$&fx"
+      set ix = "$&ix"
+      destroy $curplot
+      setplot $tab
+      let freq = $fx
+      let icp = $ix
+      if freq > 0
+        let try = 2
+      else
+        let tstop = 40e-9
+        set tdel = "12e-9"
+        let try = try + 1
+      end
+    end
+
+    let j = 16*b + k
+    let ftab[j] = freq
+    let itab[j] = icp
+    if freq <= 0 or icp <= 0
+      let bad = bad + 1
+    end
+    let fprev = freq
+    if k = 0
+      let fband = freq
+    end
+    echo "band $&b tap $&k vctrl $&vc f_mhz $&freq icp_ua $&icp"
+    let k = k + 1
+  end
+  let b = b + 1
+end
+
+* report band ends
+let fbot = vector(4)
+let ftop = vector(4)
+let b = 0
+while b < 4
+  let fbot[b] = ftab[16*b]
+  let ftop[b] = ftab[16*b + 15]
+  let b = b + 1
+end
+let f_low_mhz = fbot[0]
+let f_high_mhz = ftop[3]
+echo "f_low_mhz = $&f_low_mhz"
+echo "f_high_mhz = $&f_high_mhz"
+let f_b0_low_mhz = fbot[0]
+let f_b0_high_mhz = ftop[0]
+let f_b1_low_mhz = fbot[1]
+let f_b1_high_mhz = ftop[1]
+let f_b2_low_mhz = fbot[2]
+let f_b2_high_mhz = ftop[2]
+let f_b3_low_mhz = fbot[3]
+let f_b3_high_mhz = ftop[3]
+echo "f_b0_low_mhz = $&f_b0_low_mhz"
+echo "f_b0_high_mhz = $&f_b0_high_mhz"
+echo "f_b1_low_mhz = $&f_b1_low_mhz"
+echo "f_b1_high_mhz = $&f_b1_high_mhz"
+echo "f_b2_low_mhz = $&f_b2_low_mhz"
+echo "f_b2_high_mhz = $&f_b2_high_mhz"
+echo "f_b3_low_mhz = $&f_b3_low_mhz"
+echo "f_b3_high_mhz = $&f_b3_high_mhz"
+
+* report overlap of adjacent bands
+let band_ratio_min = 1e9
+let b = 0
+while b < 3
+  let overlap_pct = 0
+  let span = ftop[b] - fbot[b]
+  if span > 0
+    let overlap_pct = (ftop[b] - fbot[b+1])/span*100
+  end
+  echo "overlap_pct = $&overlap_pct"
+  let ratio = 0
+  if fbot[b+1] > 0
+    let ratio = ftop[b]/fbot[b+1]
+  end
+  if ratio < band_ratio_min
+    let band_ratio_min = ratio
+  end
+  let b = b + 1
+end
+echo "band_ratio_min = $&band_ratio_min"
+
+* report pump current times normalised gain between neighbouring taps
+let icp_kn_min_uav = 1e9
+let icp_kn_max_uav = 0
+let kn_min_per_v = 1e9
+let kn_max_per_v = 0
+let b = 0
+while b < 4
+  let k = 0
+  while k < 15
+    let j = 16*b + k
+    let product = 0
+    if ftab[j] > 0 and ftab[j+1] > 0
+      let kn = ln(ftab[j+1]/ftab[j])/(vtab[k+1] - vtab[k])
+      let product = kn*(itab[j] + itab[j+1])/2
+      if kn < kn_min_per_v
+        let kn_min_per_v = kn
+      end
+      if kn > kn_max_per_v
+        let kn_max_per_v = kn
+      end
+    end
+    if product < icp_kn_min_uav
+      let icp_kn_min_uav = product
+    end
+    if product > icp_kn_max_uav
+      let icp_kn_max_uav = product
+    end
+    let k = k + 1
+  end
+  let b = b + 1
+end
+echo "icp_kn_min_uav = $&icp_kn_min_uav"
+echo "icp_kn_max_uav = $&icp_kn_max_uav"
+echo "kn_min_per_v = $&kn_min_per_v"
+echo "kn_max_per_v = $&kn_max_per_v"
+let icp_low_ua = itab[0]
+let icp_high_ua = itab[15]
+echo "icp_low_ua = $&icp_low_ua"
+echo "icp_high_ua = $&icp_high_ua"
+echo "failed_points = $&bad"
+.endc
+.end

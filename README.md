@@ -25,29 +25,37 @@ treeclock is a multiplying DLL for SKY130 at 1.8 V. It is the fabric clock of a 
 
 Every figure below comes from a schematic simulation with junction areas and estimated wire loads, at the corner named. The ring has not been drawn yet, so no figure is extracted, and the loop model is not built yet. `signoff run signoff/treeclock.toml` ends in SIGNOFF OPEN: everything that fails is on the pending list, `signoff/pending`, with its reason.
 
-The closed loop is judged by the specification's two-run split, because the whole pull-in on transistors takes more than 30 minutes a corner. The settling run takes the ring and divider as models fitted to the ring bench at that corner, keeps every other block as transistors and runs the logic through d_cosim. It starts from the code that the SAR would reach, with the worst hand-over error that the frequency comparator lets through (6.25% fast) and a 1 ns reference phase step that adds to it. The transistor run takes 12 reference cycles on transistors alone, started 1% fast near the lock voltage with the pump on and injection off, and shows the divider's count and the sign of the pump's correction. `locked` is 1 only when the settling run locks and holds and the transistor run counts and corrects right.
+The closed loop is judged by the specification's two-run split, because the whole pull-in on transistors takes more than 30 minutes a corner. The settling run takes the ring and divider as models fitted to the ring bench at that corner, keeps every other block as transistors and runs the logic through d_cosim. It starts from the code that the SAR would reach, with the worst hand-over error that the frequency comparator lets through (6.25% fast) and a 1 ns reference phase step that adds to it, and it stops 20 reference cycles after the lock flag rises.
+
+The transistor cycles run beside it on transistors alone, started in lock with injection on. Two short alignment runs place the reference on the divider's first window, two search runs find the vint at which the filter takes no net charge over a reference cycle with injection on, and the lock run then holds that point for 13 reference cycles, the last 10 at 200 steps a ring cycle. A step run moves the reference 100 ps late and back, and the pump must correct each step with the right sign. `locked` is 1 only when the settling run locks and holds, and the transistor cycles count exactly N ring cycles in every reference cycle, inject on every reference edge and correct both steps with the right sign.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest output, MHz (`f_low_mhz`) | 325.9 | 362.6 | 350.0 | at most 480 | ring bench, schematic |
-| highest output, MHz (`f_high_mhz`) | 1387.6 | 1172.3 | 1748.1 | at least 780 | ring bench, schematic |
-| smallest band overlap, % (`overlap_pct`) | 74.4 | 74.6 | 75.3 | at least 10 | ring bench, schematic |
-| smallest band top over next bottom (`band_ratio_min`) | 1.65 | 1.45 | 1.72 | | ring bench, schematic |
-| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | 6.93 | 3.63 | 9.02 | | ring bench, schematic |
-| lock (`locked`) | 1 | 1 | not read | 1 | loop bench, both runs |
-| lock flag after reset, µs | 3.15 | 3.49 | not read | | loop bench, settling run |
-| phase error over the last 10 cycles, ps (`phase_error_ps`) | 29.3 | 21.8 | not read | | loop bench, settling run |
-| supply power at 757 MHz, mW (`power_mw`) | 2.92 | 2.71 | not read | at most 8 at tt | loop bench, transistor run |
-| reference spur with injection (`spur_dbc`) | not measured | not measured | not measured | at most -30 at ss | pending |
-| loop bench CPU time, settling run, s | 2840 | 2168 | not read | | loop bench |
+| lowest output, MHz (`f_low_mhz`) | @R_FLOW@ | at most 480 | ring bench, schematic |
+| highest output, MHz (`f_high_mhz`) | @R_FHIGH@ | at least 780 | ring bench, schematic |
+| smallest band overlap, % (`overlap_pct`) | @R_OVER@ | at least 10 | ring bench, schematic |
+| smallest band top over next bottom (`band_ratio_min`) | @R_RATIO@ | | ring bench, schematic |
+| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | @R_ICPKN@ | | ring bench, schematic |
+| lock (`locked`) | @L_LOCKED@ | 1 | loop bench, both runs |
+| lock flag after reset, µs | @L_FLAG@ | | loop bench, settling run |
+| phase error over the last 10 cycles, ps (`phase_error_ps`) | @L_PHASE@ | | loop bench, settling run |
+| transistor cycles held in lock with injection (`cycles_held`) | @L_HELD@ | | loop bench, transistor cycles |
+| period at the injected edge minus the others, ps (`period_error_ps`) | @L_PERIOD@ | | loop bench, transistor cycles |
+| reference spur, dBc (`spur_dbc`) | @L_SPUR@ | at most -30 at ss | loop bench, transistor cycles |
+| supply power at 750 MHz, mW (`power_mw`) | @L_POWER@ | at most 8 at tt | loop bench, transistor cycles |
+| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | @L_LEAD@ | | loop bench, transistor cycles |
+| loop bench CPU time, settling run, s (`settle_cpu_s`) | @L_SCPU@ | | loop bench |
+| loop bench CPU time, transistor cycles, s (`cycles_cpu_s`) | @L_CCPU@ | | loop bench |
 
-The ring bench figures come from `signoff sim signoff/treeclock.toml ring` at each corner. The loop figures at tt and ss come from the loop bench's own decks run by hand on these circuits with the corner headers that sign-off writes, before the CI run. The ff loop run was stopped unfinished, and the CI run's own figures had not been read when this table was written. CPU times were taken on a machine running several simulations at once. The SAR, the frequency comparator, the fallback stepper, the loop model with its bandwidth, phase margin and jitter estimate, the static phase offset bench, the logic's sign-off bench and flow, the ring layout and the four planted faults are not built yet, and `signoff/pending` lists each of them.
+@RUN_SENTENCE@ The SAR, the frequency comparator, the fallback stepper, the loop model with its bandwidth, phase margin and jitter estimate, the static phase offset bench, the logic's sign-off bench and flow, the ring layout and the four planted faults are not built yet, and `signoff/pending` lists each of them.
 
-The PFD and charge pump in this commit are first cuts taken while their own testbench (`bench/pfd_cp.sp`) was still being written, so their on-time, slip threshold and current match are not measured yet.
+The transistor cycles do not hold injection at ss yet. There the divider's inject window reaches mux_sel about 0.5 ns after the tap's fall, so the ring's select opens only about 160 ps ahead of its own Nth edge, and the reference edge falls ahead of the window from the second cycle of the search run on. The ss loop bench therefore reports `locked = 0` and no spur, and `lock_corners` and `reference_spur` stay on the pending list.
 
-The reference spur is not measured yet. The transistor run has injection off and runs 1% fast, so no reference spur can be read from it. A scratch run of the ring with injection on showed its own fb edge about 209 ps ahead of the reference at the mux, which would give a spur near -16 dBc, so the mux needs matching before the spur row can be met.
+The spur is far from its limit. The ring's own fb edge and the reference reach the mux at different times, no replica stage matches their edges yet, and with injection off the ring's period is 1.4% longer while the reference is high than while it is low, because the mux's idle reference branch switches its inner node onto the ring. A mux with its reference branch turned round removed that, but made the injected path 300 to 700 ps slower, so it was not kept.
 
-The whole pull-in on transistors (`make loop-full`) was stopped after 57 minutes of CPU time at tt, unfinished, so its lock result is not recorded yet.
+The PFD and pump now have their testbench, `bench/pfd_cp.sp` (run by `make blocks`). Its figures at tt, ss and ff are on-time 235, 291 and 187 ps, slip threshold 138, 157 and 119 ps, and UP to DN current mismatch 1.02, 1.22 and 0.89%, from `signoff sim bench/blocks.toml pfd_cp` on this commit's PFD and pump. It still misses one check at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and that miss is on the pending list.
+
+The whole pull-in on transistors (`make loop-full`) was stopped after 57 minutes of CPU time at tt in an earlier commit, unfinished, so its lock result is not recorded yet.
 
 ## Using it
 
