@@ -220,7 +220,9 @@ proc transistor_cycles {work header netlist root vdd n code curve} {
     # The lock run gives the count, the period error at the injected edge, the
     # spur and the power at 200 steps a ring cycle over its last 10 cycles,
     # from the first cycle after the PFD's first. The step run moves the
-    # reference 100 ps late at cycle 5 and back at cycle 9.
+    # reference 100 ps late at cycle 5 and back at cycle 9, also at 200 steps
+    # a ring cycle, because at 50 its ring settled about 150 ps later against
+    # the reference than the lock run's did at the same vint.
     set cycles 13
     set edges [reference_grid $anchor $period $cycles]
     spice_start $work inject [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges $release \
@@ -228,7 +230,7 @@ proc transistor_cycles {work header netlist root vdd n code curve} {
     set step_cycles 12
     set step_edges [reference_grid $anchor $period $step_cycles [dict create 5 100e-12 9 0.0]]
     spice_start $work steps [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $step_edges $release \
-        $pfd_on 1 [expr {$anchor + $step_cycles * $period + 1e-9}] 50 steps $step $step_time]
+        $pfd_on 1 [expr {$anchor + $step_cycles * $period + 1e-9}] 200 steps $step $step_time]
     set cpu [expr {$cpu + [analysis_seconds [spice_wait $work inject]]}]
     set cpu [expr {$cpu + [analysis_seconds [spice_wait $work steps]]}]
 

@@ -174,6 +174,9 @@ Reference level moves the ring's period (open)
 Reference driver in the bench too weak for a wider mux
    With the reference devices of the mux doubled, the bench's two-inverter reference driver took 204 ps instead of 150 ps, and the ring in the core ran 3% slower than the ring bench's curve predicted. The mux change was dropped, and the transistor cycles now scale their search points by the ratio of the core's ring frequency to the ring bench's, measured in the alignment run.
 
+Step run at 50 steps a ring cycle
+   In the CI run of the first injected transistor cycles, the step run at 50 steps a ring cycle settled with fb about 150 ps later against the reference than the lock run at 200 steps did at the same vint. With fb lagging by about 180 ps the PFD then kept UP on for most of a reference period, as in the enable case above, and the step checks failed at tt. The step run now runs at 200 steps a ring cycle too.
+
 Search run outside the mux window
 
 Correction sign judged against the wrong pairing
@@ -196,6 +199,9 @@ Runs at different vint left reset at different counts
 
 UP held for a cycle after the PFD was enabled
    In one step run the PFD was enabled while the vint step's transient had fb lagging the reference by about 160 ps. UP then stayed on for most of the next reference period, vctrl rose 130 mV and slip was set. The same enable with fb leading worked. The cause in the PFD has not been found, and the PFD is now enabled only once injection has held the ring for four cycles, with fb leading by about 70 ps. The case stays open with the PFD testbench.
+
+Step run at 50 steps a ring cycle
+   In the CI run of the first injected transistor cycles, the step run at 50 steps a ring cycle settled with fb about 150 ps later against the reference than the lock run at 200 steps did at the same vint. With fb lagging by about 180 ps the PFD then kept UP on for most of a reference period, as in the enable case above, and the step checks failed at tt. The step run now runs at 200 steps a ring cycle too.
 
 Search run outside the mux window
    A search run started at the ring's own lock voltage lagged the reference, so the reference edge arrived before the mux window opened, the ring was never injected and its phase walked away by 150 ps a cycle. Both search runs now start fast, and a search run with a reference edge outside the mux window stops the bench.

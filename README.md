@@ -53,6 +53,8 @@ The transistor cycles do not hold injection at ss yet. There the divider's injec
 
 The spur is far from its limit. The ring's own fb edge and the reference reach the mux at different times, no replica stage matches their edges yet, and with injection off the ring's period is 1.4% longer while the reference is high than while it is low, because the mux's idle reference branch switches its inner node onto the ring. A mux with its reference branch turned round removed that, but made the injected path 300 to 700 ps slower, so it was not kept.
 
+The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, with its ring bench on tc_ring alone (`bench/ring_alone.sp`, bias from a bench current). Its layout key is empty until the ring is drawn, so DRC, LVS and extraction are only noted, and its `range_high` row stays pending although the schematic ring reaches 1107 MHz at ss.
+
 The PFD and pump now have their testbench, `bench/pfd_cp.sp` (run by `make blocks`). Its figures at tt, ss and ff are on-time 235, 291 and 187 ps, slip threshold 138, 157 and 119 ps, and UP to DN current mismatch 1.02, 1.22 and 0.89%, from `signoff sim bench/blocks.toml pfd_cp` on this commit's PFD and pump. It still misses one check at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and that miss is on the pending list.
 
 The whole pull-in on transistors (`make loop-full`) was stopped after 57 minutes of CPU time at tt in an earlier commit, unfinished, so its lock result is not recorded yet.
@@ -65,9 +67,9 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, O
 |---|---|
 | `make` | builds the logic's d_cosim library and the Verilog-A ring model |
 | `make loop` | runs the closed transistor loop at the typical corner and prints its figures |
-| `make test` | runs the unit and logic tests and then `signoff run signoff/treeclock.toml`, whole (this is what CI runs) |
+| `make test` | runs the unit and logic tests and then `signoff run` whole on `signoff/treeclock.toml` and `signoff/tc_ring.toml` (this is what CI runs) |
 | `make ring` | runs the ring bench at the typical, slow and fast corners |
-| `make blocks` | runs the block testbenches (bias, DAC, output buffer and divider) at every corner through `bench/blocks.toml`, outside sign-off |
+| `make blocks` | runs the block testbenches (bias, DAC, output buffer, divider, PFD and pump) at every corner through `bench/blocks.toml`, outside sign-off |
 | `make loop-full` | runs the whole pull-in on transistors at the typical corner, with both signs of the reference phase step (slow, over an hour) |
 
 ## Repository
