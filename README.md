@@ -31,25 +31,25 @@ The transistor cycles run beside it on transistors alone, started in lock with i
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest output, MHz (`f_low_mhz`) | @R_FLOW@ | at most 480 | ring bench, schematic |
-| highest output, MHz (`f_high_mhz`) | @R_FHIGH@ | at least 780 | ring bench, schematic |
-| smallest band overlap, % (`overlap_pct`) | @R_OVER@ | at least 10 | ring bench, schematic |
-| smallest band top over next bottom (`band_ratio_min`) | @R_RATIO@ | | ring bench, schematic |
-| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | @R_ICPKN@ | | ring bench, schematic |
-| lock (`locked`) | @L_LOCKED@ | 1 | loop bench, both runs |
-| lock flag after reset, µs | @L_FLAG@ | | loop bench, settling run |
-| phase error over the last 10 cycles, ps (`phase_error_ps`) | @L_PHASE@ | | loop bench, settling run |
-| transistor cycles held in lock with injection (`cycles_held`) | @L_HELD@ | | loop bench, transistor cycles |
-| period at the injected edge minus the others, ps (`period_error_ps`) | @L_PERIOD@ | | loop bench, transistor cycles |
-| reference spur, dBc (`spur_dbc`) | @L_SPUR@ | at most -30 at ss | loop bench, transistor cycles |
-| supply power at 750 MHz, mW (`power_mw`) | @L_POWER@ | at most 8 at tt | loop bench, transistor cycles |
-| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | @L_LEAD@ | | loop bench, transistor cycles |
-| loop bench CPU time, settling run, s (`settle_cpu_s`) | @L_SCPU@ | | loop bench |
-| loop bench CPU time, transistor cycles, s (`cycles_cpu_s`) | @L_CCPU@ | | loop bench |
+| lowest output, MHz (`f_low_mhz`) | 283.8 | 291.2 | 309.9 | at most 480 | ring bench, schematic |
+| highest output, MHz (`f_high_mhz`) | 1314.4 | 1110.0 | 1654.6 | at least 780 | ring bench, schematic |
+| smallest band overlap, % (`overlap_pct`) | 75.3 | 73.6 | 75.9 | at least 10 | ring bench, schematic |
+| smallest band top over next bottom (`band_ratio_min`) | 1.70 | 1.57 | 1.77 | | ring bench, schematic |
+| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | 7.36 | 4.15 | 9.55 | | ring bench, schematic |
+| lock (`locked`) | 1 | 0 | 0 | 1 | loop bench, both runs |
+| lock flag after reset, µs | 3.33 | 3.75 | 2.85 | | loop bench, settling run |
+| phase error over the last 10 cycles, ps (`phase_error_ps`) | 11.9 | 6.2 | 18.6 | | loop bench, settling run |
+| transistor cycles held in lock with injection (`cycles_held`) | 1 | 0 | 1 | | loop bench, transistor cycles |
+| period at the injected edge minus the others, ps (`period_error_ps`) | -97.2 | not printed | 3599.2 | | loop bench, transistor cycles |
+| reference spur, dBc (`spur_dbc`) | -14.2 | not printed | -0.4 | at most -30 at ss | loop bench, transistor cycles |
+| supply power at 750 MHz, mW (`power_mw`) | 2.93 | not printed | 3.34 | at most 8 at tt | loop bench, transistor cycles |
+| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 262 | not printed | 219 | | loop bench, transistor cycles |
+| loop bench CPU time, settling run, s (`settle_cpu_s`) | 3483 | 3069 | 3332 | | loop bench |
+| loop bench CPU time, transistor cycles, s (`cycles_cpu_s`) | 2888 | not printed | 3056 | | loop bench |
 
-@RUN_SENTENCE@ The SAR, the frequency comparator, the fallback stepper, the loop model with its bandwidth, phase margin and jitter estimate, the static phase offset bench, the logic's sign-off bench and flow, the ring layout and the four planted faults are not built yet, and `signoff/pending` lists each of them.
+Every figure in the table comes from the clean-clone run of `.ci/run` on commit f0dfcf6 (ring bench and loop bench inside `signoff run signoff/treeclock.toml`), which ended in SIGNOFF OPEN with `lock_typical` met. The ff transistor-cycle figures come from a lock run that held a wrong PFD pairing, so its period error and spur say nothing of the injection at ff. The SAR, the frequency comparator, the fallback stepper, the loop model with its bandwidth, phase margin and jitter estimate, the static phase offset bench, the logic's sign-off bench and flow, the ring layout and the four planted faults are not built yet, and `signoff/pending` lists each of them.
 
-The transistor cycles do not hold injection at ss yet. There the divider's inject window reaches mux_sel about 0.5 ns after the tap's fall, so the ring's select opens only about 160 ps ahead of its own Nth edge, and the reference edge falls ahead of the window from the second cycle of the search run on. The ss loop bench therefore reports `locked = 0` and no spur, and `lock_corners` and `reference_spur` stay on the pending list.
+The transistor cycles hold lock with injection at tt only. At ss the divider's inject window reaches mux_sel about 0.5 ns after the tap's fall, so the ring's select opens only about 160 ps ahead of its own Nth edge, and the reference edge falls ahead of the window from the second cycle of the search run on, so the ss loop bench reports `locked = 0` and no spur. At ff the lock run counts 15 ring cycles in every reference cycle, but the PFD holds a wrong pairing from its first comparison and the step run's corrections come out with the wrong sign. The PFD once kept UP on for most of a reference period after seeing fb lag by about 160 ps at tt too, and that is the likely start. `lock_corners` and `reference_spur` stay on the pending list.
 
 The spur is far from its limit. The ring's own fb edge and the reference reach the mux at different times, no replica stage matches their edges yet, and with injection off the ring's period is 1.4% longer while the reference is high than while it is low, because the mux's idle reference branch switches its inner node onto the ring. A mux with its reference branch turned round removed that, but made the injected path 300 to 700 ps slower, so it was not kept.
 
