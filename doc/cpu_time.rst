@@ -1,7 +1,7 @@
 Bench CPU time
 ==============
 
-The table gives the CPU time of each loop bench run at each corner, as ngspice reports it (its total analysis time), from the clean-clone run of ``.ci/run`` on commit f0dfcf6 with an empty HOME on this 8-core machine. That run started at 06:02 and took about 67 minutes of wall time in all. Every run of a corner shares the machine with the other corners' runs, so the times are those of a loaded machine.
+The table gives the CPU time of each loop bench run at each corner, as ngspice reports it (its total analysis time), from the clean-clone run of ``.ci/run`` on commit f0dfcf6 with an empty HOME on this 8-core machine. That run started at 06:02 and took 64 minutes of wall time in all. Every run of a corner shares the machine with the other corners' runs, so the times are those of a loaded machine.
 
 .. list-table::
    :header-rows: 1
