@@ -1,5 +1,5 @@
 tc_bias start-up, output currents and compliance
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/tc_bias.spice
 
 .option method=trap

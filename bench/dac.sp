@@ -1,5 +1,5 @@
 tc_dac taps, settling, hold leakage and rail comparators
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/tc_dac.spice
 
 .option method=trap

@@ -1,5 +1,5 @@
 * treeclock divider testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/tc_div.spice
 
 .option method=trap

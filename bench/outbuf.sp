@@ -1,5 +1,5 @@
 tc_outbuf glitch-free enable, edges and power at 750 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/tc_outbuf.spice
 
 .option method=trap

@@ -1,6 +1,6 @@
 * treeclock ring bench, ring alone
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include analog/tc_ring.spice
 .option method=trap klu
 
