@@ -1,7 +1,7 @@
 Bench CPU time
 ==============
 
-The table gives the CPU time of each loop bench run at each corner, as ngspice reports it (its total analysis time), from the clean-clone run of ``.ci/run`` on commit f0dfcf6 with an empty HOME on this 8-core machine. That run started at 06:02 and took 64 minutes of wall time in all. Every run of a corner shares the machine with the other corners' runs, so the times are those of a loaded machine.
+The table gives the CPU time of each loop bench run at each corner, as ngspice reports it (its total analysis time), from the clean-clone run of ``.ci/run`` on commit 0df6a68 with an empty HOME on this 8-core machine. That run started at 11:43 and took 51 minutes of wall time in all. The earlier clean-clone run on commit f0dfcf6, with the same circuits and benches, took 64 minutes and 3069 to 3483 s for its settling runs, so the times move by about a fifth with the machine's other load. Every run of a corner shares the machine with the other corners' runs, so the times are those of a loaded machine.
 
 .. list-table::
    :header-rows: 1
@@ -11,29 +11,29 @@ The table gives the CPU time of each loop bench run at each corner, as ngspice r
      - ss, s
      - ff, s
    * - ring bench inside the loop bench
-     - 191
-     - 188
-     - 172
+     - 198
+     - 193
+     - 200
    * - two alignment runs, side by side
-     - 86 + 83
-     - 78 + 76
-     - 85 + 88
+     - 84 + 85
+     - 81 + 79
+     - 96 + 95
    * - two search runs, side by side
-     - 290 + 294
-     - 282, then stopped
-     - 335 + 342
+     - 273 + 261
+     - 242 + 255
+     - 283 + 284
    * - lock run, 200 steps a ring cycle
-     - 1088
+     - 885
      - not run
-     - 1126
+     - 953
    * - step run, 200 steps a ring cycle, beside the lock run
-     - 1048
+     - 859
      - not run
-     - 1079
+     - 858
    * - settling run, beside the transistor cycles
-     - 3483
-     - 3069
-     - 3332
+     - 2687
+     - 2457
+     - 2702
 
 The loop bench's wall time is set by its settling run, which runs beside the transistor cycles from the start. The settling run still exceeds the 20-minute budget of the plan, and the CI run exceeds its 45-minute aim. The PFD's slip path, about a third of the settling run's CPU, is not leaner yet. The DAC decode is, and a 1 µs transient of the DAC alone now takes 138 s against 283 s before, run side by side at tt.
 

@@ -44,10 +44,10 @@ The transistor cycles run beside it on transistors alone, started in lock with i
 | reference spur, dBc (`spur_dbc`) | -14.2 | not printed | -0.4 | at most -30 at ss | loop bench, transistor cycles |
 | supply power at 750 MHz, mW (`power_mw`) | 2.93 | not printed | 3.34 | at most 8 at tt | loop bench, transistor cycles |
 | select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 262 | not printed | 219 | | loop bench, transistor cycles |
-| loop bench CPU time, settling run, s (`settle_cpu_s`) | 3483 | 3069 | 3332 | | loop bench |
-| loop bench CPU time, transistor cycles, s (`cycles_cpu_s`) | 2888 | not printed | 3056 | | loop bench |
+| loop bench CPU time, settling run, s (`settle_cpu_s`) | 2687 | 2457 | 2702 | | loop bench |
+| loop bench CPU time, transistor cycles, s (`cycles_cpu_s`) | 2447 | not printed | 2569 | | loop bench |
 
-Every figure in the table comes from the clean-clone run of `.ci/run` on commit f0dfcf6 (ring bench and loop bench inside `signoff run signoff/treeclock.toml`), which ended in SIGNOFF OPEN with `lock_typical` met. The ff transistor-cycle figures come from a lock run that held a wrong PFD pairing, so its period error and spur say nothing of the injection at ff. The SAR, the frequency comparator, the fallback stepper, the loop model with its bandwidth, phase margin and jitter estimate, the static phase offset bench, the logic's sign-off bench and flow, the ring layout and the four planted faults are not built yet, and `signoff/pending` lists each of them.
+Every figure in the table comes from the clean-clone run of `.ci/run` on commit 0df6a68 (ring bench and loop bench inside `signoff run signoff/treeclock.toml`), which ended in SIGNOFF OPEN with `lock_typical` met. The ff transistor-cycle figures come from a lock run that held a wrong PFD pairing, so its period error and spur say nothing of the injection at ff. The SAR, the frequency comparator, the fallback stepper, the loop model with its bandwidth, phase margin and jitter estimate, the static phase offset bench, the logic's sign-off bench and flow, the ring layout and the four planted faults are not built yet, and `signoff/pending` lists each of them.
 
 The transistor cycles hold lock with injection at tt only. At ss the divider's inject window reaches mux_sel about 0.5 ns after the tap's fall, so the ring's select opens only about 160 ps ahead of its own Nth edge, and the reference edge falls ahead of the window from the second cycle of the search run on, so the ss loop bench reports `locked = 0` and no spur. At ff the lock run counts 15 ring cycles in every reference cycle, but the PFD holds a wrong pairing from its first comparison and the step run's corrections come out with the wrong sign. The PFD once kept UP on for most of a reference period after seeing fb lag by about 160 ps at tt too, and that is the likely start. `lock_corners` and `reference_spur` stay on the pending list.
 
