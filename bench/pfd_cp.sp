@@ -108,7 +108,7 @@ while index lt length(phases)
   tran 5p $&stop 0 6.67p
   rusage time
 
-  * time the pulses of the second cycle and read slip after both samples
+  * time the pulses of the second cycle and read slip after each cycle's later edge
   let up_rise = -1
   let up_fall = -1
   let dn_rise = -1
@@ -121,8 +121,14 @@ while index lt length(phases)
   meas tran up_fall when v(up)=half fall=1 from=up_rise
   meas tran dn_rise when v(dn)=half rise=1 from=24n
   meas tran dn_fall when v(dn)=half fall=1 from=dn_rise
-  meas tran slip_first find v(slip) at=19n
-  meas tran slip_second find v(slip) at=39n
+  let late = 20e-9
+  if ph gt 0
+    let late = 20e-9 + ph
+  end
+  let first_read = late + 2n
+  let second_read = late + 21.5n
+  meas tran slip_first find v(slip) at=first_read
+  meas tran slip_second find v(slip) at=second_read
   meas tran ref_pin when v(ref)=half rise=2
   let from = ref_pin - 0.5n
   meas tran fb_pin when v(fb)=half rise=1 from=from
@@ -136,7 +142,7 @@ while index lt length(phases)
   set fb_pin = "$&fb_pin"
   destroy all
 
-  if $up_rise lt 0 or $up_fall lt 0 or $dn_rise lt 0 or $dn_fall lt 0 or $slip_first lt 0 or $slip_second lt 0 or $ref_pin lt 0 or $fb_pin lt 0
+  if $up_rise lt 0 or $up_fall lt 0 or $dn_rise lt 0 or $dn_fall lt 0 or $slip_first lt -0.5 or $slip_second lt -0.5 or $ref_pin lt 0 or $fb_pin lt 0
     echo "Error: pfd_cp: the phase $&ph run was not read"
     let failed = failed + 1
   end
