@@ -10,7 +10,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
 
-.PHONY: cosim-lib cosim-check logic-test
+.PHONY: cosim-lib cosim-check logic-test fc-test
 
 cosim-lib: $(RTL_COSIM_LIB)
 
@@ -44,3 +44,10 @@ logic-test:
 	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_logic_reset_tb.vvp $(RTL_SOURCES) \
 	  $(RTL_ROOT)/tb/tc_logic_reset_tb.sv
 	$(VVP) -n $(RTL_BUILD)/tc_logic_reset_tb.vvp
+
+# Frequency comparator alone
+fc-test:
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_fc_tb.vvp $(RTL_ROOT)/rtl/tc_sync.sv $(RTL_ROOT)/rtl/tc_fc.sv \
+	  $(RTL_ROOT)/tb/tc_fc_tb.sv
+	$(VVP) -n $(RTL_BUILD)/tc_fc_tb.vvp
