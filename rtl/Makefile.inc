@@ -10,7 +10,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
 
-.PHONY: cosim-lib cosim-check logic-test fc-test
+.PHONY: cosim-lib cosim-check logic-test fc-test sar-test
 
 cosim-lib: $(RTL_COSIM_LIB)
 
@@ -51,3 +51,9 @@ fc-test:
 	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_fc_tb.vvp $(RTL_ROOT)/rtl/tc_sync.sv $(RTL_ROOT)/rtl/tc_fc.sv \
 	  $(RTL_ROOT)/tb/tc_fc_tb.sv
 	$(VVP) -n $(RTL_BUILD)/tc_fc_tb.vvp
+
+# SAR search alone
+sar-test:
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_sar_tb.vvp $(RTL_ROOT)/rtl/tc_sar.sv $(RTL_ROOT)/tb/tc_sar_tb.sv
+	$(VVP) -n $(RTL_BUILD)/tc_sar_tb.vvp

@@ -108,6 +108,7 @@ module tc_fc_tb;
 
     $display("failures = %0d", failed);
     $display("tc_fc_tb: %0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "tc_fc_tb failed");
     $finish(0);
   end
 
