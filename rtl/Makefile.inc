@@ -10,7 +10,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
 
-.PHONY: cosim-lib cosim-check logic-test fc-test sar-test
+.PHONY: cosim-lib cosim-check logic-test fc-test sar-test fallback-test
 
 cosim-lib: $(RTL_COSIM_LIB)
 
@@ -57,3 +57,10 @@ sar-test:
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_sar_tb.vvp $(RTL_ROOT)/rtl/tc_sar.sv $(RTL_ROOT)/tb/tc_sar_tb.sv
 	$(VVP) -n $(RTL_BUILD)/tc_sar_tb.vvp
+
+# Fallback stepper alone
+fallback-test:
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_fallback_tb.vvp $(RTL_ROOT)/rtl/tc_fallback.sv \
+	  $(RTL_ROOT)/tb/tc_fallback_tb.sv
+	$(VVP) -n $(RTL_BUILD)/tc_fallback_tb.vvp
