@@ -37,7 +37,7 @@ cosim-check: $(RTL_COSIM_LIB) $(RTL_ORDER_LIB)
 	cd $(RTL_BUILD) && $(NGSPICE) -b $(RTL_ROOT)/tests/cases/cosim_order.sp
 	cd $(RTL_BUILD) && $(NGSPICE) -b $(RTL_ROOT)/tests/cases/cosim_order_logic.sp
 
-logic-test:
+logic-test: fc-test sar-test fallback-test
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_logic_tb.vvp $(RTL_SOURCES) $(RTL_ROOT)/tb/tc_logic_tb.sv
 	$(VVP) -n $(RTL_BUILD)/tc_logic_tb.vvp

@@ -31,7 +31,6 @@ module tc_logic (
     output logic       dac_en
 );
 
-  localparam logic [1:0] MODE_FALLBACK = 2'd1;
   localparam logic [1:0] MODE_MANUAL = 2'd2;
 
   logic       rst_ref_n;
@@ -47,23 +46,24 @@ module tc_logic (
   logic       lock_count_enable;
   logic       lock_loss_enable;
   logic       seq_drive;
-  logic       seq_out_of_range;
-  logic       rail_hi_held;
-  logic       rail_lo_held;
   logic       fc_start;
   logic       fc_wide;
   logic       fc_done;
   logic       fc_higher;
   logic       fc_lower;
   logic       fc_timeout;
+  logic       sar_start;
   logic       sar_busy;
   logic       sar_drive;
   logic [5:0] sar_code;
   logic       sar_done;
   logic       sar_out_of_range;
-  logic       step_busy;
+  logic       step_start;
+  logic       step;
+  logic       step_up;
+  logic       step_refused;
   logic [5:0] step_code;
-  logic       step_out_of_range;
+  logic       lock_dropped;
   logic [5:0] code;
 
   // Release reset in step with the reference
@@ -95,7 +95,7 @@ module tc_logic (
       .rdata       (rdata),
       .n_strap     (n_strap),
       .locked      (locked),
-      .lock_lost   (lock_lost),
+      .lock_lost   (lock_dropped),
       .out_of_range(out_of_range),
       .calibrating (calibrating),
       .injecting   (injecting),
@@ -128,6 +128,9 @@ module tc_logic (
       .rail_lo          (rail_lo_sync),
       .lock_clean       (lock_clean),
       .lock_lost        (lock_lost),
+      .sar_done         (sar_done),
+      .sar_out_of_range (sar_out_of_range),
+      .step_refused     (step_refused),
       .lock_count_enable(lock_count_enable),
       .lock_loss_enable (lock_loss_enable),
       .drive            (seq_drive),
@@ -136,9 +139,13 @@ module tc_logic (
       .inj_req          (inj_req),
       .oe_req           (oe_req),
       .locked           (locked),
-      .rail_hi_held     (rail_hi_held),
-      .rail_lo_held     (rail_lo_held),
-      .out_of_range     (seq_out_of_range)
+      .sar_start        (sar_start),
+      .step_start       (step_start),
+      .step             (step),
+      .step_up          (step_up),
+      .calibrating      (calibrating),
+      .lock_dropped     (lock_dropped),
+      .out_of_range     (out_of_range)
   );
 
   // divclk skips the synchronisers because the comparator counts it in its own domain and
@@ -155,11 +162,11 @@ module tc_logic (
       .timeout(fc_timeout)
   );
 
-  // Start neither search, so SAR and fallback modes stay idle
   tc_sar sar (
       .clk         (clk),
       .rst_n       (rst_ref_n),
-      .start       (1'b0),
+      .start       (sar_start),
+      .cancel      (restart),
       .busy        (sar_busy),
       .drive       (sar_drive),
       .fc_start    (fc_start),
@@ -176,32 +183,26 @@ module tc_logic (
   tc_fallback stepper (
       .clk         (clk),
       .rst_n       (rst_ref_n),
-      .start       (1'b0),
+      .start       (step_start),
       .load        (sar_done),
       .load_code   (sar_code),
-      .rail_hi     (rail_hi_held),
-      .rail_lo     (rail_lo_held),
-      .busy        (step_busy),
-      .step        (),
+      .step        (step),
+      .up          (step_up),
+      .refused     (step_refused),
       .code        (step_code),
-      .out_of_range(step_out_of_range)
+      .out_of_range()
   );
 
-  // Pick the code in use
+  // Show the trial code during a search and the held code otherwise
   always_comb
-    case (mode)
-      MODE_MANUAL:   code = {manual_band, manual_dac};
-      MODE_FALLBACK: code = step_code;
-      default:       code = sar_code;
-    endcase
+    if (mode == MODE_MANUAL) code = {manual_band, manual_dac};
+    else code = step_code;
 
-  assign band = code[5:4];
-  assign dac  = code[3:0];
+  assign band = sar_busy ? sar_code[5:4] : code[5:4];
+  assign dac  = sar_busy ? sar_code[3:0] : code[3:0];
 
-  // Merge the acquisition outputs
-  assign drive        = seq_drive || sar_drive;
-  assign injecting    = inj_req;
-  assign calibrating  = sar_busy || step_busy;
-  assign out_of_range = seq_out_of_range || sar_out_of_range || step_out_of_range;
+  // Merge the switch drive
+  assign drive     = seq_drive || sar_drive;
+  assign injecting = inj_req;
 
 endmodule

@@ -6,6 +6,7 @@ module tc_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       cancel,
     output logic       busy,
     output logic       drive,
     output logic       fc_start,
@@ -59,7 +60,9 @@ module tc_sar (
       out_of_range <= 1'b0;
     end else begin
       done <= 1'b0;
-      if (start) begin
+      if (cancel) begin
+        state <= IDLE;
+      end else if (start) begin
         state        <= SETTLE;
         code         <= 6'b100000;
         bit_index    <= 3'd5;

@@ -11,6 +11,9 @@ module tc_seq (
     input  logic       rail_lo,
     input  logic       lock_clean,
     input  logic       lock_lost,
+    input  logic       sar_done,
+    input  logic       sar_out_of_range,
+    input  logic       step_refused,
     output logic       lock_count_enable,
     output logic       lock_loss_enable,
     output logic       drive,
@@ -19,63 +22,117 @@ module tc_seq (
     output logic       inj_req,
     output logic       oe_req,
     output logic       locked,
-    output logic       rail_hi_held,
-    output logic       rail_lo_held,
+    output logic       sar_start,
+    output logic       step_start,
+    output logic       step,
+    output logic       step_up,
+    output logic       calibrating,
+    output logic       lock_dropped,
     output logic       out_of_range
 );
 
+  localparam logic [1:0] MODE_SAR = 2'd0;
+  localparam logic [1:0] MODE_FALLBACK = 2'd1;
   localparam logic [1:0] MODE_MANUAL = 2'd2;
   localparam logic [3:0] HOLD_LAST = 4'd15;
   localparam logic [2:0] RAIL_LAST = 3'd7;
   localparam logic [7:0] RELOCK_LAST = 8'd255;
+  localparam logic [8:0] ACQUIRE_LAST = 9'd511;
+
+  // The output enable is retimed at the divider's mid-count, so it falls within one divided
+  // period of oe_req. Eight reference cycles cover a ring down to 150 MHz at N = 15, and the
+  // band moves only after them.
+  localparam logic [2:0] OE_WAIT_LAST = 3'd7;
 
   typedef enum logic [2:0] {
     START,
-    IDLE,
+    SEARCH,
     HOLD,
     PULL,
     INJECT,
-    LOCKED
+    LOCKED,
+    DROP,
+    STOP
   } state_t;
 
   state_t     state;
   logic [3:0] hold_count;
+  logic [2:0] wait_count;
   logic [7:0] relock_count;
+  logic [8:0] acquire_count;
   logic       relocking;
   logic       relock_timeout;
+  logic       acquire_timeout;
+  logic       acquire_restarted;
+  logic       acquisition_restart;
+  logic       begin_again;
   logic [2:0] rail_hi_count;
   logic [2:0] rail_lo_count;
+  logic       rail_hi_held;
+  logic       rail_lo_held;
+  logic       rail_held;
   logic       after_hold;
+  logic       acquiring;
+  logic       wait_over;
+  logic       give_up;
 
   assign after_hold = state == PULL || state == INJECT || state == LOCKED;
+  assign acquiring  = state == PULL || state == INJECT;
   assign relock_timeout = relocking && relock_count == RELOCK_LAST && state != LOCKED;
+  assign acquire_timeout = acquiring && acquire_count == ACQUIRE_LAST;
+  assign acquisition_restart = acquire_timeout && !acquire_restarted;
+  assign begin_again = restart || relock_timeout || acquisition_restart;
+  assign wait_over = state == DROP && wait_count == OE_WAIT_LAST;
 
   // Drive the core from the state
   assign drive   = state == HOLD;
   assign pfd_en  = after_hold;
-  assign div_rst = !after_hold;
+  assign div_rst = !(after_hold || state == SEARCH || state == DROP);
   assign inj_req = state == INJECT || state == LOCKED;
   assign locked  = state == LOCKED;
   assign oe_req  = locked;
+  assign calibrating = mode != MODE_MANUAL &&
+      (state == START || state == SEARCH || state == HOLD || state == DROP);
+
+  // Start the search or the stepper
+  assign sar_start  = state == START && mode == MODE_SAR && !restart;
+  assign step_start = state == START && mode == MODE_FALLBACK && !restart;
+  assign step = wait_over && mode != MODE_MANUAL;
 
   // Hand the lock detector its phase
-  assign lock_count_enable = state == PULL || state == INJECT;
+  assign lock_count_enable = acquiring;
   assign lock_loss_enable  = inj_req;
+
+  // A rail step drops lock as a loss does, but only from the lock flag.
+  assign lock_dropped = lock_lost || (locked && rail_held);
+
+  // Give up on a refused step, a rail in manual mode, or a second acquisition timeout
+  assign give_up = (wait_over && (mode == MODE_MANUAL || step_refused)) ||
+      (state == SEARCH && sar_done && sar_out_of_range) || (acquire_timeout && acquire_restarted);
 
   // Step the state
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state      <= START;
       hold_count <= '0;
-    end else if (restart || relock_timeout) begin
+      wait_count <= '0;
+      step_up    <= 1'b0;
+    end else if (begin_again) begin
       state <= START;
+    end else if (give_up) begin
+      state <= STOP;
+    end else if (after_hold && rail_held) begin
+      state      <= DROP;
+      wait_count <= '0;
+      step_up    <= rail_hi_held;
     end else begin
       case (state)
         START: begin
           hold_count <= '0;
-          if (mode == MODE_MANUAL) state <= HOLD;
-          else state <= IDLE;
+          if (mode == MODE_SAR) state <= SEARCH;
+          else state <= HOLD;
         end
+        SEARCH: if (sar_done) state <= HOLD;
         HOLD: begin
           hold_count <= hold_count + 1'b1;
           if (hold_count == HOLD_LAST) state <= PULL;
@@ -84,7 +141,12 @@ module tc_seq (
         INJECT: if (lock_lost) state <= PULL;
                 else if (lock_clean) state <= LOCKED;
         LOCKED: if (lock_lost) state <= PULL;
-        IDLE:   ;
+        DROP: begin
+          wait_count <= wait_count + 1'b1;
+          hold_count <= '0;
+          if (wait_over) state <= HOLD;
+        end
+        STOP:   ;
         default: state <= START;
       endcase
     end
@@ -94,17 +156,30 @@ module tc_seq (
     if (!rst_n) begin
       relocking    <= 1'b0;
       relock_count <= '0;
-    end else if (restart || relock_timeout) begin
+    end else if (begin_again || state == STOP) begin
       relocking    <= 1'b0;
       relock_count <= '0;
     end else if (state == LOCKED) begin
-      relocking    <= lock_lost;
+      relocking    <= lock_dropped;
       relock_count <= '0;
     end else if (relocking) begin
       relock_count <= relock_count + 1'b1;
     end else if (lock_lost) begin
       relocking    <= 1'b1;
       relock_count <= '0;
+    end
+
+  // Time each acquisition from the end of its hold, and restart it once
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      acquire_count     <= '0;
+      acquire_restarted <= 1'b0;
+    end else begin
+      if (acquiring && !acquire_timeout) acquire_count <= acquire_count + 1'b1;
+      else acquire_count <= '0;
+
+      if (restart || state == LOCKED) acquire_restarted <= 1'b0;
+      else if (acquisition_restart) acquire_restarted <= 1'b1;
     end
 
   // Qualify the rail flags after the hold
@@ -122,11 +197,12 @@ module tc_seq (
 
   assign rail_hi_held = after_hold && rail_hi && rail_hi_count == RAIL_LAST;
   assign rail_lo_held = after_hold && rail_lo && rail_lo_count == RAIL_LAST;
+  assign rail_held    = rail_hi_held || rail_lo_held;
 
-  // Flag a rail that manual mode cannot leave
+  // Hold out_of_range until the next restart
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) out_of_range <= 1'b0;
-    else if (restart || relock_timeout) out_of_range <= 1'b0;
-    else if (mode == MODE_MANUAL && (rail_hi_held || rail_lo_held)) out_of_range <= 1'b1;
+    else if (restart) out_of_range <= 1'b0;
+    else if (give_up) out_of_range <= 1'b1;
 
 endmodule

@@ -183,18 +183,19 @@ module tc_logic_tb;
     check(dac_en, "dac_en set out of reset");
     read_reg(CTRL, value);
     check(value == 8'h0C, "CTRL reads N = 12, mode 0");
-    active_edges = 0;
-    cycles(40);
-    check(active_edges == 0 && !calibrating, "mode 0 stays idle with the core off");
+    cycles(20);
+    check(calibrating && drive && !div_rst && !pfd_en && !inj_req && band == 2'd2 && dac == 4'd0,
+          "mode 0 runs the SAR from code 32 with the divider released");
 
     // Write and read back MANUAL
     $display("register writes");
     write_reg(MANUAL, {2'b00, 4'd9, 2'd2});
     read_reg(MANUAL, value);
     check(value == 8'h26, "MANUAL reads back band 2, dac 9");
-    active_edges = 0;
-    cycles(20);
-    check(active_edges == 0, "MANUAL write in mode 0 leaves the core off");
+    start_edge = edge_count;
+    cycles(5);
+    check(drive_rise >= start_edge - 1 && calibrating && !pfd_en && !inj_req && !oe_req,
+          "MANUAL write in mode 0 restarts the search");
 
     // Reject N = 9 and mode 3
     $display("bad writes");
@@ -202,9 +203,9 @@ module tc_logic_tb;
     cycles(1);
     read_reg(CTRL, value);
     check(bad_write && value == 8'h0C && n == 4'd12, "N = 9 ignored and flagged");
-    active_edges = 0;
+    start_edge = drive_rise;
     cycles(20);
-    check(active_edges == 0, "N = 9 write starts nothing");
+    check(drive_rise == start_edge && drive, "N = 9 write leaves the search running");
     write_reg(STATUS, 8'h02);
     cycles(1);
     check(bad_write, "clearing loss_of_lock leaves bad_write");
@@ -216,7 +217,7 @@ module tc_logic_tb;
     read_reg(CTRL, value);
     check(bad_write && value == 8'h0C, "mode 3 ignored and flagged");
     read_reg(STATUS, value);
-    check(value == 8'h20, "STATUS shows bad_write alone");
+    check(value == 8'h28, "STATUS shows bad_write and calibrating");
     write_reg(STATUS, 8'h20);
 
     // Start manual mode at N = 15
@@ -247,8 +248,10 @@ module tc_logic_tb;
     @(negedge clk) rail_lo = 1'b1;
     cycles(8);
     @(negedge clk) rail_lo = 1'b0;
-    cycles(4);
-    check(out_of_range && locked, "rail_lo for 8 cycles sets out_of_range in manual mode");
+    cycles(12);
+    check(out_of_range && !locked && !inj_req && !oe_req && !pfd_en && loss_of_lock,
+          "rail_lo for 8 cycles drops lock and sets out_of_range in manual mode");
+    write_reg(STATUS, 8'h02);
 
     // Restart through MANUAL with a rail held through the hold
     $display("restart from MANUAL");
@@ -353,18 +356,22 @@ module tc_logic_tb;
     wait_locked(200);
     check(locked, "lock regained after the second restart");
 
-    // Idle in modes 1 and 0
+    // Run modes 1 and 0 against this testbench's fast divclk
     $display("modes 0 and 1");
     write_reg(CTRL, {1'b0, 1'b0, 2'd1, 4'd10});
     cycles(1);
     check(!bad_write && n == 4'd10, "N = 10 accepted");
-    active_edges = 0;
-    cycles(60);
-    check(active_edges == 0 && !calibrating && !locked, "mode 1 idles with the core off");
+    start_edge = edge_count;
+    wait_locked(200);
+    check(drive_rise >= start_edge - 1 && drive_fall - drive_rise == 16 && locked_rise - drive_fall == 64,
+          "mode 1 holds code 32 for 16 cycles and locks");
+    read_reg(CODE, value);
+    check(value == 8'h20, "CODE reads 32 in mode 1");
     write_reg(CTRL, {1'b1, 1'b0, 2'd0, 4'd13});
-    active_edges = 0;
-    cycles(60);
-    check(active_edges == 0 && !calibrating && n == 4'd13, "mode 0 idles with the core off");
+    cycles(500);
+    read_reg(CODE, value);
+    check(out_of_range && !locked && !drive && !pfd_en && value == 8'h00 && n == 4'd13,
+          "mode 0 ends at code 0 with out_of_range, divclk too fast for any code");
 
     // Reset in lock with a new strap
     $display("reset in lock");

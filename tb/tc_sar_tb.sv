@@ -33,6 +33,7 @@ module tc_sar_tb;
       .clk         (clk),
       .rst_n       (rst_n),
       .start       (start),
+      .cancel      (1'b0),
       .busy        (busy),
       .drive       (drive),
       .fc_start    (fc_start),

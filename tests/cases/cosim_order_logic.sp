@@ -36,11 +36,11 @@ while bit < 20
   let bit = bit + 1
 end
 
-* Expected dout after reset, hold, pull-in, injection, lock, loss, relock, rails, restart,
-* the STATUS clear and the switch to mode 1
-compose sample_ns values 45 115 175 300 700 1500 1870 2100 2800 3380 3650 3800 4200 4350 4430 4550
-compose expected values 2464 2465 2465 715201 709057 710083 710611 709065 710091 710619 710623
-+ 715177 709033 709037 709029 2369
+* Expected dout after reset, the SAR's first trial, hold, pull-in, injection, lock, loss, relock,
+* a rail stop, restart, a rail wait, the STATUS clear and the fallback hold in mode 1
+compose sample_ns values 45 115 175 300 700 1500 1870 2100 2800 3380 3670 3800 4200 4350 4430 4550
+compose expected values 2464 532897 532897 715201 709057 710083 710611 709065 710091 710619 707021
++ 715177 709033 704937 704929 534849
 
 * Compare each sample with its expected code
 let failed = 0
