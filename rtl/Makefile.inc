@@ -10,7 +10,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
 
-.PHONY: cosim-lib cosim-check logic-test fc-test sar-test fallback-test
+.PHONY: cosim-lib cosim-check logic-test fc-test sar-test fallback-test logic-bench
 
 cosim-lib: $(RTL_COSIM_LIB)
 
@@ -64,3 +64,10 @@ fallback-test:
 	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_fallback_tb.vvp $(RTL_ROOT)/rtl/tc_fallback.sv \
 	  $(RTL_ROOT)/tb/tc_fallback_tb.sv
 	$(VVP) -n $(RTL_BUILD)/tc_fallback_tb.vvp
+
+# Closed-loop logic bench around the behavioural core
+logic-bench:
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_logic_bench.vvp $(RTL_SOURCES) \
+	  $(RTL_ROOT)/tb/tc_analog_model.sv $(RTL_ROOT)/tb/tc_logic_bench.sv
+	$(VVP) -n $(RTL_BUILD)/tc_logic_bench.vvp
