@@ -28,6 +28,7 @@ module tc_logic_bench;
 
   int failures = 0;
   int cases = 0;
+  real reset_released = 0.0;
 
   // Band-step watch: a band change while locked or the retimed enable is high
   bit   watch_steps = 1'b0;
@@ -97,6 +98,10 @@ module tc_logic_bench;
     oe_last   = core.oe_retimed;
   end
 
+  // Keep the code that each search hands over
+  logic [5:0] search_code = '0;
+  always @(posedge ref_clk) if (dut.sar_done) search_code <= dut.sar_code;
+
   // Count the searches that start
   int searches = 0;
   always @(posedge dut.sar.busy) searches++;
@@ -162,6 +167,7 @@ module tc_logic_bench;
     shortest_oe_gap = 1.0e9;
     cycles(4);
     rst_n = 1'b1;
+    reset_released = $realtime;
     cycles(3);
   endtask
 
@@ -184,16 +190,25 @@ module tc_logic_bench;
         (frequency_error() < 0.01 && frequency_error() > -0.01) && !slip;
   endfunction
 
-  // Cold SAR acquisition from reset release
+  // Cold SAR acquisition from reset release: the pump must finish within a tap and a half of the
+  // search's DAC code, in the search's band, with no band step
   task automatic sar_case(input int n_value, input real period, input string name);
     int waited;
+    real tap, lock_us;
     logic [7:0] code;
     power_up(n_value[3:0], period);
+    wait (dut.sar_done);
+    cycles(2);
+    watch_steps = 1'b1;
     wait_lock(3000, waited);
+    lock_us = ($realtime - reset_released) / 1000.0;
     read_reg(CODE, code);
-    report(name, waited > 0 && lock_good() && code[5:0] == {band, dac} && waited * period < 15000.0,
-           $sformatf("N = %0d at %0.3f MHz: code %0d, lock %0.2f us after reset, error %0.3f%%",
-                     n_value, 1000.0 / period, code[5:0], waited * period / 1000.0,
+    tap = (core.vint / 1.8 - 0.22) * 15.0 / 0.56;
+    report(name, waited > 0 && lock_good() && code[5:0] == {band, dac} && band_steps == 0 &&
+           search_code == code[5:0] && tap - dac < 1.5 && dac - tap < 1.5 &&
+           lock_us < 15.0,
+           $sformatf("N = %0d at %0.3f MHz: code %0d, vint at tap %0.2f, lock %0.2f us after reset, error %0.3f%%",
+                     n_value, 1000.0 / period, code[5:0], tap, lock_us,
                      100.0 * frequency_error()));
   endtask
 
