@@ -205,3 +205,9 @@ Step run at 50 steps a ring cycle
 
 Search run outside the mux window
    A search run started at the ring's own lock voltage lagged the reference, so the reference edge arrived before the mux window opened, the ring was never injected and its phase walked away by 150 ps a cycle. Both search runs now start fast, and a search run with a reference edge outside the mux window stops the bench.
+
+SAR left driving after a restart into manual mode
+   The first wiring of the SAR kept its search running when a CTRL write switched to manual mode, so its trial code and its switch drive overrode the manual hold. The manual-path testbench caught it. A register restart now cancels the search.
+
+Rail at the end tap
+   The DAC's end taps and the rail comparators share the same two voltages, so a search that ends on DAC code 0 or 15 leaves vint on a comparator threshold. In the logic bench's core a vint that settles onto tap 0 from below reads as a low rail until the pump lifts it. No bench case has tripped on it, because the pump moves vint off the tap within a few cycles, but a comparator offset or a target just inside the tap could count 8 cycles and step a band that is not needed. The comparators' offset against the end taps is not measured yet.

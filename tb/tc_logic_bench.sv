@@ -38,6 +38,8 @@ module tc_logic_bench;
   real  shortest_oe_gap = 1.0e9;
   logic [1:0] band_last = 2'd0;
   logic oe_last = 1'b0;
+  bit   restart_watch = 1'b0;
+  logic restart_oe_high = 1'b0;
 
   tc_logic dut (
       .clk         (ref_clk),
@@ -93,6 +95,10 @@ module tc_logic_bench;
       if (locked || core.oe_retimed) step_violations++;
       else if (oe_fall_at > 0.0 && $realtime - oe_fall_at < shortest_oe_gap)
         shortest_oe_gap = $realtime - oe_fall_at;
+    end
+    if (band !== band_last && restart_watch) begin
+      restart_watch = 1'b0;
+      restart_oe_high = core.oe_retimed;
     end
     band_last = band;
     oe_last   = core.oe_retimed;
@@ -347,15 +353,17 @@ module tc_logic_bench;
                      first_step, waited));
 
     // Restart from lock through CTRL
+    // The retimed enable at the first trial band is printed, not judged.
     write_reg(STATUS, 8'h02);
+    restart_watch = 1'b1;
     write_reg(CTRL, {2'b01, MODE_SAR, 4'd11});
     cycles(2);
     first_step = calibrating && !locked && !oe_req;
     started = $realtime;
     wait_lock(3000, waited);
     report("restart", first_step == 1 && waited > 0 && lock_good() && n == 4'd11 && !loss_of_lock,
-           $sformatf("N = 11: search restarted, lock %0.2f us after the write",
-                     ($realtime - started) / 1000.0));
+           $sformatf("N = 11: search restarted, lock %0.2f us after the write, retimed enable %0d at the first trial band",
+                     ($realtime - started) / 1000.0, restart_oe_high));
 
     // Every illegal CTRL write in lock: flagged, ignored, lock kept
     misses = 0;

@@ -367,6 +367,33 @@ module tc_logic_tb;
           "mode 1 holds code 32 for 16 cycles and locks");
     read_reg(CODE, value);
     check(value == 8'h20, "CODE reads 32 in mode 1");
+    // Step a band from lock in mode 1
+    $display("fallback rail steps");
+    @(negedge clk) rail_hi = 1'b1;
+    while (locked) cycles(1);
+    lost_edge = locked_fall;
+    check(inj_fall == lost_edge && !oe_req && loss_of_lock && band == 2'd2 && dac == 4'd0,
+          "rail_hi in lock drops lock and injection together and sets loss_of_lock");
+    @(negedge clk) rail_hi = 1'b0;
+    while (!drive && edge_count < lost_edge + 20) cycles(1);
+    check(drive_rise - lost_edge == 8 && band == 2'd3 && dac == 4'd8,
+          "band 3 with DAC 8 only 8 cycles after the lock flag fell");
+    wait_locked(200);
+    check(locked && drive_fall - drive_rise == 16 && locked_rise - drive_fall == 64,
+          "step held 16 cycles, then relocked");
+
+    // Step before lock, which must leave loss_of_lock clear
+    write_reg(STATUS, 8'h02);
+    write_reg(CTRL, {1'b0, 1'b1, 2'd1, 4'd10});
+    while (!pfd_en) cycles(1);
+    @(negedge clk) rail_lo = 1'b1;
+    cycles(22);
+    @(negedge clk) rail_lo = 1'b0;
+    check(band == 2'd1 && dac == 4'd8 && drive && !loss_of_lock,
+          "rail_lo before lock steps to band 1 without loss_of_lock");
+    wait_locked(200);
+    check(locked, "lock after the step");
+
     write_reg(CTRL, {1'b1, 1'b0, 2'd0, 4'd13});
     cycles(500);
     read_reg(CODE, value);
