@@ -10,7 +10,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
 
-.PHONY: cosim-lib cosim-check logic-test
+.PHONY: cosim-lib cosim-check logic-test fc-test sar-test fallback-test logic-bench
 
 cosim-lib: $(RTL_COSIM_LIB)
 
@@ -37,10 +37,37 @@ cosim-check: $(RTL_COSIM_LIB) $(RTL_ORDER_LIB)
 	cd $(RTL_BUILD) && $(NGSPICE) -b $(RTL_ROOT)/tests/cases/cosim_order.sp
 	cd $(RTL_BUILD) && $(NGSPICE) -b $(RTL_ROOT)/tests/cases/cosim_order_logic.sp
 
-logic-test:
+logic-test: fc-test sar-test fallback-test
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_logic_tb.vvp $(RTL_SOURCES) $(RTL_ROOT)/tb/tc_logic_tb.sv
 	$(VVP) -n $(RTL_BUILD)/tc_logic_tb.vvp
 	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_logic_reset_tb.vvp $(RTL_SOURCES) \
 	  $(RTL_ROOT)/tb/tc_logic_reset_tb.sv
 	$(VVP) -n $(RTL_BUILD)/tc_logic_reset_tb.vvp
+
+# Frequency comparator alone
+fc-test:
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_fc_tb.vvp $(RTL_ROOT)/rtl/tc_sync.sv $(RTL_ROOT)/rtl/tc_fc.sv \
+	  $(RTL_ROOT)/tb/tc_fc_tb.sv
+	$(VVP) -n $(RTL_BUILD)/tc_fc_tb.vvp
+
+# SAR search alone
+sar-test:
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_sar_tb.vvp $(RTL_ROOT)/rtl/tc_sar.sv $(RTL_ROOT)/tb/tc_sar_tb.sv
+	$(VVP) -n $(RTL_BUILD)/tc_sar_tb.vvp
+
+# Fallback stepper alone
+fallback-test:
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_fallback_tb.vvp $(RTL_ROOT)/rtl/tc_fallback.sv \
+	  $(RTL_ROOT)/tb/tc_fallback_tb.sv
+	$(VVP) -n $(RTL_BUILD)/tc_fallback_tb.vvp
+
+# Closed-loop logic bench around the behavioural core
+logic-bench:
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -o $(RTL_BUILD)/tc_logic_bench.vvp $(RTL_SOURCES) \
+	  $(RTL_ROOT)/tb/tc_analog_model.sv $(RTL_ROOT)/tb/tc_logic_bench.sv
+	$(VVP) -n $(RTL_BUILD)/tc_logic_bench.vvp
