@@ -35,6 +35,8 @@ blocks:
 unit-test:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_preset.tcl
+	tclsh tests/test_model.tcl
+	"$$PYTHON_EXE" tests/test_jitter.py
 
 # Unit tests, logic tests and the whole sign-off run of both configurations
 test: all unit-test logic-test cosim-check

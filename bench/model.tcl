@@ -1,0 +1,392 @@
+# Model bench
+
+set root [pwd]
+source [file join $root bench measure.tcl]
+source [file join $root bench loop_decks.tcl]
+source [file join $root bench cycles.tcl]
+source [file join $root model fit_decks.tcl]
+source [file join $root model loop_equations.tcl]
+source [file join $root model behav_loop.tcl]
+source [file join $root model jitter_decks.tcl]
+
+# Read the corner
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP PYTHON_EXE} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "model: $name is not set"
+        exit 1
+    }
+}
+set corner $env(SIGNOFF_CORNER)
+set vdd $env(SIGNOFF_VDD)
+set work $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+foreach needed [list [file join build rtl tc_logic_cosim.so] [file join build model tc_ring_va.osdi]] {
+    if {![file exists [file join $root $needed]]} {
+        puts stderr "model: $needed is missing, run make first"
+        exit 1
+    }
+}
+file copy -force [file join $root build rtl tc_logic_cosim.so] [file join $work tc_logic_cosim.so]
+
+set f_ref 50e6
+set v_low [expr {0.22 * $vdd}]
+set v_high [expr {0.78 * $vdd}]
+set cpu 0.0
+proc count_cpu {output} {
+    global cpu
+    set cpu [expr {$cpu + [analysis_seconds $output]}]
+    return $output
+}
+
+# Start the ring sweep and the static fits
+puts "model: block fits at $corner"
+spice_start $work ring [ring_deck $header $netlist $root]
+spice_start $work filter [filter_deck $header $netlist $vdd]
+spice_start $work dac [dac_deck $header $netlist $vdd]
+
+set filter [fit_values [count_cpu [spice_wait $work filter]] "fit filter" {r_ohm c1_f c2_f}]
+spice_start $work divider [divider_deck $header $netlist $vdd]
+set dac_rows [fit_rows [count_cpu [spice_wait $work dac]] "fit dac" {code volts ohms}]
+set divider [fit_values [count_cpu [spice_wait $work divider]] "fit divider" {divclk_s sel_s}]
+
+# Fit the DAC line
+if {[llength $dac_rows] != 16} {
+    puts stderr "model: the DAC fit gave [llength $dac_rows] of 16 codes"
+    exit 1
+}
+set codes {}
+set taps {}
+set dac_ohms 0.0
+foreach row $dac_rows {
+    lappend codes [dict get $row code]
+    lappend taps [dict get $row volts]
+    set dac_ohms [expr {max($dac_ohms, [dict get $row ohms])}]
+}
+lassign [polyfit $codes $taps 1] tap_first tap_step
+set tap_residual 0.0
+foreach code $codes volts $taps {
+    set tap_residual [expr {max($tap_residual, abs($volts - $tap_first - $tap_step * $code))}]
+}
+
+# Fit the ring
+set ring_output [count_cpu [spice_wait $work ring]]
+set curve [ring_curve $ring_output]
+set card [ring_model_card $curve $vdd]
+set cubics [band_cubics $curve $v_low]
+set volts_all {}
+set currents {}
+dict for {code point} $curve {
+    lappend volts_all [dict get $point volts]
+    lappend currents [dict get $point current]
+}
+lassign [polyfit $volts_all $currents 1] reference_intercept reference_slope
+proc reference_current {volts} {
+    global reference_intercept reference_slope
+    expr {$reference_intercept + $reference_slope * $volts}
+}
+proc ring_frequency {code} {
+    global curve
+    dict get $curve $code frequency
+}
+
+# Pump and PFD at the ring's reference current
+set pump_points {}
+foreach volts [list $v_low [expr {0.5 * $vdd}] $v_high] {
+    lappend pump_points [list $volts [reference_current $volts]]
+}
+spice_start $work pump [pump_deck $header $netlist $vdd $pump_points]
+spice_start $work pfd [pfd_deck $header $netlist $vdd [expr {0.5 * $vdd}] [reference_current [expr {0.5 * $vdd}]]]
+set pump_rows [fit_rows [count_cpu [spice_wait $work pump]] "fit pump" {vctrl iref up dn}]
+set pfd [fit_values [count_cpu [spice_wait $work pfd]] "fit pfd" {up_s dn_s charge_c}]
+set pump_volts {}
+set gains_up {}
+set gains_dn {}
+foreach row $pump_rows {
+    if {[dict get $row up] <= 0 || [dict get $row dn] <= 0} {
+        puts stderr "model: the pump gives no current at vctrl [dict get $row vctrl] V"
+        exit 1
+    }
+    lappend pump_volts [dict get $row vctrl]
+    lappend gains_up [expr {[dict get $row up] / [dict get $row iref]}]
+    lappend gains_dn [expr {[dict get $row dn] / [dict get $row iref]}]
+}
+
+# Pump gain at a control voltage, interpolated between the fitted points
+proc pump_gain {volts} {
+    global pump_volts gains_up gains_dn
+    set last [expr {[llength $pump_volts] - 1}]
+    for {set index 0} {$index < $last} {incr index} {
+        if {$volts <= [lindex $pump_volts [expr {$index + 1}]] || $index == $last - 1} break
+    }
+    set v0 [lindex $pump_volts $index]
+    set v1 [lindex $pump_volts [expr {$index + 1}]]
+    set fraction [expr {max(0.0, min(1.0, ($volts - $v0) / ($v1 - $v0)))}]
+    set up [expr {[lindex $gains_up $index] + $fraction * ([lindex $gains_up $index+1] - [lindex $gains_up $index])}]
+    set dn [expr {[lindex $gains_dn $index] + $fraction * ([lindex $gains_dn $index+1] - [lindex $gains_dn $index])}]
+    return [expr {($up + $dn) / 2}]
+}
+
+set on_time [expr {max([dict get $pfd up_s], [dict get $pfd dn_s])}]
+set i_mid [expr {[pump_gain [expr {0.5 * $vdd}]] * [reference_current [expr {0.5 * $vdd}]]}]
+set offset [expr {[dict get $pfd charge_c] / $i_mid}]
+puts [format "model: filter R %.2f kOhm, C1 %.2f pF, C2 %.3f pF" \
+    [expr {[dict get $filter r_ohm] / 1e3}] [expr {[dict get $filter c1_f] * 1e12}] [expr {[dict get $filter c2_f] * 1e12}]]
+puts [format "model: DAC taps %.4f V + %.4f V a code (worst residual %.1f mV), Thevenin %.2f kOhm at worst" \
+    $tap_first $tap_step [expr {$tap_residual * 1e3}] [expr {$dac_ohms / 1e3}]]
+puts [format "model: divider clock to divclk %.0f ps, to sel %.0f ps" \
+    [expr {[dict get $divider divclk_s] * 1e12}] [expr {[dict get $divider sel_s] * 1e12}]]
+foreach volts $pump_volts up $gains_up dn $gains_dn {
+    puts [format "model: pump at %.3f V, UP %.3f and DN %.3f of icp_ref" $volts $up $dn]
+}
+puts [format "model: icp_ref %.2f uA + %.2f uA/V, PFD on-time %.0f ps (UP %.0f, DN %.0f), offset %+.1f ps" \
+    [expr {$reference_intercept * 1e6}] [expr {$reference_slope * 1e6}] [expr {$on_time * 1e12}] \
+    [expr {[dict get $pfd up_s] * 1e12}] [expr {[dict get $pfd dn_s] * 1e12}] [expr {$offset * 1e12}]]
+puts [format "fit_on_time_ps = %.1f" [expr {$on_time * 1e12}]]
+puts [format "fit_offset_ps = %.1f" [expr {$offset * 1e12}]]
+puts [format "fit_dac_ohms = %.0f" $dac_ohms]
+
+# Loop at a control voltage in a band
+proc loop_at {band volts} {
+    global cubics v_low filter f_ref
+    dict create i_cp [expr {[pump_gain $volts] * [reference_current $volts]}] \
+        k_n [ring_gain [lindex $cubics $band] $v_low $volts] f_ref $f_ref \
+        r [dict get $filter r_ohm] c1 [dict get $filter c1_f] c2 [dict get $filter c2_f]
+}
+
+# Bandwidth and phase margin at every end code
+# Each N is judged at the SAR's final code and at the lock point in the SAR's
+# band and in the fallback's band.
+set bandwidths {}
+set margins {}
+set labels {}
+set injecting {}
+set fallback_steps {}
+for {set n 10} {$n <= 15} {incr n} {
+    set f_target [expr {$n * $f_ref}]
+    set sar_code [sar_search ring_frequency $f_target]
+    lassign [fallback_band ring_frequency $f_target] fallback steps
+    lappend fallback_steps $steps
+    set points [list "SAR code $sar_code tap" [expr {$sar_code >> 4}] [dict get $curve $sar_code volts]]
+    foreach {kind band} [list SAR [expr {$sar_code >> 4}] fallback $fallback] {
+        if {[catch {control_voltage $curve $band $f_target} volts]} {
+            puts "model: N = $n, the $kind band $band does not reach the target"
+            continue
+        }
+        lappend points "$kind band $band lock" $band $volts
+    }
+    foreach {label band volts} $points {
+        set loop [loop_at $band $volts]
+        set result [loop_margins $loop]
+        lappend bandwidths [expr {[dict get $result bw_hz] / 1e6}]
+        lappend margins [dict get $result pm_deg]
+        lappend labels "N = $n, $label at [format %.3f $volts] V"
+        lappend injecting [injecting_gain $loop]
+        puts [format "model: N = %d, %s at %.3f V: I_cp %.2f uA, k_n %.3f /V, bandwidth %.2f MHz, phase margin %.1f deg" \
+            $n $label $volts [expr {[dict get $loop i_cp] * 1e6}] [dict get $loop k_n] \
+            [expr {[dict get $result bw_hz] / 1e6}] [dict get $result pm_deg]]
+    }
+}
+lassign [extremes $bandwidths] narrow wide
+lassign [extremes $margins] worst_margin -
+lassign [extremes $injecting] slow_injecting fast_injecting
+puts "model: narrowest loop at [lindex $labels $narrow], widest at [lindex $labels $wide], least margin at [lindex $labels $worst_margin]"
+puts [format "bw_mhz = %.3f" [lindex $bandwidths $narrow]]
+puts [format "bw_mhz = %.3f" [lindex $bandwidths $wide]]
+puts [format "pm_deg = %.2f" [lindex $margins $worst_margin]]
+puts [format "injecting_gain_min = %.4f" [lindex $injecting $slow_injecting]]
+puts [format "injecting_gain_max = %.4f" [lindex $injecting $fast_injecting]]
+
+# With "fits" the bench stops here, before the behavioural loops
+if {"fits" in $argv} {
+    puts [format "model_cpu_s = %.0f" $cpu]
+    exit 0
+}
+
+# Write the fitted behavioural blocks
+set fits [dict create on_time_s $on_time gain_up [expr {([lindex $gains_up 0] + [lindex $gains_up 1] + [lindex $gains_up 2]) / 3}] \
+    gain_dn [expr {([lindex $gains_dn 0] + [lindex $gains_dn 1] + [lindex $gains_dn 2]) / 3}] \
+    r_ohm [dict get $filter r_ohm] c1_f [dict get $filter c1_f] c2_f [dict get $filter c2_f] \
+    tap_first_v $tap_first tap_step_v $tap_step dac_ohms $dac_ohms divclk_s [dict get $divider divclk_s]]
+set channel [open [file join $work fitted_blocks.spice] w]
+puts $channel [fitted_blocks $root $fits $card]
+close $channel
+
+# Run behavioural loops, three at a time
+# jobs is a list of name and deck pairs. Returns a dict of name and results.
+proc run_loops {jobs} {
+    global work
+    set running {}
+    set results [dict create]
+    set keys {lock_us locked_end code pull_us inject_us range loss rail vint_min vint_max end_us}
+    while {[llength $jobs] || [llength $running]} {
+        while {[llength $jobs] && [llength $running] < 3} {
+            lassign [lrange $jobs 0 1] name text
+            set jobs [lrange $jobs 2 end]
+            spice_start $work $name $text
+            lappend running $name
+        }
+        set name [lindex $running 0]
+        set running [lrange $running 1 end]
+        dict set results $name [fit_values [count_cpu [spice_wait $work $name]] "run $name" $keys]
+    }
+    return $results
+}
+
+# Start the jitter estimate's runs at 750 MHz
+# The ring runs in the band that the SAR picks for N = 15, at its lock point.
+set jitter_code [sar_search ring_frequency 750e6]
+set jitter_band [expr {$jitter_code >> 4}]
+set jitter_volts [control_voltage $curve $jitter_band 750e6]
+set kick_charge 5e-15
+spice_start $work kicks [kick_deck $header $netlist $root $vdd $jitter_band $jitter_volts 750e6 $kick_charge]
+spice_start $work stage_noise [stage_noise_deck $header $netlist $root $jitter_band $jitter_volts]
+count_cpu [spice_wait $work stage_noise]
+
+# Settings for the hand-over sweep
+# The lowest and highest lock points over every band and N, each driven in
+# manual mode from the tap next to it on the rail's side, where a pull-in
+# that overshoots reaches the rail soonest.
+set lowest {}
+set highest {}
+for {set n 10} {$n <= 15} {incr n} {
+    for {set band 0} {$band < 4} {incr band} {
+        if {[catch {control_voltage $curve $band [expr {$n * $f_ref}]} volts]} continue
+        if {$lowest eq {} || $volts < [lindex $lowest 2]} { set lowest [list $n $band $volts] }
+        if {$highest eq {} || $volts > [lindex $highest 2]} { set highest [list $n $band $volts] }
+    }
+}
+set settings {}
+foreach setting [list $lowest $highest] rounding {floor ceil} {
+    lassign $setting n band volts
+    set tap [expr {max(0, min(15, int($rounding(($volts - $tap_first) / $tap_step))))}]
+    lappend settings [list $n $band $tap $volts]
+}
+
+# Manual hand-over deck
+proc manual_deck {name setting shift step_edge} {
+    global root work vdd f_ref
+    lassign $setting n band tap
+    set schedule [model_schedule $f_ref 400 $step_edge $shift]
+    set writes [list [list 6 1 [expr {$band | ($tap << 2)}]] [list 7 0 [expr {$n | (2 << 4) | (1 << 6)}]]]
+    return [model_loop_deck $root $work $name $vdd $schedule $n $writes 7.5e-6 0.2e-6]
+}
+
+# Reference hand-overs and the fallback run
+set fallback_n 10
+set most -1
+foreach n {10 11 12 13 14 15} steps $fallback_steps {
+    if {$steps >= $most} { set most $steps; set fallback_n $n }
+}
+puts "model: behavioural loops at $corner"
+set jobs {}
+foreach setting $settings index {0 1} {
+    lappend jobs handover_${index}_0 [manual_deck handover_${index}_0 $setting 0.0 10000]
+}
+set schedule [model_schedule $f_ref 2300 10000 0.0]
+lappend jobs fallback [model_loop_deck $root $work fallback $vdd $schedule $fallback_n \
+    [list [list 6 0 [expr {$fallback_n | (1 << 4) | (1 << 6)}]]] 45e-6 0.2e-6]
+set results [run_loops $jobs]
+
+# SAR runs and the swept hand-overs
+set jobs {}
+for {set n 10} {$n <= 15} {incr n} {
+    set schedule [model_schedule $f_ref 1050 10000 0.0]
+    lappend jobs sar_$n [model_loop_deck $root $work sar_$n $vdd $schedule $n {} 20e-6 0.2e-6]
+}
+set period [expr {1.0 / $f_ref}]
+set step_edges {}
+foreach setting $settings index {0 1} {
+    set pull [dict get $results handover_${index}_0 pull_us]
+    if {$pull < 0} {
+        puts "model: the manual hand-over at N = [lindex $setting 0] never enabled the pump"
+        lappend step_edges -1
+        continue
+    }
+    set step_edge [expr {int(ceil(($pull * 1e-6 - 5e-9) / $period))}]
+    lappend step_edges $step_edge
+    foreach quarter {1 2 3} {
+        lappend jobs handover_${index}_$quarter [manual_deck handover_${index}_$quarter $setting [expr {$quarter * $period / 4}] $step_edge]
+    }
+}
+set results [dict merge $results [run_loops $jobs]]
+
+# SAR lock
+set sar_times {}
+set sar_missing 0
+for {set n 10} {$n <= 15} {incr n} {
+    set run [dict get $results sar_$n]
+    if {[dict get $run lock_us] < 0 || ![dict get $run locked_end]} {
+        puts "model: SAR at N = $n did not lock within [format %.1f [dict get $run end_us]] us"
+        set sar_missing 1
+        continue
+    }
+    puts [format "model: SAR at N = %d locked at %.2f us on code %d" $n [dict get $run lock_us] [expr {int([dict get $run code])}]]
+    lappend sar_times [dict get $run lock_us]
+}
+if {!$sar_missing} {
+    lassign [extremes $sar_times] - slowest
+    puts [format "sar_lock_us = %.3f" [lindex $sar_times $slowest]]
+}
+
+# Fallback lock
+set run [dict get $results fallback]
+if {[dict get $run lock_us] < 0 || ![dict get $run locked_end]} {
+    puts "model: fallback at N = $fallback_n did not lock within [format %.1f [dict get $run end_us]] us"
+} else {
+    puts [format "model: fallback at N = %d locked at %.2f us" $fallback_n [dict get $run lock_us]]
+    puts [format "fallback_lock_us = %.3f" [dict get $run lock_us]]
+}
+
+# Hand-over sweep
+# Lock time counts from the hand-over edge, and a setting trips when the
+# rail comparators or out_of_range rose after it.
+set sweep_times {}
+set sweep_misses 0
+set sweep_trips 0
+foreach setting $settings index {0 1} step_edge $step_edges {
+    lassign $setting n band tap volts
+    foreach quarter {0 1 2 3} {
+        if {![dict exists $results handover_${index}_$quarter]} continue
+        set run [dict get $results handover_${index}_$quarter]
+        set hand [dict get $run pull_us]
+        set tripped [expr {[dict get $run range] || [dict get $run rail]}]
+        incr sweep_trips $tripped
+        if {[dict get $run lock_us] < 0 || ![dict get $run locked_end] || $hand < 0} {
+            incr sweep_misses
+            puts [format "model: hand-over N = %d band %d tap %d (lock point %.3f V), phase %d/4: no lock, rail %d, out_of_range %d" \
+                $n $band $tap $volts $quarter [dict get $run rail] [dict get $run range]]
+            continue
+        }
+        set from_hand [expr {[dict get $run lock_us] + 1e6 * [falling_edge [model_schedule $f_ref 4 1 0.0] 1] - $hand}]
+        lappend sweep_times $from_hand
+        puts [format "model: hand-over N = %d band %d tap %d (lock point %.3f V), phase %d/4: locked %.2f us after hand-over, vint %.3f to %.3f V, rail %d, out_of_range %d" \
+            $n $band $tap $volts $quarter $from_hand [dict get $run vint_min] [dict get $run vint_max] [dict get $run rail] [dict get $run range]]
+    }
+}
+if {[llength $sweep_times]} {
+    lassign [extremes $sweep_times] - slowest
+    puts [format "handover_lock_us = %.3f" [lindex $sweep_times $slowest]]
+}
+puts "handover_misses = $sweep_misses"
+puts "handover_trips = $sweep_trips"
+
+# Random jitter estimate
+set kick_output [count_cpu [spice_wait $work kicks]]
+set kick [fit_values $kick_output "kick" {power_w}]
+set jitter_loop [loop_at $jitter_band $jitter_volts]
+set command [list $env(PYTHON_EXE) [file join $root model jitter.py] \
+    --kicks [file join $work kicks.txt] --kick-start 30e-9 --kick-interval [expr {(4 + 7.0 / 31) / 750e6}] \
+    --kick-count 31 --charge $kick_charge --stage-noise [file join $work stage_noise.txt] --pump-current [dict get $jitter_loop i_cp] \
+    --vdd $vdd --f-ref $f_ref --k-n [dict get $jitter_loop k_n] --r [dict get $filter r_ohm] \
+    --c1 [dict get $filter c1_f] --c2 [dict get $filter c2_f] --on-time $on_time \
+    --injecting-gain [injecting_gain $jitter_loop] --temperature $env(SIGNOFF_TEMP) --power [dict get $kick power_w]]
+puts "model: random jitter estimate at 750 MHz, band $jitter_band, vctrl [format %.3f $jitter_volts] V"
+if {[catch {exec {*}$command 2>@1} estimate]} {
+    puts $estimate
+    puts stderr "model: the jitter estimate failed"
+    exit 1
+}
+puts $estimate
+
+puts [format "model_cpu_s = %.0f" $cpu]

@@ -1,0 +1,245 @@
+# Behavioural loop for the model
+
+# Read a behavioural block
+proc behav_text {root name} {
+    set channel [open [file join $root model behav $name.spice] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Replace exact pieces of a block's text
+# Every piece must be found, so that a changed stand-in cannot go unfitted.
+proc fit_map {text pairs block} {
+    foreach {old new} $pairs {
+        if {[string first $old $text] < 0} {
+            error "model: the $block stand-in has no '$old' to fit"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+# Behavioural blocks with the corner's fitted figures
+# fits holds on_time_s, gain_up, gain_dn, r_ohm, c1_f, c2_f, tap_first_v,
+# tap_step_v, dac_ohms, divclk_s, and card is the ring's model card.
+proc fitted_blocks {root fits card} {
+    dict with fits {}
+    set text "* treeclock behavioural blocks fitted at the corner, written by bench/model.tcl\n"
+    append text [behav_text $root tc_bias]\n
+    append text [behav_text $root tc_outbuf]\n
+
+    # PFD reset delay
+    # The stand-in's flop, gate and OR delays add about 110 ps to its reset
+    # delay, so the delay is the measured on-time less that.
+    set reset [expr {max($on_time_s - 110e-12, 10e-12)}]
+    append text [fit_map [behav_text $root tc_pfd] [list \
+        "pfd_reset_delay d_buffer (rise_delay=100p fall_delay=100p" \
+        "pfd_reset_delay d_buffer (rise_delay=$reset fall_delay=$reset"] PFD]\n
+
+    # Pump currents as ratios of its reference
+    append text [fit_map [behav_text $root tc_cp] [list \
+        "Bup vdd vctrl I = i(Vref_sense) *" "Bup vdd vctrl I = i(Vref_sense) * $gain_up *" \
+        "Bdn vctrl vss I = i(Vref_sense) *" "Bdn vctrl vss I = i(Vref_sense) * $gain_dn *"] pump]\n
+
+    # Filter values at the corner
+    append text [fit_map [behav_text $root tc_lf] [list \
+        "R1 vctrl vint 25k" "R1 vctrl vint $r_ohm" \
+        "C1 vint vss 20p" "C1 vint vss $c1_f" \
+        "C2 vctrl vss 0.67p" "C2 vctrl vss $c2_f"] filter]\n
+
+    # DAC taps as a straight line, its switch and the rails at the end taps
+    set top [expr {$tap_first_v + 15 * $tap_step_v}]
+    append text [fit_map [behav_text $root tc_dac] [list \
+        "V = v(vdd, vss) * (0.22 + 0.56 / 15 * (" "V = ($tap_first_v + $tap_step_v * (" \
+        "(v(tap) - v(vint)) / 4k" "(v(tap) - v(vint)) / $dac_ohms" \
+        "v(vint, vss) - 0.78 * v(vdd, vss)" "v(vint, vss) - $top" \
+        "0.22 * v(vdd, vss) - v(vint, vss)" "$tap_first_v - v(vint, vss)"] DAC]\n
+
+    # Divider clock to divclk
+    # Only divclk is delayed, because the counter and the windows must keep
+    # the stand-in's timing against fb. Its own path takes about 66 ps.
+    set late [expr {max($divclk_s - 66e-12, 1e-12)}]
+    append text [fit_map [behav_text $root tc_div] [list \
+        "Aout \[sel_d divclk_q mux_d oe_q\]" \
+        "Adiv_late divclk_q divclk_late div_late\n.model div_late d_buffer (rise_delay=$late fall_delay=$late input_load=0)\nAout \[sel_d divclk_late mux_d oe_q\]"] divider]\n
+
+    # Ring with the fitted curves
+    set ring [behav_text $root tc_ring]
+    append text [string range $ring 0 [expr {[string first ".ends" $ring] + 4}]]\n
+    append text $card
+    return $text
+}
+
+# Reference edges with a phase step
+# Rising edges every period from 5 ns, moved by shift from edge step_edge on.
+proc model_schedule {f_ref cycles step_edge shift} {
+    set period [expr {1.0 / $f_ref}]
+    set edges {}
+    for {set index 0} {$index <= $cycles} {incr index} {
+        set time [expr {5e-9 + $index * $period}]
+        if {$index >= $step_edge} { set time [expr {$time + $shift}] }
+        lappend edges $time
+    }
+    return [dict create period $period edges $edges]
+}
+
+# Register bus for d_source
+# Columns: rst_n we addr[1:0] wdata[7:0] n_strap[3:0] unused. rst_n rises on
+# the falling edge after edge 1. Each write is a list of edge, address and
+# data, in rising order, set up on the falling edge before that edge. The
+# enable drops after a write unless another write takes the next edge.
+proc model_bus {schedule strap writes} {
+    set straps [bits $strap 4]
+    set lines [list "0 0s 0s 0s 0s [bits 0 8] $straps 0s"]
+    lappend lines "[falling_edge $schedule 1] 1s 0s 0s 0s [bits 0 8] $straps 0s"
+    set taken {}
+    foreach write $writes { lappend taken [lindex $write 0] }
+    foreach write $writes {
+        lassign $write edge address data
+        if {$edge < 3} {
+            error "model: a write at edge $edge comes before the reset is released"
+        }
+        lappend lines "[falling_edge $schedule [expr {$edge - 1}]] 1s 1s [bits $address 2] [bits $data 8] $straps 0s"
+        if {[expr {$edge + 1}] ni $taken} {
+            lappend lines "[falling_edge $schedule $edge] 1s 0s 0s 0s [bits 0 8] $straps 0s"
+        }
+    }
+    return [join $lines "\n"]
+}
+
+# Behavioural loop deck
+# The logic runs through d_cosim from the bus file bus_<name>.txt. The run
+# stops hold seconds after the lock flag rises, or at stop. Its results are
+# echoed as one line: run key value ...
+proc model_loop_deck {root work name vdd schedule strap writes stop hold} {
+    set channel [open [file join $work bus_$name.txt] w]
+    puts $channel [model_bus $schedule $strap $writes]
+    close $channel
+    set release [falling_edge $schedule 1]
+    lassign [hold_lines $vdd $stop $hold] stop_rule resume
+    set half [expr {$vdd / 2.0}]
+
+    set text "treeclock behavioural loop\n"
+    append text [string map [list @VDD@ $vdd @HALF@ $half @NAME@ $name] {
+.include fitted_blocks.spice
+.param vdd=@VDD@
+.option method=trap
+
+* supply and reference through a driver's impedance
+vdd vdd 0 @VDD@
+rref v_ref ref 200
+cw_ref ref 0 8f
+}]
+    append text [reference_pwl $schedule $vdd]\n
+    append text [string map [list @VDD@ $vdd @HALF@ $half @NAME@ $name @STOP@ $stop @RELEASE@ $release \
+        @STOP_RULE@ $stop_rule @RESUME@ $resume @OSDI@ [file join $root build model tc_ring_va.osdi]] {
+* blocks as tc_core wires them, with a resistor for the spare bias leg
+xbias vdd 0 ibias_cp ibias_amp ibias_ring ibias_dac tc_bias
+rspare vdd ibias_amp 70k
+xpfd vdd 0 ref fb sel pfd_en up upb dn dnb slip tc_pfd
+xcp vdd 0 up upb dn dnb ibias_cp icp_ref vctrl vrep tc_cp
+xlf vctrl vint 0 tc_lf
+xring vdd 0 vctrl band0 band1 ref mux_sel fb tap ring_out icp_ref ibias_ring tc_ring
+xdiv vdd 0 ring_out tap n0 n1 n2 n3 div_rst inj_req oe_req sel divclk mux_sel oe tc_div
+xdac vdd 0 ibias_dac dac_en c0 c1 c2 c3 drive vint vrep ref rail_hi rail_lo tc_dac
+xout vdd 0 ring_out oe clk_out tc_outbuf
+cspine clk_out 0 200f
+
+* wire loads of tc_core
+cw_fb fb 0 3f
+cw_tap tap 0 3f
+cw_sel sel 0 3f
+cw_mux_sel mux_sel 0 3f
+cw_ring_out ring_out 0 5f
+cw_up up 0 2f
+cw_dn dn 0 2f
+cw_upb upb 0 2f
+cw_dnb dnb 0 2f
+cw_icp_ref icp_ref 0 3f
+cw_vrep vrep 0 4f
+cw_oe oe 0 3f
+cw_divclk divclk 0 3f
+cw_vctrl vctrl 0 5f
+cw_vint vint 0 5f
+
+* logic through d_cosim
+aref_in [ref slip rail_hi rail_lo divclk] [ref_d slip_d rail_hi_d rail_lo_d divclk_d] logic_in_bridge
+.model logic_in_bridge adc_bridge(in_low=@HALF@ in_high=@HALF@ rise_delay=10p fall_delay=10p)
+abus [rst_n we addr1 addr0 w7 w6 w5 w4 w3 w2 w1 w0 s3 s2 s1 s0 unused] bus
+.model bus d_source(input_file="bus_@NAME@.txt")
+alogic [ref_d rst_n we addr1 addr0 w7 w6 w5 w4 w3 w2 w1 w0 s3 s2 s1 s0 divclk_d slip_d rail_hi_d rail_lo_d unused]
++ [band1_d band0_d c3_d c2_d c1_d c0_d drive_d pfd_en_d div_rst_d inj_req_d oe_req_d n3_d n2_d n1_d n0_d
++ locked_d loss_of_lock_d out_of_range_d injecting_d dac_en_d] tc_logic
+.model tc_logic d_cosim(simulation="./tc_logic_cosim.so" delay=100p)
+alevels [band1_d band0_d c3_d c2_d c1_d c0_d drive_d pfd_en_d div_rst_d inj_req_d oe_req_d n3_d n2_d n1_d n0_d
++ dac_en_d locked_d loss_of_lock_d out_of_range_d injecting_d]
++ [band1 band0 c3 c2 c1 c0 drive pfd_en div_rst inj_req oe_req n3 n2 n1 n0
++ dac_en v_locked v_loss v_range v_injecting] level_bridge
+.model level_bridge dac_bridge(out_low=0 out_high=@VDD@ t_rise=100p t_fall=100p)
+
+.save v(v_locked) v(v_loss) v(v_range) v(v_injecting) v(pfd_en) v(vint) v(vctrl) v(rail_hi) v(rail_lo)
++ v(band1) v(band0) v(c3) v(c2) v(c1) v(c0)
+
+.control
+pre_osdi @OSDI@
+set num_threads=1
+@STOP_RULE@
+tran 26.6p @STOP@ 0 26.6p
+@RESUME@
+rusage all
+
+* results, -1 where an event never came
+let t_end = time[length(time) - 1]
+let t_lock = -1
+let t_pull = -1
+let t_inject = -1
+meas tran flag_max max v(v_locked)
+meas tran pull_max max v(pfd_en)
+meas tran inject_max max v(v_injecting)
+if flag_max gt @HALF@
+  meas tran t_lock when v(v_locked)=@HALF@ rise=1
+end
+if pull_max gt @HALF@
+  meas tran t_pull when v(pfd_en)=@HALF@ rise=1
+end
+if inject_max gt @HALF@
+  meas tran t_inject when v(v_injecting)=@HALF@ rise=1
+end
+let lock_us = (t_lock - @RELEASE@) * 1e6
+if t_lock lt 0
+  let lock_us = -1
+end
+let locked_end = v(v_locked)[length(time) - 1] gt @HALF@
+let range_max = 0
+let loss_max = 0
+let high_max = 0
+let low_max = 0
+let vint_min = 0
+let vint_max = 0
+let code = -1
+if t_pull gt 0
+  meas tran range_max max v(v_range) from=$&t_pull to=$&t_end
+  meas tran loss_max max v(v_loss) from=$&t_pull to=$&t_end
+  meas tran high_max max v(rail_hi) from=$&t_pull to=$&t_end
+  meas tran low_max max v(rail_lo) from=$&t_pull to=$&t_end
+  meas tran vint_min min v(vint) from=$&t_pull to=$&t_end
+  meas tran vint_max max v(vint) from=$&t_pull to=$&t_end
+  let code = 0
+  foreach bit band1 band0 c3 c2 c1 c0
+    meas tran level find v($bit) at=$&t_pull
+    let code = 2 * code + (level gt @HALF@)
+  end
+end
+let range_hit = range_max gt @HALF@
+let loss_hit = loss_max gt @HALF@
+let rail_hit = (high_max gt @HALF@) or (low_max gt @HALF@)
+let end_us = t_end * 1e6
+let pull_us = t_pull * 1e6
+let inject_us = t_inject * 1e6
+echo "run @NAME@ lock_us $&lock_us locked_end $&locked_end code $&code pull_us $&pull_us inject_us $&inject_us range $&range_hit loss $&loss_hit rail $&rail_hit vint_min $&vint_min vint_max $&vint_max end_us $&end_us"
+.endc
+.end
+}]
+    return $text
+}

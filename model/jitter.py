@@ -1,0 +1,218 @@
+"""Random jitter estimate of the injected ring."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+BSIM_PARTS = {"rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbsb", "rbdb", "id", "1overf", "igs", "igd", "igb", "corl"}
+
+
+def fail(message):
+    print(f"jitter: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_table(path):
+    """Read an ngspice wrdata table written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        fail(f"cannot read {path}: {error}")
+    if len(names) < 2 or len(rows) < 3:
+        fail(f"{path} has no header or fewer than three rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        fail(f"{path} holds a field that is not a number")
+    if data.ndim != 2 or data.shape[1] != len(names):
+        fail(f"{path} has rows of the wrong length")
+    if not np.all(np.isfinite(data)):
+        fail(f"{path} holds a value that is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def rising_edges(times, values, threshold):
+    """Rising threshold crossings, interpolated linearly."""
+    below = values[:-1] < threshold
+    above = values[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def kick_sensitivity(edges, kick_times, charge):
+    """Timing shift per coulomb and cycle phase of each kick.
+
+    The edges between two kicks are fitted by a straight line in edge count,
+    and a kick's shift is the step between the fits on either side of it,
+    taken at the kick.
+    """
+    period = float(np.median(np.diff(edges)))
+    segments = []
+    bounds = list(kick_times) + [edges[-1] + period]
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        chosen = np.nonzero((edges > start + 0.5 * period) & (edges < stop - 0.1 * period))[0]
+        if len(chosen) < 2:
+            fail("fewer than two ring edges between two kicks")
+        segments.append(np.polyfit(chosen.astype(float), edges[chosen], 1))
+    shifts = []
+    phases = []
+    for kick, time in enumerate(kick_times[1:], start=1):
+        previous = np.nonzero(edges <= time)[0]
+        if len(previous) == 0:
+            fail("a kick comes before the first ring edge")
+        count = previous[-1] + (time - edges[previous[-1]]) / period
+        before = np.polyval(segments[kick - 1], count)
+        after = np.polyval(segments[kick], count)
+        shifts.append(after - before)
+        phases.append((time - edges[previous[-1]]) / period)
+    sensitivity = np.array(shifts) / charge
+    return sensitivity, np.array(phases), period
+
+
+def device_groups(table):
+    """Output noise power density by group of devices, in A^2/Hz."""
+    groups = {"ring stage": 0.0, "ring bias and V-to-I": 0.0, "bias": 0.0, "loads": 0.0}
+    stage = ("xring.xmpi2", "xring.xmni2", "xring.xmps2", "xring.xmns2")
+    found = 0
+    for name, values in table.items():
+        if not name.startswith(("onoise.", "onoise_r.")):
+            continue
+        device = name.split(".", 1)[1]
+        if device.rsplit(".", 1)[-1] in BSIM_PARTS or device.endswith(("_1overf", "_thermal")):
+            continue
+        found += 1
+        power = values ** 2
+        lower = device.lower()
+        if any(part in lower for part in stage):
+            groups["ring stage"] = groups["ring stage"] + power
+        elif "xring." in lower:
+            groups["ring bias and V-to-I"] = groups["ring bias and V-to-I"] + power
+        elif "xbias." in lower:
+            groups["bias"] = groups["bias"] + power
+        else:
+            groups["loads"] = groups["loads"] + power
+    if found == 0:
+        fail("the stage noise table names no device")
+    total = table["onoise_spectrum"] ** 2
+    summed = sum(value for value in groups.values() if not np.isscalar(value))
+    if np.any(np.abs(summed - total) > 0.05 * total):
+        fail("the device noise does not add up to the total")
+    return {name: (value if not np.isscalar(value) else np.zeros_like(total)) for name, value in groups.items()}
+
+
+def white_floor(frequencies, power):
+    """Median power density between 50 and 200 MHz."""
+    chosen = (frequencies >= 50e6) & (frequencies <= 200e6)
+    if not np.any(chosen):
+        fail("the noise sweep does not reach 50 to 200 MHz")
+    return float(np.median(power[chosen]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kicks", required=True)
+    parser.add_argument("--kick-start", type=float, required=True)
+    parser.add_argument("--kick-interval", type=float, required=True)
+    parser.add_argument("--kick-count", type=int, required=True)
+    parser.add_argument("--charge", type=float, required=True)
+    parser.add_argument("--stage-noise", required=True)
+    parser.add_argument("--pump-current", type=float, required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--f-ref", type=float, required=True)
+    parser.add_argument("--k-n", type=float, required=True)
+    parser.add_argument("--r", type=float, required=True)
+    parser.add_argument("--c1", type=float, required=True)
+    parser.add_argument("--c2", type=float, required=True)
+    parser.add_argument("--on-time", type=float, required=True)
+    parser.add_argument("--injecting-gain", type=float, required=True)
+    parser.add_argument("--temperature", type=float, required=True)
+    parser.add_argument("--power", type=float, required=True)
+    parser.add_argument("--stages", type=int, default=5)
+    arguments = parser.parse_args()
+
+    # Impulse sensitivity from the kicks
+    kicks = read_table(arguments.kicks)
+    if "time" not in kicks or "v(fb)" not in kicks:
+        fail("the kick table has no time or v(fb)")
+    edges = rising_edges(kicks["time"], kicks["v(fb)"], arguments.vdd / 2)
+    kick_times = arguments.kick_start + arguments.kick_interval * np.arange(arguments.kick_count)
+    sensitivity, phases, period = kick_sensitivity(edges, kick_times, arguments.charge)
+    mean_h = float(np.mean(sensitivity))
+    mean_h2 = float(np.mean(sensitivity ** 2))
+    print(f"jitter: {len(sensitivity)} kicks over phases {phases.min():.2f} to {phases.max():.2f}, "
+          f"ring period {period * 1e12:.1f} ps")
+    print(f"rj_estimate_ring_mhz = {1e-6 / period:.2f}")
+    print(f"jitter: sensitivity mean {mean_h * 1e-3:.4g} ps/fC, rms {math.sqrt(mean_h2) * 1e-3:.4g} ps/fC")
+
+    # Device noise by group
+    stage = read_table(arguments.stage_noise)
+    frequencies = stage.get("frequency")
+    if frequencies is None:
+        fail("the stage noise table has no frequency")
+    groups = device_groups(stage)
+
+    # Pump noise as the shot noise 2qI of its UP source and DN sink
+    # The kit's model of the pump's replica sink stops .noise with a negative
+    # Dsub, so the pump takes the weak-inversion bound, without flicker.
+    pump_power = np.full_like(frequencies, 2 * 2 * ELECTRON * arguments.pump_current)
+
+    # Timing noise of the free ring, s^2/Hz
+    # A stage's own devices act on its node alone, so the five stages add in
+    # power. The shared bias moves every stage's current together, so its
+    # slow part adds in amplitude.
+    omega = 2 * math.pi * frequencies
+    timing = {}
+    for name, power in groups.items():
+        white = white_floor(frequencies, power)
+        slow = np.maximum(power - white, 0.0)
+        if name == "ring stage":
+            timing[name] = arguments.stages * (mean_h2 * white + mean_h ** 2 * slow) / omega ** 2
+        else:
+            timing[name] = (arguments.stages * mean_h2 * white + arguments.stages ** 2 * mean_h ** 2 * slow) / omega ** 2
+
+    # Control voltage noise
+    # vctrl moves the ring's frequency by k_n a volt. The filter resistor's
+    # noise divides between C2 and the series R and C1. The pump's noise flows
+    # only while UP and DN are both on, and the injecting loop's integral path
+    # takes out its slow part.
+    s = 1j * omega
+    kelvin = arguments.temperature + 273.15
+    resistor_share = (1 / (s * arguments.c2)) / (1 / (s * arguments.c2) + arguments.r + 1 / (s * arguments.c1))
+    resistor_volts = 4 * BOLTZMANN * kelvin * arguments.r * np.abs(resistor_share) ** 2
+    impedance = (1 + s * arguments.r * arguments.c1) / (
+        s * (arguments.c1 + arguments.c2) * (1 + s * arguments.r * arguments.c1 * arguments.c2 / (arguments.c1 + arguments.c2)))
+    injecting_corner = arguments.injecting_gain * arguments.f_ref / (2 * math.pi)
+    duty = 2 * arguments.on_time * arguments.f_ref
+    pump_volts = duty * pump_power * np.abs(impedance) ** 2 * frequencies ** 2 / (frequencies ** 2 + injecting_corner ** 2)
+    timing["filter resistor"] = arguments.k_n ** 2 * resistor_volts / omega ** 2
+    timing["pump"] = arguments.k_n ** 2 * pump_volts / omega ** 2
+
+    # Injection and integration
+    # The reference edge replaces the ring's Nth edge, so the ring's timing
+    # error restarts every reference cycle.
+    reset = 4 * np.sin(math.pi * frequencies / arguments.f_ref) ** 2
+    band = (frequencies >= 10e3) & (frequencies <= 25e6)
+    if band.sum() < 10:
+        fail("the noise sweep has too few points from 10 kHz to 25 MHz")
+    total = 0.0
+    for name, density in timing.items():
+        variance = float(np.trapezoid((density * reset)[band], frequencies[band]))
+        total += variance
+        label = name.replace(" ", "_").replace("-", "_").lower()
+        print(f"jitter: estimate from {name}: {math.sqrt(variance) * 1e12:.3f} ps rms")
+        print(f"rj_estimate_{label}_ps = {math.sqrt(variance) * 1e12:.4f}")
+    sigma = math.sqrt(total)
+    print(f"rj_ps = {sigma * 1e12:.4f}")
+    print(f"rj_estimate_fom_db = {10 * math.log10(sigma ** 2 * arguments.power / 1e-3):.2f}")
+    print(f"rj_estimate_power_mw = {arguments.power * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,131 @@
+# Model code tests
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file join $here ..]
+source [file join $root bench measure.tcl]
+source [file join $root bench loop_decks.tcl]
+source [file join $root model fit_decks.tcl]
+source [file join $root model loop_equations.tcl]
+source [file join $root model behav_loop.tcl]
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+
+# The plan's first cut, whose crossover and margin were computed apart with
+# numpy's complex arithmetic on a 2-million-point grid: 1.3701 MHz, 64.05 deg.
+set plan_loop [dict create i_cp 20e-6 k_n 0.35 f_ref 50e6 r 25e3 c1 20e-12 c2 0.67e-12]
+
+# Loop equations
+test margins-known {the plan's loop crosses at 1.370 MHz with 64.05 deg} -body {
+    set result [loop_margins $plan_loop]
+    list [near [dict get $result bw_hz] 1.3701e6 2e3] [near [dict get $result pm_deg] 64.05 0.05]
+} -result {1 1}
+
+test margins-double-pump {twice the pump current nearly doubles the crossover} -body {
+    set loop $plan_loop
+    dict set loop i_cp 40e-6
+    set ratio [expr {[dict get [loop_margins $loop] bw_hz] / [dict get [loop_margins $plan_loop] bw_hz]}]
+    expr {$ratio > 1.8 && $ratio < 2.1}
+} -result 1
+
+test margins-delay {the integrator and the sampling delay take 94.9 deg at 1.37 MHz} -body {
+    set omega [expr {2 * acos(-1) * 1.37e6}]
+    set loop_phase [lindex [open_loop $omega $plan_loop] 1]
+    set filter_phase [lindex [filter_impedance $omega 25e3 20e-12 0.67e-12] 1]
+    near [expr {($filter_phase - $loop_phase) * 180 / acos(-1)}] 94.93 0.02
+} -result 1
+
+test margins-missing {a loop without C2 fails} -body {
+    loop_margins [dict remove $plan_loop c2]
+} -returnCodes error -match glob -result {*positive c2*}
+
+test margins-negative {a negative pump current fails} -body {
+    set loop $plan_loop
+    dict set loop i_cp -20e-6
+    loop_margins $loop
+} -returnCodes error -match glob -result {*positive i_cp*}
+
+test margins-garbled {a garbled value fails} -body {
+    set loop $plan_loop
+    dict set loop k_n 0.3x
+    loop_margins $loop
+} -returnCodes error -match glob -result {*positive k_n*}
+
+test impedance-mid {between zero and pole the filter is about R} -body {
+    lassign [filter_impedance [expr {2 * acos(-1) * 3e6}] 25e3 20e-12 0.67e-12] magnitude phase
+    near $magnitude 23264 10
+} -result 1
+
+test injecting-known {the plan's injecting gain is 0.0068 a cycle} -body {
+    near [injecting_gain $plan_loop] 0.00677 0.00002
+} -result 1
+
+test ring-gain-cubic {k_n is the cubic's slope at vctrl} -body {
+    near [ring_gain {20.0 1.0 -0.5 0.25} 0.4 0.9] [expr {1.0 - 2 * 0.5 * 0.5 + 3 * 0.25 * 0.25}] 1e-12
+} -result 1
+
+# Fallback band
+proc steps_curve {code} {
+    set band [expr {$code >> 4}]
+    set tap [expr {$code & 15}]
+    expr {(300e6 + $band * 150e6) * (1 + $tap * 0.04)}
+}
+test fallback-down {a target below band 2 steps down} -body {
+    fallback_band steps_curve 500e6
+} -result {1 1}
+test fallback-up {a target above band 2 steps up} -body {
+    fallback_band steps_curve 1100e6
+} -result {3 1}
+test fallback-stay {a target inside band 2 takes no step} -body {
+    fallback_band steps_curve 700e6
+} -result {2 0}
+test fallback-unreachable {a target that no band reaches fails} -body {
+    fallback_band steps_curve 2e9
+} -returnCodes error -match glob -result {*no band reaches*}
+
+# Worst picks
+test extremes-order {the smallest and largest are found in both orders} -body {
+    list [extremes {1.2 0.9 2.5}] [extremes {2.5 0.9 1.2}]
+} -result {{1 2} {1 0}}
+test extremes-empty {an empty list fails} -body {
+    extremes {}
+} -returnCodes error -match glob -result {*no values*}
+
+# Log parsing
+test values-ok {a fit line reads by key} -body {
+    fit_values "noise\nfit filter r_ohm 25000 c1_f 2e-11 c2_f 6.7e-13\n" "fit filter" {r_ohm c1_f c2_f}
+} -result {r_ohm 25000 c1_f 2e-11 c2_f 6.7e-13}
+test values-missing {a missing key fails} -body {
+    fit_values "fit filter r_ohm 25000 c1_f 2e-11\n" "fit filter" {r_ohm c1_f c2_f}
+} -returnCodes error -match glob -result {*printed no c2_f*}
+test values-garbled {a garbled value fails} -body {
+    fit_values "fit filter r_ohm 25k c1_f 2e-11 c2_f 6.7e-13\n" "fit filter" {r_ohm c1_f c2_f}
+} -returnCodes error -match glob -result {*gives '25k'*}
+test values-other-tag {a line of another tag is not read} -body {
+    fit_values "fit filters r_ohm 1 c1_f 1 c2_f 1\n" "fit filter" {r_ohm}
+} -returnCodes error -match glob -result {*printed no r_ohm*}
+test rows-none {no line at all fails} -body {
+    fit_rows "nothing here\n" "fit dac" {code volts ohms}
+} -returnCodes error -match glob -result {*nothing begins*}
+test rows-two {every line becomes a row} -body {
+    llength [fit_rows "fit dac code 0 volts 0.4 ohms 2000\nfit dac code 1 volts 0.47 ohms 2100\n" "fit dac" {code volts ohms}]
+} -result 2
+
+# Fitted blocks and the bus
+test map-missing {a piece that the stand-in lacks fails} -body {
+    fit_map "R1 a b 25k" {"R1 a b 30k" "R1 a b 1k"} filter
+} -returnCodes error -match glob -result {*has no 'R1 a b 30k'*}
+test bus-early {a write before the reset release fails} -body {
+    model_bus [model_schedule 50e6 10 100 0.0] 15 {{2 0 79}}
+} -returnCodes error -match glob -result {*before the reset*}
+test bus-back-to-back {two writes on adjacent edges keep the enable high between them} -body {
+    set lines [split [model_bus [model_schedule 50e6 10 100 0.0] 15 {{6 1 10} {7 0 111}}] "\n"]
+    list [llength $lines] [lindex [lindex $lines 2] 2] [lindex [lindex $lines 3] 2] [lindex [lindex $lines 4] 2]
+} -result {5 1s 1s 0s}
+test schedule-step {edges from the step edge on move by the shift} -body {
+    set edges [dict get [model_schedule 50e6 3 2 5e-9] edges]
+    list [near [lindex $edges 1] 25e-9 1e-15] [near [lindex $edges 2] 50e-9 1e-15]
+} -result {1 1}
+
+cleanupTests
