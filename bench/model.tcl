@@ -197,12 +197,6 @@ puts [format "pm_deg = %.2f" [lindex $margins $worst_margin]]
 puts [format "injecting_gain_min = %.4f" [lindex $injecting $slow_injecting]]
 puts [format "injecting_gain_max = %.4f" [lindex $injecting $fast_injecting]]
 
-# With "fits" the bench stops here, before the behavioural loops
-if {"fits" in $argv} {
-    puts [format "model_cpu_s = %.0f" $cpu]
-    exit 0
-}
-
 # Write the fitted behavioural blocks
 set fits [dict create on_time_s $on_time gain_up [expr {([lindex $gains_up 0] + [lindex $gains_up 1] + [lindex $gains_up 2]) / 3}] \
     gain_dn [expr {([lindex $gains_dn 0] + [lindex $gains_dn 1] + [lindex $gains_dn 2]) / 3}] \
@@ -241,7 +235,11 @@ set jitter_volts [control_voltage $curve $jitter_band 750e6]
 set kick_charge 5e-15
 spice_start $work kicks [kick_deck $header $netlist $root $vdd $jitter_band $jitter_volts 750e6 $kick_charge]
 spice_start $work stage_noise [stage_noise_deck $header $netlist $root $jitter_band $jitter_volts]
+spice_start $work control_noise [control_noise_deck $header $netlist $root $jitter_band $jitter_volts]
+spice_start $work pump_noise [pump_noise_deck $header $netlist $vdd $jitter_volts [reference_current $jitter_volts]]
 count_cpu [spice_wait $work stage_noise]
+count_cpu [spice_wait $work control_noise]
+count_cpu [spice_wait $work pump_noise]
 
 # Settings for the hand-over sweep
 # The lowest and highest lock points over every band and N, each driven in
@@ -257,10 +255,11 @@ for {set n 10} {$n <= 15} {incr n} {
     }
 }
 set settings {}
-foreach setting [list $lowest $highest] rounding {floor ceil} {
+foreach setting [list $lowest $highest] side {low high} {
     lassign $setting n band volts
-    set tap [expr {max(0, min(15, int($rounding(($volts - $tap_first) / $tap_step))))}]
-    lappend settings [list $n $band $tap $volts]
+    set position [expr {($volts - $tap_first) / $tap_step}]
+    set tap [expr {$side eq "low" ? int(floor($position)) : int(ceil($position))}]
+    lappend settings [list $n $band [expr {max(0, min(15, $tap))}] $volts]
 }
 
 # Manual hand-over deck
@@ -377,7 +376,8 @@ set kick [fit_values $kick_output "kick" {power_w}]
 set jitter_loop [loop_at $jitter_band $jitter_volts]
 set command [list $env(PYTHON_EXE) [file join $root model jitter.py] \
     --kicks [file join $work kicks.txt] --kick-start 30e-9 --kick-interval [expr {(4 + 7.0 / 31) / 750e6}] \
-    --kick-count 31 --charge $kick_charge --stage-noise [file join $work stage_noise.txt] --pump-current [dict get $jitter_loop i_cp] \
+    --kick-count 31 --charge $kick_charge --stage-noise [file join $work stage_noise.txt] --pump-noise [file join $work pump_noise.txt] \
+    --control-noise [file join $work control_noise.txt] \
     --vdd $vdd --f-ref $f_ref --k-n [dict get $jitter_loop k_n] --r [dict get $filter r_ohm] \
     --c1 [dict get $filter c1_f] --c2 [dict get $filter c2_f] --on-time $on_time \
     --injecting-gain [injecting_gain $jitter_loop] --temperature $env(SIGNOFF_TEMP) --power [dict get $kick power_w]]

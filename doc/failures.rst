@@ -205,3 +205,12 @@ Step run at 50 steps a ring cycle
 
 Search run outside the mux window
    A search run started at the ring's own lock voltage lagged the reference, so the reference edge arrived before the mux window opened, the ring was never injected and its phase walked away by 150 ps a cycle. Both search runs now start fast, and a search run with a reference edge outside the mux window stops the bench.
+
+Model bench
+-----------
+
+Comparison read as an output redirect
+   In the model's behavioural decks, ``let rail_hit = high_max > 0.9`` made ngspice write to a file named ``0.9`` and left the vector undefined. Every comparison in a control block now uses ``gt`` and ``lt``.
+
+Fit values lost between operating points
+   Vectors made with ``let`` after an ``op`` belong to that analysis's plot, so ``destroy all`` before the next ``op`` removed them. The DAC and pump fits now keep each value in a string variable between the two solutions.

@@ -7,7 +7,6 @@ import sys
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-ELECTRON = 1.602176634e-19
 BSIM_PARTS = {"rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbsb", "rbdb", "id", "1overf", "igs", "igd", "igb", "corl"}
 
 
@@ -107,6 +106,38 @@ def device_groups(table):
     return {name: (value if not np.isscalar(value) else np.zeros_like(total)) for name, value in groups.items()}
 
 
+def control_voltage_groups(table):
+    """Control path noise referred to vctrl by device group, in V^2/Hz.
+
+    The output is the pump reference current, whose own mirror and the
+    bench's diode load are not on the ring's path and are left out.
+    """
+    gain = table["onoise_spectrum"] / np.maximum(table["inoise_spectrum"], 1e-300)
+    if np.any(gain <= 0):
+        fail("the control path has no gain from vctrl")
+    groups = {"V-to-I and band mirrors": 0.0, "bias": 0.0}
+    summed = 0.0
+    for name, values in table.items():
+        if not name.startswith(("onoise.", "onoise_r.")):
+            continue
+        device = name.split(".", 1)[1]
+        if device.rsplit(".", 1)[-1] in BSIM_PARTS or device.endswith(("_1overf", "_thermal")):
+            continue
+        power = values ** 2
+        summed = summed + power
+        lower = device.lower()
+        if "xring.xmncp" in lower:
+            continue
+        if "xring." in lower:
+            groups["V-to-I and band mirrors"] = groups["V-to-I and band mirrors"] + power / gain ** 2
+        elif "xbias." in lower:
+            groups["bias"] = groups["bias"] + power / gain ** 2
+    total = table["onoise_spectrum"] ** 2
+    if np.isscalar(summed) or np.any(np.abs(summed - total) > 0.05 * total):
+        fail("the control path's device noise does not add up to the total")
+    return {name: (value if not np.isscalar(value) else np.zeros_like(total)) for name, value in groups.items()}
+
+
 def white_floor(frequencies, power):
     """Median power density between 50 and 200 MHz."""
     chosen = (frequencies >= 50e6) & (frequencies <= 200e6)
@@ -123,7 +154,8 @@ def main():
     parser.add_argument("--kick-count", type=int, required=True)
     parser.add_argument("--charge", type=float, required=True)
     parser.add_argument("--stage-noise", required=True)
-    parser.add_argument("--pump-current", type=float, required=True)
+    parser.add_argument("--pump-noise", required=True)
+    parser.add_argument("--control-noise", required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--f-ref", type=float, required=True)
     parser.add_argument("--k-n", type=float, required=True)
@@ -157,25 +189,24 @@ def main():
     if frequencies is None:
         fail("the stage noise table has no frequency")
     groups = device_groups(stage)
-
-    # Pump noise as the shot noise 2qI of its UP source and DN sink
-    # The kit's model of the pump's replica sink stops .noise with a negative
-    # Dsub, so the pump takes the weak-inversion bound, without flicker.
-    pump_power = np.full_like(frequencies, 2 * 2 * ELECTRON * arguments.pump_current)
+    pump = read_table(arguments.pump_noise)
+    control = read_table(arguments.control_noise)
+    for table, name in ((pump, "pump"), (control, "control path")):
+        if "frequency" not in table or not np.allclose(table["frequency"], frequencies):
+            fail(f"the {name} noise sweep differs from the stage's")
+    pump_power = pump["onoise_spectrum"] ** 2
+    control_groups = control_voltage_groups(control)
 
     # Timing noise of the free ring, s^2/Hz
     # A stage's own devices act on its node alone, so the five stages add in
-    # power. The shared bias moves every stage's current together, so its
-    # slow part adds in amplitude.
+    # power. The shared bias and V-to-I are counted apart, through vctrl.
     omega = 2 * math.pi * frequencies
-    timing = {}
-    for name, power in groups.items():
-        white = white_floor(frequencies, power)
-        slow = np.maximum(power - white, 0.0)
-        if name == "ring stage":
-            timing[name] = arguments.stages * (mean_h2 * white + mean_h ** 2 * slow) / omega ** 2
-        else:
-            timing[name] = (arguments.stages * mean_h2 * white + arguments.stages ** 2 * mean_h ** 2 * slow) / omega ** 2
+    stage_power = groups["ring stage"]
+    white = white_floor(frequencies, stage_power)
+    slow = np.maximum(stage_power - white, 0.0)
+    timing = {"ring stages": arguments.stages * (mean_h2 * white + mean_h ** 2 * slow) / omega ** 2}
+    for name, volts in control_groups.items():
+        timing[name] = arguments.k_n ** 2 * volts / omega ** 2
 
     # Control voltage noise
     # vctrl moves the ring's frequency by k_n a volt. The filter resistor's

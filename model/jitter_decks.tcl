@@ -79,3 +79,63 @@ wrdata stage_noise.txt all
 }
     return $text
 }
+
+# Control path noise referred to vctrl
+# The pump reference current mirrors the V-to-I's current, fixed part
+# included, so its noise over its gain from vctrl is the noise of the V-to-I,
+# its amplifier and the bias, as a voltage on vctrl.
+proc control_noise_deck {header netlist root band volts} {
+    set lines [split [ring_circuit $header $netlist $root $band $volts] \n]
+    set text "treeclock ring control path noise\n[join [lrange $lines 1 end] \n]"
+    set text [fit_map $text [list ".option method=trap klu" ".option method=trap" \
+        "vctl vctrl 0 $volts" "vctl vctrl 0 dc $volts ac 1"] "ring bench"]
+    append text {
+hsense control_noise 0 vicp 1
+
+.control
+set num_threads=1
+noise v(control_noise) vctl dec 10 1k 1g 1
+rusage all
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+set wr_precision = 9
+wrdata control_noise.txt all
+.endc
+.end
+}
+    return $text
+}
+
+# Pump current noise with UP on
+# The pump's reference is drawn at the ring's current by a noiseless bench
+# source, so the ring's own pump reference mirror is left out.
+proc pump_noise_deck {header netlist vdd volts amperes} {
+    append text [fit_head "treeclock pump noise" $header $netlist $vdd]
+    append text [fit_bias {ibias_cp}]
+    append text [string map [list @VDD@ $vdd @V@ $volts @I@ $amperes] {
+xcp vdd 0 up upb dn dnb ibias_cp icp_ref vctrl vrep tc_cp
+iref icp_ref 0 @I@
+vsense vctrl vctrl_hold 0
+vhold vctrl_hold 0 dc @V@ ac 1
+hsense pump_noise 0 vsense 1
+vup up 0 @VDD@
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 @VDD@
+cw_vrep vrep 0 4f
+
+.control
+set num_threads=1
+noise v(pump_noise) vhold dec 10 1k 1g
+rusage all
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+set wr_precision = 9
+wrdata pump_noise.txt onoise_spectrum
+.endc
+.end
+}]
+    return $text
+}
