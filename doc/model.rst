@@ -87,3 +87,58 @@ Fault
 -----
 
 ``tests/faults/pump_mirror_ratio.patch`` draws the pump's reference diode at twice the width of its copies, so every pump current is half of icp_ref. It is declared as a fault on ``spec:loop_bandwidth``.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/treeclock.toml model --corner C --out build/signoff/model_C`` on commit 8d87831, run on three cores one corner after another. All are model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``sar_lock_us`` (worst N)
+     - 9.57 (N = 10)
+     - 9.15 (N = 12)
+     - 9.27 (N = 15)
+   * - ``fallback_lock_us``
+     - 4.63 (N = 15, no band step)
+     - 6.19 (N = 15, no band step)
+     - 4.01 (N = 11, one band step)
+   * - ``bw_mhz``, smallest and largest
+     - 1.320, 1.795
+     - 1.339, 1.776
+     - 1.412, 1.872
+   * - ``pm_deg``, smallest
+     - 63.10
+     - 62.30
+     - 61.98
+   * - ``handover_lock_us``, worst locked setting
+     - 2.90
+     - 3.44
+     - 2.34
+   * - Hand-over settings without lock, of 8
+     - 3
+     - 0
+     - 3
+   * - ``rj_ps`` (estimate)
+     - 15.54
+     - 14.29
+     - 17.03
+   * - ``rj_estimate_fom_db``
+     - -215.9
+     - -216.8
+     - -214.9
+   * - CPU time, s
+     - 792
+     - 757
+     - 889
+
+At tt and ff the three settings without lock are the lowest lock point (0.439 V at tt, 0.441 V at ff) driven from DAC tap 0, whose voltage is the lower rail's threshold. With the reference moved by a quarter, half or three quarters of a period at hand-over, the pull-in takes vint below the rail for 8 cycles and manual mode sets out_of_range. The same setting locks when the reference is not moved. At ss the lowest lock point lies above tap 1 and every setting locks.
+
+The jitter estimate misses the specification's 9 ps at ss. The V-to-I, its amplifier and the band mirrors give 13.3 ps of the 14.3 ps there, from an input-referred noise of about 150 nV/√Hz at vctrl above 1 MHz at tt, where k_n is about 1 /V. The ring stages give 4.2 ps and tc_bias 2.7 ps.
+
+The fault patch was checked on a copy of commit 8d87831 with ``tests/faults/pump_mirror_ratio.patch`` applied, by the same command at tt (``build/signoff/fault_tt`` in that copy). ``bw_mhz`` fell to 0.709 and 0.945 MHz, so the loop bandwidth row is missed, and ``pm_deg`` to 59.13.
