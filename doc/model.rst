@@ -142,3 +142,5 @@ At tt and ff the three settings without lock are the lowest lock point (0.439 V 
 The jitter estimate misses the specification's 9 ps at ss. The V-to-I, its amplifier and the band mirrors give 13.3 ps of the 14.3 ps there, from an input-referred noise of about 150 nV/√Hz at vctrl above 1 MHz at tt, where k_n is about 1 /V. The ring stages give 4.2 ps and tc_bias 2.7 ps.
 
 The fault patch was checked on a copy of commit 8d87831 with ``tests/faults/pump_mirror_ratio.patch`` applied, by the same command at tt (``build/signoff/fault_tt`` in that copy). ``bw_mhz`` fell to 0.709 and 0.945 MHz, so the loop bandwidth row is missed, and ``pm_deg`` to 59.13.
+
+The SAR's own hand-over near a rail was run once by hand outside the bench, from the ff run's fitted blocks (commit 8d87831): at N = 15 the SAR ends on code 48 (band 3, tap 0), and with the reference moved by a quarter, half or three quarters of a period at hand-over the rail comparator trips, the stepper moves one band and the loop locks at 10.46, 10.46 and 10.47 µs after reset release, against 9.27 µs with the reference unmoved. The bench's ``sar_lock_us`` takes the reference unmoved only.
