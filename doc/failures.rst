@@ -211,3 +211,12 @@ SAR left driving after a restart into manual mode
 
 Rail at the end tap
    The DAC's end taps and the rail comparators share the same two voltages, so a search that ends on DAC code 0 or 15 leaves vint on a comparator threshold. In the logic bench's core a vint that settles onto tap 0 from below reads as a low rail until the pump lifts it. No bench case has tripped on it, because the pump moves vint off the tap within a few cycles, but a comparator offset or a target just inside the tap could count 8 cycles and step a band that is not needed. The comparators' offset against the end taps is not measured yet.
+
+Model bench
+-----------
+
+Comparison read as an output redirect
+   In the model's behavioural decks, ``let rail_hit = high_max > 0.9`` made ngspice write to a file named ``0.9`` and left the vector undefined. Every comparison in a control block now uses ``gt`` and ``lt``.
+
+Fit values lost between operating points
+   Vectors made with ``let`` after an ``op`` belong to that analysis's plot, so ``destroy all`` before the next ``op`` removed them. The DAC and pump fits now keep each value in a string variable between the two solutions.
