@@ -1,0 +1,302 @@
+tc_pfd and tc_cp static phase offset testbench
+
+.option method=trap reltol=1e-4
+* The PFD's reset timing needs the tighter tolerance. At the default reltol and 50 ps steps
+* its pulses moved by up to 25 ps and the offset at the low voltage by 31 ps.
+.csparam supply={vdd}
+
+* A run times one or two reference cycles, 20 ns apart, with fb's Nth edge at phase_first
+* and then phase_second behind ref. fb runs at the ring's rate and sel opens half a ring
+* period around the Nth edge, so both follow the second phase by a longer period.
+.param t_first=2n period=20n
+.param phase_first=0 phase_second=40p
+.param ring_period={(period + phase_second - phase_first)/15}
+.param hold_volts={0.5*vdd} bit0=0 bit1=0 bit2=0 bit3=1
+.param probe_vctrl=0 probe_vint=0
+
+.subckt inverter in out vp vn wn=0.42 wp=0.84
+Xn out in vn vn sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+Xp out in vp vp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends inverter
+
+* supplies, the blocks on their own source
+Vdut vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* reference, fb and sel through inverter pairs
+Vref ref_src 0 PULSE(0 {vdd} {t_first} 50p 50p {period/2-50p} {period})
+Xref1 ref_src ref_b vbench 0 inverter wn=0.84 wp=1.68
+Xref2 ref_b ref vbench 0 inverter wn=1.68 wp=3.36
+Vfb fb_src 0 PULSE(0 {vdd} {t_first+phase_first-ring_period} 50p 50p {ring_period/2-50p} {ring_period})
+Xfb1 fb_src fb_b vbench 0 inverter wn=0.84 wp=1.68
+Xfb2 fb_b fb vbench 0 inverter wn=1.68 wp=3.36
+Vsel sel_src 0 PULSE(0 {vdd} {t_first+phase_first-ring_period/4} 50p 50p {ring_period/2-50p} {15*ring_period})
+Xsel1 sel_src sel_b vbench 0 inverter wn=0.84 wp=1.68
+Xsel2 sel_b sel vbench 0 inverter wn=1.68 wp=3.36
+
+* enable the PFD 1.5 ns ahead of the first edges, so that it starts from reset
+Ven en_src 0 PULSE(0 {vdd} 0.3n 50p 50p 1u 2u)
+Xen1 en_src en_b vbench 0 inverter
+Xen2 en_b en vbench 0 inverter
+
+* DAC code, enable and drive, one inverter each
+Vc0 c0_src 0 {vdd*(1-bit0)}
+Vc1 c1_src 0 {vdd*(1-bit1)}
+Vc2 c2_src 0 {vdd*(1-bit2)}
+Vc3 c3_src 0 {vdd*(1-bit3)}
+Vdrive drive_src 0 {vdd}
+Vdac_en dac_en_src 0 0
+Xc0 c0_src c0 vbench 0 inverter
+Xc1 c1_src c1 vbench 0 inverter
+Xc2 c2_src c2 vbench 0 inverter
+Xc3 c3_src c3 vbench 0 inverter
+Xdrive drive_src drive vbench 0 inverter
+Xdac_en dac_en_src dac_en vbench 0 inverter
+
+* blocks as wired in tc_core
+Xbias vdd 0 ibias_cp ibias_amp ibias_ring ibias_dac tc_bias
+Xpfd vdd 0 ref fb sel en up upb dn dnb slip tc_pfd
+Xcp vdd 0 up upb dn dnb ibias_cp icp_ref vctrl vrep tc_cp
+Xlf vctrl vint 0 tc_lf
+Xdac vdd 0 ibias_dac dac_en c0 c1 c2 c3 drive vint vrep ref rail_hi rail_lo tc_dac
+
+* ring for its V-to-I input on vctrl and its pump reference
+* mux_sel high with ref low holds the ring still.
+Xring vdd 0 vctrl vdd 0 0 vdd ring_fb ring_tap ring_out icp_ref ibias_ring tc_ring
+
+* spare bias output as in tc_core
+Xspare ibias_amp ibias_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* rail flags into the logic's synchronisers
+Xhi_load rail_hi rail_hi_b vbench 0 inverter
+Xlo_load rail_lo rail_lo_b vbench 0 inverter
+
+* estimated wire loads as in tc_core
+Cw_ref ref 0 8f
+Cw_fb fb 0 3f
+Cw_sel sel 0 3f
+Cw_up up 0 2f
+Cw_dn dn 0 2f
+Cw_upb upb 0 2f
+Cw_dnb dnb 0 2f
+Cw_icp_ref icp_ref 0 3f
+Cw_vrep vrep 0 4f
+Cw_vctrl vctrl 0 5f
+Cw_vint vint 0 5f
+Cw_slip slip 0 3f
+
+* hold vint near the control voltage through 100 kOhm of poly
+* Its time constant with C1 is 2 us, so it holds the operating point and passes a
+* small, measured share of a cycle's charge.
+Xhold vint hold 0 sky130_fd_pr__res_high_po_0p69 l=208
+Vhold hold 0 {hold_volts}
+
+* small-signal probes for the node capacitances, idle in the transient
+Iprobe_vctrl 0 vctrl dc 0 ac {probe_vctrl}
+Iprobe_vint 0 vint dc 0 ac {probe_vint}
+
+.control
+set num_threads=1
+let half = supply/2
+let failed = 0
+let offset_ps = 0
+let corner_ps = vector(3)
+let index = 0
+let omega = 2*pi*100e6
+
+* Each control voltage gets the DAC code of its nearest tap, the node capacitances at
+* 100 MHz and two runs. The first run's two cycles give a line through the charge, and
+* the second run repeats one cycle at that line's zero, which a step along the same slope
+* then corrects. The charge is not a straight line in the phase at the low voltage, so one
+* line through points 40 ps apart misses by up to 8 ps.
+* The charge into the filter over a cycle is the charge that its two nodes gain plus the
+* charge that leaves through the hold.
+foreach fraction 0.22 0.5 0.78
+  let held = $fraction*supply
+  alterparam hold_volts=$&held
+  if $fraction lt 0.3
+    alterparam bit3=0
+  else
+    alterparam bit3=1
+  end
+  if $fraction gt 0.7
+    alterparam bit0=1
+    alterparam bit1=1
+    alterparam bit2=1
+  else
+    alterparam bit0=0
+    alterparam bit1=0
+    alterparam bit2=0
+  end
+  let read_ok = 1
+
+  * node capacitances
+  alterparam probe_vctrl=1
+  alterparam probe_vint=0
+  reset
+  ac lin 1 100meg 100meg
+  let c_vctrl = imag(1/v(vctrl))/omega
+  set c_vctrl = "$&c_vctrl"
+  destroy all
+  alterparam probe_vctrl=0
+  alterparam probe_vint=1
+  reset
+  ac lin 1 100meg 100meg
+  let c_vint = imag(1/v(vint))/omega
+  set c_vint = "$&c_vint"
+  destroy all
+  alterparam probe_vint=0
+  rusage time
+  if $c_vctrl lt 0.3e-12 or $c_vctrl gt 2e-12 or $c_vint lt 10e-12 or $c_vint gt 40e-12
+    let read_ok = 0
+  end
+
+  * line through two cycles
+  alterparam phase_first=0
+  alterparam phase_second=40p
+  reset
+  tran 5p 41.5n 0 50p
+  rusage time
+  let ref_first = -1
+  let ref_second = -1
+  let fb_first = -1
+  let fb_second = -1
+  let vint_0 = -1
+  let vint_1 = -1
+  let vint_2 = -1
+  let vctrl_0 = -1
+  let vctrl_1 = -1
+  let vctrl_2 = -1
+  let hold_1 = 1
+  let hold_2 = 1
+  meas tran ref_first when v(ref)=half rise=1
+  meas tran ref_second when v(ref)=half rise=2
+  let from_first = ref_first - 0.5n
+  let from_second = ref_second - 0.5n
+  meas tran fb_first when v(fb)=half rise=1 from=from_first
+  meas tran fb_second when v(fb)=half rise=1 from=from_second
+  meas tran vint_0 find v(vint) at=1.5n
+  meas tran vint_1 find v(vint) at=21.5n
+  meas tran vint_2 find v(vint) at=41.5n
+  meas tran vctrl_0 find v(vctrl) at=1.5n
+  meas tran vctrl_1 find v(vctrl) at=21.5n
+  meas tran vctrl_2 find v(vctrl) at=41.5n
+  meas tran hold_1 integ i(vhold) from=1.5n to=21.5n
+  meas tran hold_2 integ i(vhold) from=21.5n to=41.5n
+  set ref_first = "$&ref_first"
+  set ref_second = "$&ref_second"
+  set fb_first = "$&fb_first"
+  set fb_second = "$&fb_second"
+  set vint_0 = "$&vint_0"
+  set vint_1 = "$&vint_1"
+  set vint_2 = "$&vint_2"
+  set vctrl_0 = "$&vctrl_0"
+  set vctrl_1 = "$&vctrl_1"
+  set vctrl_2 = "$&vctrl_2"
+  set hold_1 = "$&hold_1"
+  set hold_2 = "$&hold_2"
+  destroy all
+  if $ref_first lt 0 or $ref_second lt 0 or $fb_first lt 0 or $fb_second lt 0
+    let read_ok = 0
+  end
+  if $vint_0 lt 0 or $vint_1 lt 0 or $vint_2 lt 0 or $vctrl_0 lt 0 or $vctrl_1 lt 0 or $vctrl_2 lt 0
+    let read_ok = 0
+  end
+  if abs($hold_1) gt 1e-9 or abs($hold_2) gt 1e-9
+    let read_ok = 0
+  end
+
+  * i(vhold) is positive into the source, so it is charge that leaves vint
+  let charge_1 = $c_vint*($vint_1 - $vint_0) + $c_vctrl*($vctrl_1 - $vctrl_0) + $hold_1
+  let charge_2 = $c_vint*($vint_2 - $vint_1) + $c_vctrl*($vctrl_2 - $vctrl_1) + $hold_2
+  let phase_1 = $fb_first - $ref_first
+  let phase_2 = $fb_second - $ref_second
+  let slope = (charge_2 - charge_1)/(phase_2 - phase_1)
+  let slope_ua = slope*1e6
+  if slope_ua lt 2 or slope_ua gt 200
+    let read_ok = 0
+    let slope = 1
+  end
+  let line_zero = phase_1 - charge_1/slope
+
+  * one cycle at the line's zero
+  * The bench's driver skew is the first cycle's pin phase less its source phase.
+  let shift = line_zero - phase_1
+  if abs(shift) gt 200p
+    let read_ok = 0
+    let shift = 0
+  end
+  let shift_second = shift + 40p
+  alterparam phase_first=$&shift
+  alterparam phase_second=$&shift_second
+  reset
+  tran 5p 21.5n 0 50p
+  rusage time
+  let ref_third = -1
+  let fb_third = -1
+  let vint_3 = -1
+  let vint_4 = -1
+  let vctrl_3 = -1
+  let vctrl_4 = -1
+  let hold_3 = 1
+  meas tran ref_third when v(ref)=half rise=1
+  let from_third = ref_third - 0.5n
+  meas tran fb_third when v(fb)=half rise=1 from=from_third
+  meas tran vint_3 find v(vint) at=1.5n
+  meas tran vint_4 find v(vint) at=21.5n
+  meas tran vctrl_3 find v(vctrl) at=1.5n
+  meas tran vctrl_4 find v(vctrl) at=21.5n
+  meas tran hold_3 integ i(vhold) from=1.5n to=21.5n
+  set ref_third = "$&ref_third"
+  set fb_third = "$&fb_third"
+  set vint_3 = "$&vint_3"
+  set vint_4 = "$&vint_4"
+  set vctrl_3 = "$&vctrl_3"
+  set vctrl_4 = "$&vctrl_4"
+  set hold_3 = "$&hold_3"
+  destroy all
+  if $ref_third lt 0 or $fb_third lt 0 or $vint_3 lt 0 or $vint_4 lt 0 or $vctrl_3 lt 0 or $vctrl_4 lt 0
+    let read_ok = 0
+  end
+  if abs($hold_3) gt 1e-9
+    let read_ok = 0
+  end
+  let charge_3 = $c_vint*($vint_4 - $vint_3) + $c_vctrl*($vctrl_4 - $vctrl_3) + $hold_3
+  let phase_3 = $fb_third - $ref_third
+  let zero_ps = (phase_3 - charge_3/slope)*1e12
+
+  * report the voltage
+  let c_vctrl_ff = $c_vctrl*1e15
+  let c_vint_pf = $c_vint*1e12
+  let charge_1_fc = charge_1*1e15
+  let charge_2_fc = charge_2*1e15
+  let charge_3_fc = charge_3*1e15
+  let phase_1_ps = phase_1*1e12
+  let phase_2_ps = phase_2*1e12
+  let phase_3_ps = phase_3*1e12
+  echo "spo: vctrl $&held V, C $&c_vctrl_ff fF and $&c_vint_pf pF, slope $&slope_ua uA"
+  echo "spo: phase $&phase_1_ps ps charge $&charge_1_fc fC, phase $&phase_2_ps ps charge $&charge_2_fc fC, phase $&phase_3_ps ps charge $&charge_3_fc fC, zero $&zero_ps ps"
+  if read_ok eq 0
+    echo "Error: spo: the runs at $&held V were not read"
+    let failed = failed + 1
+  end
+  let corner_ps[index] = zero_ps
+  if abs(zero_ps) gt offset_ps
+    let offset_ps = abs(zero_ps)
+  end
+  let index = index + 1
+end
+
+let offset_low_ps = corner_ps[0]
+let offset_mid_ps = corner_ps[1]
+let offset_high_ps = corner_ps[2]
+if failed eq 0
+  print offset_low_ps
+  print offset_mid_ps
+  print offset_high_ps
+  print offset_ps
+else
+  echo "Error: spo: $&failed control voltages failed, so no offset is printed"
+end
+.endc
+.end
