@@ -35,6 +35,7 @@ blocks:
 unit-test:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_preset.tcl
+	tclsh tests/test_spo.tcl
 
 # Unit tests, logic tests and the whole sign-off run of both configurations
 test: all unit-test logic-test cosim-check

@@ -195,6 +195,20 @@ foreach fraction 0.22 0.5 0.78
   set vctrl_2 = "$&vctrl_2"
   set hold_1 = "$&hold_1"
   set hold_2 = "$&hold_2"
+
+  * take differences before they turn into strings of a few digits
+  let step_vint_1 = vint_1 - vint_0
+  let step_vint_2 = vint_2 - vint_1
+  let step_vctrl_1 = vctrl_1 - vctrl_0
+  let step_vctrl_2 = vctrl_2 - vctrl_1
+  let phase_1 = fb_first - ref_first
+  let phase_2 = fb_second - ref_second
+  set step_vint_1 = "$&step_vint_1"
+  set step_vint_2 = "$&step_vint_2"
+  set step_vctrl_1 = "$&step_vctrl_1"
+  set step_vctrl_2 = "$&step_vctrl_2"
+  set phase_1 = "$&phase_1"
+  set phase_2 = "$&phase_2"
   destroy all
   if $ref_first lt 0 or $ref_second lt 0 or $fb_first lt 0 or $fb_second lt 0
     let read_ok = 0
@@ -207,10 +221,10 @@ foreach fraction 0.22 0.5 0.78
   end
 
   * i(vhold) is positive into the source, so it is charge that leaves vint
-  let charge_1 = $c_vint*($vint_1 - $vint_0) + $c_vctrl*($vctrl_1 - $vctrl_0) + $hold_1
-  let charge_2 = $c_vint*($vint_2 - $vint_1) + $c_vctrl*($vctrl_2 - $vctrl_1) + $hold_2
-  let phase_1 = $fb_first - $ref_first
-  let phase_2 = $fb_second - $ref_second
+  let charge_1 = $c_vint*$step_vint_1 + $c_vctrl*$step_vctrl_1 + $hold_1
+  let charge_2 = $c_vint*$step_vint_2 + $c_vctrl*$step_vctrl_2 + $hold_2
+  let phase_1 = $phase_1
+  let phase_2 = $phase_2
   let slope = (charge_2 - charge_1)/(phase_2 - phase_1)
   let slope_ua = slope*1e6
   if slope_ua lt 2 or slope_ua gt 200
@@ -254,6 +268,12 @@ foreach fraction 0.22 0.5 0.78
   set vctrl_3 = "$&vctrl_3"
   set vctrl_4 = "$&vctrl_4"
   set hold_3 = "$&hold_3"
+  let step_vint_3 = vint_4 - vint_3
+  let step_vctrl_3 = vctrl_4 - vctrl_3
+  let phase_3 = fb_third - ref_third
+  set step_vint_3 = "$&step_vint_3"
+  set step_vctrl_3 = "$&step_vctrl_3"
+  set phase_3 = "$&phase_3"
   destroy all
   if $ref_third lt 0 or $fb_third lt 0 or $vint_3 lt 0 or $vint_4 lt 0 or $vctrl_3 lt 0 or $vctrl_4 lt 0
     let read_ok = 0
@@ -261,8 +281,8 @@ foreach fraction 0.22 0.5 0.78
   if abs($hold_3) gt 1e-9
     let read_ok = 0
   end
-  let charge_3 = $c_vint*($vint_4 - $vint_3) + $c_vctrl*($vctrl_4 - $vctrl_3) + $hold_3
-  let phase_3 = $fb_third - $ref_third
+  let charge_3 = $c_vint*$step_vint_3 + $c_vctrl*$step_vctrl_3 + $hold_3
+  let phase_3 = $phase_3
   let zero_ps = (phase_3 - charge_3/slope)*1e12
 
   * report the voltage

@@ -1,0 +1,33 @@
+Ideal pump and filter for the offset search of the spo testbench
+
+.csparam supply={vdd}
+.param vdd=1.8
+.param t_first=2n period=20n
+.param phase_first=0 phase_second=40p
+.param ring_period={(period + phase_second - phase_first)/15}
+.param hold_volts={0.5*vdd} bit0=0 bit1=0 bit2=0 bit3=1
+.param probe_vctrl=0 probe_vint=0
+.param icp=20u leak_low=10n leak_mid=-30n leak_high=20n fb_swing=1
+
+* ref, fb and sel timed as in the testbench
+Vref ref 0 PULSE(0 {vdd} {t_first} 50p 50p {period/2-50p} {period})
+Vfb fb 0 PULSE(0 {vdd*fb_swing} {t_first+phase_first-ring_period} 50p 50p {ring_period/2-50p} {ring_period})
+Vsel sel 0 PULSE(0 {vdd} {t_first+phase_first-ring_period/4} 50p 50p {ring_period/2-50p} {15*ring_period})
+
+* pump of icp times the phase in each cycle, positive when fb lags
+Bpump 0 vctrl I = {icp}*(v(ref) - v(fb))/{vdd}*v(sel)/{vdd}
+
+* leak into vint, one value for each control voltage
+* A cycle's charge is zero where icp times the phase cancels 20 ns of leak.
+Ileak 0 vint dc {hold_volts < 0.6 ? leak_low : (hold_volts < 1.2 ? leak_mid : leak_high)}
+
+* filter and hold
+Rzero vctrl vint 25k
+Cripple vctrl 0 0.75p
+Cint vint 0 20p
+Rhold vint hold 100k
+Vhold hold 0 {hold_volts}
+
+* small-signal probes
+Iprobe_vctrl 0 vctrl dc 0 ac {probe_vctrl}
+Iprobe_vint 0 vint dc 0 ac {probe_vint}

@@ -1,0 +1,67 @@
+# Offset search tests
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+# Take the options and the search from the spo testbench
+set bench [open [file join $root bench spo.sp]]
+set text [read $bench]
+close $bench
+set search [string range $text [string first ".control" $text] [expr {[string first ".endc" $text] + 4}]]
+regexp -line {^\.option .*$} $text options
+set cases [open [file join $here cases spo_stand_in.sp]]
+set stand_in [read $cases]
+close $cases
+
+# Run the search on the stand-in with some of its parameters replaced
+proc search_on {replacements} {
+    global stand_in search options
+    set deck [string map $replacements $stand_in]
+    set folder [file join [pwd] build tests spo]
+    file mkdir $folder
+    set path [file join $folder stand_in.sp]
+    set out [open $path w]
+    puts $out "$deck\n$options\n$search\n.end"
+    close $out
+    puts "test_spo: ngspice on [dict values $replacements]"
+    catch {exec ngspice -b $path 2>@1} log
+    set figures {}
+    foreach line [split $log "\n"] {
+        if {[regexp {^(offset\w*_ps) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    if {[string match "*Error: spo*" $log]} {
+        dict set figures error 1
+    }
+    return $figures
+}
+
+proc near {figures name value} {
+    expr {[dict exists $figures $name] && abs([dict get $figures $name] - $value) <= 0.5}
+}
+
+test spo-known {20 ns of leak against a 20 uA pump give known offsets of either sign} -body {
+    set figures [search_on {}]
+    list [near $figures offset_low_ps -10] [near $figures offset_mid_ps 30] \
+        [near $figures offset_high_ps -20] [near $figures offset_ps 30]
+} -result {1 1 1 1}
+
+test spo-worst-first {the worst magnitude is picked when it comes first} -body {
+    set figures [search_on {leak_low=10n leak_low=35n leak_mid=-30n leak_mid=-10n}]
+    list [near $figures offset_low_ps -35] [near $figures offset_mid_ps 10] [near $figures offset_ps 35]
+} -result {1 1 1}
+
+test spo-fb-missing {fb that never rises gives no offset} -body {
+    set figures [search_on {fb_swing=1 fb_swing=0}]
+    list [dict exists $figures offset_ps] [dict exists $figures error]
+} -result {0 1}
+
+test spo-no-pump {a pump of no current gives no offset} -body {
+    set figures [search_on {icp=20u icp=0}]
+    list [dict exists $figures offset_ps] [dict exists $figures error]
+} -result {0 1}
+
+cleanupTests
