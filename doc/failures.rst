@@ -94,7 +94,7 @@ Testbench scripting
    In an ngspice control block, ``<``, ``>`` and ``|`` are taken as redirection and pipe, ``compose`` reads ``a -b`` as a subtraction, and vectors made after a ``tran`` are lost when the next run's plot takes over. The testbench uses ``lt``, ``gt`` and ``or``, brackets negative values, and copies results into variables before ``destroy all``.
 
 Static phase offset at 0.22 vdd (open)
-   The spo testbench misses its 40 ps at tt: over 20 mismatch samples the offset at 0.22 vdd spreads from -29.7 to 72.9 ps, against -28.5 to 35.8 ps at 0.5 vdd and -48.1 to 19.7 ps at 0.78 vdd. Without mismatch it is 33.0, 5.6 and -4.7 ps. Timing the pulses at the balance point splits the 33 ps at 0.22 vdd into 12.3 ps of PFD path skew (ref to UP slower than fb to DN), -5.5 ps of reset release, 25.4 ps of extra UP width that the pump needs, and 0.1 ps of leakage. In sample 3 (72.9 ps) the same split gives 27.5, -11.3 and 51.8 ps, in sample 5 (-29.7 ps) -11.1, 22.6 and -41.6 ps, so the pump carries most of the spread. The likely source of that share is the steering switches. At 0.22 vdd vrep sits 8 to 9.5 mV above vctrl, and the common source node of each pair moves by 3.8 to 8.8 mV (UP) and 5.5 to 7.5 mV (DN) between idle and on, with the step changing from sample to sample. The wide current source's drain puts roughly 100 fF on that node, so each millivolt of step is about 0.1 fC taken out of a pulse, which matches the pump's share of 0.2 to 0.5 fC a cycle. At 0.22 vdd the pump carries only 8 uA, so that charge becomes 25 to 65 ps. Which device's mismatch moves the step most has not been checked. No circuit change has been made yet. A smaller replica offset, matched steering pairs with longer channels, or a smaller source node would each act on the cause.
+   The spo testbench misses its 40 ps at every corner. The worst sample is 72.9 ps at tt, 81.9 ps at ss and 77.5 ps at ff, and 9, 11 and 11 of the 20 samples lie outside. At tt the offset at 0.22 vdd spreads from -29.7 to 72.9 ps, against -28.5 to 35.8 ps at 0.5 vdd and -48.1 to 19.7 ps at 0.78 vdd, and without mismatch it is 33.0, 5.6 and -4.7 ps. Timing the pulses at the balance point splits the 33 ps at 0.22 vdd into 12.3 ps of PFD path skew (ref to UP slower than fb to DN), -5.5 ps of reset release, 25.4 ps of extra UP width that the pump needs, and 0.1 ps of leakage. In sample 3 (72.9 ps) the same split gives 27.5, -11.3 and 51.8 ps, in sample 5 (-29.7 ps) -11.1, 22.6 and -41.6 ps, so the pump carries most of the spread. The likely source of that share is the steering switches. At 0.22 vdd vrep sits 8 to 9.5 mV above vctrl, and the common source node of each pair moves by 3.8 to 8.8 mV (UP) and 5.5 to 7.5 mV (DN) between idle and on, with the step changing from sample to sample. The wide current source's drain puts roughly 100 fF on that node, so each millivolt of step is about 0.1 fC taken out of a pulse, which matches the pump's share of 0.2 to 0.5 fC a cycle. At 0.22 vdd the pump carries only 8 uA, so that charge becomes 25 to 65 ps. Which device's mismatch moves the step most has not been checked. At ss the PFD's share grows. In the worst ss sample (sample 10, -81.9 ps at 0.78 vdd) the cycle at -72 ps splits into -19.4 ps of path skew, -26.9 ps of reset release and -25.8 ps of pump, with 0.2 nA of leakage. No circuit change has been made yet. A smaller replica offset, matched steering pairs with longer channels, or a smaller source node would each act on the cause.
 
 Offset moved with the time step
    At the default reltol and 50 ps steps the PFD's pulses moved by up to 25 ps and the offset at 0.22 vdd read 8 ps, against 39 ps at 2 ps steps. The testbench runs at reltol 1e-4, which stays within 0.6 ps of a run at reltol 1e-5 and 5 ps steps.
