@@ -205,3 +205,9 @@ Step run at 50 steps a ring cycle
 
 Search run outside the mux window
    A search run started at the ring's own lock voltage lagged the reference, so the reference edge arrived before the mux window opened, the ring was never injected and its phase walked away by 150 ps a cycle. Both search runs now start fast, and a search run with a reference edge outside the mux window stops the bench.
+
+Settling run started from unknown logic levels
+   Resistors were tried in place of the settling run's sixteen logic-pin drivers, to save their 64 transistors. The level bridges drive 0.9 V while the logic outputs are still unknown at the operating point, and a resistor passes that level where the two inverters did not, so vint started at 0.89 V instead of 0.40 V and was still 0.25 V apart 0.2 µs later. The settling run keeps its inverter drivers. Its start state therefore depends on how the drivers resolve an unknown level, which should be fixed before the drivers change.
+
+Device bypass in the settling run
+   ngspice's ``bypass`` option cut the settling run's CPU time by about 12% over its first 1.2 µs at tt, but the fb edges had moved by up to 1.6 ns and vint by 0.75 mV by then, one fb edge short. The option is not used.
