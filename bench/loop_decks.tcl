@@ -1,9 +1,8 @@
 # Loop bench decks
 
 # Bench parts shared by the decks
-# Switching logic pins are driven through two kit inverters on a bench supply,
-# so the core sees real edges and the core supply carries only the core's
-# current. Pins that hold one level through a run use bench_resistors.
+# The logic pins are driven through two kit inverters on a bench supply, so the
+# core sees real edges and the core supply carries only the core's current.
 proc bench_common {header netlist root vdd} {
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @CORE@ [file join $root analog tc_core.spice] @VDD@ $vdd] {
 .include @HEADER@
@@ -43,17 +42,6 @@ proc bench_drivers {pins} {
     set text ""
     foreach pin $pins {
         append text "xdrv_$pin v_$pin $pin vdd_bench 0 bench_driver\n"
-    }
-    return $text
-}
-
-# Source resistors for pins that hold one level through a run
-# A pin that never switches needs no edge, so a 1 kOhm source stands in for
-# the two-inverter driver and saves its four transistors.
-proc bench_resistors {pins} {
-    set text ""
-    foreach pin $pins {
-        append text "rdrv_$pin v_$pin $pin 1k\n"
     }
     return $text
 }
@@ -494,6 +482,7 @@ proc control_voltage {curve band frequency} {
 # onto the filter at step_time moves vint by step volts (C1 + C2 at their
 # drawn values), so that runs at different vint stay alike until then.
 proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inject stop steps name {step 0.0} {step_time 1}} {
+    global core_inputs
     set period [expr {1.0 / 50e6}]
     set ring_period [expr {$period / $n}]
     set levels [dict create band0 [expr {($code >> 4) & 1}] band1 [expr {($code >> 5) & 1}] \
@@ -503,11 +492,10 @@ proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inje
 
     set text "treeclock reference cycles on transistors\n"
     append text [bench_common $header $netlist $root $vdd]
-    append text [bench_drivers {div_rst pfd_en inj_req}]
+    append text [bench_drivers $core_inputs]
     dict for {pin level} $levels {
         append text "v_$pin v_$pin 0 [expr {$level * $vdd}]\n"
     }
-    append text [bench_resistors [dict keys $levels]]
     append text [reference_pwl [dict create period $period edges $edges] $vdd]\n
     set vectors {v(ref) v(xcore.fb) v(xcore.tap) v(div_rst) v(xcore.sel) v(xcore.mux_sel) v(xcore.xring.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint) v(slip)}
     append text [string map [list @VDD@ $vdd @STOP@ $stop @STEP@ [expr {$ring_period / $steps}] @VOLTS@ $volts \
