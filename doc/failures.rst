@@ -213,4 +213,4 @@ Device bypass in the settling run
    ngspice's ``bypass`` option cut the settling run's CPU time by about 12% over its first 1.2 µs at tt, but the fb edges had moved by up to 1.6 ns and vint by 0.75 mV by then, one fb edge short. The option is not used.
 
 Static pins on resistors moved the period error
-   The transistor cycles' thirteen static pins were driven through 1 kOhm from their levels instead of through the two-inverter drivers, which moved the ring's edges by about 1 ps over the first 50 ns. The search then found vint 0.5853 V, and the tt lock run gave a period error of -127.8 ps against -97.2 ps before, with select lead 254 ps against 262 ps and spur -14.0 dBc against -14.2 dBc, while the count, the correction signs, the lock flag, the phase error and the power stayed. The saving was a few percent, so the drivers are back. The period error is taken while fb still walks from +66 ps to -9 ps over the last ten cycles, so it moves with any small change to the start.
+   The transistor cycles' thirteen static pins were driven through 1 kOhm from their levels instead of through the two-inverter drivers, which moved the ring's edges by about 1 ps over the first 50 ns. At tt the transistor cycles then took 1379 s of CPU against 1666 s with the drivers (runs loop_tt_resistors and loop_tt on two cores). The search found vint 0.5853 V against 0.5857 V, and the lock run gave a period error of -127.8 ps against -97.2 ps, select lead 254 ps against 262 ps and spur -14.0 dBc against -14.2 dBc, while the count, the correction signs, the lock flag, the phase error and the power stayed. The drivers are back, so that the figures stay. The period error is taken while fb still walks by 75 to 86 ps over the last ten cycles, so it moves with any small change to the start.
