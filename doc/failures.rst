@@ -232,3 +232,12 @@ Comparison read as an output redirect
 
 Fit values lost between operating points
    Vectors made with ``let`` after an ``op`` belong to that analysis's plot, so ``destroy all`` before the next ``op`` removed them. The DAC and pump fits now keep each value in a string variable between the two solutions.
+
+Settling run started from unknown logic levels
+   Resistors were tried in place of the settling run's sixteen logic-pin drivers, to save their 64 transistors. The level bridges drive 0.9 V while the logic outputs are still unknown at the operating point, and a resistor passes that level where the two inverters did not, so vint started at 0.89 V instead of 0.40 V and was still 0.25 V apart 0.2 µs later. The settling run keeps its inverter drivers. Its start state therefore depends on how the drivers resolve an unknown level, which should be fixed before the drivers change.
+
+Device bypass in the settling run
+   ngspice's ``bypass`` option cut the settling run's CPU time by about 12% over its first 1.2 µs at tt, but the fb edges had moved by up to 1.6 ns and vint by 0.75 mV by then, one fb edge short. The option is not used.
+
+Static pins on resistors moved the period error
+   The transistor cycles' thirteen static pins were driven through 1 kOhm from their levels instead of through the two-inverter drivers, which moved the ring's edges by about 1 ps over the first 50 ns. At tt the transistor cycles then took 1379 s of CPU against 1666 s with the drivers (runs loop_tt_resistors and loop_tt on two cores). The search found vint 0.5853 V against 0.5857 V, and the lock run gave a period error of -127.8 ps against -97.2 ps, select lead 254 ps against 262 ps and spur -14.0 dBc against -14.2 dBc, while the count, the correction signs, the lock flag, the phase error and the power stayed. The drivers are back, so that the figures stay. The period error is taken while fb still walks by 75 to 86 ps over the last ten cycles, so it moves with any small change to the start.
