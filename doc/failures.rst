@@ -186,11 +186,6 @@ Reference level moves the ring's period (open)
 Reference driver in the bench too weak for a wider mux
    With the reference devices of the mux doubled, the bench's two-inverter reference driver took 204 ps instead of 150 ps, and the ring in the core ran 3% slower than the ring bench's curve predicted. The mux change was dropped, and the transistor cycles now scale their search points by the ratio of the core's ring frequency to the ring bench's, measured in the alignment run.
 
-Step run at 50 steps a ring cycle
-   In the CI run of the first injected transistor cycles, the step run at 50 steps a ring cycle settled with fb about 150 ps later against the reference than the lock run at 200 steps did at the same vint. With fb lagging by about 180 ps the PFD then kept UP on for most of a reference period, as in the enable case above, and the step checks failed at tt. The step run now runs at 200 steps a ring cycle too.
-
-Search run outside the mux window
-
 Correction sign judged against the wrong pairing
    The first check paired each divided edge with its nearest reference edge. After the divider's reset release the first divided edge lands 2.5 to 5 ns after a reference edge, and the PFD, which had set UP on an earlier reference edge, paired it with the next one instead, so the pump pulled vctrl down while the nearest-edge error said the ring lagged. That check also judged the correction against the ring's starting 1% excess, which the first transient could erase. The transistor cycles now start in lock with injection on, and each step cycle's correction is judged against that cycle's own phase error.
 
