@@ -6,24 +6,12 @@ source [file join $root bench loop_decks.tcl]
 source [file join $root bench cycles.tcl]
 
 # Read the corner
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "loop: $name is not set"
-        exit 1
-    }
-}
+read_corner loop {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} $root
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 set work $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
-foreach needed [list [file join build rtl tc_logic_cosim.so] [file join build model tc_ring_va.osdi]] {
-    if {![file exists [file join $root $needed]]} {
-        puts stderr "loop: $needed is missing, run make first"
-        exit 1
-    }
-}
-file copy -force [file join $root build rtl tc_logic_cosim.so] [file join $work tc_logic_cosim.so]
 
 # Choose the run
 # With no argument the bench makes the two-run split: a settling run on

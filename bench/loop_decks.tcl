@@ -1,5 +1,23 @@
 # Loop bench decks
 
+# Corner settings and built libraries of a command bench
+proc read_corner {tag names root} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            puts stderr "$tag: $name is not set"
+            exit 1
+        }
+    }
+    foreach needed [list [file join build rtl tc_logic_cosim.so] [file join build model tc_ring_va.osdi]] {
+        if {![file exists [file join $root $needed]]} {
+            puts stderr "$tag: $needed is missing, run make first"
+            exit 1
+        }
+    }
+    file copy -force [file join $root build rtl tc_logic_cosim.so] [file join $env(SIGNOFF_DIR) tc_logic_cosim.so]
+}
+
 # Bench parts shared by the decks
 # The logic pins are driven through two kit inverters on a bench supply, so the
 # core sees real edges and the core supply carries only the core's current.

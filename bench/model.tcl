@@ -10,24 +10,12 @@ source [file join $root model behav_loop.tcl]
 source [file join $root model jitter_decks.tcl]
 
 # Read the corner
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP PYTHON_EXE} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "model: $name is not set"
-        exit 1
-    }
-}
+read_corner model {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP PYTHON_EXE} $root
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 set work $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
-foreach needed [list [file join build rtl tc_logic_cosim.so] [file join build model tc_ring_va.osdi]] {
-    if {![file exists [file join $root $needed]]} {
-        puts stderr "model: $needed is missing, run make first"
-        exit 1
-    }
-}
-file copy -force [file join $root build rtl tc_logic_cosim.so] [file join $work tc_logic_cosim.so]
 
 set f_ref 50e6
 set v_low [expr {0.22 * $vdd}]
