@@ -377,7 +377,8 @@ set jitter_loop [loop_at $jitter_band $jitter_volts]
 set command [list $env(PYTHON_EXE) [file join $root model jitter.py] \
     --kicks [file join $work kicks.txt] --kick-start 30e-9 --kick-interval [expr {(4 + 7.0 / 31) / 750e6}] \
     --kick-count 31 --charge $kick_charge --stage-noise [file join $work stage_noise.txt] --pump-noise [file join $work pump_noise.txt] \
-    --control-noise [file join $work control_noise.txt] \
+    --control-noise-vbp [file join $work control_noise_vbp.txt] \
+    --control-noise-vbn [file join $work control_noise_vbn.txt] \
     --vdd $vdd --f-ref $f_ref --k-n [dict get $jitter_loop k_n] --r [dict get $filter r_ohm] \
     --c1 [dict get $filter c1_f] --c2 [dict get $filter c2_f] --on-time $on_time \
     --injecting-gain [injecting_gain $jitter_loop] --temperature $env(SIGNOFF_TEMP) --power [dict get $kick power_w]]

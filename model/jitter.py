@@ -106,16 +106,12 @@ def device_groups(table):
     return {name: (value if not np.isscalar(value) else np.zeros_like(total)) for name, value in groups.items()}
 
 
-def control_voltage_groups(table):
-    """Control path noise referred to vctrl by device group, in V^2/Hz.
-
-    The output is the pump reference current, whose own mirror and the
-    bench's diode load are not on the ring's path and are left out.
-    """
+def referred_devices(table):
+    """Device noise of one control path table over its gain from vctrl, in V/rtHz."""
     gain = table["onoise_spectrum"] / np.maximum(table["inoise_spectrum"], 1e-300)
     if np.any(gain <= 0):
         fail("the control path has no gain from vctrl")
-    groups = {"V-to-I and band mirrors": 0.0, "bias": 0.0}
+    devices = {}
     summed = 0.0
     for name, values in table.items():
         if not name.startswith(("onoise.", "onoise_r.")):
@@ -123,19 +119,33 @@ def control_voltage_groups(table):
         device = name.split(".", 1)[1]
         if device.rsplit(".", 1)[-1] in BSIM_PARTS or device.endswith(("_1overf", "_thermal")):
             continue
-        power = values ** 2
-        summed = summed + power
-        lower = device.lower()
-        if "xring.xmncp" in lower:
-            continue
-        if "xring." in lower:
-            groups["V-to-I and band mirrors"] = groups["V-to-I and band mirrors"] + power / gain ** 2
-        elif "xbias." in lower:
-            groups["bias"] = groups["bias"] + power / gain ** 2
+        summed = summed + values ** 2
+        devices[device.lower()] = values / gain
     total = table["onoise_spectrum"] ** 2
     if np.isscalar(summed) or np.any(np.abs(summed - total) > 0.05 * total):
         fail("the control path's device noise does not add up to the total")
-    return {name: (value if not np.isscalar(value) else np.zeros_like(total)) for name, value in groups.items()}
+    return devices
+
+
+def control_voltage_groups(pmos, nmos):
+    """Control path noise referred to vctrl by device group, in V^2/Hz.
+
+    The starving PMOS and NMOS carry equal currents and set the rising and
+    falling delays, so the ring sees the mean of the noise referred through
+    vbp and through vbn. A device ahead of both moves them in the same sense
+    below the bias poles, so its two parts add in amplitude. The bench's own
+    loads are left out.
+    """
+    sides = [referred_devices(pmos), referred_devices(nmos)]
+    zero = np.zeros_like(pmos["onoise_spectrum"])
+    groups = {"V-to-I and band mirrors": zero, "bias": zero}
+    for device in set(sides[0]) | set(sides[1]):
+        volts = 0.5 * (sides[0].get(device, zero) + sides[1].get(device, zero))
+        if "xring." in device:
+            groups["V-to-I and band mirrors"] = groups["V-to-I and band mirrors"] + volts ** 2
+        elif "xbias." in device:
+            groups["bias"] = groups["bias"] + volts ** 2
+    return groups
 
 
 def white_floor(frequencies, power):
@@ -155,7 +165,8 @@ def main():
     parser.add_argument("--charge", type=float, required=True)
     parser.add_argument("--stage-noise", required=True)
     parser.add_argument("--pump-noise", required=True)
-    parser.add_argument("--control-noise", required=True)
+    parser.add_argument("--control-noise-vbp", required=True)
+    parser.add_argument("--control-noise-vbn", required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--f-ref", type=float, required=True)
     parser.add_argument("--k-n", type=float, required=True)
@@ -190,12 +201,13 @@ def main():
         fail("the stage noise table has no frequency")
     groups = device_groups(stage)
     pump = read_table(arguments.pump_noise)
-    control = read_table(arguments.control_noise)
-    for table, name in ((pump, "pump"), (control, "control path")):
+    control_pmos = read_table(arguments.control_noise_vbp)
+    control_nmos = read_table(arguments.control_noise_vbn)
+    for table, name in ((pump, "pump"), (control_pmos, "vbp"), (control_nmos, "vbn")):
         if "frequency" not in table or not np.allclose(table["frequency"], frequencies):
             fail(f"the {name} noise sweep differs from the stage's")
     pump_power = pump["onoise_spectrum"] ** 2
-    control_groups = control_voltage_groups(control)
+    control_groups = control_voltage_groups(control_pmos, control_nmos)
 
     # Timing noise of the free ring, s^2/Hz
     # A stage's own devices act on its node alone, so the five stages add in

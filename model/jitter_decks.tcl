@@ -81,26 +81,30 @@ wrdata stage_noise.txt all
 }
 
 # Control path noise referred to vctrl
-# The pump reference current mirrors the V-to-I's current, fixed part
-# included, so its noise over its gain from vctrl is the noise of the V-to-I,
-# its amplifier and the bias, as a voltage on vctrl.
+# The ring's starving devices take their gates from vbp and vbn, so the noise
+# of those two nodes over their gains from vctrl is the noise of the V-to-I,
+# its amplifier, the band legs, the starving bias and tc_bias, as a voltage on
+# vctrl. The pump reference copy is off this path and drops out.
 proc control_noise_deck {header netlist root band volts} {
     set lines [split [ring_circuit $header $netlist $root $band $volts] \n]
     set text "treeclock ring control path noise\n[join [lrange $lines 1 end] \n]"
     set text [fit_map $text [list ".option method=trap klu" ".option method=trap" \
         "vctl vctrl 0 $volts" "vctl vctrl 0 dc $volts ac 1"] "ring bench"]
     append text {
-hsense control_noise 0 vicp 1
-
 .control
 set num_threads=1
-noise v(control_noise) vctl dec 10 1k 1g 1
-rusage all
-setplot noise1
 set wr_singlescale
 set wr_vecnames
 set wr_precision = 9
-wrdata control_noise.txt all
+
+* run the PMOS side, then the NMOS side
+noise v(xring.vbp) vctl dec 10 1k 1g 1
+setplot noise1
+wrdata control_noise_vbp.txt all
+noise v(xring.vbn) vctl dec 10 1k 1g 1
+setplot noise3
+wrdata control_noise_vbn.txt all
+rusage all
 .endc
 .end
 }

@@ -104,6 +104,52 @@ class TableTests(unittest.TestCase):
             jitter.device_groups(table)
 
 
+def control_table(gain, devices):
+    """A control path table with the given gain from vctrl and device outputs."""
+    frequency = np.array([1e3, 1e6, 1e8])
+    total = np.sqrt(sum(np.asarray(values) ** 2 for values in devices.values()))
+    table = {"frequency": frequency, "onoise_spectrum": total, "inoise_spectrum": total / gain}
+    for name, values in devices.items():
+        table["onoise." + name] = np.asarray(values, dtype=float)
+        table["onoise." + name + ".1overf"] = np.asarray(values, dtype=float)
+    return table
+
+
+class ControlTests(unittest.TestCase):
+    def test_known_sides(self):
+        print("jitter test: vbp and vbn noise referred to vctrl average per device")
+        shared = np.array([1e-6, 2e-7, 1e-7])
+        nmos_only = np.array([2e-6, 4e-7, 2e-7])
+        pmos = control_table(0.1, {"m.xring.xmnv.nfet": 0.1 * shared, "m.xbias.xmn1.nfet": 0.1 * shared})
+        nmos = control_table(0.05, {"m.xring.xmnv.nfet": 0.05 * shared, "m.xbias.xmn1.nfet": 0.05 * shared,
+                                    "m.xring.xmnbd.nfet": 0.05 * nmos_only})
+        groups = jitter.control_voltage_groups(pmos, nmos)
+        np.testing.assert_allclose(groups["V-to-I and band mirrors"], shared ** 2 + (0.5 * nmos_only) ** 2)
+        np.testing.assert_allclose(groups["bias"], shared ** 2)
+
+    def test_sides_swapped(self):
+        print("jitter test: the two sides give the same groups in either order")
+        pmos = control_table(0.1, {"m.xring.xmnv.nfet": [1e-7, 1e-7, 1e-7], "m.xring.xmpbd.pfet": [3e-7, 1e-7, 1e-7]})
+        nmos = control_table(0.2, {"m.xring.xmnv.nfet": [2e-7, 2e-7, 2e-7], "m.xring.xmnbd.nfet": [5e-7, 1e-7, 1e-7]})
+        forward = jitter.control_voltage_groups(pmos, nmos)
+        backward = jitter.control_voltage_groups(nmos, pmos)
+        np.testing.assert_allclose(forward["V-to-I and band mirrors"], backward["V-to-I and band mirrors"])
+
+    def test_no_gain(self):
+        print("jitter test: a control path without gain fails")
+        table = control_table(0.1, {"m.xring.xmnv.nfet": [1e-7, 1e-7, 1e-7]})
+        table["inoise_spectrum"] = np.full(3, np.inf)
+        with self.assertRaises(SystemExit):
+            jitter.control_voltage_groups(table, table)
+
+    def test_control_short(self):
+        print("jitter test: control devices that miss part of the total fail")
+        table = control_table(0.1, {"m.xring.xmnv.nfet": [1e-7, 1e-7, 1e-7]})
+        table["onoise_spectrum"] = 2 * table["onoise_spectrum"]
+        with self.assertRaises(SystemExit):
+            jitter.control_voltage_groups(table, table)
+
+
 class CommandTests(unittest.TestCase):
     def test_missing_argument(self):
         print("jitter test: the command without its inputs fails")
