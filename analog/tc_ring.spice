@@ -2,11 +2,11 @@
 .subckt tc_ring vdd vss vctrl band0 band1 ref mux_sel fb tap out icp_ref ibias
 
 * bias input
-* 1 um L for matching, tails 10 uA (PMOS pair) and 2.5 uA (NMOS pair), fixed part 1.25 uA
+* 1 um L for matching, tails 10 uA (PMOS pair) and 2.5 uA (NMOS pair), fixed part 6.1 uA
 xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpt tailp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpn bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpf nv ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpf nv ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=1 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ four times the old 1.25 uA, trimmed so I_vtoi holds at 0.4 V
 xmnb bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnt tailn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -38,19 +38,21 @@ Cw_g g vss 1f
 * The compensation capacitor goes from g to vdd, not across xmpr, because a Miller
 * capacitor's current would pass through the copy and put a zero near 7 MHz in I_vtoi.
 * xmpr is wide enough to stay saturated with 0.22*vdd across it at the top of the range.
-xmpr vs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrdeg vs vss vss sky130_fd_pr__res_high_po_0p69 l=103
+* I_vtoi runs at four times its first value, so the relative thermal noise of xmpr, xmprc,
+* xrdeg and xmnv drops and the band legs mirror nv at the old ratios into larger diodes.
+xmpr vs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ four times wider for four times the current at the old overdrive
+xrdeg vs vss vss sky130_fd_pr__res_high_po_0p69 l=23.3 $ a quarter of 103 um less the end resistance, trimmed for four times the current
 xcg g vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 Cw_vs vs vss 2f
 
 * copy of the resistor current plus the fixed part
-xmprc nv g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmprc nv g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ matches xmpr
+xmnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 2 um L doubles the overdrive for low gm/I, the nv pole stays above 30 MHz
 Cw_nv nv vss 2f
 
 * charge pump reference
-* alpha = 8.8/16 = 0.55
-xmncp icp_ref nv vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 ad=2.552 as=2.552 pd=18.18 ps=18.18
+* alpha = 0.55 of the first I_vtoi, 0.16 of today's, at the legs' L so the ratio holds
+xmncp icp_ref nv vss vss sky130_fd_pr__nfet_01v8 w=2.55 l=2 ad=0.7395 as=0.7395 pd=5.88 ps=5.88 $ trimmed on icp_ref over the control range
 
 * band decode
 xmdn1 t1b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -70,21 +72,24 @@ Cw_t3 t3 vss 1f
 
 * band legs
 * Thermometer legs give mirror ratios of 0.6, 0.925, 1.425 and 2.2 (legs over xmnv).
-* Leg 0 has a switch tied on so that every leg sees the same drop.
-xmnl0 leg0 nv vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-xmnw0 vbp vdd leg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnl1 leg1 nv vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xmnw1 vbp t1 leg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnl2 leg2 nv vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmnw2 vbp band1 leg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnl3 leg3 nv vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=1 nf=2 ad=1.798 as=3.596 pd=12.98 ps=25.96
-xmnw3 vbp t3 leg3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Leg 0 has a switch tied on so that every leg sees the same drop. Legs are at xmnv's 2 um L
+* for the ratio and trimmed on the ring bench's currents. The switches are 4 um wide for the
+* fourfold leg current.
+xmnl0 leg0 nv vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 nf=2 ad=1.3775 as=2.755 pd=10.08 ps=20.16
+xmnw0 vbp vdd leg0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnl1 leg1 nv vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=2 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmnw1 vbp t1 leg1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnl2 leg2 nv vss vss sky130_fd_pr__nfet_01v8 w=8.18 l=2 nf=2 ad=1.1861 as=2.3722 pd=8.76 ps=17.52
+xmnw2 vbp band1 leg2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnl3 leg3 nv vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=2 nf=2 ad=1.769 as=3.538 pd=12.78 ps=25.56
+xmnw3 vbp t3 leg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * starving bias
-* diodes at a quarter of the starving devices, so the bias poles stay above 15 MHz
-xmpbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xmpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xmnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* Diodes as large as the starving devices, at four times the first current, so their
+* noise is small beside the stages' own and the bias poles stay above 15 MHz.
+xmpbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xmpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xmnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 Cw_vbp vbp vss 3f
 Cw_vbn vbn vss 3f
 
