@@ -42,7 +42,7 @@ Cw_g g vss 1f
 * xrdeg and xmnv drops and the band legs mirror nv at the old ratios into larger diodes.
 xmpr vs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ four times wider for four times the current at the old overdrive
 xrdeg vs vss vss sky130_fd_pr__res_high_po_0p69 l=23.3 $ a quarter of 103 um less the end resistance, trimmed for four times the current
-xcg g vdd sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcg g vdd sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ less by the gate area that xmpr and xmprc gained, so the V-to-I keeps its bandwidth
 Cw_vs vs vss 2f
 
 * copy of the resistor current plus the fixed part
