@@ -6,7 +6,7 @@
 xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpt tailp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpn bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpf nv ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.9 l=1 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ four times the old 1.25 uA, trimmed so I_vtoi holds at 0.4 V
+xmpf nv ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.8 l=1 nf=2 ad=1.421 as=2.842 pd=10.38 ps=20.76 $ eight times the old 1.25 uA, trimmed so I_vtoi holds at 0.4 V
 xmnb bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnt tailn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -38,20 +38,21 @@ Cw_g g vss 1f
 * The compensation capacitor goes from g to vdd, not across xmpr, because a Miller
 * capacitor's current would pass through the copy and put a zero near 7 MHz in I_vtoi.
 * xmpr is wide enough to stay saturated with 0.22*vdd across it at the top of the range.
-* I_vtoi runs at four times its first value, so the relative thermal noise of xmpr, xmprc,
+* I_vtoi runs at eight times its first value, so the relative thermal noise of xmpr, xmprc,
 * xrdeg and xmnv drops and the band legs mirror nv at the old ratios into larger diodes.
-xmpr vs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ four times wider for four times the current at the old overdrive
-xrdeg vs vss vss sky130_fd_pr__res_high_po_0p69 l=23.3 $ a quarter of 103 um less the end resistance, trimmed for four times the current
-xcg g vdd sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ less by the gate area that xmpr and xmprc gained, so the V-to-I keeps its bandwidth
+xmpr vs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ eight times wider for eight times the current at the old overdrive
+xrdeg vs vss vss sky130_fd_pr__res_high_po_0p69 l=23.3 $ two in parallel, each a quarter of 103 um less the end resistance, for eight times the current
+xrdeg2 vs vss vss sky130_fd_pr__res_high_po_0p69 l=23.3 $ the second half, rather than a shorter resistor whose voltage coefficient bends I_vtoi
+xcg g vdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ less by the gate area that xmpr and xmprc gained, so the V-to-I keeps its bandwidth
 Cw_vs vs vss 2f
 
 * copy of the resistor current plus the fixed part
-xmprc nv g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ matches xmpr
-xmnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 2 um L doubles the overdrive for low gm/I, the nv pole stays above 30 MHz
+xmprc nv g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ matches xmpr
+xmnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ 2 um L for low gm/I, twice as wide as the legs' old ratio, so nv and the legs' ratio hold
 Cw_nv nv vss 2f
 
 * charge pump reference
-* alpha = 0.55 of the first I_vtoi, 0.16 of today's, at the legs' L so the ratio holds
+* alpha = 0.55 of the first I_vtoi, 0.08 of today's, at the legs' L so the ratio holds
 xmncp icp_ref nv vss vss sky130_fd_pr__nfet_01v8 w=2.55 l=2 ad=0.7395 as=0.7395 pd=5.88 ps=5.88 $ trimmed on icp_ref over the control range
 
 * band decode
@@ -88,8 +89,8 @@ xmnw3 vbp t3 leg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * Diodes as large as the starving devices, at four times the first current, so their
 * noise is small beside the stages' own and the bias poles stay above 15 MHz.
 xmpbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
-xmpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
-xmnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xmpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.28 ps=213.86
+xmnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.3 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 Cw_vbp vbp vss 3f
 Cw_vbn vbn vss 3f
 
