@@ -39,7 +39,7 @@ Cw_g g vss 1f
 * capacitor's current would pass through the copy and put a zero near 7 MHz in I_vtoi.
 * xmpr is wide enough to stay saturated with 0.22*vdd across it at the top of the range.
 * I_vtoi runs at eight times its first value, so the relative thermal noise of xmpr, xmprc,
-* xrdeg and xmnv drops and the band legs mirror nv at the old ratios into larger diodes.
+* xrdeg and xmnv drops, and the band legs mirror nv into larger bias diodes.
 xmpr vs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ eight times wider for eight times the current at the old overdrive
 xrdeg vs vss vss sky130_fd_pr__res_high_po_0p69 l=23.3 $ two in parallel, each a quarter of 103 um less the end resistance, for eight times the current
 xrdeg2 vs vss vss sky130_fd_pr__res_high_po_0p69 l=23.3 $ the second half, rather than a shorter resistor whose voltage coefficient bends I_vtoi
@@ -72,7 +72,8 @@ Cw_t1 t1 vss 1f
 Cw_t3 t3 vss 1f
 
 * band legs
-* Thermometer legs give mirror ratios of 0.6, 0.925, 1.425 and 2.2 (legs over xmnv).
+* Thermometer legs give mirror ratios of 0.3, 0.46, 0.71 and 1.1 (legs over xmnv), in the
+* first design's proportions.
 * Leg 0 has a switch tied on so that every leg sees the same drop. Legs are at xmnv's 2 um L
 * for the ratio and trimmed on the ring bench's currents. The switches are 4 um wide for the
 * fourfold leg current.
@@ -86,11 +87,11 @@ xmnl3 leg3 nv vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=2 nf=2 ad=1.769 as=3.538 
 xmnw3 vbp t3 leg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * starving bias
-* Diodes as large as the starving devices, at four times the first current, so their
+* The diodes carry far more current than the first design's quarter-size ones, so their
 * noise is small beside the stages' own and the bias poles stay above 15 MHz.
-xmpbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
-xmpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.28 ps=213.86
-xmnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.3 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xmpbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ as large as a starving PMOS
+xmpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.28 ps=213.86 $ twice xmpbd, for xmnbd's noise
+xmnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.3 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ twice a starving NMOS, its flicker was the largest single term
 Cw_vbp vbp vss 3f
 Cw_vbn vbn vss 3f
 
