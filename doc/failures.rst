@@ -220,3 +220,12 @@ Comparison read as an output redirect
 
 Fit values lost between operating points
    Vectors made with ``let`` after an ``op`` belong to that analysis's plot, so ``destroy all`` before the next ``op`` removed them. The DAC and pump fits now keep each value in a string variable between the two solutions.
+
+Random jitter estimate
+----------------------
+
+Band legs and starving bias left out of the jitter estimate
+   The control path's noise was taken from icp_ref, which mirrors nv beside the band legs, so the noise of the band legs, the vbp diode and the vbn mirror reached no term of the estimate. The deck now runs .noise on vbp and on vbn, whose devices set the starving currents, and takes the mean of the two noises referred to vctrl, device by device.
+
+V-to-I noise above the specification's jitter limit
+   The control path gave most of the estimate because xmnv, xmpr, xmprc, the band legs and the vbp and vbn diodes all ran at small currents and low overdrive, so their thermal noise was large beside their current. The amplifier itself gave little. I_vtoi now runs at eight times its first value through two resistors in parallel, xmnv and the legs are at 2 um L, the vbp diode is as large as a starving PMOS at four times its first current, and the vbn chain runs at twice the starving current. A single shorter resistor with xmnv at its old width was tried first, and it left I_vtoi 3 to 7% low and sloping over the control range, because the shorter resistor reads differently and nv rose. The ring's currents, the band curves and icp_ref stay close to their first values, at the cost of a larger supply current in the V-to-I and the bias diodes.

@@ -60,7 +60,7 @@ A run that does not raise the lock flag prints its reason and no figure, so its 
 Random jitter estimate
 ----------------------
 
-``rj_ps`` is an estimate, printed at every corner and judged at ss. The ring runs at the curve's 750 MHz point in the band that the SAR picks for N = 15. Thirty-one 5 fC kicks on the tap node, one every 4 7/31 periods, give the timing shift per coulomb over the cycle, and its mean and rms set how a stage's current noise moves the ring's edges. Three .noise runs give the device noise at the cycle's bias points.
+``rj_ps`` is an estimate, printed at every corner and judged at ss. The ring runs at the curve's 750 MHz point in the band that the SAR picks for N = 15. Thirty-one 5 fC kicks on the tap node, one every 4 7/31 periods, give the timing shift per coulomb over the cycle, and its mean and rms set how a stage's current noise moves the ring's edges. Three .noise decks give the device noise at the cycle's bias points. The starving PMOS and NMOS carry equal currents and set the rising and falling delays, so the control path's noise is the mean of the noise on vbp and on vbn, each referred to vctrl. A device ahead of both nodes moves them in the same sense below the bias poles, so its two parts add in amplitude. The pump reference copy (xmncp) is not on this path.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ Random jitter estimate
      - One stage with its input and output held at half the supply, current into the output clamp
      - Kick sensitivity, five stages adding in power
    * - V-to-I, band mirrors and bias
-     - The pump reference current over its gain from vctrl, device by device
+     - vbp and vbn, each over its gain from vctrl, averaged device by device
      - k_n, as a voltage on vctrl
    * - Filter resistor
      - 4kTR, divided between C2 and the series R and C1
@@ -139,8 +139,63 @@ The figures below come from ``signoff sim signoff/treeclock.toml model --corner 
 
 At tt and ff the three settings without lock are the lowest lock point (0.439 V at tt, 0.441 V at ff) driven from DAC tap 0, whose voltage is the lower rail's threshold. With the reference moved by a quarter, half or three quarters of a period at hand-over, the pull-in takes vint below the rail for 8 cycles and manual mode sets out_of_range. The same setting locks when the reference is not moved. At ss the lowest lock point lies above tap 1 and every setting locks.
 
-The jitter estimate misses the specification's 9 ps at ss. The V-to-I, its amplifier and the band mirrors give 13.3 ps of the 14.3 ps there, from an input-referred noise of about 150 nV/√Hz at vctrl above 1 MHz at tt, where k_n is about 1 /V. The ring stages give 4.2 ps and tc_bias 2.7 ps.
+On commit 8d87831 the jitter estimate missed the specification's 9 ps at ss. Its control path term, then taken from icp_ref, gave 13.3 ps of the 14.3 ps, the ring stages 4.2 ps and tc_bias 2.7 ps. That term left out the band legs and the starving bias. The figures in the next section come from the corrected estimate.
 
 The fault patch was checked on a copy of commit 8d87831 with ``tests/faults/pump_mirror_ratio.patch`` applied, by the same command at tt (``build/signoff/fault_tt`` in that copy). ``bw_mhz`` fell to 0.709 and 0.945 MHz, so the loop bandwidth row is missed, and ``pm_deg`` to 59.13.
 
 The SAR's own hand-over near a rail was run once by hand outside the bench, from the ff run's fitted blocks (commit 8d87831): at N = 15 the SAR ends on code 48 (band 3, tap 0), and with the reference moved by a quarter, half or three quarters of a period at hand-over the rail comparator trips, the stepper moves one band and the loop locks at 10.46, 10.46 and 10.47 µs after reset release, against 9.27 µs with the reference unmoved. The bench's ``sar_lock_us`` takes the reference unmoved only.
+
+Jitter after the V-to-I redesign
+--------------------------------
+
+The control path's noise came mostly from the thermal noise of xmnv, xmpr, xmprc, the band legs and the vbp and vbn diodes, not from the V-to-I's amplifier. I_vtoi now runs at eight times its first value with every mirror scaled to keep the ring's currents and icp_ref, and the vbp and vbn diodes carry much more of the starving current (see "Random jitter estimate" in Design failures). The figures below come from ``signoff sim signoff/treeclock.toml model --corner ss --out build/signoff/model_ss_v8`` on commit 4de6b73, and from the same command on commit 932ef86 (``build/signoff/model_ss``), where I_vtoi ran at four times its first value and the vbn chain at the starving size. All are model figures, and every ``rj`` figure is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss
+     - 932ef86
+     - 4de6b73
+   * - ``rj_ps`` (estimate)
+     - 9.41
+     - 8.34
+   * - V-to-I and band mirrors, ps
+     - 7.70
+     - 6.39
+   * - Ring stages, ps
+     - 4.29
+     - 4.23
+   * - tc_bias, ps
+     - 3.06
+     - 3.06
+   * - Filter resistor, ps
+     - 1.12
+     - 1.12
+   * - Pump, ps
+     - 0.41
+     - 0.41
+   * - ``rj_estimate_fom_db``
+     - -218.52
+     - -218.31
+   * - ``rj_estimate_power_mw`` (kick run, ring and bias)
+     - 1.591
+     - 2.120
+   * - ``bw_mhz``, smallest and largest
+     - 1.375, 1.806
+     - 1.378, 1.809
+   * - ``pm_deg``, smallest
+     - 62.1
+     - 62.08
+   * - ``sar_lock_us``
+     - 9.75
+     - 9.63
+   * - ``fallback_lock_us``
+     - 6.19
+     - 6.15
+
+The ring bench (``signoff sim signoff/treeclock.toml ring --corner C --out build/signoff/ring_v8_C`` on commit 1e21113, whose circuit is that of 4de6b73) was compared code by code with the same bench on main's circuits (``build/signoff/ring_before_C``). The ring's frequency moved by -1.73 to +0.08% at tt, -4.54 to -0.83% at ss and -0.44 to +0.57% at ff, and icp_ref by +0.11 to +1.32%, +0.39 to +1.90% and -2.42 to +0.18%. The largest moves are at the bottom of band 0 at ss. range_low, range_high and band_overlap are 278.9 MHz, 1305.5 MHz and 74.6% at tt, 278.0 MHz, 1095.5 MHz and 73.6% at ss, and 309.1 MHz, 1647.3 MHz and 75.9% at ff.
+
+The estimate now meets the specification's 9 ps at ss and misses its 7 ps stretch. With the ring stages, tc_bias, the filter resistor and the pump as they are, the stretch needs the control path below about 4.5 ps.
+
+At ss both runs have four hand-over settings without lock, against none on commit 8d87831. The ring's band 3 now reaches down to 550 MHz at ss, so the lowest lock point is N = 11 in band 3 at 0.378 V, below DAC tap 0 and the lower rail's threshold. Driven from tap 0 in manual mode, the loop trips the rail and sets out_of_range at every hand-over phase. The SAR picks band 2 for N = 11.
+
