@@ -236,3 +236,12 @@ Device bypass in the settling run
 
 Static pins on resistors moved the period error
    The transistor cycles' thirteen static pins were driven through 1 kOhm from their levels instead of through the two-inverter drivers, which moved the ring's edges by about 1 ps over the first 50 ns. At tt the transistor cycles then took 1379 s of CPU against 1666 s with the drivers (runs loop_tt_resistors and loop_tt on two cores). The search found vint 0.5853 V against 0.5857 V, and the lock run gave a period error of -127.8 ps against -97.2 ps, select lead 254 ps against 262 ps and spur -14.0 dBc against -14.2 dBc, while the count, the correction signs, the lock flag, the phase error and the power stayed. The drivers are back, so that the figures stay. The period error is taken while fb still walks by 75 to 86 ps over the last ten cycles, so it moves with any small change to the start.
+
+Random jitter estimate
+----------------------
+
+Band legs and starving bias left out of the jitter estimate
+   The control path's noise was taken from icp_ref, which mirrors nv beside the band legs, so the noise of the band legs, the vbp diode and the vbn mirror reached no term of the estimate. The deck now runs .noise on vbp and on vbn, whose devices set the starving currents, and takes the mean of the two noises referred to vctrl, device by device.
+
+V-to-I noise above the specification's jitter limit
+   The control path gave most of the estimate because xmnv, xmpr, xmprc, the band legs and the vbp and vbn diodes all ran at small currents and low overdrive, so their thermal noise was large beside their current. The amplifier itself gave little. I_vtoi now runs at eight times its first value through two resistors in parallel, xmnv and the legs are at 2 um L, the vbp diode is as large as a starving PMOS at four times its first current, and the vbn chain runs at twice the starving current. A single shorter resistor with xmnv at its old width was tried first, and it left I_vtoi 3 to 7% low and sloping over the control range, because the shorter resistor reads differently and nv rose. The ring's currents, the band curves and icp_ref stay close to their first values, at the cost of a larger supply current in the V-to-I and the bias diodes.
