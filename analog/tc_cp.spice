@@ -10,7 +10,7 @@ xp0c icp_ref vcascp p0_d vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5
 * down reference, wide-swing cascode so the sink sees the same drain voltage as its diode
 xp2 p2_d icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ copy of p0
 xp2c dref vcascp p2_d vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of p1c
-xn0c dref vcasc dref_x vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ same W/L as before, a quarter of the drain area
+xn0c dref vcasc dref_x vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ W/L 40 kept, short for a small drain
 xn0 dref_x dref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion, 2 um long
 * n cascode bias, a narrow diode on a quarter of the pump current
 xp3 vcasc icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ quarter copy
