@@ -97,7 +97,7 @@ Static phase offset at 0.22 vdd (open)
    The spo testbench misses its 40 ps at every corner. The worst sample is 72.9 ps at tt, 81.9 ps at ss and 77.5 ps at ff, and 9, 11 and 11 of the 20 samples lie outside. At tt the offset at 0.22 vdd spreads from -29.7 to 72.9 ps, against -28.5 to 35.8 ps at 0.5 vdd and -48.1 to 19.7 ps at 0.78 vdd, and without mismatch it is 33.0, 5.6 and -4.7 ps. Timing the pulses at the balance point splits the 33 ps at 0.22 vdd into 12.3 ps of PFD path skew (ref to UP slower than fb to DN), -5.5 ps of reset release, 25.4 ps of extra UP width that the pump needs, and 0.1 ps of leakage. In sample 3 (72.9 ps) the same split gives 27.5, -11.3 and 51.8 ps, in sample 5 (-29.7 ps) -11.1, 22.6 and -41.6 ps, so the pump carries most of the spread. The likely source of that share is the steering switches. At 0.22 vdd vrep sits 8 to 9.5 mV above vctrl, and the common source node of each pair moves by 3.8 to 8.8 mV (UP) and 5.5 to 7.5 mV (DN) between idle and on, with the step changing from sample to sample. The wide current source's drain puts roughly 100 fF on that node, so each millivolt of step is about 0.1 fC taken out of a pulse, which matches the pump's share of 0.2 to 0.5 fC a cycle. At 0.22 vdd the pump carries only 8 uA, so that charge becomes 25 to 65 ps. Which device's mismatch moves the step most has not been checked. At ss the PFD's share grows. In the worst ss sample (sample 10, -81.9 ps at 0.78 vdd) the cycle at -72 ps splits into -19.4 ps of path skew, -26.9 ps of reset release and -25.8 ps of pump, with 0.2 nA of leakage. A smaller replica offset, matched steering pairs with longer channels, or a smaller source node would each act on the cause. The first change is the next note.
 
 Cascoded pump sources, first attempt on the offset (open)
-   Every copy of icp_ref in the pump now sits under a cascode (p0c, p1c and p2c on vcascp), and n0c and n1c keep their W/L at a quarter of the drain area, so each steering pair's source node carries a small cascode drain instead of the 160/4 source's. vcascp is biased from the amplifier's bias and not from icp_ref, because a cascoded diode biased from its own current can rest with no current. Without mismatch the spo testbench at tt now gives 21.0, -12.9 and -5.3 ps at 0.22, 0.5 and 0.78 vdd (``--samples 0``). With its 20 samples the worst is 71.1 ps at tt (sample 14, 0.22 vdd, 9 outside), 72.6 ps at ss (sample 10, 0.5 vdd, 13 outside), with ff still running, against 72.9 and 81.9 ps before, so the row is still missed by about 30 ps. The worst case hardly moved, so the source node's capacitance was not the main cause that the note above inferred. The cascodes also moved the middle of the range negative (at tt without mismatch from 5.6 to -12.9 ps), and at ss the offset at 0.5 vdd now spreads from -72.6 to 10.3 ps. These are the runs ``signoff sim signoff/treeclock.toml spo --corner C`` on commit f342684 (run folders build/signoff/spo_tt, spo_ss and spo_ff). The PFD and pump testbench on the same commit gives on-time 235, 290.5 and 186.4 ps and UP to DN mismatch 1.01, 0.93 and 1.11 % at tt, ss and ff (235, 291 and 187 ps and 1.02, 1.22 and 0.89 % before), from ``signoff sim bench/blocks.toml pfd_cp --corner C`` (build/signoff/pfd_cp_C). It runs at 200 steps a 750 MHz ring cycle without a time step too small and still has ``dn_lag_ok`` at 0 at ss. The loop bench, whose transistor cycles also run the pump at 200 steps a ring cycle, was not rerun on this change.
+   Every copy of icp_ref in the pump now sits under a cascode (p0c, p1c and p2c on vcascp), and n0c and n1c keep their W/L at a quarter of the drain area, so each steering pair's source node carries a small cascode drain instead of the 160/4 source's. vcascp is biased from the amplifier's bias and not from icp_ref, because a cascoded diode biased from its own current can rest with no current. Without mismatch the spo testbench at tt now gives 21.0, -12.9 and -5.3 ps at 0.22, 0.5 and 0.78 vdd (``--samples 0``). With its 20 samples the worst is 71.1 ps at tt (sample 14, 0.22 vdd, 9 outside), 72.6 ps at ss (sample 10, 0.5 vdd, 13 outside) and 71.3 ps at ff (sample 13, 0.22 vdd, 9 outside), against 72.9, 81.9 and 77.5 ps before, so the row is still missed by about 30 ps. The worst case hardly moved, so the source node's capacitance was not the main cause that the note above inferred. The cascodes also moved the middle of the range negative (at tt without mismatch from 5.6 to -12.9 ps), and at ss the offset at 0.5 vdd now spreads from -72.6 to 10.3 ps. These are the runs ``signoff sim signoff/treeclock.toml spo --corner C`` on commit f342684 (run folders build/signoff/spo_tt, spo_ss and spo_ff). The PFD and pump testbench on the same commit gives on-time 235, 290.5 and 186.4 ps and UP to DN mismatch 1.01, 0.93 and 1.11 % at tt, ss and ff (235, 291 and 187 ps and 1.02, 1.22 and 0.89 % before), from ``signoff sim bench/blocks.toml pfd_cp --corner C`` (build/signoff/pfd_cp_C). It runs at 200 steps a 750 MHz ring cycle without a time step too small and still has ``dn_lag_ok`` at 0 at ss. The loop bench, whose transistor cycles also run the pump at 200 steps a ring cycle, was not rerun on this change.
 
    An operating point of each tt sample at 0.22 vdd, with the sample's seed (sample N runs with seed N), gives vrep - vctrl, each steering pair's threshold difference and the UP to DN current mismatch. A least-squares fit over samples 1 to 6, 10, 11, 13, 14, 15 and 17 gives about -4 ps per mV of vrep - vctrl, 1.3 ps per mV of the UP pair's difference and -0.7 ps per mV of the DN pair's, 45 ps at zero amplifier offset, and 16 ps rms left over, which the PFD's paths, not in the fit, likely carry. vrep - vctrl spreads over -7.4 to 15.9 mV in those samples, so the amplifier's random offset is the largest single share. Its systematic part (+8.5 mV at 0.22 vdd and -7.5 mV at 0.78 vdd, from channel-length modulation in the 4x output copies) pulls the offset toward zero. Drawing those copies at 3.42x cancelled it (1.3 and -1.1 mV) but moved the offset without mismatch at 0.22 vdd from 21.0 to 39.1 ps (``--samples 0`` at tt), so that change was dropped. For sample 14 the fit predicts 31 ps against 71.1 ps, with only 3.6 mV of amplifier offset, so its pulses should be timed next.
 
