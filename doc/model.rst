@@ -193,6 +193,8 @@ The control path's noise came mostly from the thermal noise of xmnv, xmpr, xmprc
      - 6.19
      - 6.15
 
+The same command at tt and ff on commit 4de6b73 (``build/signoff/model_tt_v8`` and ``build/signoff/model_ff_v8``) gave ``rj_ps`` estimates of 9.88 and 12.65 ps, of which the ring stages give 6.30 and 9.59 ps, the control path 6.76 and 7.25 ps and tc_bias 3.24 and 3.69 ps. The jitter row is judged at ss only. ``bw_mhz`` is 1.344 to 1.810 at tt and 1.395 to 1.810 at ff, ``pm_deg`` 63.04 and 61.92, ``sar_lock_us`` 9.59 and 9.31, and ``fallback_lock_us`` 4.59 and 4.15. Three hand-over settings at each of tt and ff end without lock, as on commit 8d87831.
+
 The ring bench (``signoff sim signoff/treeclock.toml ring --corner C --out build/signoff/ring_v8_C`` on commit 1e21113, whose circuit is that of 4de6b73) was compared code by code with the same bench on main's circuits (``build/signoff/ring_before_C``). The ring's frequency moved by -1.73 to +0.08% at tt, -4.54 to -0.83% at ss and -0.44 to +0.57% at ff, and icp_ref by +0.11 to +1.32%, +0.39 to +1.90% and -2.42 to +0.18%. The largest moves are at the bottom of band 0 at ss. range_low, range_high and band_overlap are 278.9 MHz, 1305.5 MHz and 74.6% at tt, 278.0 MHz, 1095.5 MHz and 73.6% at ss, and 309.1 MHz, 1647.3 MHz and 75.9% at ff.
 
 The estimate now meets the specification's 9 ps at ss and misses its 7 ps stretch. With the ring stages, tc_bias, the filter resistor and the pump as they are, the stretch needs the control path below about 4.5 ps.
