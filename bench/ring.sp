@@ -95,7 +95,8 @@ while b < 4
 
     * The bias nodes need about 5e-6/f seconds (12 ns at most) to settle after the
     * start, so the count begins there. Stop after four periods of the previous point,
-    * and retry at 40 ns on a miss.
+    * and retry at 40 ns on a miss. The stop is put on the 10 ps grid, because a stop
+    * a rounding error past a step left ngspice a last step too small to take.
     let tdel = 12e-9
     let tstop = 40e-9
     if fprev > 0
@@ -104,6 +105,7 @@ while b < 4
         let tdel = 12e-9
       end
       let tstop = tdel + 0.6e-9 + 4/(fprev*1e6)
+      let tstop = 1e-11*ceil(tstop/1e-11)
     end
     set tdel = "$&tdel"
     let freq = 0
