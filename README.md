@@ -23,7 +23,29 @@ treeclock is a multiplying DLL for SKY130 at 1.8 V. It is the fabric clock of a 
 
 ## Results
 
-Every figure below comes from a schematic simulation with junction areas and estimated wire loads, at the corner named. The ring has not been drawn yet, so no figure is extracted, and the loop model is not built yet. `signoff run signoff/treeclock.toml` ends in SIGNOFF OPEN: everything that fails is on the pending list, `signoff/pending`, with its reason.
+Unless a paragraph names another run, every figure below comes from the clean-clone run of `.ci/run` on commit b473a26 (the sign-off of `signoff/treeclock.toml` and `signoff/tc_ring.toml` inside `make test`), which ended in SIGNOFF OPEN for both configurations with all three planted faults caught. Schematic figures come from transistor simulations with junction areas and estimated wire loads. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner, and the random jitter is an estimate. The ring has not been drawn yet, so no figure is extracted. Everything that fails is on the pending list, `signoff/pending`, with its reason.
+
+### Ring and model
+
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| lowest output, MHz (`f_low_mhz`) | 278.9 | 278.0 | 309.1 | at most 480 | ring bench, schematic |
+| highest output, MHz (`f_high_mhz`) | 1305.5 | 1095.5 | 1647.3 | at least 780 | ring bench, schematic |
+| smallest band overlap, % (`overlap_pct`) | 74.6 | 73.6 | 75.9 | at least 10 | ring bench, schematic |
+| smallest band top over next bottom (`band_ratio_min`) | 1.70 | 1.58 | 1.78 | | ring bench, schematic |
+| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | 7.50 | 4.91 | 9.42 | | ring bench, schematic |
+| SAR lock from reset, worst N, µs (`sar_lock_us`) | 9.55 | 9.61 | 9.31 | at most 15 | model bench, model |
+| fallback lock from reset, µs (`fallback_lock_us`) | 4.61 | 6.21 | 4.17 | at most 40 | model bench, model |
+| loop bandwidth, smallest and largest, MHz (`bw_mhz`) | 1.34, 1.82 | 1.38, 1.81 | 1.39, 1.81 | 0.8 to 3 | model bench, model |
+| phase margin, smallest, degrees (`pm_deg`) | 63.0 | 62.0 | 61.9 | at least 55 | model bench, model |
+| random jitter at 750 MHz, 10 kHz to 25 MHz, ps rms (`rj_ps`) | 9.88 | 8.34 | 12.65 | at most 9 at ss | model bench, estimate |
+| hand-over settings without lock, of 8 (`handover_misses`) | 3 | 4 | 3 | | model bench, model |
+
+The loop equations judge the injection-off loop at every N from 10 to 15, at the SAR's final code and at the lock points of the SAR's and the fallback's bands. The jitter estimate combines the ring's impulse sensitivity from 31 charge kicks with .noise at the cycle's bias points, and it counts the injection as a reset of the ring's timing error once a reference cycle. At ss its 8.34 ps is split into 6.39 ps from the V-to-I and band mirrors, 4.23 ps from the ring stages, 3.06 ps from tc_bias, 1.12 ps from the filter resistor and 0.42 ps from the pump. The stretch goal of 7 ps is missed. The document *Loop model* describes the fits, the equations and the estimate.
+
+The hand-over sweep drives the lowest and highest lock points in manual mode and moves the reference by a quarter period at a time at the first comparison. From a lock point at or below the DAC's lowest tap, some phases hold vint past the lower rail for 8 cycles and end in out_of_range, at every corner. That case stays on the pending list.
+
+### Closed loop
 
 The closed loop is judged by the specification's two-run split, because the whole pull-in on transistors takes more than 30 minutes a corner. The settling run takes the ring and divider as models fitted to the ring bench at that corner, keeps every other block as transistors and runs the logic through d_cosim. It starts from the code that the SAR would reach, with the worst hand-over error that the frequency comparator lets through (6.25% fast) and a 1 ns reference phase step that adds to it, and it stops 20 reference cycles after the lock flag rises.
 
@@ -31,37 +53,41 @@ The transistor cycles run beside it on transistors alone, started in lock with i
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest output, MHz (`f_low_mhz`) | 283.8 | 291.2 | 309.9 | at most 480 | ring bench, schematic |
-| highest output, MHz (`f_high_mhz`) | 1314.4 | 1110.0 | 1654.6 | at least 780 | ring bench, schematic |
-| smallest band overlap, % (`overlap_pct`) | 75.3 | 73.6 | 75.9 | at least 10 | ring bench, schematic |
-| smallest band top over next bottom (`band_ratio_min`) | 1.70 | 1.57 | 1.77 | | ring bench, schematic |
-| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | 7.36 | 4.15 | 9.55 | | ring bench, schematic |
 | lock (`locked`) | 1 | 0 | 0 | 1 | loop bench, both runs |
-| lock flag after reset, µs | 3.33 | 3.75 | 2.85 | | loop bench, settling run |
-| phase error over the last 10 cycles, ps (`phase_error_ps`) | 11.9 | 6.2 | 18.6 | | loop bench, settling run |
+| lock flag after reset, µs | 3.37 | 3.91 | 2.89 | | loop bench, settling run |
+| phase error over the last 10 cycles, ps (`phase_error_ps`) | 2.6 | 6.4 | 12.4 | | loop bench, settling run |
 | transistor cycles held in lock with injection (`cycles_held`) | 1 | 0 | 1 | | loop bench, transistor cycles |
-| period at the injected edge minus the others, ps (`period_error_ps`) | -97.2 | not printed | 3599.2 | | loop bench, transistor cycles |
-| reference spur, dBc (`spur_dbc`) | -14.2 | not printed | -0.4 | at most -30 at ss | loop bench, transistor cycles |
-| supply power at 750 MHz, mW (`power_mw`) | 2.93 | not printed | 3.34 | at most 8 at tt | loop bench, transistor cycles |
-| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 262 | not printed | 219 | | loop bench, transistor cycles |
-| loop bench CPU time, settling run, s (`settle_cpu_s`) | 2687 | 2457 | 2702 | | loop bench |
-| loop bench CPU time, transistor cycles, s (`cycles_cpu_s`) | 2447 | not printed | 2569 | | loop bench |
+| period at the injected edge minus the others, ps (`period_error_ps`) | -185.0 | not printed | 3533.4 | | loop bench, transistor cycles |
+| reference spur, dBc (`spur_dbc`) | -14.1 | not printed | 2.8 | at most -30 at ss | loop bench, transistor cycles |
+| supply power at 750 MHz, mW (`power_mw`) | 4.10 | not printed | 4.92 | at most 8 at tt | loop bench, transistor cycles |
+| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 237 | not printed | 217 | | loop bench, transistor cycles |
+| static phase offset, worst of 20 samples, ps (`offset_ps`) | 67.6 | 72.7 | 73.9 | at most 40 | spo bench, schematic, mismatch |
 
-Every figure in the table comes from the clean-clone run of `.ci/run` on commit 0df6a68 (ring bench and loop bench inside `signoff run signoff/treeclock.toml`), which ended in SIGNOFF OPEN with `lock_typical` met. The ff transistor-cycle figures come from a lock run that held a wrong PFD pairing, so its period error and spur say nothing of the injection at ff. The SAR, the frequency comparator, the fallback stepper, the loop model with its bandwidth, phase margin and jitter estimate, the static phase offset bench, the logic's sign-off bench and flow, the ring layout and the four planted faults are not built yet, and `signoff/pending` lists each of them.
+The transistor cycles hold lock with injection at tt only. At ss the divider's inject window reaches mux_sel about 0.5 ns after the tap's fall, and 7 reference edges of the first search run fall outside the mux window, so the ss loop bench reports `locked = 0` and no spur. At ff the lock run counts 15 ring cycles in every reference cycle, but the PFD holds a wrong pairing from its first comparison, so its period error and spur say nothing of the injection, and the step run's corrections come out with the wrong sign. `lock_corners` and `reference_spur` stay on the pending list.
 
-The transistor cycles hold lock with injection at tt only. At ss the divider's inject window reaches mux_sel about 0.5 ns after the tap's fall, so the ring's select opens only about 160 ps ahead of its own Nth edge, and the reference edge falls ahead of the window from the second cycle of the search run on, so the ss loop bench reports `locked = 0` and no spur. At ff the lock run counts 15 ring cycles in every reference cycle, but the PFD holds a wrong pairing from its first comparison and the step run's corrections come out with the wrong sign. The PFD once kept UP on for most of a reference period after seeing fb lag by about 160 ps at tt too, and that is the likely start. `lock_corners` and `reference_spur` stay on the pending list.
+The spur is far from its limit. The ring's own fb edge and the reference reach the mux at different times, no replica stage matches their edges yet, and with injection off the ring's period is 1.4% longer while the reference is high than while it is low, because the mux's idle reference branch switches its inner node onto the ring. The V-to-I redesign for jitter raised the supply power from 2.93 to 4.10 mW at tt and moved the period error at the injected edge from -97.2 to -185.0 ps (the CI run of 0df6a68 against this one).
 
-The spur is far from its limit. The ring's own fb edge and the reference reach the mux at different times, no replica stage matches their edges yet, and with injection off the ring's period is 1.4% longer while the reference is high than while it is low, because the mux's idle reference branch switches its inner node onto the ring. A mux with its reference branch turned round removed that, but made the injected path 300 to 700 ps slower, so it was not kept.
+The static phase offset misses 40 ps at every corner, in 9 to 13 of the 20 samples. The replica amplifier's random offset is its largest share, followed by the steering pairs' threshold difference and the PFD's path skew. Cascoding the pump's sources cut the worst sample only from 81.9 to 72.6 ps at ss. The document *Design failures* records the analysis and the attempt.
 
-The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, with its ring bench on tc_ring alone (`bench/ring_alone.sp`, bias from a bench current). Its layout key is empty until the ring is drawn, so DRC, LVS and extraction are only noted, and its `range_high` row stays pending although the schematic ring reaches 1107 MHz at ss.
+### Logic and faults
 
-The PFD and pump now have their testbench, `bench/pfd_cp.sp` (run by `make blocks`). Its figures at tt, ss and ff are on-time 235, 291 and 187 ps, slip threshold 138, 157 and 119 ps, and UP to DN current mismatch 1.02, 1.22 and 0.89%, from `signoff sim bench/blocks.toml pfd_cp` on this commit's PFD and pump. It still misses one check at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and that miss is on the pending list.
+The SAR, the frequency comparator, the fallback stepper and the acquisition timer are built. The logic bench closes the loop around a behavioural core typed from the ring bench at tt and runs 21 cases, among them SAR lock for N = 10 to 15, targets that no band reaches, a stuck PFD pairing and every illegal write. It reports `failures = 0`, and the Icarus reset test reports `reset_unknowns = 0`.
 
-The whole pull-in on transistors (`make loop-full`) was stopped after 57 minutes of CPU time at tt in an earlier commit, unfinished, so its lock result is not recorded yet.
+| planted fault | slip | caught by |
+|---|---|---|
+| `sar_keeps_higher` | the SAR keeps the trial bit when the comparator answers higher | `logic_bench` (9 failures) |
+| `pump_mirror_ratio` | the pump's reference diode drawn at twice the width of its copies | `loop_bandwidth` (0.72 to 0.77 MHz at the three corners) |
+| `ring_bias_diode_wide` | the ring's starving-bias diode drawn at twice its width | `range_high` (768.9 MHz at ss) |
+
+The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, with its ring bench on tc_ring alone (`bench/ring_alone.sp`, bias from a bench current). Its layout key is empty until the ring is drawn, so DRC, LVS and extraction are only noted, and its `range_high` row stays pending although the schematic ring reaches 1092.6 MHz at ss.
+
+The PFD and pump testbench, `bench/pfd_cp.sp` (run by `make blocks`), gives on-time 235, 290.5 and 186.4 ps, slip threshold 138.4, 156.6 and 119.1 ps, and UP to DN current mismatch 1.01, 0.93 and 1.11% at tt, ss and ff, from `signoff sim bench/blocks.toml pfd_cp` on commit f342684, whose PFD and pump are those of b473a26. It still misses one check at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and that miss is on the pending list.
+
+The whole pull-in on transistors (`make loop-full`) was stopped after 57 minutes of CPU time at tt in an earlier commit, unfinished, so its lock result is not recorded yet. The clean-clone CI run took 48 minutes, over its 45-minute aim, and the document *Bench CPU time* gives each bench's share.
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Tcl 8.6 with its tcltest package, and `signoff`, the project's sign-off tool. `signoff` judges every figure against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Tcl 8.6 with its tcltest package, a Python 3 with NumPy named by `$PYTHON_EXE` (the jitter estimate), and `signoff`, the project's sign-off tool. `signoff` judges every figure against the specification's limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -69,6 +95,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, O
 | `make loop` | runs the closed transistor loop at the typical corner and prints its figures |
 | `make test` | runs the unit and logic tests and then `signoff run` whole on `signoff/treeclock.toml` and `signoff/tc_ring.toml` (this is what CI runs) |
 | `make ring` | runs the ring bench at the typical, slow and fast corners |
+| `make logic-test` | runs the logic's Icarus testbenches: frequency comparator, SAR, fallback stepper, the manual path and the reset test |
+| `make logic-bench` | runs the closed-loop logic bench around its behavioural core |
 | `make blocks` | runs the block testbenches (bias, DAC, output buffer, divider, PFD and pump) at every corner through `bench/blocks.toml`, outside sign-off |
 | `make loop-full` | runs the whole pull-in on transistors at the typical corner, with both signs of the reference phase step (slow, over an hour) |
 
@@ -78,8 +106,8 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, O
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and `tc_core.spice`, which wires them |
 | `bench/` | ngspice testbenches and the loop bench with its measurement code |
-| `model/` | the Verilog-A ring and the behavioural stand-in blocks |
+| `model/` | the Verilog-A ring, the behavioural stand-in blocks, the block fits, the loop equations and the jitter estimate |
 | `rtl/`, `tb/` | the SystemVerilog logic and its testbenches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the design failures and the datasheet |
+| `doc/` | the design review, the design failures, the loop model and the bench CPU times |
 | `tests/` | unit tests, test cases and fixtures |
