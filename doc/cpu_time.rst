@@ -1,7 +1,7 @@
 Bench CPU time
 ==============
 
-The tables give the CPU time of each bench run as ngspice reports it (its total analysis time, summed over the runs of a deck), from the clean-clone run of ``.ci/run`` on commit b473a26 with an empty HOME on this 8-core machine. That run started at 17:07 and took 2886 s (48 minutes) of wall time in all. Its sign-off of ``signoff/treeclock.toml`` spent 2154 s of wall time on the spec check and 617 s on the three faults, and that of ``signoff/tc_ring.toml`` 91 s on its spec check, as each report gives them. Every run shares the machine with the other corners' and benches' runs, which held the load average near 19 on the 8 cores while the 60 spo samples ran, so the times are those of a loaded machine and run higher than on a quiet one.
+The tables give the CPU time of each bench run as ngspice reports it (its total analysis time, summed over the runs of a deck), from the clean-clone run of ``.ci/run`` on commit b473a26 with an empty HOME on this 8-core machine. That run started at 17:07 and took 2886 s (48 minutes) of wall time in all. Its sign-off of ``signoff/treeclock.toml`` spent 2154 s of wall time on the spec check and 617 s on the three faults, and that of ``signoff/tc_ring.toml`` 91 s on its spec check, as each report gives them. A second clean-clone run on commit e9088a3, which changes only documents and the pending list, took 2580 s (43 minutes) of wall time. Every run shares the machine with the other corners' and benches' runs, which held the load average near 19 on the 8 cores while the 60 spo samples ran, so the times are those of a loaded machine and run higher than on a quiet one.
 
 Loop bench
 ----------
