@@ -91,8 +91,8 @@ while b < 4
 
     * The bias nodes need about 5e-6/f seconds (12 ns at most) to settle after the
     * start, so the count begins there. Stop after four periods of the previous point,
-    * and retry at 40 ns on a miss. The stop is put on the 10 ps grid, because a stop
-    * a rounding error past a step left ngspice a last step too small to take.
+    * and retry at 40 ns on a miss. The stop is put on the 10 ps grid. At ff one point
+    * aborted exactly at its stop with a time step too small, and on the grid it ran through.
     let tdel = 12e-9
     let tstop = 40e-9
     if fprev > 0
