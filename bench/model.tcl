@@ -8,6 +8,7 @@ source [file join $root model fit_decks.tcl]
 source [file join $root model loop_equations.tcl]
 source [file join $root model behav_loop.tcl]
 source [file join $root model jitter_decks.tcl]
+source [file join $root model loop_fits.tcl]
 
 # Read the corner
 read_corner model {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP PYTHON_EXE} $root
@@ -18,25 +19,13 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 
 set f_ref 50e6
-set v_low [expr {0.22 * $vdd}]
-set v_high [expr {0.78 * $vdd}]
-set cpu 0.0
-proc count_cpu {output} {
-    global cpu
-    set cpu [expr {$cpu + [analysis_seconds $output]}]
-    return $output
-}
 
-# Start the ring sweep and the static fits
+# Start the block fits
 puts "model: block fits at $corner"
-spice_start $work ring [ring_deck $header $netlist $root]
-spice_start $work filter [filter_deck $header $netlist $vdd]
+start_loop_fits $work $header $netlist $root $vdd
 spice_start $work dac [dac_deck $header $netlist $vdd]
-
-set filter [fit_values [count_cpu [spice_wait $work filter]] "fit filter" {r_ohm c1_f c2_f}]
+set dac_rows [fit_rows [spice_wait $work dac] "fit dac" {code volts ohms}]
 spice_start $work divider [divider_deck $header $netlist $vdd]
-set dac_rows [fit_rows [count_cpu [spice_wait $work dac]] "fit dac" {code volts ohms}]
-set divider [fit_values [count_cpu [spice_wait $work divider]] "fit divider" {divclk_s sel_s}]
 
 # Fit the DAC line
 if {[llength $dac_rows] != 16} {
@@ -57,75 +46,34 @@ foreach code $codes volts $taps {
     set tap_residual [expr {max($tap_residual, abs($volts - $tap_first - $tap_step * $code))}]
 }
 
-# Fit the ring
-set ring_output [count_cpu [spice_wait $work ring]]
-set curve [ring_curve $ring_output]
-set card [ring_model_card $curve $vdd]
-set cubics [band_cubics $curve $v_low]
-set volts_all {}
-set currents {}
-dict for {code point} $curve {
-    lappend volts_all [dict get $point volts]
-    lappend currents [dict get $point current]
-}
-lassign [polyfit $volts_all $currents 1] reference_intercept reference_slope
-proc reference_current {volts} {
-    global reference_intercept reference_slope
-    expr {$reference_intercept + $reference_slope * $volts}
-}
+# Fit the ring, filter, pump and PFD, and the divider
+set fits [finish_loop_fits $work $header $netlist $vdd]
+set divider [fit_values [spice_wait $work divider] "fit divider" {divclk_s sel_s}]
+set curve [dict get $fits curve]
+set filter [dict get $fits filter]
+set pfd [dict get $fits pfd]
 proc ring_frequency {code} {
     global curve
     dict get $curve $code frequency
 }
 
-# Pump and PFD at the ring's reference current
-set pump_points {}
-foreach volts [list $v_low [expr {0.5 * $vdd}] $v_high] {
-    lappend pump_points [list $volts [reference_current $volts]]
-}
-spice_start $work pump [pump_deck $header $netlist $vdd $pump_points]
-spice_start $work pfd [pfd_deck $header $netlist $vdd [expr {0.5 * $vdd}] [reference_current [expr {0.5 * $vdd}]]]
-set pump_rows [fit_rows [count_cpu [spice_wait $work pump]] "fit pump" {vctrl iref up dn}]
-set pfd [fit_values [count_cpu [spice_wait $work pfd]] "fit pfd" {up_s dn_s charge_c}]
-set pump_volts {}
-set gains_up {}
-set gains_dn {}
-foreach row $pump_rows {
-    if {[dict get $row up] <= 0 || [dict get $row dn] <= 0} {
-        puts stderr "model: the pump gives no current at vctrl [dict get $row vctrl] V"
-        exit 1
-    }
-    lappend pump_volts [dict get $row vctrl]
-    lappend gains_up [expr {[dict get $row up] / [dict get $row iref]}]
-    lappend gains_dn [expr {[dict get $row dn] / [dict get $row iref]}]
-}
-
-# Pump gain at a control voltage, interpolated between the fitted points
-proc pump_gain {volts} {
-    global pump_volts gains_up gains_dn
-    set last [expr {[llength $pump_volts] - 1}]
-    for {set index 0} {$index < $last} {incr index} {
-        if {$volts <= [lindex $pump_volts [expr {$index + 1}]] || $index == $last - 1} break
-    }
-    set v0 [lindex $pump_volts $index]
-    set v1 [lindex $pump_volts [expr {$index + 1}]]
-    set fraction [expr {max(0.0, min(1.0, ($volts - $v0) / ($v1 - $v0)))}]
-    set up [expr {[lindex $gains_up $index] + $fraction * ([lindex $gains_up $index+1] - [lindex $gains_up $index])}]
-    set dn [expr {[lindex $gains_dn $index] + $fraction * ([lindex $gains_dn $index+1] - [lindex $gains_dn $index])}]
-    return [expr {($up + $dn) / 2}]
-}
-
 set on_time [expr {max([dict get $pfd up_s], [dict get $pfd dn_s])}]
-set i_mid [expr {[pump_gain [expr {0.5 * $vdd}]] * [reference_current [expr {0.5 * $vdd}]]}]
+set i_mid [expr {[pump_gain $fits [expr {0.5 * $vdd}]] * [reference_current $fits [expr {0.5 * $vdd}]]}]
 set offset [expr {[dict get $pfd charge_c] / $i_mid}]
+lassign [dict get $fits reference] reference_intercept reference_slope
 puts [format "model: filter R %.2f kOhm, C1 %.2f pF, C2 %.3f pF" \
     [expr {[dict get $filter r_ohm] / 1e3}] [expr {[dict get $filter c1_f] * 1e12}] [expr {[dict get $filter c2_f] * 1e12}]]
 puts [format "model: DAC taps %.4f V + %.4f V a code (worst residual %.1f mV), Thevenin %.2f kOhm at worst" \
     $tap_first $tap_step [expr {$tap_residual * 1e3}] [expr {$dac_ohms / 1e3}]]
 puts [format "model: divider clock to divclk %.0f ps, to sel %.0f ps" \
     [expr {[dict get $divider divclk_s] * 1e12}] [expr {[dict get $divider sel_s] * 1e12}]]
-foreach volts $pump_volts up $gains_up dn $gains_dn {
+set gain_up 0.0
+set gain_dn 0.0
+foreach point [dict get $fits pump] {
+    lassign $point volts up dn
     puts [format "model: pump at %.3f V, UP %.3f and DN %.3f of icp_ref" $volts $up $dn]
+    set gain_up [expr {$gain_up + $up / [llength [dict get $fits pump]]}]
+    set gain_dn [expr {$gain_dn + $dn / [llength [dict get $fits pump]]}]
 }
 puts [format "model: icp_ref %.2f uA + %.2f uA/V, PFD on-time %.0f ps (UP %.0f, DN %.0f), offset %+.1f ps" \
     [expr {$reference_intercept * 1e6}] [expr {$reference_slope * 1e6}] [expr {$on_time * 1e12}] \
@@ -134,64 +82,17 @@ puts [format "fit_on_time_ps = %.1f" [expr {$on_time * 1e12}]]
 puts [format "fit_offset_ps = %.1f" [expr {$offset * 1e12}]]
 puts [format "fit_dac_ohms = %.0f" $dac_ohms]
 
-# Loop at a control voltage in a band
-proc loop_at {band volts} {
-    global cubics v_low filter f_ref
-    dict create i_cp [expr {[pump_gain $volts] * [reference_current $volts]}] \
-        k_n [ring_gain [lindex $cubics $band] $v_low $volts] f_ref $f_ref \
-        r [dict get $filter r_ohm] c1 [dict get $filter c1_f] c2 [dict get $filter c2_f]
-}
-
 # Bandwidth and phase margin at every end code
-# Each N is judged at the SAR's final code and at the lock point in the SAR's
-# band and in the fallback's band.
-set bandwidths {}
-set margins {}
-set labels {}
-set injecting {}
-set fallback_steps {}
-for {set n 10} {$n <= 15} {incr n} {
-    set f_target [expr {$n * $f_ref}]
-    set sar_code [sar_search ring_frequency $f_target]
-    lassign [fallback_band ring_frequency $f_target] fallback steps
-    lappend fallback_steps $steps
-    set points [list "SAR code $sar_code tap" [expr {$sar_code >> 4}] [dict get $curve $sar_code volts]]
-    foreach {kind band} [list SAR [expr {$sar_code >> 4}] fallback $fallback] {
-        if {[catch {control_voltage $curve $band $f_target} volts]} {
-            puts "model: N = $n, the $kind band $band does not reach the target"
-            continue
-        }
-        lappend points "$kind band $band lock" $band $volts
-    }
-    foreach {label band volts} $points {
-        set loop [loop_at $band $volts]
-        set result [loop_margins $loop]
-        lappend bandwidths [expr {[dict get $result bw_hz] / 1e6}]
-        lappend margins [dict get $result pm_deg]
-        lappend labels "N = $n, $label at [format %.3f $volts] V"
-        lappend injecting [injecting_gain $loop]
-        puts [format "model: N = %d, %s at %.3f V: I_cp %.2f uA, k_n %.3f /V, bandwidth %.2f MHz, phase margin %.1f deg" \
-            $n $label $volts [expr {[dict get $loop i_cp] * 1e6}] [dict get $loop k_n] \
-            [expr {[dict get $result bw_hz] / 1e6}] [dict get $result pm_deg]]
-    }
-}
-lassign [extremes $bandwidths] narrow wide
-lassign [extremes $margins] worst_margin -
-lassign [extremes $injecting] slow_injecting fast_injecting
-puts "model: narrowest loop at [lindex $labels $narrow], widest at [lindex $labels $wide], least margin at [lindex $labels $worst_margin]"
-puts [format "bw_mhz = %.3f" [lindex $bandwidths $narrow]]
-puts [format "bw_mhz = %.3f" [lindex $bandwidths $wide]]
-puts [format "pm_deg = %.2f" [lindex $margins $worst_margin]]
-puts [format "injecting_gain_min = %.4f" [lindex $injecting $slow_injecting]]
-puts [format "injecting_gain_max = %.4f" [lindex $injecting $fast_injecting]]
+set sweep [loop_sweep $fits model]
+report_sweep $sweep model
+set fallback_steps [dict get $sweep fallback_steps]
 
 # Write the fitted behavioural blocks
-set fits [dict create on_time_s $on_time gain_up [expr {([lindex $gains_up 0] + [lindex $gains_up 1] + [lindex $gains_up 2]) / 3}] \
-    gain_dn [expr {([lindex $gains_dn 0] + [lindex $gains_dn 1] + [lindex $gains_dn 2]) / 3}] \
+set fitted [dict create on_time_s $on_time gain_up $gain_up gain_dn $gain_dn \
     r_ohm [dict get $filter r_ohm] c1_f [dict get $filter c1_f] c2_f [dict get $filter c2_f] \
     tap_first_v $tap_first tap_step_v $tap_step dac_ohms $dac_ohms divclk_s [dict get $divider divclk_s]]
 set channel [open [file join $work fitted_blocks.spice] w]
-puts $channel [fitted_blocks $root $fits $card]
+puts $channel [fitted_blocks $root $fitted [dict get $fits card]]
 close $channel
 
 # Run behavioural loops, three at a time
@@ -210,7 +111,7 @@ proc run_loops {jobs} {
         }
         set name [lindex $running 0]
         set running [lrange $running 1 end]
-        dict set results $name [fit_values [count_cpu [spice_wait $work $name]] "run $name" $keys]
+        dict set results $name [fit_values [spice_wait $work $name] "run $name" $keys]
     }
     return $results
 }
@@ -224,10 +125,10 @@ set kick_charge 5e-15
 spice_start $work kicks [kick_deck $header $netlist $root $vdd $jitter_band $jitter_volts 750e6 $kick_charge]
 spice_start $work stage_noise [stage_noise_deck $header $netlist $root $jitter_band $jitter_volts]
 spice_start $work control_noise [control_noise_deck $header $netlist $root $jitter_band $jitter_volts]
-spice_start $work pump_noise [pump_noise_deck $header $netlist $vdd $jitter_volts [reference_current $jitter_volts]]
-count_cpu [spice_wait $work stage_noise]
-count_cpu [spice_wait $work control_noise]
-count_cpu [spice_wait $work pump_noise]
+spice_start $work pump_noise [pump_noise_deck $header $netlist $vdd $jitter_volts [reference_current $fits $jitter_volts]]
+spice_wait $work stage_noise
+spice_wait $work control_noise
+spice_wait $work pump_noise
 
 # Settings for the hand-over sweep
 # The lowest and highest lock points over every band and N, each driven in
@@ -359,9 +260,9 @@ puts "handover_misses = $sweep_misses"
 puts "handover_trips = $sweep_trips"
 
 # Random jitter estimate
-set kick_output [count_cpu [spice_wait $work kicks]]
+set kick_output [spice_wait $work kicks]
 set kick [fit_values $kick_output "kick" {power_w}]
-set jitter_loop [loop_at $jitter_band $jitter_volts]
+set jitter_loop [loop_at $fits $jitter_band $jitter_volts]
 set command [list $env(PYTHON_EXE) [file join $root model jitter.py] \
     --kicks [file join $work kicks.txt] --kick-start 30e-9 --kick-interval [expr {(4 + 7.0 / 31) / 750e6}] \
     --kick-count 31 --charge $kick_charge --stage-noise [file join $work stage_noise.txt] --pump-noise [file join $work pump_noise.txt] \
@@ -378,4 +279,4 @@ if {[catch {exec {*}$command 2>@1} estimate]} {
 }
 puts $estimate
 
-puts [format "model_cpu_s = %.0f" $cpu]
+puts [format "model_cpu_s = %.0f" [finished_runs_cpu]]

@@ -9,6 +9,7 @@ source [file join $root bench loop_decks.tcl]
 source [file join $root model fit_decks.tcl]
 source [file join $root model loop_equations.tcl]
 source [file join $root model behav_loop.tcl]
+source [file join $root model loop_fits.tcl]
 
 proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
@@ -127,5 +128,89 @@ test schedule-step {edges from the step edge on move by the shift} -body {
     set edges [dict get [model_schedule 50e6 3 2 5e-9] edges]
     list [near [lindex $edges 1] 25e-9 1e-15] [near [lindex $edges 2] 50e-9 1e-15]
 } -result {1 1}
+
+# Loop fits
+# A ring whose ln f rises 0.35 /V in every band from 300 MHz times 1.4 a band,
+# taps from 0.4 V in steps of 1/15 V, a flat reference of 20 uA and a pump
+# at exactly its reference: the plan's first cut at every code.
+proc flat_fits {up dn} {
+    set curve [dict create]
+    for {set code 0} {$code < 64} {incr code} {
+        set volts [expr {0.4 + ($code & 15) / 15.0}]
+        set frequency [expr {300e6 * pow(1.4, $code >> 4) * exp(0.35 * ($volts - 0.4))}]
+        dict set curve $code [dict create volts $volts frequency $frequency current 20e-6]
+    }
+    dict create vdd 1.8 f_ref 50e6 v_low 0.4 curve $curve cubics [band_cubics $curve 0.4] reference {20e-6 0.0} \
+        filter [dict create r_ohm 25e3 c1_f 20e-12 c2_f 0.67e-12] \
+        pump [pump_table [list [dict create vctrl 1.4 iref 20e-6 up [expr {$up * 20e-6}] dn [expr {$dn * 20e-6}]] \
+            [dict create vctrl 0.4 iref 20e-6 up [expr {$up * 20e-6}] dn [expr {$dn * 20e-6}]]]]
+}
+test pump-gain-middle {the gain is the mean of UP and DN, interpolated} -body {
+    set fits [dict create pump [pump_table [list [dict create vctrl 0.4 iref 1e-5 up 1e-5 dn 2e-5] \
+        [dict create vctrl 1.4 iref 1e-5 up 3e-5 dn 4e-5]]]]
+    list [near [pump_gain $fits 0.9] 2.5 1e-9] [near [pump_gain $fits 0.4] 1.5 1e-9] [near [pump_gain $fits 2.0] 3.5 1e-9]
+} -result {1 1 1}
+test pump-gain-order {rows in falling order give the same gains} -body {
+    set rising [dict create pump [pump_table [list [dict create vctrl 0.4 iref 1e-5 up 1e-5 dn 1e-5] \
+        [dict create vctrl 0.9 iref 1e-5 up 2e-5 dn 2e-5] [dict create vctrl 1.4 iref 1e-5 up 4e-5 dn 4e-5]]]]
+    set falling [dict create pump [pump_table [list [dict create vctrl 1.4 iref 1e-5 up 4e-5 dn 4e-5] \
+        [dict create vctrl 0.9 iref 1e-5 up 2e-5 dn 2e-5] [dict create vctrl 0.4 iref 1e-5 up 1e-5 dn 1e-5]]]]
+    list [near [pump_gain $rising 1.15] 3.0 1e-9] [near [pump_gain $falling 1.15] 3.0 1e-9] [near [pump_gain $falling 0.65] 1.5 1e-9]
+} -result {1 1 1}
+test pump-gain-dead {a pump that gives no DN current fails} -body {
+    pump_table [list [dict create vctrl 0.4 iref 1e-5 up 1e-5 dn 0.0] [dict create vctrl 1.4 iref 1e-5 up 1e-5 dn 1e-5]]
+} -returnCodes error -match glob -result {*no current at vctrl 0.4*}
+test pump-gain-one-point {a single pump point fails} -body {
+    pump_table [list [dict create vctrl 0.4 iref 1e-5 up 1e-5 dn 1e-5]]
+} -returnCodes error -match glob -result {*at least two*}
+test reference-line {the reference current follows its line} -body {
+    near [reference_current [dict create reference {5e-6 10e-6}] 0.9] 14e-6 1e-12
+} -result 1
+test sweep-known {every code of the flat ring gives the plan's loop} -body {
+    set sweep [loop_sweep [flat_fits 1.0 1.0] test]
+    lassign [extremes [dict get $sweep bw_mhz]] narrow wide
+    list [expr {[llength [dict get $sweep bw_mhz]] >= 12}] [near [lindex [dict get $sweep bw_mhz] $narrow] 1.3701 0.002] \
+        [near [lindex [dict get $sweep bw_mhz] $wide] 1.3701 0.002] [near [lindex [dict get $sweep pm_deg] 0] 64.05 0.05]
+} -result {1 1 1 1}
+test sweep-double-dn {a pump at twice its reference on average nearly doubles the crossover} -body {
+    set ratio [expr {[lindex [dict get [loop_sweep [flat_fits 1.0 3.0] test] bw_mhz] 0] / 1.3701}]
+    expr {$ratio > 1.6 && $ratio < 2.1}
+} -result 1
+test sweep-report {the narrowest and widest loops are printed in order} -body {
+    set sweep [dict create label {a b c} bw_mhz {2.5 0.9 1.2} pm_deg {60 58 70} injecting {0.01 0.02 0.005}]
+    set printed {}
+    rename puts real_puts
+    proc puts {args} { global printed; lappend printed [lindex $args end] }
+    report_sweep $sweep test
+    rename puts {}
+    rename real_puts puts
+    lrange $printed 1 3
+} -result {{bw_mhz = 0.900} {bw_mhz = 2.500} {pm_deg = 58.00}}
+
+# CPU of finished runs
+set stat_line {4242 (tclsh (a) b) S 1 4242 4242 0 -1 4194560 900 5000 0 0 12 3 1234 66 20 0 1 0 100 0 0}
+test children-known {cutime and cstime after the command field give the seconds} -body {
+    near [children_cpu $stat_line 100] 13.0 1e-9
+} -result 1
+test children-ticks {the clock rate divides the ticks} -body {
+    near [children_cpu $stat_line 250] 5.2 1e-9
+} -result 1
+test children-own-time {the bench's own time is not counted} -body {
+    expr {[children_cpu {1 (x) S 1 1 1 0 -1 0 0 0 0 0 700 0 5 0 20} 100] == 0.05}
+} -result 1
+test children-short {a cut status fails} -body {
+    children_cpu {4242 (tclsh) S 1 4242 4242 0 -1} 100
+} -returnCodes error -match glob -result {*cut short*}
+test children-garbled {a garbled count fails} -body {
+    children_cpu {4242 (tclsh) S 1 4242 4242 0 -1 4194560 900 5000 0 0 12 3 12x4 66 20} 100
+} -returnCodes error -match glob -result {*'12x4'*}
+test children-no-command {a status without its command field fails} -body {
+    children_cpu {4242 tclsh S 1} 100
+} -returnCodes error -match glob -result {*no command field*}
+test children-live {a finished child's CPU is counted} -body {
+    set before [finished_runs_cpu]
+    exec sh -c {i=0; while test $i -lt 200000; do i=$((i+1)); done}
+    expr {[finished_runs_cpu] - $before > 0.05}
+} -result 1
 
 cleanupTests
