@@ -44,9 +44,9 @@ puts [format "loop: SAR ends on code %d (%.1f MHz), vint steps %+.1f mV after th
     $code [expr {[dict get $handover frequency] / 1e6}] [expr {1e3 * [dict get $handover step]}] [expr {100 * $error}]]
 
 # Settling run
-# The ring and divider are models fitted to the ring bench just run, the
-# other blocks are transistors. Ring fast means fb leads, so the reference
-# moves 1 ns late at the end of the hold to add to the error.
+# The ring and divider are models fitted to the ring bench just run, and the
+# other blocks of the loop are transistors. Ring fast means fb leads, so the
+# reference moves 1 ns late at the end of the hold to add to the error.
 set channel [open [file join $root model behav tc_ring.spice] r]
 set ring_model [read $channel]
 close $channel
@@ -54,9 +54,19 @@ set ring_model [string range $ring_model 0 [expr {[string first ".ends" $ring_mo
 set channel [open [file join $root model behav tc_div.spice] r]
 set divider_model [read $channel]
 close $channel
+
+# The output buffer is a stand-in too, because it sits outside the loop and
+# the fitted ring already carries its input inverter's load. Gated or not, its
+# delay chain and latch switch with the ring in every cycle, which cost the
+# run 43% more Newton iterations over its first 0.6 us at tt. The transistor
+# cycles keep the buffer for the power and the spur.
+set channel [open [file join $root model behav tc_outbuf.spice] r]
+set buffer_model [read $channel]
+close $channel
 set settle_cells [file join $work settle_cells.spice]
 set channel [open $settle_cells w]
-puts $channel [replace_cells $netlist {tc_ring tc_div} "$ring_model\n[ring_model_card $curve $vdd]\n$divider_model"]
+puts $channel [replace_cells $netlist {tc_ring tc_div tc_outbuf} \
+    "$ring_model\n[ring_model_card $curve $vdd]\n$divider_model\n$buffer_model"]
 close $channel
 if {$full} {
     set settle_cells $netlist
