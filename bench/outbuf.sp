@@ -20,6 +20,14 @@ roe_a vdda oe_a 200
 xa vdda 0 in oe_a out_a tc_outbuf
 cspine_a out_a 0 200f
 
+* hold one buffer gated, on its own supply and ring source, for its idle power
+vddd vddd 0 {vdd}
+vring_d ring_source_d 0 pulse(0 {vdd} 0.2n 80p 80p {period/2 - 80p} {period})
+rring_d ring_source_d in_d 200
+roe_d oe_d 0 200
+xd vddd 0 in_d oe_d out_d tc_outbuf
+cspine_d out_d 0 200f
+
 * toggle oe against the ring. Every rising and falling edge of oe lands
 * 2 skew later in the ring period than the one before, and instance c is
 * offset by one skew, so together they step through the period in 56 ps
@@ -77,6 +85,14 @@ let t_end = 60 * period
 meas tran i_avg avg i(vdda) from=$&t_start to=$&t_end
 let power_mw = -i_avg * supply * 1000
 echo "power_mw = $&power_mw"
+let i_gated = 0
+meas tran i_gated avg i(vddd) from=$&t_start to=$&t_end
+let gated_power_mw = -i_gated * supply * 1000
+echo "gated_power_mw = $&gated_power_mw"
+if gated_power_mw <= 0
+  echo "outbuf: no supply current in the gated buffer"
+  set failed
+end
 let q_in = 0
 let t_start = 0.2n + 22 * period - 0.05n
 let t_end = t_start + period / 2

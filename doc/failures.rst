@@ -252,3 +252,15 @@ Band legs and starving bias left out of the jitter estimate
 
 V-to-I noise above the specification's jitter limit
    The control path gave most of the estimate because xmnv, xmpr, xmprc, the band legs and the vbp and vbn diodes all ran at small currents and low overdrive, so their thermal noise was large beside their current. The amplifier itself gave little. I_vtoi now runs at eight times its first value through two resistors in parallel, xmnv and the legs are at 2 um L, the vbp diode is as large as a starving PMOS at four times its first current, and the vbn chain runs at twice the starving current. A single shorter resistor with xmnv at its old width was tried first, and it left I_vtoi 3 to 7% low and sloping over the control range, because the shorter resistor reads differently and nv rose. The ring's currents, the band curves and icp_ref stay close to their first values, at the cost of a larger supply current in the V-to-I and the bias diodes.
+
+Settling run and bench CPU time
+-------------------------------
+
+Gated output buffer in the settling run
+   Over the settling run's first 0.6 µs at tt the output enable stays low, yet the transistor output buffer made the run take 152,846 Newton iterations at 35,365 time points (7,703 of them rejected), against 106,980 at 28,588 (3,550 rejected) with the behavioural buffer, and 293 s against 137 s of CPU time (user and system, one run each on a loaded machine). The buffer's input inverter, delay chain and enable latch switch with the ring in every cycle whether the gate is open or not, and their sharp edges after each ring edge cut the time step and add iterations for the whole circuit. With a static input and the enable low the buffer needs only two iterations a step, so no node is left drifting or at mid-rail, and its output stage does not switch. The gated chain draws about 0.1 mW at 750 MHz against 0.97 mW enabled (``gated_power_mw`` and ``power_mw`` of the output buffer testbench). Stopping the chain while the buffer is gated was not tried, because a chain restarted by the enable could open the latch for only a sliver of a window, which could leave its store node undecided as the gate opens. The settling run therefore uses the behavioural buffer, whose input load the fitted ring already carries, and the transistor cycles keep the transistor buffer for the power and the spur.
+
+ngspice analysis time is wall time
+   The loop and model benches took each run's CPU time from ngspice's "Total analysis time", which in this build is elapsed time. The settling profile above reported 558.7 s for a run that used 293.3 s of user and system time, on a machine with a load average near 14. The fits and model benches now add up the kernel's user and system time of their finished child processes, which the load does not inflate. The loop bench still prints ngspice's own figure.
+
+Coarser steps in the model's behavioural loops
+   A maximum step of 53.2 ps instead of 26.6 ps, with the ring model's output sharpness at 3 instead of 6, cut the SAR run at N = 15 from 491,650 to 322,073 time points and at N = 10 from 432,061 to 262,035, with the same final codes and lock times of 9.37 and 9.59 µs against 9.39 and 9.55 µs. With the sharpness left at 6 the coarser step gave 516,560 time points, because the ring model's edges then set the step and 154,256 steps were rejected. The change is not used, because the input bridges place every edge on the step grid, and 53 ps is half of t_ld, and because the hand-over sweep and the fallback run were not rerun with it.
