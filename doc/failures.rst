@@ -264,3 +264,6 @@ ngspice analysis time is wall time
 
 Coarser steps in the model's behavioural loops
    A maximum step of 53.2 ps instead of 26.6 ps, with the ring model's output sharpness at 3 instead of 6, cut the SAR run at N = 15 from 491,650 to 322,073 time points and at N = 10 from 432,061 to 262,035, with the same final codes and lock times of 9.37 and 9.59 µs against 9.39 and 9.55 µs. With the sharpness left at 6 the coarser step gave 516,560 time points, because the ring model's edges then set the step and 154,256 steps were rejected. The change is not used, because the input bridges place every edge on the step grid, and 53 ps is half of t_ld, and because the hand-over sweep and the fallback run were not rerun with it.
+
+Next terms of the settling run
+   With the output buffer behavioural, a behavioural DAC cut the run's first 0.6 µs at tt from 106,980 to 99,677 Newton iterations and a behavioural PFD to 102,341, while the CPU time of the three runs (137, 136 and 148 s) lay within the noise of the loaded machine. From a static buffer's cost of about 1.6 µs a transistor and iteration, the DAC's 159 and the PFD's 162 transistors are each estimated at a fifth of the run's time. Both blocks stay transistors in the settling run, and neither was made leaner here.
