@@ -1,13 +1,15 @@
 tc_pfd and tc_cp static phase offset testbench
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 * The PFD's reset timing needs the tighter tolerance. At the default reltol and 50 ps steps
 * its pulses moved by up to 25 ps and the offset at the low voltage by 31 ps.
 .csparam supply={vdd}
 
 * A run times one or two reference cycles, 20 ns apart, with fb's Nth edge at phase_first
-* and then phase_second behind ref. fb runs at the ring's rate and sel opens half a ring
-* period around the Nth edge, so both follow the second phase by a longer period.
+* and then phase_second behind ref. sel opens half a ring period around the Nth edge, so it
+* follows the second phase by a longer period. fb gives only the (N-1)th and Nth ring cycles
+* and rests low in between, because its other edges behind the closed gate moved no charge
+* and cost half the time steps. Without the (N-1)th cycle the offset moved by 2 ps.
 .param t_first=2n period=20n
 .param phase_first=0 phase_second=40p
 .param ring_period={(period + phase_second - phase_first)/15}
@@ -27,7 +29,8 @@ Vbench vbench 0 {vdd}
 Vref ref_src 0 PULSE(0 {vdd} {t_first} 50p 50p {period/2-50p} {period})
 Xref1 ref_src ref_b vbench 0 inverter wn=0.84 wp=1.68
 Xref2 ref_b ref vbench 0 inverter wn=1.68 wp=3.36
-Vfb fb_src 0 PULSE(0 {vdd} {t_first+phase_first-ring_period} 50p 50p {ring_period/2-50p} {ring_period})
+Vfb fb_first 0 PULSE(0 {vdd} {t_first+phase_first-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
+Vfb_second fb_src fb_first PULSE(0 {vdd} {t_first+period+phase_second-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
 Xfb1 fb_src fb_b vbench 0 inverter wn=0.84 wp=1.68
 Xfb2 fb_b fb vbench 0 inverter wn=1.68 wp=3.36
 Vsel sel_src 0 PULSE(0 {vdd} {t_first+phase_first-ring_period/4} 50p 50p {ring_period/2-50p} {15*ring_period})
@@ -106,9 +109,9 @@ let omega = 2*pi*100e6
 
 * Each control voltage gets the DAC code of its nearest tap, the node capacitances at
 * 100 MHz and two runs. The first run's two cycles give a line through the charge, and
-* the second run repeats one cycle at that line's zero, which a step along the same slope
-* then corrects. The charge is not a straight line in the phase at the low voltage, so one
-* line through points 40 ps apart misses by up to 8 ps.
+* the second run repeats one cycle at that line's zero. The zero is then taken from the
+* parabola through all three cycles. The charge is not a straight line in the phase at the
+* low voltage, so one line through points 40 ps apart misses by up to 8 ps.
 * The charge into the filter over a cycle is the charge that its two nodes gain plus the
 * charge that leaves through the hold.
 foreach fraction 0.22 0.5 0.78
@@ -152,10 +155,12 @@ foreach fraction 0.22 0.5 0.78
   end
 
   * line through two cycles
+  * A step cap of 300 or 500 ps moved the third cycle's charge by 22 aC at 0.22 vdd, and
+  * 200 ps stays within 0.1 aC of 50 ps.
   alterparam phase_first=0
   alterparam phase_second=40p
   reset
-  tran 5p 41.5n 0 50p
+  tran 5p 41.5n 0 200p
   rusage time
   let ref_first = -1
   let ref_second = -1
@@ -244,7 +249,7 @@ foreach fraction 0.22 0.5 0.78
   alterparam phase_first=$&shift
   alterparam phase_second=$&shift_second
   reset
-  tran 5p 21.5n 0 50p
+  tran 5p 21.5n 0 200p
   rusage time
   let ref_third = -1
   let fb_third = -1
@@ -283,7 +288,29 @@ foreach fraction 0.22 0.5 0.78
   end
   let charge_3 = $c_vint*$step_vint_3 + $c_vctrl*$step_vctrl_3 + $hold_3
   let phase_3 = $phase_3
-  let zero_ps = (phase_3 - charge_3/slope)*1e12
+
+  * parabola through the three cycles, written about the third
+  * A third cycle within 1 ps of another keeps the first run's line.
+  let curve = 0
+  let slope_3 = slope
+  if abs(phase_3 - phase_1) gt 1p and abs(phase_3 - phase_2) gt 1p
+    let secant_1 = (charge_1 - charge_3)/(phase_1 - phase_3)
+    let secant_2 = (charge_2 - charge_3)/(phase_2 - phase_3)
+    let curve = (secant_1 - secant_2)/(phase_1 - phase_2)
+    let slope_3 = secant_1 + curve*(phase_3 - phase_1)
+  end
+  if slope_3*1e6 lt 2 or slope_3*1e6 gt 200
+    let read_ok = 0
+    let slope_3 = slope
+    let curve = 0
+  end
+
+  * solve it by Newton steps from the third cycle
+  let step = -charge_3/slope_3
+  repeat 4
+    let step = -charge_3/(slope_3 + curve*step)
+  end
+  let zero_ps = (phase_3 + step)*1e12
 
   * report the voltage
   let c_vctrl_ff = $c_vctrl*1e15

@@ -49,6 +49,12 @@ test spo-known {20 ns of leak against a 20 uA pump give known offsets of either 
         [near $figures offset_high_ps -20] [near $figures offset_ps 30]
 } -result {1 1 1 1}
 
+test spo-curved {a pump whose charge is a parabola in the phase gives its zeros} -body {
+    set figures [search_on {bend=0 bend=20 leak_high=20n leak_high=-20n}]
+    list [near $figures offset_low_ps -11.27] [near $figures offset_mid_ps 24.16] \
+        [near $figures offset_high_ps 17.08] [near $figures offset_ps 24.16]
+} -result {1 1 1 1}
+
 test spo-worst-first {the worst magnitude is picked when it comes first} -body {
     set figures [search_on {leak_low=10n leak_low=35n leak_mid=-30n leak_mid=-10n}]
     list [near $figures offset_low_ps -35] [near $figures offset_mid_ps 10] [near $figures offset_ps 35]
