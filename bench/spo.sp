@@ -290,17 +290,18 @@ foreach fraction 0.22 0.5 0.78
   let phase_3 = $phase_3
 
   * parabola through the three cycles, written about the third
-  * A third cycle within 1 ps of another keeps the first run's line.
+  * A cycle's charge scatters by about 20 aC with the time steps, so a third cycle within 5 ps
+  * of another, or a parabola whose slope there is more than a factor of 2 off the line's,
+  * keeps the first run's line.
   let curve = 0
   let slope_3 = slope
-  if abs(phase_3 - phase_1) gt 1p and abs(phase_3 - phase_2) gt 1p
+  if abs(phase_3 - phase_1) gt 5p and abs(phase_3 - phase_2) gt 5p
     let secant_1 = (charge_1 - charge_3)/(phase_1 - phase_3)
     let secant_2 = (charge_2 - charge_3)/(phase_2 - phase_3)
     let curve = (secant_1 - secant_2)/(phase_1 - phase_2)
     let slope_3 = secant_1 + curve*(phase_3 - phase_1)
   end
-  if slope_3*1e6 lt 2 or slope_3*1e6 gt 200
-    let read_ok = 0
+  if slope_3 lt 0.5*slope or slope_3 gt 2*slope
     let slope_3 = slope
     let curve = 0
   end
