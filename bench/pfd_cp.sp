@@ -290,6 +290,7 @@ echo "pfd_cp: current match runs"
 alterparam t0=8n
 alterparam hold_ohms=1m
 let mismatch_pct = 0
+let leak_na = 0
 foreach fraction 0.22 0.5 0.78
   let held = $fraction*supply
   alterparam hold_volts=$&held
@@ -321,8 +322,28 @@ foreach fraction 0.22 0.5 0.78
   if match_pct gt mismatch_pct
     let mismatch_pct = match_pct
   end
+
+  * read the idle pump's leakage into vctrl with the PFD disabled
+  alterparam en_level=0
+  reset
+  op
+  let leak_current = 1
+  let leak_current = i(vhold)
+  set leak_current = "$&leak_current"
+  destroy all
+  alterparam en_level=1
+  if abs($leak_current) gt 1e-6
+    echo "Error: pfd_cp: the leakage at $fraction vdd was not read"
+    let failed = failed + 1
+  end
+  let held_leak_na = abs($leak_current)*1e9
+  echo "pfd_cp: vctrl $&held V, leakage $&held_leak_na nA"
+  if held_leak_na gt leak_na
+    let leak_na = held_leak_na
+  end
 end
 print mismatch_pct
+print leak_na
 
 if failed gt 0
   echo "Error: pfd_cp: $&failed measurements failed"
