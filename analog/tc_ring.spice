@@ -2,11 +2,11 @@
 .subckt tc_ring vdd vss vctrl band0 band1 ref mux_sel fb tap out icp_ref ibias
 
 * bias input
-* 1 um L for matching, tails 10 uA (PMOS pair) and 2.5 uA (NMOS pair)
+* 1 um L for matching, tails 10 uA (PMOS pair) and 2.5 uA (NMOS pair), fixed part 6.1 uA
 xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpt tailp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmpn bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpf nv ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37 l=1 nf=8 ad=5.365 as=6.7062 pd=39.32 ps=49.15 $ fixed part, raises I_vtoi at 0.4 V by 1.4 times with the top held
+xmpf nv ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.8 l=1 nf=2 ad=1.421 as=2.842 pd=10.38 ps=20.76 $ eight times the old 1.25 uA, trimmed so I_vtoi holds at 0.4 V
 xmnb bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnt tailn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -41,8 +41,8 @@ Cw_g g vss 1f
 * I_vtoi runs at eight times its first value, so the relative thermal noise of xmpr, xmprc,
 * xrdeg and xmnv drops, and the band legs mirror nv into larger bias diodes.
 xmpr vs g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=66.32 ps=74.61 $ eight times wider for eight times the current at the old overdrive
-xrdeg vs vss vss sky130_fd_pr__res_high_po_0p69 l=27.3 $ two in parallel, 1.15 times the old R_deg so I_vtoi at 1.4 V holds with the larger fixed part
-xrdeg2 vs vss vss sky130_fd_pr__res_high_po_0p69 l=27.3 $ the second half, rather than a shorter resistor whose voltage coefficient bends I_vtoi
+xrdeg vs vss vss sky130_fd_pr__res_high_po_0p69 l=23.3 $ two in parallel, each a quarter of 103 um less the end resistance, for eight times the current
+xrdeg2 vs vss vss sky130_fd_pr__res_high_po_0p69 l=23.3 $ the second half, rather than a shorter resistor whose voltage coefficient bends I_vtoi
 xcg g vdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ less by the gate area that xmpr and xmprc gained, so the V-to-I keeps its bandwidth
 Cw_vs vs vss 2f
 
@@ -52,11 +52,8 @@ xmnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=33.16
 Cw_nv nv vss 2f
 
 * charge pump reference
-* alpha = 0.097 of I_vtoi, at the legs' L so the ratio holds
-* The pump runs at 9.7 uA at 0.4 V, 1.7 times its old current, because every charge term of
-* its offset is divided by it there. The larger fixed part in I_vtoi lowers k_n as much as
-* alpha and the fixed part raise I_cp, so I_cp*k_n moves by about 6%.
-xmncp icp_ref nv vss vss sky130_fd_pr__nfet_01v8 w=3.11 l=2 ad=0.9019 as=0.9019 pd=6.8 ps=6.8 $ trimmed on icp_ref over the control range
+* alpha = 0.55 of the first I_vtoi, 0.08 of today's, at the legs' L so the ratio holds
+xmncp icp_ref nv vss vss sky130_fd_pr__nfet_01v8 w=2.55 l=2 ad=0.7395 as=0.7395 pd=5.88 ps=5.88 $ trimmed on icp_ref over the control range
 
 * band decode
 xmdn1 t1b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
