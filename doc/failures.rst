@@ -252,3 +252,21 @@ Band legs and starving bias left out of the jitter estimate
 
 V-to-I noise above the specification's jitter limit
    The control path gave most of the estimate because xmnv, xmpr, xmprc, the band legs and the vbp and vbn diodes all ran at small currents and low overdrive, so their thermal noise was large beside their current. The amplifier itself gave little. I_vtoi now runs at eight times its first value through two resistors in parallel, xmnv and the legs are at 2 um L, the vbp diode is as large as a starving PMOS at four times its first current, and the vbn chain runs at twice the starving current. A single shorter resistor with xmnv at its old width was tried first, and it left I_vtoi 3 to 7% low and sloping over the control range, because the shorter resistor reads differently and nv rose. The ring's currents, the band curves and icp_ref stay close to their first values, at the cost of a larger supply current in the V-to-I and the bias diodes.
+
+Pump offset, second round
+-------------------------
+
+Offset testbench too slow
+   The spo testbench took 46 to 63 s of ngspice analysis time a sample at tt, most of it in fb's edges behind the closed gate, which toggled through every reference cycle. fb now gives only the (N-1)th and Nth ring cycles around each Nth edge, the step is capped at 200 ps instead of 50 ps, and the zero comes from the parabola through the three cycles. Three attempts on the way were dropped. Without the (N-1)th cycle the offset at 0.22 vdd moved by 1.9 ps, because the PFD's fb path then meets its first edge for a long time. A step cap of 300 or 500 ps moved the third cycle's charge at 0.22 vdd by 22 aC (2.6 ps), while 200 ps stays within 0.1 aC of 50 ps. A parabola through a third cycle 2.4 ps from the first failed a sample, because a cycle's charge scatters by about 20 aC with the time steps, so the line is kept when the third cycle lies within 5 ps of another. The testbench now takes 19.5 to 22.2 s a sample at tt against the plan's 11 s, so its CPU time stays open.
+
+Steering pairs at 8/0.5 um
+   Both steering pairs were drawn at 8/0.5 um (nf=2) for threshold matching, with the old amplifier. Without mismatch at tt the charge into the filter at 0.22 vdd was -3.8 fC a cycle whatever the phase (the line's slope came out at -9.4 uA), and at 0.78 vdd the slope was 56 uA against 33 uA and the offset -35.8 ps. The switches' channel charge and gate overlap are about seven and two times larger than at 4/0.15 um and 2/0.15 um, and they feed through onto vctrl on every edge. This was run by hand on a copy of the spo deck (``--samples 0``, 0.22 and 0.78 vdd only). The pairs stay at 4/0.15 um and 2/0.15 um. Larger pairs need matched dummy switches on vctrl or a smaller channel charge.
+
+Replica amplifier at 16 and 4 times the area (dropped)
+   The amplifier's mirrors were drawn 4 um long at four times their width (16 times the area) and its input pairs 2 um long at twice their width (4 times). Without mismatch the offset at tt went from 20.4, -12.9 and -5.6 ps to 35.8, -12.9 and -8.5 ps at 0.22, 0.5 and 0.78 vdd, because the long copies lost the channel-length modulation whose +8.5 mV of systematic amplifier offset had pulled the offset toward zero (the note on the cascoded sources above). With its 20 samples (``signoff sim signoff/treeclock.toml spo --corner C`` on commit 1bac6f5) the worst was 73.3 ps at tt (sample 14, 0.22 vdd, 9 outside 40 ps) and 90.0 ps at ss (sample 10, 0.5 vdd, 15 outside), against 67.6 to 72.7 ps before, so the amplifier was returned to its old sizes (commit a6825f2). Its random share at 0.22 vdd fell from about 20 ps rms to about 6 ps rms (the fit below), so it should come back together with a larger pump current at the bottom of the range.
+
+Pump current raised through the V-to-I's fixed part (dropped)
+   Doubling icp_ref alone (xmncp at 5.1 um, by hand, tt, no mismatch) moved the offset at 0.22 vdd from 35.8 to 11.2 ps with the large amplifier, so most of the systematic term is a charge of about 0.3 fC. The V-to-I's fixed current (xmpf at 37 um, nf=8) was then raised, R_deg lengthened to 27.3 um so that I_vtoi at 1.4 V held, and alpha raised to 3.11/32. icp_ref went from 5.75 to 9.69 uA at 0.4 V and from 22.69 to 27.80 uA at 1.4 V, and I_cp*k_n by about 6%. The ring bench met its rows (lowest output 338.6, 333.3 and 369.7 MHz, highest 1299, 1108 and 1621 MHz, overlap at least 64.3, 58.2 and 67.2% at tt, ss and ff, icp_kn_min_uav 7.90, 5.54 and 9.99). The spo testbench's 20 samples at tt gave a worst of 45.9 ps (sample 10, 0.5 vdd), 3 outside, against 71.1 ps. The model bench at ss (commit 3135817, ``signoff sim signoff/treeclock.toml model --corner ss``, 962 s of user time) kept the loop inside its rows (bw_mhz 1.404 to 1.833, pm_deg 61.91), but rj_ps rose from 8.34 to 13.43 ps, with tc_bias's term at 10.95 ps against 3.06 ps, because xmpf mirrors the bias current and the fixed part was then about a third of I_vtoi at 750 MHz. In the same run no SAR run locked within 20 us and neither manual hand-over enabled the pump, and the cause was not found. The V-to-I and alpha were returned to their old sizes (commit 1bac6f5), and the model bench at ff was not run. The fixed part needs a source whose noise is small beside I_vtoi, for example a resistor, and the SAR failure must be understood first.
+
+Offset sensitivities with the large amplifier
+   An operating point of each of the 20 tt samples of the raised-current run, with the sample's seed, gives vrep - vctrl and the threshold differences of su1 and su2 and of sd1 and sd2. A least-squares fit of each sample's offset on them gives the following. At 0.22 vdd (9.7 uA) the amplifier gives -3.0 ps/mV over 1.9 mV rms (5.8 ps rms), the UP pair 0.66 ps/mV over 9.5 mV rms (6.2 ps), the DN pair -0.31 ps/mV over 15.8 mV rms (4.9 ps), 13.9 ps rms is left over, and the fit's offset at zero is 20.1 ps. At 0.5 vdd the shares are 5.4 ps (amplifier, -5.0 ps/mV), 0.8 ps (UP) and 8.8 ps (DN, -0.56 ps/mV) with 11.0 ps left and -22.9 ps at zero, and at 0.78 vdd 4.6, 0.8 and 11.1 ps with 11.6 ps left and -24.1 ps at zero. The residual of 11 to 14 ps rms, likely the PFD's paths, is now the largest single term, and the DN pair the largest in the pump.
