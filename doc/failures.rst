@@ -257,7 +257,7 @@ Pump offset, second round
 -------------------------
 
 Offset testbench too slow
-   The spo testbench took 46 to 63 s of ngspice analysis time a sample at tt, most of it in fb's edges behind the closed gate, which toggled through every reference cycle. fb now gives only the (N-1)th and Nth ring cycles around each Nth edge, the step is capped at 200 ps instead of 50 ps, and the zero comes from the parabola through the three cycles. Three attempts on the way were dropped. Without the (N-1)th cycle the offset at 0.22 vdd moved by 1.9 ps, because the PFD's fb path then meets its first edge for a long time. A step cap of 300 or 500 ps moved the third cycle's charge at 0.22 vdd by 22 aC (2.6 ps), while 200 ps stays within 0.1 aC of 50 ps. A parabola through a third cycle 2.4 ps from the first failed a sample, because a cycle's charge scatters by about 20 aC with the time steps, so the line is kept when the third cycle lies within 5 ps of another. The testbench now takes 19.5 to 22.2 s a sample at tt against the plan's 11 s, so its CPU time stays open.
+   The spo testbench took 46 to 63 s of ngspice analysis time a sample at tt, most of it in fb's edges behind the closed gate, which toggled through every reference cycle. fb now gives only the (N-1)th and Nth ring cycles around each Nth edge, the step is capped at 200 ps instead of 50 ps, and the zero comes from the parabola through the three cycles. Three attempts on the way were dropped. Without the (N-1)th cycle the offset at 0.22 vdd moved by 1.9 ps, because the PFD's fb path then meets its first edge for a long time. A step cap of 300 or 500 ps moved the third cycle's charge at 0.22 vdd by 22 aC (2.6 ps), while 200 ps stays within 0.1 aC of 50 ps. A parabola through a third cycle 2.4 ps from the first failed a sample, because a cycle's charge scatters by about 20 aC with the time steps, so the line is kept when the third cycle lies within 5 ps of another. The testbench now takes 19.5 to 22.2 s of analysis time a sample at tt in runs beside the old search (25.5 to 50.8 s in a 20-sample run with the machine's load near 12), against the plan's 11 s, so its CPU time stays open.
 
 Offset under-read far from the first two cycles
    On the returned circuit (commit 40c5296) the testbench's 20 samples give a worst of 69.6 ps at tt (sample 14, 9 outside) and 80.2 ps at ss (sample 10, 13 outside), where the old search had read 67.6 and 72.7 ps. In ss sample 10 at 0.5 vdd the first line's zero lies at -61 ps, 50 ps outside its two cycles, and the third cycle there still carries 0.27 fC. The old step along the line's slope (24.6 uA) gives -72.7 ps, while the parabola's slope there is 15.9 uA and its zero -80.2 ps. Such a sample needs a fourth cycle at the parabola's zero, which the testbench does not run yet, so its figure can still be a few ps short.
