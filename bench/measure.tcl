@@ -3,6 +3,7 @@
 namespace eval measure {
     namespace export read_table crossings periods ring_counts phase_errors lock_decision tone spur_dbc mean_power
     namespace export between slope injected_period_errors window_misses select_margins
+    namespace export cycle_periods worst_deviation follow_delays last_before close_margins
 }
 
 # Read an ngspice wrdata table
@@ -337,6 +338,99 @@ proc measure::select_margins {opens closes first second} {
             error "measure: no select window around the edges at $early"
         }
         lappend result [list [expr {$early - $open}] [expr {$close - $late}]]
+    }
+    return $result
+}
+
+# Ring periods of each reference cycle
+# A cycle that holds exactly n ring edges, with one ring edge before it, gives
+# n periods: from that edge to the first edge inside, then edge to edge. Any
+# other cycle gives an empty list, so the result holds one entry a cycle.
+proc measure::cycle_periods {ref_edges ring_edges n} {
+    if {$n < 2} {
+        error "measure: a period pattern needs n of at least 2"
+    }
+    set result {}
+    foreach start [lrange $ref_edges 0 end-1] stop [lrange $ref_edges 1 end] {
+        set inside {}
+        set before {}
+        foreach edge $ring_edges {
+            if {$edge < $start} { set before $edge }
+            if {$edge >= $start && $edge < $stop} { lappend inside $edge }
+        }
+        if {[llength $inside] != $n || $before eq {}} {
+            lappend result {}
+        } else {
+            lappend result [periods [concat [list $before] $inside]]
+        }
+    }
+    return $result
+}
+
+# Signed deviation from the mean with the largest magnitude
+proc measure::worst_deviation {values} {
+    if {[llength $values] < 2} {
+        error "measure: a deviation needs at least two values"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set worst 0.0
+    foreach value $values {
+        if {abs($value - $mean) > abs($worst)} { set worst [expr {$value - $mean}] }
+    }
+    return $worst
+}
+
+# Time from each start to the first end after it
+proc measure::follow_delays {starts ends} {
+    set result {}
+    foreach start $starts {
+        set found {}
+        foreach end $ends {
+            if {$end > $start} { set found $end; break }
+        }
+        if {$found eq {}} {
+            error "measure: nothing follows the edge at $start"
+        }
+        lappend result [expr {$found - $start}]
+    }
+    return $result
+}
+
+# Last edge before each time
+proc measure::last_before {times edges} {
+    set result {}
+    foreach time $times {
+        set found {}
+        foreach edge $edges {
+            if {$edge < $time} { set found $edge }
+        }
+        if {$found eq {}} {
+            error "measure: no edge before $time"
+        }
+        lappend result $found
+    }
+    return $result
+}
+
+# Margin of each select closing before the next fall
+# For each edge, the select's first closing after it must come before fb's
+# first fall after it. Returns that fall minus that closing, so a select that
+# closes late gives a negative margin.
+proc measure::close_margins {closes falls edges} {
+    set result {}
+    foreach edge $edges {
+        set close {}
+        foreach time $closes {
+            if {$time > $edge} { set close $time; break }
+        }
+        set fall {}
+        foreach time $falls {
+            if {$time > $edge} { set fall $time; break }
+        }
+        if {$close eq {} || $fall eq {}} {
+            error "measure: no select closing or no fall after the edge at $edge"
+        }
+        lappend result [expr {$fall - $close}]
     }
     return $result
 }

@@ -282,6 +282,66 @@ test select-margins-unpaired {edges not in pairs fail} -body {
     measure::select_margins {1.0} {3.0} {2.0 4.0} {2.1}
 } -returnCodes error -match glob -result {*in pairs*}
 
+# Period pattern of a reference cycle
+test cycle-periods-known {a stall after the injected edge shows in its own period} -body {
+    set ring {0.0 1.0 2.0 3.5 4.5 5.5 6.5}
+    lmap period [lindex [measure::cycle_periods {1.5 6.0} $ring 4] 0] {format %.1f $period}
+} -result {1.0 1.5 1.0 1.0}
+
+test cycle-periods-count {a cycle with the wrong count gives an empty entry} -body {
+    measure::cycle_periods {0.5 3.5 6.5} {0.0 1.0 2.0 3.0 4.0 5.0} 3
+} -result {{1.0 1.0 1.0} {}}
+
+test cycle-periods-no-edge-before {a cycle with no ring edge before it gives an empty entry} -body {
+    measure::cycle_periods {0.5 3.5} {1.0 2.0 3.0} 3
+} -result {{}}
+
+test cycle-periods-bad-n {n below 2 fails} -body {
+    measure::cycle_periods {0.0 1.0} {0.5} 1
+} -returnCodes error -match glob -result {*at least 2*}
+
+test worst-deviation-long {one long period reads positive} -body {
+    format %.2f [measure::worst_deviation {10.0 10.0 10.0 13.0 10.0}]
+} -result 2.40
+
+test worst-deviation-short {one short period reads negative} -body {
+    format %.2f [measure::worst_deviation {10.0 10.0 7.0 10.0}]
+} -result -2.25
+
+test worst-deviation-order {the larger deviation wins in either order} -body {
+    list [format %.1f [measure::worst_deviation {9.0 10.0 13.0}]] [format %.1f [measure::worst_deviation {13.0 10.0 9.0}]] \
+        [format %.1f [measure::worst_deviation {7.0 10.0 11.0}]] [format %.1f [measure::worst_deviation {11.0 10.0 7.0}]]
+} -result {2.3 2.3 -2.3 -2.3}
+
+test worst-deviation-short-list {one value fails} -body {
+    measure::worst_deviation {10.0}
+} -returnCodes error -match glob -result {*at least two*}
+
+# Delays and select closing
+test follow-delays-known {each start takes the first end after it} -body {
+    lmap delay [measure::follow_delays {1.0 3.0} {0.5 1.2 1.9 3.4}] {format %.1f $delay}
+} -result {0.2 0.4}
+
+test follow-delays-none {a start with nothing after it fails} -body {
+    measure::follow_delays {5.0} {1.0 2.0}
+} -returnCodes error -match glob -result {*nothing follows*}
+
+test last-before-known {the last edge before each time} -body {
+    measure::last_before {2.5 4.1} {1.0 2.0 3.0 4.0 5.0}
+} -result {2.0 4.0}
+
+test last-before-none {a time with no edge before it fails} -body {
+    measure::last_before {0.5} {1.0 2.0}
+} -returnCodes error -match glob -result {*no edge before*}
+
+test close-margins-sign {an early closing is positive, a late one negative} -body {
+    lmap margin [measure::close_margins {1.4 3.7} {1.5 3.5} {1.0 3.0}] {format %.1f $margin}
+} -result {0.1 -0.2}
+
+test close-margins-none {an edge with no closing after it fails} -body {
+    measure::close_margins {0.5} {1.5} {1.0}
+} -returnCodes error -match glob -result {*no select closing*}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests
