@@ -5,7 +5,7 @@ ROOT := $(abspath .)
 CONFIG := signoff/treeclock.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop loop-full ring blocks test unit-test clean
+.PHONY: all loop loop-full entry ring blocks test unit-test clean
 
 all: cosim-lib model
 
@@ -22,6 +22,10 @@ loop: all
 loop-full: all
 	signoff sim bench/blocks.toml loop_full --corner tt
 	signoff sim bench/blocks.toml loop_full_opposite --corner tt
+
+# Injection entry on transistors at every corner
+entry: all
+	tclsh bench/watch.tcl bench/blocks.toml entry tt,ss,ff
 
 # Ring bench at every corner
 ring:

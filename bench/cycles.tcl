@@ -85,61 +85,96 @@ proc edges_outside_window {table ref_edges half} {
     measure::window_misses [dict get $table time] [dict get $table v(xcore.xring.sel)] $ref_edges $half
 }
 
-# Distance from a time to the nearest edge
-proc release_margin {edges time} {
-    if {[llength $edges] == 0 || $time eq {}} {
-        error "loop: no tap edge or no release to compare"
+# Column of a run's table, or a plain failure naming the node
+proc column {table name} {
+    if {![dict exists $table $name]} {
+        error "loop: the run saved no $name, so a node it needs is missing or renamed"
     }
-    set margin {}
-    foreach edge $edges {
-        set distance [expr {abs($edge - $time)}]
-        if {$margin eq {} || $distance < $margin} { set margin $distance }
+    dict get $table $name
+}
+
+# Release that the divider's reset synchroniser samples half a ring period early
+# The synchroniser's first flip-flop clocks on the divider's clock, which rises
+# a few gates after the tap's fall. The clock rise before the flip-flop's first
+# change after the release is the one that sampled it, and the release moves so
+# that it reaches the divider half a ring period before that rise. The same
+# rise then samples it in every later run, whatever the time step.
+proc release_shift {table half released ring_period} {
+    set times [dict get $table time]
+    set meta [column $table v(xcore.xdiv.reset_meta)]
+    set changes [lsort -real [concat [measure::crossings $times $meta $half rise] [measure::crossings $times $meta $half fall]]]
+    set changes [measure::between $changes $released [lindex $times end]]
+    if {[llength $changes] == 0} {
+        error "loop: the divider's reset synchroniser never changed after the release"
     }
-    return $margin
+    set clocks [measure::crossings $times [column $table v(xcore.xdiv.clock)] $half rise]
+    set sample [lindex [measure::last_before [lindex $changes 0] $clocks] 0]
+    if {$sample < $released} {
+        error "loop: the synchroniser changed before a clock rise sampled the release"
+    }
+    return [expr {$sample - 0.5 * $ring_period - $released}]
+}
+
+# Reference edges of a run from one time on
+proc run_ref_edges {table half from} {
+    measure::between [measure::crossings [dict get $table time] [column $table v(ref)] $half rise] $from [lindex [dict get $table time] end]
 }
 
 # Transistor cycles at one corner
 # Returns a dict of figures. curve is the ring bench's table, code the SAR's.
-proc transistor_cycles {work header netlist root vdd n code curve} {
+proc transistor_cycles {work header netlist root vdd n code curve {steps 100}} {
+    set setup [cycles_align $work $header $netlist $root $vdd $n $code $curve]
+    set search [cycles_search $work $header $netlist $root $vdd $n $code $curve $setup]
+    set result [cycles_lock $work $header $netlist $root $vdd $n $code [dict merge $setup $search] $steps]
+    dict set result cpu [expr {[dict get $setup cpu] + [dict get $search cpu] + [dict get $result cpu]}]
+    dict set result volts [dict get $search volts]
+    return $result
+}
+
+# Alignment run
+# With the pump and injection off the ring runs free at its lock voltage, so
+# the reference can then be placed on the divider's first window. The run also
+# gives the reference driver's delay, the ring's frequency in the core against
+# the ring bench's, and the release that keeps clear of the divider's clock.
+proc cycles_align {work header netlist root vdd n code curve} {
     set f_ref 50e6
     set period [expr {1.0 / $f_ref}]
     set half [expr {$vdd / 2.0}]
     set band [expr {$code >> 4}]
     set lock_volts [control_voltage $curve $band [expr {$n * $f_ref}]]
-
-    # Find the first divided edge
-    # With the pump and injection off the ring runs free at its lock voltage,
-    # so the reference can then be placed on the divider's first window. The
-    # divider's reset synchroniser samples on the tap's fall, and a release
-    # close to that edge leaves reset a ring cycle earlier or later from one
-    # run to the next, so two runs release half a ring period apart and the
-    # one whose release lies farther from a tap fall is kept.
     set edges [reference_grid 5e-9 $period 4]
-    set best -1.0
-    foreach index {0 1} {
-        set trial [expr {5e-9 + 0.5 * $period + $index * 0.5 / ($n * $f_ref)}]
-        spice_start $work align$index [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges $trial 1 0 \
-            [expr {$trial + 1.75 * $period}] 50 align$index]
+    set trial [expr {5e-9 + 0.5 * $period}]
+    set output [lindex [spice $work align [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges $trial 1 0 \
+        [expr {$trial + 1.75 * $period}] 50 align 0.0 1 {v(xcore.xdiv.clock) v(xcore.xdiv.reset_meta)}]] 0]
+    set cpu [analysis_seconds $output]
+    set table [measure::read_table [file join $work align.txt]]
+    set times [dict get $table time]
+    set stop [lindex $times end]
+
+    # Measure the free ring
+    set released [lindex [measure::crossings $times [column $table v(div_rst)] $half fall] 0]
+    if {$released eq {}} {
+        error "loop: the divider's reset never fell in the alignment run"
     }
-    set cpu 0.0
-    foreach index {0 1} {
-        set cpu [expr {$cpu + [analysis_seconds [spice_wait $work align$index]]}]
-        set trial_table [measure::read_table [file join $work align$index.txt]]
-        set times [dict get $trial_table time]
-        set released [lindex [measure::crossings $times [dict get $trial_table v(div_rst)] $half fall] 0]
-        set margin [release_margin [measure::crossings $times [dict get $trial_table v(xcore.tap)] $half fall] $released]
-        puts [format "loop: release %d lies %.0f ps from a tap fall" $index [expr {$margin * 1e12}]]
-        if {$margin > $best} {
-            set best $margin
-            set table $trial_table
-            set release [expr {5e-9 + 0.5 * $period + $index * 0.5 / ($n * $f_ref)}]
-        }
+    set ring_edges [measure::between [measure::crossings $times [column $table v(xcore.ring_out)] $half rise] $released $stop]
+    if {[llength $ring_edges] < 10} {
+        error "loop: the ring gave [llength $ring_edges] edges after the release"
     }
-    set gated [measure::between [gated_edges $table $half] [expr {$release + 1e-9}] [lindex [dict get $table time] end]]
+    set periods [measure::periods [lrange $ring_edges end-9 end]]
+    set ring_period [expr {[::tcl::mathop::+ {*}$periods] / [llength $periods]}]
+    set ratio [expr {1.0 / ($ring_period * $n * $f_ref)}]
+
+    # Place the release
+    set shift [release_shift $table $half $released $ring_period]
+    set release [expr {$trial + $shift}]
+    puts [format "loop: the release moves %+.0f ps to lie half a ring period before the divider's sampling clock" [expr {$shift * 1e12}]]
+
+    # Place the reference on the first window
+    set gated [measure::between [gated_edges $table $half] [expr {$released + 1e-9}] $stop]
     if {[llength $gated] < 1} {
         error "loop: the divider gave no window after its release"
     }
-    set driven [measure::crossings [dict get $table time] [dict get $table v(ref)] $half rise]
+    set driven [measure::crossings $times [column $table v(ref)] $half rise]
     set delays {}
     foreach edge $edges {
         foreach time $driven {
@@ -151,152 +186,225 @@ proc transistor_cycles {work header netlist root vdd n code curve} {
     }
     set delay [expr {[::tcl::mathop::+ {*}$delays] / [llength $delays]}]
     set anchor [expr {[lindex $gated 0] - $delay}]
-    set pfd_on [expr {$anchor - 3e-9}]
-    set ring_edges [measure::between [measure::crossings [dict get $table time] [dict get $table v(xcore.ring_out)] $half rise] \
-        $release [lindex [dict get $table time] end]]
-    if {[llength $ring_edges] < 10} {
-        error "loop: the ring gave [llength $ring_edges] edges after the release"
-    }
-    set periods [measure::periods [lrange $ring_edges end-9 end]]
-    set ratio [expr {[llength $periods] / ([::tcl::mathop::+ {*}$periods] * $n * $f_ref)}]
     puts [format "loop: first divided edge at %.3f ns, %.1f ring periods after the release, reference driver %.0f ps" \
-        [expr {[lindex $gated 0] * 1e9}] [expr {([lindex $gated 0] - $release) * $n * $f_ref}] [expr {$delay * 1e12}]]
+        [expr {[lindex $gated 0] * 1e9}] [expr {([lindex $gated 0] - $released) / $ring_period}] [expr {$delay * 1e12}]]
     puts [format "loop: the ring runs at %.4f of the ring bench's frequency in the core" $ratio]
+    return [dict create lock_volts $lock_volts release $release anchor $anchor pfd_on [expr {$anchor - 3e-9}] \
+        step_time [expr {$release + 4e-9}] ratio $ratio ring_period $ring_period cpu $cpu]
+}
 
-    # Search for zero net charge
-    # Every run starts like the alignment run, at the lock voltage, and a
-    # charge pulse 4 ns after the divider's release, once its reset synchroniser
-    # has sampled, moves vint to the run's point. A run started at another vint
-    # leaves the divider's reset a ring cycle earlier or later. The faster ring
-    # then brings fb to the first window ahead of the reference, and the PFD is
-    # enabled 3 ns before it. A PFD that first saw fb lagging by about 160 ps
-    # left UP on for most of a reference period (open), so no run lets fb lag
-    # at the start. Two short runs with injection then bracket the vint at
-    # which the filter takes no net charge over a reference cycle, and
-    # a secant on the vint each run reached finds it. With injection the ring
-    # runs fast by the skew at the mux over one reference period, so both
-    # points are fast, corrected by the ratio of the core's ring to the ring
-    # bench's. A ring that lags lets the reference fall ahead of the mux window.
-    set cycles 7
-    set step_time [expr {$release + 4e-9}]
-    set points [list [control_voltage $curve $band [expr {$n * $f_ref * 1.015 / $ratio}]] \
-        [control_voltage $curve $band [expr {$n * $f_ref * 1.03 / $ratio}]]]
+# Search for zero net charge
+# Every run starts like the alignment run, at the lock voltage, and a charge
+# pulse 4 ns after the divider's release, once its reset synchroniser has
+# sampled, moves vint to the run's point. A run started at another vint leaves
+# the divider's reset a ring cycle earlier or later. The faster ring then
+# brings fb to the first window ahead of the reference, and the PFD is enabled
+# 3 ns before it. With injection the ring runs fast by the skew at the mux over
+# one reference period, so the first two points are 0% and 1.5% fast, corrected
+# by the core's ring against the ring bench's. Each run gives the drift of vint
+# over its last three cycles. The zero must lie between two points whose drifts
+# differ in sign, so two more points beyond the nearer end are run when the
+# first two drift alike, and the bench stops when those do not bracket it
+# either. A ring that lags lets the reference fall ahead of the mux window, and
+# such a point is left out, so the points below 0% are closer together. The
+# drift is far from linear in vint (at tt +1.2 mV a cycle at 0% against -45 uV
+# at 1.5%), so the zero is interpolated inside the bracket, never extrapolated.
+proc cycles_search {work header netlist root vdd n code curve setup} {
+    set f_ref 50e6
+    set period [expr {1.0 / $f_ref}]
+    set half [expr {$vdd / 2.0}]
+    set band [expr {$code >> 4}]
+    set cycles 5
+    set anchor [dict get $setup anchor]
+    set lock_volts [dict get $setup lock_volts]
     set edges [reference_grid $anchor $period $cycles]
-    foreach volts $points index {0 1} {
-        spice_start $work search$index [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges $release \
-            $pfd_on 1 [expr {$anchor + $cycles * $period + 1e-9}] 50 search$index [expr {$volts - $lock_volts}] $step_time]
-    }
-    set slopes {}
-    set reached {}
-    foreach index {0 1} {
-        set cpu [expr {$cpu + [analysis_seconds [spice_wait $work search$index]]}]
-        set table [measure::read_table [file join $work search$index.txt]]
-        set ref_edges [measure::between [measure::crossings [dict get $table time] [dict get $table v(ref)] $half rise] \
-            [expr {$anchor + $period / 2}] [lindex [dict get $table time] end]]
-        set outside [edges_outside_window $table $ref_edges $half]
-        if {$outside > 0} {
-            error "loop: $outside reference edges of search$index fell outside the mux window"
+    set span 1.5
+    set offsets [list 0.0 $span]
+    set points {}
+    set cpu 0.0
+    set run 0
+    foreach round {1 2} {
+        set names {}
+        foreach offset $offsets {
+            set volts [control_voltage $curve $band [expr {$n * $f_ref * (1 + $offset / 100.0) / [dict get $setup ratio]}]]
+            set name search$run
+            incr run
+            spice_start $work $name [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges [dict get $setup release] \
+                [dict get $setup pfd_on] 1 [expr {$anchor + $cycles * $period + 1e-9}] 50 $name [expr {$volts - $lock_volts}] \
+                [dict get $setup step_time]]
+            lappend names $name $offset $volts
         }
-        set cycle_edges [measure::between $edges [expr {$anchor + 2.5 * $period}] [expr {$anchor + $cycles * $period}]]
-        lappend slopes [vint_slope $table $cycle_edges]
-        set values [measure::resample_at [dict get $table time] [dict get $table v(vint)] $cycle_edges]
-        lappend reached [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
+        foreach {name offset volts} $names {
+            set cpu [expr {$cpu + [analysis_seconds [spice_wait $work $name]]}]
+            set table [measure::read_table [file join $work $name.txt]]
+            set outside [edges_outside_window $table [run_ref_edges $table $half [expr {$anchor + $period / 2}]] $half]
+            if {$outside > 0} {
+                puts [format "loop: %s at %+.1f%% left out, %d reference edges fell outside the mux window" $name $offset $outside]
+                continue
+            }
+            set cycle_edges [measure::between $edges [expr {$anchor + 1.5 * $period}] [expr {$anchor + $cycles * $period}]]
+            set slope [vint_slope $table $cycle_edges]
+            set values [measure::resample_at [dict get $table time] [column $table v(vint)] $cycle_edges]
+            set reached [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
+            puts [format "loop: %s at %+.1f%% fast, vint %.4f V moves %+.1f uV a cycle" $name $offset $reached [expr {$slope * 1e6}]]
+            lappend points [list $reached $slope $volts $offset]
+        }
+        set points [lsort -real -index 0 $points]
+        set bracket {}
+        foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+            if {[lindex $low 1] * [lindex $high 1] <= 0 && [lindex $low 0] != [lindex $high 0]} {
+                set bracket [list $low $high]
+                break
+            }
+        }
+        if {$bracket ne {} || $round == 2} break
+
+        # Widen beyond the nearer end
+        # vint falls while the ring runs fast, so a rising vint puts the zero
+        # above the points and a falling one below.
+        if {[llength $points] == 0} {
+            error "loop: no search run kept the reference inside the mux window"
+        }
+        set offsets_run [lmap point $points {lindex $point 3}]
+        if {[lindex $points 0 1] > 0} {
+            set top [::tcl::mathfunc::max {*}$offsets_run]
+            set offsets [list [expr {$top + $span}] [expr {$top + 2 * $span}]]
+        } else {
+            set bottom [::tcl::mathfunc::min {*}$offsets_run]
+            set offsets [list [expr {$bottom - $span / 2}] [expr {$bottom - $span}]]
+        }
+        puts "loop: the search runs drift alike, widening to [join [lmap offset $offsets {format %+.1f%% $offset}] { and }]"
     }
-    lassign $reached v0 v1
-    lassign $slopes s0 s1
-    if {$s0 == $s1 || $v0 == $v1} {
-        error "loop: the search runs moved vint alike, so no zero can be found"
+    if {$bracket eq {}} {
+        error "loop: $run search runs did not bracket zero net charge"
     }
+
+    # Interpolate inside the bracket
+    lassign $bracket low high
+    lassign $low v0 s0 p0
+    lassign $high v1 s1 p1
     set volts [expr {$v0 - $s0 * ($v1 - $v0) / ($s1 - $s0)}]
-    set scale [expr {($v1 - $v0) / ([lindex $points 1] - [lindex $points 0])}]
-    set step [expr {($volts - $lock_volts) / $scale}]
-    puts [format "loop: vint %.4f V moves %+.1f uV a cycle, %.4f V moves %+.1f uV, zero charge near %.4f V" \
-        $v0 [expr {$s0 * 1e6}] $v1 [expr {$s1 * 1e6}] $volts]
-    if {$volts < $v0 - 2 * abs($v1 - $v0) || $volts > $v1 + 2 * abs($v1 - $v0)} {
-        error "loop: the zero-charge vint lies far outside the search points"
-    }
+    set requested [expr {$p0 + ($volts - $v0) * ($p1 - $p0) / ($v1 - $v0)}]
+    puts [format "loop: zero charge near %.4f V, between %.4f and %.4f V, %+.2f mV from the lock voltage" \
+        $volts $v0 $v1 [expr {($requested - $lock_volts) * 1e3}]]
+    return [dict create volts $volts step [expr {$requested - $lock_volts}] cpu $cpu]
+}
 
-    # Run in lock, and with phase steps
-    # The lock run gives the count, the period error at the injected edge, the
-    # spur and the power at 200 steps a ring cycle over its last 10 cycles,
-    # from the first cycle after the PFD's first. The step run moves the
-    # reference 100 ps late at cycle 5 and back at cycle 9, also at 200 steps
-    # a ring cycle, because at 50 its ring settled about 150 ps later against
-    # the reference than the lock run's did at the same vint.
-    set cycles 13
-    set edges [reference_grid $anchor $period $cycles]
-    spice_start $work inject [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges $release \
-        $pfd_on 1 [expr {$anchor + $cycles * $period + 1e-9}] 200 inject $step $step_time]
-    set step_cycles 12
-    set step_edges [reference_grid $anchor $period $step_cycles [dict create 5 100e-12 9 0.0]]
-    spice_start $work steps [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $step_edges $release \
-        $pfd_on 1 [expr {$anchor + $step_cycles * $period + 1e-9}] 200 steps $step $step_time]
-    set cpu [expr {$cpu + [analysis_seconds [spice_wait $work inject]]}]
-    set cpu [expr {$cpu + [analysis_seconds [spice_wait $work steps]]}]
-
-    # Judge the lock run
-    set table [measure::read_table [file join $work inject.txt]]
-    set times [dict get $table time]
-    set stop [lindex $times end]
-    set ref_all [measure::crossings $times [dict get $table v(ref)] $half rise]
-    set ref_edges [measure::between $ref_all $anchor $stop]
-    set ring_edges [measure::crossings $times [dict get $table v(xcore.ring_out)] $half rise]
-    set counts [measure::ring_counts $ref_edges $ring_edges]
-    set last [lrange $ref_edges end-10 end]
-    set period_errors [measure::injected_period_errors $last $ring_edges $n]
-    if {[llength $period_errors] == 0} {
-        error "loop: no reference cycle of the lock run held $n ring edges"
-    }
-    set sum 0.0
-    foreach value $period_errors { set sum [expr {$sum + $value}] }
-    set period_error [expr {$sum / [llength $period_errors]}]
+# Lock and phase-step run
+# The run starts at the zero-charge vint with the pump on and injection held.
+# Reference cycles 3 to 13 give the count, the period pattern, the spur and
+# the power. The reference then moves 100 ps late at cycle 14 and back at 16,
+# and each of those cycles' corrections is judged against its own phase error.
+# The whole run goes at steps a ring cycle, because at 50 a step run settled
+# about 150 ps later against the reference than at 200.
+proc cycles_lock {work header netlist root vdd n code setup steps} {
+    set f_ref 50e6
+    set period [expr {1.0 / $f_ref}]
+    set half [expr {$vdd / 2.0}]
     set f_target [expr {$n * $f_ref}]
-    set step [expr {1.0 / ($f_target * 200)}]
-    set window_start [lindex $last 0]
-    set window_stop [lindex $last end]
-    set count [expr {int(round(($window_stop - $window_start) / $step))}]
-    set samples [measure::resample $times [dict get $table v(clk_out)] $window_start $step $count]
-    set spur [measure::spur_dbc $samples $step $f_target $f_ref]
-    set power [measure::mean_power $times [dict get $table i(vcore)] $vdd $window_start $window_stop]
-    set drift [vint_slope $table $last]
-    set outside [edges_outside_window $table [lrange $ref_edges 1 end] $half]
-    set slip_high [expr {[lindex [dict get $table v(slip)] end] > $half}]
-    set feedback_edges [gated_edges $table $half]
-    set errors [measure::phase_errors $last $feedback_edges]
-    set own_edges {}
-    foreach ref $last error $errors { lappend own_edges [expr {$ref + $error}] }
-    set select [dict get $table v(xcore.xring.sel)]
-    set margins [measure::select_margins [measure::crossings $times $select $half rise] \
-        [measure::crossings $times $select $half fall] $own_edges $last]
-    set lead [::tcl::mathfunc::min {*}[lmap pair $margins {lindex $pair 0}]]
-    set lag [::tcl::mathfunc::min {*}[lmap pair $margins {lindex $pair 1}]]
-    puts "loop: lock run counts $counts"
-    puts [format "loop: lock run fb error %s ps, vint drifts %+.1f uV a cycle" \
-        [join [lmap value $errors {format %.0f [expr {$value * 1e12}]}] " "] [expr {$drift * 1e6}]]
-
-    # Judge the step run
-    # Each cycle's correction is the change of vint over that cycle less the
-    # mean change of the cycles without a step, and its phase error is taken
-    # from the mean error of those cycles. The pump corrects right when the
-    # correction has the sign of that error (fb late pumps up).
-    set table [measure::read_table [file join $work steps.txt]]
+    set anchor [dict get $setup anchor]
+    set window {3 13}
+    set moves [dict create 14 100e-12 16 0.0]
+    set cycles 17
+    set edges [reference_grid $anchor $period $cycles $moves]
+    set name lock
+    set output [lindex [spice $work $name [cycles_deck $header $netlist $root $vdd $n $code [dict get $setup lock_volts] $edges \
+        [dict get $setup release] [dict get $setup pfd_on] 1 [expr {$anchor + $cycles * $period + 1e-9}] $steps $name \
+        [dict get $setup step] [dict get $setup step_time] {v(xcore.xring.n5)}]] 0]
+    set cpu [analysis_seconds $output]
+    set table [measure::read_table [file join $work $name.txt]]
     set times [dict get $table time]
-    set ref_all [measure::crossings $times [dict get $table v(ref)] $half rise]
-    set ref_edges [measure::between $ref_all $anchor [lindex $times end]]
+
+    # Pick the edges
+    set ref_edges [run_ref_edges $table $half [expr {$anchor - $period / 2}]]
+    if {[llength $ref_edges] != $cycles + 1} {
+        error "loop: the lock run gave [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
+    }
+    set last [lrange $ref_edges {*}$window]
+    set ring_edges [measure::crossings $times [column $table v(xcore.ring_out)] $half rise]
+    set counts [measure::ring_counts $ref_edges $ring_edges]
     set feedback_edges [gated_edges $table $half]
     set errors [measure::phase_errors $ref_edges $feedback_edges]
-    set vint [measure::resample_at $times [dict get $table v(vint)] $ref_edges]
-    set changes [measure::periods $vint]
-    set quiet {}
-    set quiet_errors {}
-    foreach index {3 4 7 8 11} {
-        lappend quiet [lindex $changes $index]
-        lappend quiet_errors [lindex $errors $index]
+    puts "loop: lock run counts $counts"
+    puts "loop: lock run fb error [join [lmap value $errors {format %.0f [expr {$value * 1e12}]}] { }] ps"
+
+    # Period pattern
+    set worst 0.0
+    set index [lindex $window 0]
+    foreach cycle_periods [measure::cycle_periods $last $ring_edges $n] {
+        if {$cycle_periods eq {}} {
+            error "loop: reference cycle $index of the lock run did not hold $n ring edges"
+        }
+        puts "period_pattern cycle $index: [join [lmap value $cycle_periods {format %.1f [expr {$value * 1e12}]}] { }] ps"
+        set deviation [measure::worst_deviation $cycle_periods]
+        if {abs($deviation) > abs($worst)} { set worst $deviation }
+        incr index
     }
+
+    # Spur, power and drift
+    set resample_step [expr {1.0 / ($f_target * 200)}]
+    set window_start [lindex $last 0]
+    set window_stop [lindex $last end]
+    set count [expr {int(round(($window_stop - $window_start) / $resample_step))}]
+    set samples [measure::resample $times [column $table v(clk_out)] $window_start $resample_step $count]
+    set spur [measure::spur_dbc $samples $resample_step $f_target $f_ref]
+    set power [measure::mean_power $times [column $table i(vcore)] $vdd $window_start $window_stop]
+    set drift [vint_slope $table $last]
+    set outside [edges_outside_window $table [lrange $ref_edges 1 end] $half]
+    set slip_high [expr {[lindex [measure::resample_at $times [column $table v(slip)] [list $window_stop]] 0] > $half}]
+    puts [format "loop: vint drifts %+.1f uV a cycle over the lock cycles" [expr {$drift * 1e6}]]
+
+    # Select timing at the mux
+    # The ring's own Nth edge is fb's gated edge, and the select must open
+    # ahead of the earlier of it and the reference and close before fb falls
+    # again.
+    set lock_errors [measure::phase_errors $last $feedback_edges]
+    set own_edges [lmap ref $last error $lock_errors {expr {$ref + $error}}]
+    set select [column $table v(xcore.xring.sel)]
+    set opens [measure::crossings $times $select $half rise]
+    set closes [measure::crossings $times $select $half fall]
+    set margins [measure::select_margins $opens $closes $own_edges $last]
+    set lead [::tcl::mathfunc::min {*}[lmap pair $margins {lindex $pair 0}]]
+    set later [lmap ref $last own $own_edges {expr {max($ref, $own)}}]
+    set fb_falls [measure::crossings $times [column $table v(xcore.fb)] $half fall]
+    set close [::tcl::mathfunc::min {*}[measure::close_margins $closes $fb_falls $later]]
+
+    # n5 in the set cycle against the others
+    # The set cycle is the fb fall on which the select opens.
+    set span_falls [measure::between $fb_falls $window_start $window_stop]
+    set set_falls [measure::last_before [measure::between $opens $window_start $window_stop] $fb_falls]
+    set other_falls {}
+    foreach fall $span_falls {
+        if {$fall ni $set_falls} { lappend other_falls $fall }
+    }
+    set n5_rises [measure::crossings $times [column $table v(xcore.xring.n5)] $half rise]
+    set set_delays [measure::follow_delays $set_falls $n5_rises]
+    set other_delays [measure::follow_delays $other_falls $n5_rises]
+    if {[llength $set_delays] == 0 || [llength $other_delays] == 0} {
+        error "loop: the lock run's window holds no set cycle or no other cycle"
+    }
+    set other_mean [expr {[::tcl::mathop::+ {*}$other_delays] / [llength $other_delays]}]
+    set n5_set 0.0
+    foreach delay $set_delays {
+        if {abs($delay - $other_mean) > abs($n5_set)} { set n5_set [expr {$delay - $other_mean}] }
+    }
+    puts [format "loop: n5 rises %s ps after fb's fall in the set cycles, %.0f to %.0f ps in the others" \
+        [join [lmap value $set_delays {format %.0f [expr {$value * 1e12}]}] { }] \
+        [expr {[::tcl::mathfunc::min {*}$other_delays] * 1e12}] [expr {[::tcl::mathfunc::max {*}$other_delays] * 1e12}]]
+
+    # Corrections after the phase steps
+    # Each cycle's correction is the change of vint over it less the mean
+    # change of the lock cycles before the step, and its phase error is taken
+    # from the mean error of those cycles. The pump corrects right when the
+    # correction has the sign of that error (fb late pumps up).
+    set vint [measure::resample_at $times [column $table v(vint)] $ref_edges]
+    set changes [measure::periods $vint]
+    set quiet [lrange $changes 8 12]
+    set quiet_errors [lrange $errors 8 12]
     set baseline [expr {[::tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
     set error_baseline [expr {[::tcl::mathop::+ {*}$quiet_errors] / [llength $quiet_errors]}]
     set sign_right 1
-    foreach index {5 9} {
+    foreach index [dict keys $moves] {
         set error [expr {[lindex $errors $index] - $error_baseline}]
         set correction [expr {[lindex $changes $index] - $baseline}]
         puts [format "loop: step cycle %d, fb error %+.0f ps, vint correction %+.1f uV" \
@@ -305,6 +413,60 @@ proc transistor_cycles {work header netlist root vdd n code curve} {
     }
 
     return [dict create counts $counts count_right [expr {[lsort -unique $counts] eq $n}] \
-        sign_right $sign_right period_error $period_error spur $spur power $power drift $drift \
-        outside $outside slip_high $slip_high lead $lead lag $lag volts $volts lock_volts $lock_volts cpu $cpu]
+        sign_right $sign_right period_error [expr {abs($worst)}] spur $spur power $power drift $drift \
+        outside $outside slip_high $slip_high lead $lead close $close n5_set $n5_set cpu $cpu]
+}
+
+# Injection entry from a settled pump-only lock
+# The run starts like the others, with vint moved to where the ring in the core
+# runs at N times the reference, and the pump alone holds it for six reference
+# cycles. The request then rises at mid-cycle, as the sequencer raises it after
+# its clean cycles, and injection is held for 20 cycles. The pump-only cycles
+# must already lie inside t_ld, or the run does not show an entry the
+# sequencer would make.
+proc cycles_entry {work header netlist root vdd n code curve setup t_ld} {
+    set f_ref 50e6
+    set period [expr {1.0 / $f_ref}]
+    set half [expr {$vdd / 2.0}]
+    set band [expr {$code >> 4}]
+    set anchor [dict get $setup anchor]
+    set lock_volts [dict get $setup lock_volts]
+    set before 6
+    set held 20
+    set cycles [expr {$before + $held}]
+    set volts [control_voltage $curve $band [expr {$n * $f_ref / [dict get $setup ratio]}]]
+    set request [expr {$anchor + ($before - 0.5) * $period}]
+    set edges [reference_grid $anchor $period $cycles]
+    set output [lindex [spice $work entry [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges \
+        [dict get $setup release] [dict get $setup pfd_on] 1 [expr {$anchor + $cycles * $period + 1e-9}] 50 entry \
+        [expr {$volts - $lock_volts}] [dict get $setup step_time] {} $request]] 0]
+    set table [measure::read_table [file join $work entry.txt]]
+    set times [dict get $table time]
+
+    # Phase error and slip per cycle
+    set ref_edges [run_ref_edges $table $half [expr {$anchor - $period / 2}]]
+    if {[llength $ref_edges] != $cycles + 1} {
+        error "loop: the entry run gave [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
+    }
+    set errors [measure::phase_errors $ref_edges [gated_edges $table $half]]
+    set slips [measure::high_cycles $times [column $table v(slip)] $ref_edges $half]
+    set counts [measure::ring_counts $ref_edges [measure::crossings $times [column $table v(xcore.ring_out)] $half rise]]
+    set index 0
+    foreach error [lrange $errors 0 end-1] slip $slips count $counts {
+        puts [format "loop: entry cycle %2d %s, fb error %+5.0f ps, %d ring edges, slip %s" $index \
+            [expr {$index < $before ? "pump only" : "injected "}] [expr {$error * 1e12}] $count [expr {$slip ? "high" : "low"}]]
+        incr index
+    }
+
+    # Judge the entry
+    set settled [lrange $errors [expr {$before - 3}] [expr {$before - 1}]]
+    set worst_before [::tcl::mathfunc::max {*}[lmap value $settled {expr {abs($value)}}]]
+    set slips_before [::tcl::mathop::+ {*}[lrange $slips [expr {$before - 3}] [expr {$before - 1}]]]
+    set held_slips [lrange $slips $before end]
+    set held_errors [lrange $errors $before end-1]
+    return [dict create settled [expr {$worst_before < $t_ld && $slips_before == 0}] \
+        error_before $worst_before slip_cycles [::tcl::mathop::+ {*}$held_slips] \
+        worst_error [::tcl::mathfunc::max {*}[lmap value $held_errors {expr {abs($value)}}]] \
+        count_right [expr {[lsort -unique [lrange $counts $before end]] eq $n}] volts $volts \
+        cpu [analysis_seconds $output]]
 }

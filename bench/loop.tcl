@@ -17,8 +17,10 @@ set netlist $env(SIGNOFF_NETLIST)
 # With no argument the bench makes the two-run split: a settling run on
 # fitted ring and divider models and ten reference cycles on transistors.
 # With "full" it makes the whole pull-in on transistors, and "opposite" turns
-# the reference phase step against the frequency error.
+# the reference phase step against the frequency error. With "entry" it makes
+# only the injection entry run on transistors.
 set full [expr {"full" in $argv}]
+set entry [expr {"entry" in $argv}]
 set opposite [expr {"opposite" in $argv}]
 
 set n 15
@@ -42,6 +44,19 @@ set code [dict get $handover sar_code]
 set error [dict get $handover error]
 puts [format "loop: SAR ends on code %d (%.1f MHz), vint steps %+.1f mV after the hold for %+.2f%%" \
     $code [expr {[dict get $handover frequency] / 1e6}] [expr {1e3 * [dict get $handover step]}] [expr {100 * $error}]]
+
+# Injection entry run
+if {$entry} {
+    set setup [cycles_align $work $header $netlist $root $vdd $n $code $curve]
+    set result [cycles_entry $work $header $netlist $root $vdd $n $code $curve $setup $t_ld]
+    puts [format "entry_cpu_s = %.0f" [expr {[dict get $setup cpu] + [dict get $result cpu]}]]
+    puts "entry_settled = [dict get $result settled]"
+    puts [format "entry_error_before_ps = %.1f" [expr {[dict get $result error_before] * 1e12}]]
+    puts "entry_slip_cycles = [dict get $result slip_cycles]"
+    puts [format "entry_phase_error_ps = %.1f" [expr {[dict get $result worst_error] * 1e12}]]
+    puts "entry_count_right = [dict get $result count_right]"
+    exit 0
+}
 
 # Settling run
 # The ring and divider are models fitted to the ring bench just run, the
@@ -133,7 +148,8 @@ if {$cycles_held} {
     puts "cycles_outside_window = [dict get $cycles outside]"
     puts "cycles_slip_high = [dict get $cycles slip_high]"
     puts [format "select_lead_ps = %.0f" [expr {[dict get $cycles lead] * 1e12}]]
-    puts [format "select_lag_ps = %.0f" [expr {[dict get $cycles lag] * 1e12}]]
+    puts [format "select_close_ps = %.0f" [expr {[dict get $cycles close] * 1e12}]]
+    puts [format "n5_set_delay_ps = %.1f" [expr {[dict get $cycles n5_set] * 1e12}]]
     puts [format "period_error_ps = %.1f" [expr {[dict get $cycles period_error] * 1e12}]]
     puts [format "spur_dbc = %.1f" [dict get $cycles spur]]
     puts [format "power_mw = %.3f" [expr {[dict get $cycles power] * 1e3}]]

@@ -498,8 +498,10 @@ proc control_voltage {curve band frequency} {
 # can leave mux_sel high and the ring parked on a low reference. steps
 # sets the maximum time step as a fraction of a ring period. A charge pulse
 # onto the filter at step_time moves vint by step volts (C1 + C2 at their
-# drawn values), so that runs at different vint stay alike until then.
-proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inject stop steps name {step 0.0} {step_time 1}} {
+# drawn values), so that runs at different vint stay alike until then. extra
+# names more vectors to save, and a request time raises the injection request
+# then instead of at the release.
+proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inject stop steps name {step 0.0} {step_time 1} {extra {}} {request {}}} {
     global core_inputs
     set period [expr {1.0 / 50e6}]
     set ring_period [expr {$period / $n}]
@@ -515,14 +517,15 @@ proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inje
         append text "v_$pin v_$pin 0 [expr {$level * $vdd}]\n"
     }
     append text [reference_pwl [dict create period $period edges $edges] $vdd]\n
-    set vectors {v(ref) v(xcore.fb) v(xcore.tap) v(div_rst) v(xcore.sel) v(xcore.mux_sel) v(xcore.xring.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint) v(slip)}
+    set vectors [concat {v(ref) v(xcore.fb) v(xcore.tap) v(div_rst) v(xcore.sel) v(xcore.mux_sel) v(xcore.xring.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint) v(slip)} $extra]
     append text [string map [list @VDD@ $vdd @STOP@ $stop @STEP@ [expr {$ring_period / $steps}] @VOLTS@ $volts \
         @RELEASE@ $release @PFD_ON@ $pfd_on @NAME@ $name @VECTORS@ $vectors @INJECT@ [expr {$inject * $vdd}] \
+        @REQUEST@ [expr {$request eq {} ? $release : $request}] \
         @STEP_CURRENT@ [expr {$step * 20.67e-12 / 10e-9}] @STEP_TIME@ $step_time] {
 xdrv_ref v_ref ref vdd_bench 0 bench_driver
 v_div_rst v_div_rst 0 pwl(0 @VDD@ @RELEASE@ @VDD@ {@RELEASE@+100p} 0)
 v_pfd_en v_pfd_en 0 pwl(0 0 @PFD_ON@ 0 {@PFD_ON@+100p} @VDD@)
-v_inj_req v_inj_req 0 pwl(0 0 @RELEASE@ 0 {@RELEASE@+100p} @INJECT@)
+v_inj_req v_inj_req 0 pwl(0 0 @REQUEST@ 0 {@REQUEST@+100p} @INJECT@)
 istep 0 vint pulse(0 @STEP_CURRENT@ @STEP_TIME@ 100p 100p 9.9n 1)
 .ic v(vint)=@VOLTS@ v(vctrl)=@VOLTS@ v(xcore.fb)=0
 

@@ -3,7 +3,7 @@
 namespace eval measure {
     namespace export read_table crossings periods ring_counts phase_errors lock_decision tone spur_dbc mean_power
     namespace export between slope injected_period_errors window_misses select_margins
-    namespace export cycle_periods worst_deviation follow_delays last_before close_margins
+    namespace export cycle_periods worst_deviation follow_delays last_before close_margins high_cycles
 }
 
 # Read an ngspice wrdata table
@@ -431,6 +431,30 @@ proc measure::close_margins {closes falls edges} {
             error "measure: no select closing or no fall after the edge at $edge"
         }
         lappend result [expr {$fall - $close}]
+    }
+    return $result
+}
+
+# Cycles in which a flag was high
+# Returns one 0 or 1 for every interval between successive edges, 1 where the
+# flag's waveform reaches the threshold anywhere inside.
+proc measure::high_cycles {times values edges threshold} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: time and value lists differ in length"
+    }
+    if {[llength $edges] < 2} {
+        error "measure: a flag count needs at least two edges"
+    }
+    if {[lindex $edges 0] < [lindex $times 0] || [lindex $edges end] > [lindex $times end]} {
+        error "measure: the edges run past the waveform"
+    }
+    set result {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        set high [expr {[lindex [resample_at $times $values [list $start]] 0] >= $threshold}]
+        foreach time $times value $values {
+            if {$time > $start && $time < $stop && $value >= $threshold} { set high 1; break }
+        }
+        lappend result $high
     }
     return $result
 }

@@ -1,20 +1,20 @@
 # Bench run with progress
 
-# Usage: tclsh bench/watch.tcl CONFIG BENCH CORNER
+# Usage: tclsh bench/watch.tcl CONFIG BENCH CORNERS, with commas between corners
 # The bench runs under signoff sim, which keeps its own output until it ends,
 # so this script follows the bench's log and each running deck's simulated
 # time. A row that misses is listed and the script still exits 0. Only a run
 # that signoff reports as failed, or output it cannot read, exits non-zero.
 
 if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh bench/watch.tcl CONFIG BENCH CORNER"
+    puts stderr "usage: tclsh bench/watch.tcl CONFIG BENCH CORNERS"
     exit 2
 }
 lassign $argv config bench corner
 set build [file join build watch]
 file mkdir $build
-set output [file join $build $bench.$corner.out]
-set status [file join $build $bench.$corner.status]
+set output [file join $build $bench.out]
+set status [file join $build $bench.status]
 file delete -force $output $status
 
 # Simulated time of a running deck
@@ -66,10 +66,13 @@ set started [clock seconds]
 set pid [exec sh -c "signoff sim '$config' '$bench' --corner '$corner' > '$output' 2>&1; echo \$? > '$status'" &]
 
 # Follow it
-# The bench's log is echoed as it grows, and every sixth poll adds a line
-# with each running deck's simulated time.
-set folder {}
-set shown 0
+# Each corner's bench log is echoed as it grows, and every sixth poll adds a
+# line with each running deck's simulated time.
+set corners [split $corner ,]
+foreach name $corners {
+    set folders($name) {}
+    set shown($name) 0
+}
 set poll 0
 while {![file exists $status] || [file size $status] == 0} {
     after 5000
@@ -78,25 +81,29 @@ while {![file exists $status] || [file size $status] == 0} {
         puts "watch: signoff sim stopped without an exit status"
         exit 1
     }
-    if {$folder eq {}} {
-        foreach candidate [glob -nocomplain -type d [file join build signoff *.sim.$bench spec $bench $corner]] {
-            if {[file mtime $candidate] >= $started} { set folder $candidate }
+    set decks {}
+    foreach name $corners {
+        if {$folders($name) eq {}} {
+            foreach candidate [glob -nocomplain -type d [file join build signoff *.sim.$bench spec $bench $name]] {
+                if {[file mtime $candidate] >= $started} { set folders($name) $candidate }
+            }
         }
-    }
-    set log [expr {$folder eq {} ? {} : [file join $folder command.log]}]
-    if {$log ne {} && [file exists $log]} {
-        set channel [open $log r]
-        seek $channel $shown
-        set text [read $channel]
-        set shown [tell $channel]
-        close $channel
-        foreach line [split [string trimright $text \n] \n] {
-            if {$line ne {}} { puts "  $line" }
+        if {$folders($name) eq {}} continue
+        set log [file join $folders($name) command.log]
+        if {[file exists $log]} {
+            set channel [open $log r]
+            seek $channel $shown($name)
+            set text [read $channel]
+            set shown($name) [tell $channel]
+            close $channel
+            foreach line [split [string trimright $text \n] \n] {
+                if {$line ne {}} { puts "  $name: $line" }
+            }
         }
+        foreach deck [running_decks $folders($name)] { lappend decks "$name $deck" }
     }
     if {$poll % 6 == 0} {
         set minutes [expr {([clock seconds] - $started) / 60.0}]
-        set decks [expr {$folder eq {} ? {} : [running_decks $folder]}]
         puts [format "watch: %.1f min, %s" $minutes [expr {[llength $decks] ? "running [join $decks {, }]" : "no deck running"}]]
     }
 }

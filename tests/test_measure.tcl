@@ -342,6 +342,23 @@ test close-margins-none {an edge with no closing after it fails} -body {
     measure::close_margins {0.5} {1.5} {1.0}
 } -returnCodes error -match glob -result {*no select closing*}
 
+# Flag counts
+test high-cycles-known {a pulse inside the second cycle marks only that cycle} -body {
+    measure::high_cycles {0 1 2 3 4 5 6} {0 0 0 0 1 0 0} {0.5 2.5 4.75 5.5} 0.5
+} -result {0 1 0}
+
+test high-cycles-start {a flag already high at a cycle's start marks it} -body {
+    measure::high_cycles {0 1 2 3} {1 1 0 0} {0.5 1.8 2.9} 0.5
+} -result {1 0}
+
+test high-cycles-outside {edges past the waveform fail} -body {
+    measure::high_cycles {0 1 2} {0 0 0} {0.5 3.0} 0.5
+} -returnCodes error -match glob -result {*past the waveform*}
+
+test high-cycles-short {one edge fails} -body {
+    measure::high_cycles {0 1 2} {0 0 0} {0.5} 0.5
+} -returnCodes error -match glob -result {*two edges*}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests
