@@ -40,6 +40,7 @@ blocks:
 # Unit tests of the measurement code
 unit-test:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_watch.tcl
 	tclsh tests/test_preset.tcl
 	tclsh tests/test_logic_bench.tcl
 	tclsh tests/test_model.tcl

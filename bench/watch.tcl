@@ -6,17 +6,6 @@
 # time. A row that misses is listed and the script still exits 0. Only a run
 # that signoff reports as failed, or output it cannot read, exits non-zero.
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh bench/watch.tcl CONFIG BENCH CORNERS"
-    exit 2
-}
-lassign $argv config bench corner
-set build [file join build watch]
-file mkdir $build
-set output [file join $build $bench.out]
-set status [file join $build $bench.status]
-file delete -force $output $status
-
 # Simulated time of a running deck
 # ngspice in batch mode writes "Reference value : T" to its log as it goes.
 # Only the log's tail is read, because a long run's log grows large.
@@ -33,8 +22,18 @@ proc deck_progress {deck log} {
     close $channel
     set now [lindex [regexp -all -inline {Reference value\s*:\s*(\S+)} $tail] end]
     if {$now eq {} || ![string is double -strict $now]} { return "starting" }
-    if {![string is double -strict $stop]} { return [format "%.1f ns" [expr {$now * 1e9}]] }
+    set stop [spice_number $stop]
+    if {$stop eq {}} { return [format "%.1f ns" [expr {$now * 1e9}]] }
     return [format "%.1f of %.1f ns" [expr {$now * 1e9}] [expr {$stop * 1e9}]]
+}
+
+# Value of a SPICE number with its scale suffix, or empty
+proc spice_number {word} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $word -> mantissa suffix]} { return {} }
+    if {![string is double -strict $mantissa]} { return {} }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    set scale [expr {$suffix eq {} ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$mantissa * $scale}]
 }
 
 # Decks of the run folder that have not finished
@@ -59,6 +58,42 @@ proc alive {pid} {
     close $channel
     return [expr {[lindex [split [string range $fields [string last ")" $fields] end] " "] 1] ne "Z"}]
 }
+
+# Verdict of a signoff sim run from its output
+# A good run's summary is a list of name=value pairs. Anything else on that
+# line is signoff's account of a failed run. Returns a dict of failed (1 when
+# a run failed or the output shows no run), rows and the missed rows.
+proc read_verdict {text bench code} {
+    set summaries [regexp -all -line -inline "^$bench \[^:\]*: (.*)\$" $text]
+    set failed [expr {[llength $summaries] == 0}]
+    foreach {line summary} $summaries {
+        if {![regexp {^\w+=\S+(, \w+=\S+)*( and \d+ more)?$} $summary]} { set failed 1 }
+    }
+    set missed {}
+    set rows 0
+    foreach {line name state detail} [regexp -all -line -inline {^row (\S+), ([^:]+): (.*)$} $text] {
+        incr rows
+        if {![string match met* $state] && ![string match measured* $state]} {
+            lappend missed "$name ($state: $detail)"
+        }
+    }
+    if {$code ne "0" && [llength $missed] == 0} { set failed 1 }
+    return [dict create failed $failed rows $rows missed $missed]
+}
+
+# Run only when called as a script, so that tests can load the procedures
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh bench/watch.tcl CONFIG BENCH CORNERS"
+    exit 2
+}
+lassign $argv config bench corner
+set build [file join build watch]
+file mkdir $build
+set output [file join $build $bench.out]
+set status [file join $build $bench.status]
+file delete -force $output $status
 
 # Start the run
 puts "watch: signoff sim $config $bench --corner $corner"
@@ -118,22 +153,10 @@ close $channel
 puts [string trimright $text]
 
 # Report the rows
-# A good run's summary is a list of name=value pairs. Anything else on that
-# line is signoff's account of a failed run.
-set summaries [regexp -all -line -inline "^$bench \[^:\]*: (.*)\$" $text]
-set run_ok [expr {[llength $summaries] > 0}]
-foreach {line summary} $summaries {
-    if {![regexp {^\w+=\S+(, \w+=\S+)*( and \d+ more)?$} $summary]} { set run_ok 0 }
-}
-set missed {}
-set rows 0
-foreach {line name state detail} [regexp -all -line -inline {^row (\S+), ([^:]+): (.*)$} $text] {
-    incr rows
-    if {![string match met* $state] && ![string match measured* $state]} {
-        lappend missed "$name ($state: $detail)"
-    }
-}
-if {!$run_ok || ($code ne "0" && [llength $missed] == 0)} {
+set verdict [read_verdict $text $bench $code]
+set rows [dict get $verdict rows]
+set missed [dict get $verdict missed]
+if {[dict get $verdict failed]} {
     puts "watch: the $bench run at $corner failed (signoff sim exited with $code), see the lines above"
     exit 1
 }
