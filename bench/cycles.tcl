@@ -208,7 +208,9 @@ proc cycles_align {work header netlist root vdd n code curve} {
 # either. A ring that lags lets the reference fall ahead of the mux window, and
 # such a point is left out, so the points below 0% are closer together. The
 # drift is far from linear in vint (at tt +1.2 mV a cycle at 0% against -45 uV
-# at 1.5%), so the zero is interpolated inside the bracket, never extrapolated.
+# at 1.5%), so two more points split the bracket in three, and the zero is
+# interpolated inside the narrowest bracket, never extrapolated. That makes
+# four runs, or six with the widening.
 proc cycles_search {work header netlist root vdd n code curve setup} {
     set f_ref 50e6
     set period [expr {1.0 / $f_ref}]
@@ -223,7 +225,9 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
     set points {}
     set cpu 0.0
     set run 0
-    foreach round {1 2} {
+    set widened 0
+    set refined 0
+    while 1 {
         set names {}
         foreach offset $offsets {
             set volts [control_voltage $curve $band [expr {$n * $f_ref * (1 + $offset / 100.0) / [dict get $setup ratio]}]]
@@ -239,14 +243,14 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
             set table [measure::read_table [file join $work $name.txt]]
             set outside [edges_outside_window $table [run_ref_edges $table $half [expr {$anchor + $period / 2}]] $half]
             if {$outside > 0} {
-                puts [format "loop: %s at %+.1f%% left out, %d reference edges fell outside the mux window" $name $offset $outside]
+                puts [format "loop: %s at %+.2f%% left out, %d reference edges fell outside the mux window" $name $offset $outside]
                 continue
             }
             set cycle_edges [measure::between $edges [expr {$anchor + 1.5 * $period}] [expr {$anchor + $cycles * $period}]]
             set slope [vint_slope $table $cycle_edges]
             set values [measure::resample_at [dict get $table time] [column $table v(vint)] $cycle_edges]
             set reached [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
-            puts [format "loop: %s at %+.1f%% fast, vint %.4f V moves %+.1f uV a cycle" $name $offset $reached [expr {$slope * 1e6}]]
+            puts [format "loop: %s at %+.2f%% fast, vint %.4f V moves %+.1f uV a cycle" $name $offset $reached [expr {$slope * 1e6}]]
             lappend points [list $reached $slope $volts $offset]
         }
         set points [lsort -real -index 0 $points]
@@ -257,7 +261,17 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
                 break
             }
         }
-        if {$bracket ne {} || $round == 2} break
+        if {$bracket ne {} && $refined} break
+
+        # Refine inside the bracket
+        if {$bracket ne {}} {
+            set low [lindex $bracket 0 3]
+            set high [lindex $bracket 1 3]
+            set offsets [list [expr {$low + ($high - $low) / 3.0}] [expr {$low + 2 * ($high - $low) / 3.0}]]
+            set refined 1
+            puts "loop: refining at [join [lmap offset $offsets {format %+.2f%% $offset}] { and }]"
+            continue
+        }
 
         # Widen beyond the nearer end
         # vint falls while the ring runs fast, so a rising vint puts the zero
@@ -265,6 +279,10 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
         if {[llength $points] == 0} {
             error "loop: no search run kept the reference inside the mux window"
         }
+        if {$widened} {
+            error "loop: $run search runs did not bracket zero net charge"
+        }
+        set widened 1
         set offsets_run [lmap point $points {lindex $point 3}]
         if {[lindex $points 0 1] > 0} {
             set top [::tcl::mathfunc::max {*}$offsets_run]
@@ -274,9 +292,6 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
             set offsets [list [expr {$bottom - $span / 2}] [expr {$bottom - $span}]]
         }
         puts "loop: the search runs drift alike, widening to [join [lmap offset $offsets {format %+.1f%% $offset}] { and }]"
-    }
-    if {$bracket eq {}} {
-        error "loop: $run search runs did not bracket zero net charge"
     }
 
     # Interpolate inside the bracket
@@ -370,7 +385,8 @@ proc cycles_lock {work header netlist root vdd n code setup steps} {
     set close [::tcl::mathfunc::min {*}[measure::close_margins $closes $fb_falls $later]]
 
     # n5 in the set cycle against the others
-    # The set cycle is the fb fall on which the select opens.
+    # The set cycle is the fb fall on which the select opens. The others are
+    # taken by their median, because the cycle after a late closing stalls.
     set span_falls [measure::between $fb_falls $window_start $window_stop]
     set set_falls [measure::last_before [measure::between $opens $window_start $window_stop] $fb_falls]
     set other_falls {}
@@ -383,14 +399,15 @@ proc cycles_lock {work header netlist root vdd n code setup steps} {
     if {[llength $set_delays] == 0 || [llength $other_delays] == 0} {
         error "loop: the lock run's window holds no set cycle or no other cycle"
     }
-    set other_mean [expr {[::tcl::mathop::+ {*}$other_delays] / [llength $other_delays]}]
+    set sorted [lsort -real $other_delays]
+    set other_median [lindex $sorted [expr {[llength $sorted] / 2}]]
     set n5_set 0.0
     foreach delay $set_delays {
-        if {abs($delay - $other_mean) > abs($n5_set)} { set n5_set [expr {$delay - $other_mean}] }
+        if {abs($delay - $other_median) > abs($n5_set)} { set n5_set [expr {$delay - $other_median}] }
     }
-    puts [format "loop: n5 rises %s ps after fb's fall in the set cycles, %.0f to %.0f ps in the others" \
-        [join [lmap value $set_delays {format %.0f [expr {$value * 1e12}]}] { }] \
-        [expr {[::tcl::mathfunc::min {*}$other_delays] * 1e12}] [expr {[::tcl::mathfunc::max {*}$other_delays] * 1e12}]]
+    puts [format "loop: n5 rises %s ps after fb's fall in the set cycles, %.0f ps in the median other cycle (%.0f to %.0f ps)" \
+        [join [lmap value $set_delays {format %.0f [expr {$value * 1e12}]}] { }] [expr {$other_median * 1e12}] \
+        [expr {[lindex $sorted 0] * 1e12}] [expr {[lindex $sorted end] * 1e12}]]
 
     # Corrections after the phase steps
     # Each cycle's correction is the change of vint over it less the mean
