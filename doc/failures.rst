@@ -252,3 +252,20 @@ Band legs and starving bias left out of the jitter estimate
 
 V-to-I noise above the specification's jitter limit
    The control path gave most of the estimate because xmnv, xmpr, xmprc, the band legs and the vbp and vbn diodes all ran at small currents and low overdrive, so their thermal noise was large beside their current. The amplifier itself gave little. I_vtoi now runs at eight times its first value through two resistors in parallel, xmnv and the legs are at 2 um L, the vbp diode is as large as a starving PMOS at four times its first current, and the vbn chain runs at twice the starving current. A single shorter resistor with xmnv at its old width was tried first, and it left I_vtoi 3 to 7% low and sloping over the control range, because the shorter resistor reads differently and nv rose. The ring's currents, the band curves and icp_ref stay close to their first values, at the cost of a larger supply current in the V-to-I and the bias diodes.
+
+Transistor cycles and injection entry
+-------------------------------------
+
+The figures below come from runs on commits b558485 and earlier at tt, made outside CI on two cores shared with other runs, so their CPU times read high.
+
+Zero-charge search extrapolated outside its points
+   The search ran at 1.5% and 3% fast and put the zero on the secant through the two drifts. At tt both drifted down (-51.6 and -132.2 uV a cycle), the secant gave 0.5848 V, and the lock run there drifted +53 uV a cycle with fb 69 to 86 ps late. At ff in the CI run of b473a26 the secant lay 13 mV below both points, and the lock run paired the wrong edges. The drift is far from linear in vint: at tt it was +1202 uV a cycle at 0%, +2293 uV at 0.5%, +40 uV at 1% and -45 uV at 1.5%. The search now starts at 0% and 1.5%, widens once beyond the nearer end when both drift alike, and splits the bracket in three, so the zero is interpolated between two neighbouring points of opposite drift. A search that cannot bracket stops the bench.
+
+Lock run at the first bracket's secant
+   Interpolating inside the first bracket (0% and 1.5% at tt) put the zero at 0.5937 V, beside the 1.5% point, because the 0% point's drift is twenty-five times the other's. The lock run there drifted -61.7 uV a cycle with fb 130 to 142 ps early. That is why the bracket is split once more before the lock run.
+
+Stall after the injected edge
+   The period pattern of every locked cycle shows the select closing after fb's next fall (the stall of the plan's injection timing section). On 86994fb at vint 0.5848 V the fifteen periods of a cycle ran 1150 to 1165 ps into the injected edge, 1631 to 1639 ps after it, 1333 ps while the reference was high, 1302 ps across its fall and 1317 ps while it was low. The select closed 308 to 326 ps after fb's fall, so the period error by the new definition (the largest deviation from the cycle's mean) was 306.5 ps. At 0.5937 V with fb leading, the periods were 1391 to 1405 ps, 1481 ps, 1327 ps, 1288 ps and 1311 ps, the select closed 84 ps after fb's fall, and the period error was 148 ps. The remedy is the select latch in the ring, which is a separate change, and the bench only measures it.
+
+Injection entry slips at every corner
+   The entry run (``make entry``) starts the pump-only loop at the vint where the core's ring runs at N times the reference, enables the PFD on an aligned pair of edges, and raises the injection request after six reference cycles. At tt the pump-only cycles settled at +13 to +18 ps with the slip flag low, and the injected cycles then went +192, -665, -1531, -255 and -22 ps before settling near +100 ps, with the slip flag high in 17 of the 20 held cycles. At ss the last pump-only cycles were at -8 to -64 ps with slip low, and the injected error ran up to +1522 ps with one count of 14 and slip high in 19 cycles. At ff the pump-only loop had not settled (+77 to +251 ps over its last four cycles, slip high), so that run does not show an entry the sequencer would make, and its injected cycles lost the window altogether. At tt and ss the entry fails as in review item T13. The select's late closing is the likely start and has to be fixed before the entry is judged again. The ff run needs more pump-only cycles or a better start, which was not tried.
