@@ -120,6 +120,39 @@ proc run_ref_edges {table half from} {
     measure::between [measure::crossings [dict get $table time] [column $table v(ref)] $half rise] $from [lindex [dict get $table time] end]
 }
 
+# n5's rise in the set cycle against the cycle before
+# The set cycle is the fb fall on which the select opens. fb's fall reaches n5
+# about 40 ps later while the reference is high than while it is low (the
+# mux's idle branch), and the cycle after a late closing stalls, so each set
+# cycle is compared with the fall just before it, at the same reference level.
+# Prints the delays of the last reference cycle and returns the difference
+# with the largest magnitude.
+proc n5_set_delay {table half start stop} {
+    set times [dict get $table time]
+    set falls [measure::crossings $times [column $table v(xcore.fb)] $half fall]
+    set opens [measure::between [measure::crossings $times [column $table v(xcore.xring.sel)] $half rise] $start $stop]
+    set rises [measure::crossings $times [column $table v(xcore.xring.n5)] $half rise]
+    if {[llength $opens] == 0} {
+        error "loop: the select never opened between [format %.1f [expr {$start * 1e9}]] and [format %.1f [expr {$stop * 1e9}]] ns"
+    }
+    set set_falls [measure::last_before $opens $falls]
+    set before_falls [measure::last_before $set_falls $falls]
+    set set_delays [measure::follow_delays $set_falls $rises]
+    set before_delays [measure::follow_delays $before_falls $rises]
+    set worst 0.0
+    foreach delay $set_delays before $before_delays {
+        if {abs($delay - $before) > abs($worst)} { set worst [expr {$delay - $before}] }
+    }
+    if {[llength $set_falls] >= 2} {
+        set last_falls [measure::between $falls [lindex $set_falls end-1] [lindex $set_falls end]]
+        puts "loop: n5 rises [join [lmap value [measure::follow_delays $last_falls $rises] {format %.0f [expr {$value * 1e12}]}] { }] ps after fb's falls from one set cycle to the next"
+    }
+    puts [format "loop: n5 rises %s ps after fb's fall in the set cycles, %s ps in the cycles before" \
+        [join [lmap value $set_delays {format %.0f [expr {$value * 1e12}]}] { }] \
+        [join [lmap value $before_delays {format %.0f [expr {$value * 1e12}]}] { }]]
+    return $worst
+}
+
 # Transistor cycles at one corner
 # Returns a dict of figures. curve is the ring bench's table, code the SAR's.
 proc transistor_cycles {work header netlist root vdd n code curve {steps 100}} {
@@ -384,30 +417,8 @@ proc cycles_lock {work header netlist root vdd n code setup steps} {
     set fb_falls [measure::crossings $times [column $table v(xcore.fb)] $half fall]
     set close [::tcl::mathfunc::min {*}[measure::close_margins $closes $fb_falls $later]]
 
-    # n5 in the set cycle against the others
-    # The set cycle is the fb fall on which the select opens. The others are
-    # taken by their median, because the cycle after a late closing stalls.
-    set span_falls [measure::between $fb_falls $window_start $window_stop]
-    set set_falls [measure::last_before [measure::between $opens $window_start $window_stop] $fb_falls]
-    set other_falls {}
-    foreach fall $span_falls {
-        if {$fall ni $set_falls} { lappend other_falls $fall }
-    }
-    set n5_rises [measure::crossings $times [column $table v(xcore.xring.n5)] $half rise]
-    set set_delays [measure::follow_delays $set_falls $n5_rises]
-    set other_delays [measure::follow_delays $other_falls $n5_rises]
-    if {[llength $set_delays] == 0 || [llength $other_delays] == 0} {
-        error "loop: the lock run's window holds no set cycle or no other cycle"
-    }
-    set sorted [lsort -real $other_delays]
-    set other_median [lindex $sorted [expr {[llength $sorted] / 2}]]
-    set n5_set 0.0
-    foreach delay $set_delays {
-        if {abs($delay - $other_median) > abs($n5_set)} { set n5_set [expr {$delay - $other_median}] }
-    }
-    puts [format "loop: n5 rises %s ps after fb's fall in the set cycles, %.0f ps in the median other cycle (%.0f to %.0f ps)" \
-        [join [lmap value $set_delays {format %.0f [expr {$value * 1e12}]}] { }] [expr {$other_median * 1e12}] \
-        [expr {[lindex $sorted 0] * 1e12}] [expr {[lindex $sorted end] * 1e12}]]
+    # n5 in the set cycle against the cycle before
+    set n5_set [n5_set_delay $table $half $window_start $window_stop]
 
     # Corrections after the phase steps
     # Each cycle's correction is the change of vint over it less the mean
