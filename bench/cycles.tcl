@@ -286,10 +286,10 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
             puts [format "loop: %s at %+.2f%% fast, vint %.4f V moves %+.1f uV a cycle" $name $offset $reached [expr {$slope * 1e6}]]
             lappend points [list $reached $slope $volts $offset]
         }
-        set points [lsort -real -index 0 $points]
+        set points [lsort -real -index 2 $points]
         set bracket {}
         foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-            if {[lindex $low 1] * [lindex $high 1] <= 0 && [lindex $low 0] != [lindex $high 0]} {
+            if {[lindex $low 1] * [lindex $high 1] <= 0} {
                 set bracket [list $low $high]
                 break
             }
@@ -328,11 +328,14 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
     }
 
     # Interpolate inside the bracket
+    # Points are ordered and interpolated by the vint each run was set to,
+    # because a run that pumps away reaches a mean vint past its neighbour's.
     lassign $bracket low high
     lassign $low v0 s0 p0
     lassign $high v1 s1 p1
-    set volts [expr {$v0 - $s0 * ($v1 - $v0) / ($s1 - $s0)}]
-    set requested [expr {$p0 + ($volts - $v0) * ($p1 - $p0) / ($v1 - $v0)}]
+    set fraction [expr {$s0 == $s1 ? 0.5 : $s0 / ($s0 - $s1)}]
+    set requested [expr {$p0 + $fraction * ($p1 - $p0)}]
+    set volts [expr {$v0 + $fraction * ($v1 - $v0)}]
     puts [format "loop: zero charge near %.4f V, between %.4f and %.4f V, %+.2f mV from the lock voltage" \
         $volts $v0 $v1 [expr {($requested - $lock_volts) * 1e3}]]
     return [dict create volts $volts step [expr {$requested - $lock_volts}] cpu $cpu]
