@@ -41,6 +41,7 @@ blocks:
 unit-test:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_watch.tcl
+	tclsh tests/test_cycles.tcl
 	tclsh tests/test_preset.tcl
 	tclsh tests/test_logic_bench.tcl
 	tclsh tests/test_model.tcl

@@ -226,6 +226,31 @@ proc cycles_align {work header netlist root vdd n code curve} {
         step_time [expr {$release + 4e-9}] ratio $ratio ring_period $ring_period cpu $cpu]
 }
 
+# Neighbouring search points whose drifts differ in sign
+# Each point is {reached drift set offset}. The points are ordered by the vint
+# they were set to, and the first such pair is returned, or nothing.
+proc search_bracket {points} {
+    set points [lsort -real -index 2 $points]
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        if {[lindex $low 1] * [lindex $high 1] <= 0} {
+            return [list $low $high]
+        }
+    }
+    return {}
+}
+
+# Set and reached vint of zero drift, interpolated inside a bracket
+proc search_zero {bracket} {
+    lassign $bracket low high
+    lassign $low v0 s0 p0
+    lassign $high v1 s1 p1
+    if {$s0 * $s1 > 0} {
+        error "loop: the two points drift alike, so they bracket no zero"
+    }
+    set fraction [expr {$s0 == $s1 ? 0.5 : $s0 / ($s0 - $s1)}]
+    return [list [expr {$p0 + $fraction * ($p1 - $p0)}] [expr {$v0 + $fraction * ($v1 - $v0)}]]
+}
+
 # Search for zero net charge
 # Every run starts like the alignment run, at the lock voltage, and a charge
 # pulse 4 ns after the divider's release, once its reset synchroniser has
@@ -287,13 +312,7 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
             lappend points [list $reached $slope $volts $offset]
         }
         set points [lsort -real -index 2 $points]
-        set bracket {}
-        foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-            if {[lindex $low 1] * [lindex $high 1] <= 0} {
-                set bracket [list $low $high]
-                break
-            }
-        }
+        set bracket [search_bracket $points]
         if {$bracket ne {} && $refined} break
 
         # Refine inside the bracket
@@ -330,12 +349,10 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
     # Interpolate inside the bracket
     # Points are ordered and interpolated by the vint each run was set to,
     # because a run that pumps away reaches a mean vint past its neighbour's.
+    lassign [search_zero $bracket] requested volts
     lassign $bracket low high
-    lassign $low v0 s0 p0
-    lassign $high v1 s1 p1
-    set fraction [expr {$s0 == $s1 ? 0.5 : $s0 / ($s0 - $s1)}]
-    set requested [expr {$p0 + $fraction * ($p1 - $p0)}]
-    set volts [expr {$v0 + $fraction * ($v1 - $v0)}]
+    set v0 [lindex $low 0]
+    set v1 [lindex $high 0]
     puts [format "loop: zero charge near %.4f V, between %.4f and %.4f V, %+.2f mV from the lock voltage" \
         $volts $v0 $v1 [expr {($requested - $lock_volts) * 1e3}]]
     return [dict create volts $volts step [expr {$requested - $lock_volts}] cpu $cpu]

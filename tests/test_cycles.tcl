@@ -1,0 +1,73 @@
+# Transistor-cycle helper tests
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench measure.tcl]
+source [file join $here .. bench loop_decks.tcl]
+source [file join $here .. bench cycles.tcl]
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+
+# Zero-charge bracket
+test bracket-known {the zero lies where the drift changes sign} -body {
+    set bracket [search_bracket {{0.590 40e-6 0.600 1.0} {0.594 -45e-6 0.610 1.5} {0.585 1200e-6 0.590 0.0}}]
+    list [lmap point $bracket {lindex $point 3}] [lmap value [search_zero $bracket] {format %.4f $value}]
+} -result {{1.0 1.5} {0.6047 0.5919}}
+
+test bracket-runaway {a point that pumps away past its neighbour is still ordered by its set vint} -body {
+    set bracket [search_bracket {{0.4492 -70e-6 0.440 1.5} {0.4500 7000e-6 0.430 0.0}}]
+    lmap point $bracket {lindex $point 3}
+} -result {0.0 1.5}
+
+test bracket-order {the same zero from the points in either order} -body {
+    set up [search_zero [search_bracket {{0.58 30e-6 0.60 0.0} {0.59 -10e-6 0.61 1.5}}]]
+    set down [search_zero [search_bracket {{0.59 -10e-6 0.61 1.5} {0.58 30e-6 0.60 0.0}}]]
+    list [format %.4f [lindex $up 0]] [format %.4f [lindex $down 0]]
+} -result {0.6075 0.6075}
+
+test bracket-none {points that drift alike give no bracket} -body {
+    search_bracket {{0.59 -40e-6 0.60 1.5} {0.60 -130e-6 0.61 3.0}}
+} -result {}
+
+test zero-alike {a pair that drifts alike fails} -body {
+    search_zero {{0.59 -40e-6 0.60 1.5} {0.60 -130e-6 0.61 3.0}}
+} -returnCodes error -match glob -result {*bracket no zero*}
+
+# Release placement
+proc release_table {meta_change} {
+    set times {}
+    set clock {}
+    set meta {}
+    for {set index 0} {$index <= 400} {incr index} {
+        set time [expr {$index * 10e-12}]
+        lappend times $time
+        # clock rises at 1.0, 2.0 and 3.0 ns
+        set phase [expr {fmod($time, 1e-9)}]
+        lappend clock [expr {$phase < 0.5e-9 ? 1.8 : 0.0}]
+        lappend meta [expr {$time < $meta_change ? 0.0 : 1.8}]
+    }
+    return [dict create time $times v(xcore.xdiv.clock) $clock v(xcore.xdiv.reset_meta) $meta]
+}
+
+test release-known {the release moves to half a ring period before the sampling clock} -body {
+    format %.2f [expr {[release_shift [release_table 2.1e-9] 0.9 1.8e-9 1e-9] * 1e9}]
+} -result -0.30
+
+test release-late {a release just after a clock rise moves later} -body {
+    format %.2f [expr {[release_shift [release_table 3.1e-9] 0.9 2.05e-9 1e-9] * 1e9}]
+} -result 0.45
+
+test release-no-change {a synchroniser that never changes fails} -body {
+    release_shift [release_table 9e-9] 0.9 1.8e-9 1e-9
+} -returnCodes error -match glob -result {*never changed*}
+
+test release-missing-node {a table without the clock names the node} -body {
+    release_shift [dict remove [release_table 2.1e-9] v(xcore.xdiv.clock)] 0.9 1.8e-9 1e-9
+} -returnCodes error -match glob -result {*v(xcore.xdiv.clock)*}
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "cycles tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
