@@ -256,13 +256,16 @@ V-to-I noise above the specification's jitter limit
 Transistor cycles and injection entry
 -------------------------------------
 
-The figures below come from runs on commits b558485 and earlier at tt, made outside CI on two cores shared with other runs, so their CPU times read high.
+The figures below come from runs at tt on commits 86994fb to b558485, and at ff on 9dc94e7, made outside CI on two cores shared with other runs, so their CPU times read high.
 
 Zero-charge search extrapolated outside its points
    The search ran at 1.5% and 3% fast and put the zero on the secant through the two drifts. At tt both drifted down (-51.6 and -132.2 uV a cycle), the secant gave 0.5848 V, and the lock run there drifted +53 uV a cycle with fb 69 to 86 ps late. At ff in the CI run of b473a26 the secant lay 13 mV below both points, and the lock run paired the wrong edges. The drift is far from linear in vint: at tt it was +1202 uV a cycle at 0%, +2293 uV at 0.5%, +40 uV at 1% and -45 uV at 1.5%. The search now starts at 0% and 1.5%, widens once beyond the nearer end when both drift alike, and splits the bracket in three, so the zero is interpolated between two neighbouring points of opposite drift. A search that cannot bracket stops the bench.
 
 Lock run at the first bracket's secant
    Interpolating inside the first bracket (0% and 1.5% at tt) put the zero at 0.5937 V, beside the 1.5% point, because the 0% point's drift is twenty-five times the other's. The lock run there drifted -61.7 uV a cycle with fb 130 to 142 ps early. That is why the bracket is split once more before the lock run. With the split, the zero came out at 0.5916 V, between +40.2 uV a cycle at 1% and -45.0 uV at 1.5%, but the lock run there still drifted -49.5 uV a cycle with fb 104 to 122 ps early, against +53 uV and fb 69 to 86 ps late at 0.5848 V. The drift over cycles 2 to 5 of a search run is not yet the locked drift, so a search of five cycles a run does not find the locked zero. Taking the zero from the lock run itself, or a longer last run, was not tried.
+
+Search point that pumped away
+   At ff the 0% point pumped vint up by 7.06 mV a cycle, so its mean vint (0.4500 V) lay above the 1.5% point's (0.4492 V), and a bracket ordered by the mean vint paired those two and put the zero at 0.4493 V. The points are now ordered and interpolated by the vint each run was set to, which at ff brackets the zero between 0% and 0.5% (-7.6 uV a cycle) and puts it at 0.4407 V.
 
 Stall after the injected edge
    The period pattern of every locked cycle shows the select closing after fb's next fall (the stall of the plan's injection timing section). On 86994fb at vint 0.5848 V the fifteen periods of a cycle ran 1150 to 1165 ps into the injected edge, 1631 to 1639 ps after it, 1333 ps while the reference was high, 1302 ps across its fall and 1317 ps while it was low. The select closed 308 to 326 ps after fb's fall, so the period error by the new definition (the largest deviation from the cycle's mean) was 306.5 ps. At 0.5937 V with fb leading, the periods were 1391 to 1405 ps, 1481 ps, 1327 ps, 1288 ps and 1311 ps, the select closed 84 ps after fb's fall, and the period error was 148 ps. The remedy is the select latch in the ring, which is a separate change, and the bench only measures it.
