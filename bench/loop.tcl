@@ -15,7 +15,7 @@ set netlist $env(SIGNOFF_NETLIST)
 
 # Choose the run
 # With no argument the bench makes the two-run split: a settling run on
-# fitted ring and divider models and ten reference cycles on transistors.
+# fitted ring and divider models, and transistor cycles in lock with a phase step.
 # With "full" it makes the whole pull-in on transistors, and "opposite" turns
 # the reference phase step against the frequency error. With "entry" it makes
 # only the injection entry run on transistors.
