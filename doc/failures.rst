@@ -267,6 +267,9 @@ Lock run at the first bracket's secant
 Search point that pumped away
    At ff the 0% point pumped vint up by 7.06 mV a cycle, so its mean vint (0.4500 V) lay above the 1.5% point's (0.4492 V), and a bracket ordered by the mean vint paired those two and put the zero at 0.4493 V. The points are now ordered and interpolated by the vint each run was set to, which at ff brackets the zero between 0% and 0.5% (-7.6 uV a cycle) and puts it at 0.4407 V.
 
+Two-cycle pattern at ff
+   The ff lock run at 0.4407 V held 15 ring edges in every cycle with the slip flag low, where the CI run of b473a26 had paired the wrong edges, but fb's error alternated between about -110 and +30 ps from cycle to cycle (as in review item T13). The step back at cycle 16 then read only +17 ps against the mean of that pattern, below the 50 ps that the check needs, so cycles_sign_right was 0 although both corrections had the sign of their errors (-148 ps with -43.2 uV, +17 ps with +15.0 uV). The period error was 120.6 ps, the select closed 59 ps after fb's fall, and the spur was -16.0 dBc. Judging each step against the same parity of the pattern was not tried.
+
 Stall after the injected edge
    The period pattern of every locked cycle shows the select closing after fb's next fall (the stall of the plan's injection timing section). On 86994fb at vint 0.5848 V the fifteen periods of a cycle ran 1150 to 1165 ps into the injected edge, 1631 to 1639 ps after it, 1333 ps while the reference was high, 1302 ps across its fall and 1317 ps while it was low. The select closed 308 to 326 ps after fb's fall, so the period error by the new definition (the largest deviation from the cycle's mean) was 306.5 ps. At 0.5937 V with fb leading, the periods were 1391 to 1405 ps, 1481 ps, 1327 ps, 1288 ps and 1311 ps, the select closed 84 ps after fb's fall, and the period error was 148 ps. The remedy is the select latch in the ring, which is a separate change, and the bench only measures it.
 
