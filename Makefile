@@ -5,7 +5,7 @@ ROOT := $(abspath .)
 CONFIG := signoff/treeclock.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop loop-full ring blocks test unit-test clean
+.PHONY: all loop loop-full entry ring blocks test unit-test clean
 
 all: cosim-lib model
 
@@ -13,13 +13,19 @@ include rtl/Makefile.inc
 include model/Makefile.inc
 
 # Closed transistor loop at the typical corner
+# The run prints its progress, lists the rows that missed, and fails only when
+# a simulation fails.
 loop: all
-	signoff sim $(CONFIG) loop --corner tt
+	tclsh bench/watch.tcl $(CONFIG) loop tt
 
 # Whole pull-in on transistors at the typical corner, both signs of phase error
 loop-full: all
 	signoff sim bench/blocks.toml loop_full --corner tt
 	signoff sim bench/blocks.toml loop_full_opposite --corner tt
+
+# Injection entry on transistors at every corner
+entry: all
+	tclsh bench/watch.tcl bench/blocks.toml entry tt,ss,ff
 
 # Ring bench at every corner
 ring:
@@ -34,6 +40,8 @@ blocks:
 # Unit tests of the measurement code
 unit-test:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_watch.tcl
+	tclsh tests/test_cycles.tcl
 	tclsh tests/test_preset.tcl
 	tclsh tests/test_logic_bench.tcl
 	tclsh tests/test_model.tcl
