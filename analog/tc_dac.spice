@@ -15,8 +15,10 @@ Cw_enb enb vss 2f
 Cw_eni eni vss 2f
 
 * divide the supply into 16 taps
-* The ends are 5 units plus 1 unit across 8, which gives 5.889 units for the 5.893 that
-* 0.22 vdd needs, so every tap stays ratiometric with identical segments at every corner.
+* The ends are 4 units, 1 unit across 8, and two half units of paired segments, which gives
+* 5.889 units for the 5.893 that 0.22 vdd needs, so every tap stays ratiometric with identical
+* segments at every corner. The node between the half units sits half a step outside the end
+* tap and sets the rail threshold.
 * 393 Ohm unit segments make 10.5 kOhm in all at tt, so the middle tap sits near 2.6 kOhm
 * form the top end
 xr_rt1 vdd rt1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
@@ -24,15 +26,18 @@ xr_rt2 rt1 rt2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rt3 rt2 rt3 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rt4 rt3 rt4 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rt5 rt4 rt5 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rt6 rt5 tap15 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rtp1 rt5 rtp1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rtp1 rt4 rtp1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rtp2 rtp1 rtp2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rtp3 rtp2 rtp3 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rtp4 rtp3 rtp4 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rtp5 rtp4 rtp5 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rtp6 rtp5 rtp6 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rtp7 rtp6 rtp7 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rtp8 rtp7 tap15 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rtp8 rtp7 rt5 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rth1 rt5 threshold_high vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rth2 rt5 threshold_high vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rtt1 threshold_high tap15 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rtt2 threshold_high tap15 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 * step between taps
 xr_tap15 tap15 tap14 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_tap14 tap14 tap13 vss sky130_fd_pr__res_high_po_1p41 l=0.5
@@ -50,20 +55,23 @@ xr_tap3 tap3 tap2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_tap2 tap2 tap1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_tap1 tap1 tap0 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 * form the bottom end
-xr_rb1 tap0 rb1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rb2 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rb3 rb2 rb3 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rb4 rb3 rb4 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rb5 rb4 rb5 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rb6 rb5 foot vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rbp1 rb5 rbp1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rbt1 tap0 threshold_low vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rbt2 tap0 threshold_low vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rbh1 threshold_low rb1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rbh2 threshold_low rb1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rb1 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rbp1 rb1 rbp1 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rbp2 rbp1 rbp2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rbp3 rbp2 rbp3 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rbp4 rbp3 rbp4 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rbp5 rbp4 rbp5 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rbp6 rbp5 rbp6 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr_rbp7 rbp6 rbp7 vss sky130_fd_pr__res_high_po_1p41 l=0.5
-xr_rbp8 rbp7 foot vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rbp8 rbp7 rb2 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rb2 rb2 rb3 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rb3 rb3 rb4 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rb4 rb4 rb5 vss sky130_fd_pr__res_high_po_1p41 l=0.5
+xr_rb5 rb5 foot vss sky130_fd_pr__res_high_po_1p41 l=0.5
 * switch off the string, wide so its drop moves a tap by 1 mV at most
 xmn_foot foot eni vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
@@ -194,13 +202,15 @@ xmn_nbiasoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 Cw_ibias ibias vss 2f
 Cw_tap0 tap0 vss 2f
 Cw_tap15 tap15 vss 2f
+Cw_threshold_low threshold_low vss 2f
+Cw_threshold_high threshold_high vss 2f
 Cw_nbias nbias vss 2f
 
-* compare vint with the top tap, NMOS pair for its 1.4 V common mode
+* compare vint with the top threshold, NMOS pair for its 1.4 V common mode
 * long devices for gain and matching
 xmn_hitail hitail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_hiplus hix vint hitail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_himinus hi1 tap15 hitail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_himinus hi1 threshold_high hitail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * low-Vt load keeps the pair out of triode at 1.71 V
 xmp_hix hix hix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_hi1 hi1 hix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -210,11 +220,11 @@ xmn_hi2 hi2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xmn_hi3 hi3 hi2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmp_hi3 hi3 hi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* compare vint with the bottom tap, PMOS pair for its 0.4 V common mode
+* compare vint with the bottom threshold, PMOS pair for its 0.4 V common mode
 xmp_lotail lotail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * low-Vt pair keeps the tail in saturation at 1.71 V
 xmp_loplus lox vint lotail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_lominus lo1 tap0 lotail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_lominus lo1 threshold_low lotail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_lox lox lox vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_lo1 lo1 lox vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * twice the load, so the second stage balances at zero input

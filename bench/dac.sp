@@ -1,4 +1,4 @@
-tc_dac taps, settling, hold leakage and rail comparators
+tc_dac taps, settling, hold leakage, rail comparators and their offset
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/tc_dac.spice
 
@@ -6,12 +6,18 @@ tc_dac taps, settling, hold leakage and rail comparators
 .param lsb={0.56*vdd/15}
 .param tap_low={0.22*vdd}
 .param tap_high={0.78*vdd}
+.param threshold_low={tap_low - lsb/2}
+.param threshold_high={tap_high + lsb/2}
 .csparam supply={vdd}
 .csparam lsb={lsb}
+.csparam threshold_low={threshold_low}
+.csparam threshold_high={threshold_high}
+.csparam level_c={tap_high - 0.9}
+.csparam mismatch={MC_MM_SWITCH}
 
 * share the supply and clock
 vdd vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+vclock clock_source 0 dc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclock clock_source clk 200
 vhigh high 0 {vdd}
 vlow low 0 0
@@ -52,11 +58,12 @@ vint_c vint_c 0 {tap_high - 0.9}
 xc vdd 0 ibias_c high high high high high low vint_c rep_c clk hi_c lo_c tc_dac
 c1c vint_c 0 20p
 
-* sweep vint slowly through each end tap, then drop en at 1.8 us
-vint_d vint_source_d 0 pwl(0 0.3 0.1u {tap_low - 0.03} 0.7u {tap_low + 0.03} 0.8u 0.9
-+ 0.9u {tap_high - 0.03} 1.5u {tap_high + 0.03} 1.6u {vdd - 0.2})
+* sweep vint slowly through each rail threshold, resting on each end tap, then drop en at 1.8 us
+vint_d vint_source_d 0 dc 0.3 pwl(0 0.25 0.1u {threshold_low - 0.035} 0.6u {threshold_low + 0.035}
++ 0.65u {tap_low} 0.75u {tap_low} 0.8u 0.9 0.9u {tap_high} 1u {tap_high}
++ 1.05u {threshold_high - 0.035} 1.55u {threshold_high + 0.035} 1.6u {vdd - 0.2})
 rint_d vint_source_d vint_d 1k
-ven_d en_source_d 0 pwl(0 {vdd} 1.8u {vdd} 1.8001u 0)
+ven_d en_source_d 0 dc {vdd} pwl(0 {vdd} 1.8u {vdd} 1.8001u 0)
 ren_d en_source_d en_d 200
 vddd vddd 0 {vdd}
 id ibias_d 0 10u
@@ -66,8 +73,69 @@ clo_d lo_d 0 5f
 
 .control
 set num_threads=1
+
+* refer each comparator's trip point to its input, from a coarse and then a fine DC sweep
+* The comparators' own outputs show the decision level, so the flops are left out. Instance c
+* is moved to 0.9 V meanwhile, because its hold state at 0.5 V made every sweep point fall back
+* on gmin stepping, at about 1.5 s of CPU a point.
+echo "dac: offset sweeps"
+let half = supply / 2
+alter vint_c dc = 0.9
+alter vrep_c dc = 0.9
+let offset_lo_mv = 0
+let offset_hi_mv = 0
+let side = 0
+while side < 2
+  if side eq 0
+    let level = threshold_low
+  else
+    let level = threshold_high
+  end
+  let start = level - 0.04
+  let stop = level + 0.04
+  let step = 5m
+  let pass = 0
+  while pass < 2
+    dc vint_d $&start $&stop $&step
+    let trip = -1
+    let string_level = -1
+    if side eq 0
+      meas dc trip find v(vint_d) when v(xd.lo3)=half cross=1
+      meas dc string_level find v(xd.threshold_low) when v(xd.lo3)=half cross=1
+    else
+      meas dc trip find v(vint_d) when v(xd.hi3)=half cross=1
+      meas dc string_level find v(xd.threshold_high) when v(xd.hi3)=half cross=1
+    end
+    if trip < 0 | string_level < 0
+      echo "dac: a comparator did not trip within 40 mV of its threshold"
+      quit 1
+    end
+    let start = trip - 5m
+    let stop = trip + 5m
+    let step = 0.5m
+    let pass = pass + 1
+  end
+  let offset_mv = (trip - string_level) * 1000
+  if side eq 0
+    let offset_lo_mv = offset_mv
+  else
+    let offset_hi_mv = offset_mv
+  end
+  let side = side + 1
+end
+echo "rail_lo_offset_mv = $&offset_lo_mv"
+echo "rail_hi_offset_mv = $&offset_hi_mv"
+alter vint_c dc = $&level_c
+alter vrep_c dc = $&level_c
+
+* stop here in a mismatch sample, which needs only the offsets
+if mismatch > 0
+  quit 0
+end
+
 echo "dac: transient, 2.4 us"
 tran 0.1n 2.4u 0 2n
+set transient_plot = $curplot
 
 * compare the taps with 0.22 vdd + k 0.56 vdd / 15
 let k = 0
@@ -137,7 +205,7 @@ while code < 16
   alter vc3a dc = $&bit3
   ac lin 1 1 1
   set sweep_plot = $curplot
-  setplot tran1
+  setplot $transient_plot
   let rth_now = mag({$sweep_plot}.v(vint_a)) / 1000
   if rth_now > rth_max
     let rth_max = rth_now
@@ -174,20 +242,37 @@ let leak_low_na = leak_b * 1e9
 let leak_high_na = leak_c * 1e9
 echo "leak_low_tap_na = $&leak_low_na"
 echo "leak_high_tap_na = $&leak_high_na"
-if abs(leak_low_na) > 5 | abs(leak_high_na) > 5
-  echo "dac: hold leakage above 5 nA"
+if abs(leak_low_na) > 2 | abs(leak_high_na) > 2
+  echo "dac: hold leakage above 2 nA"
   set failed
 end
 
-* check the rail decisions
-let half = supply / 2
+* print the string's rail thresholds against the end taps
+let threshold_low_v = 0
+let threshold_high_v = 0
+meas tran threshold_low_v find v(xa.threshold_low) at=0.45u
+meas tran threshold_high_v find v(xa.threshold_high) at=0.45u
+let below_tap0_mv = (tap0 - threshold_low_v) * 1000
+let above_tap15_mv = (threshold_high_v - tap15) * 1000
+echo "threshold_low_v = $&threshold_low_v"
+echo "threshold_high_v = $&threshold_high_v"
+echo "threshold_low_below_tap0_mv = $&below_tap0_mv"
+echo "threshold_high_above_tap15_mv = $&above_tap15_mv"
+
+* check the rail decisions below, on, inside, on and above the control range, and disabled
 let checks = 0
 let hi_check = 0
 let lo_check = 0
 meas tran hi_check find v(hi_d) at=0.09u
 meas tran lo_check find v(lo_d) at=0.09u
 if hi_check > half | lo_check < half
-  echo "dac: wrong decision below the bottom tap"
+  echo "dac: wrong decision below the low threshold"
+  let checks = checks + 1
+end
+meas tran hi_check find v(hi_d) at=0.74u
+meas tran lo_check find v(lo_d) at=0.74u
+if hi_check > half | lo_check > half
+  echo "dac: rail decision on the bottom tap"
   let checks = checks + 1
 end
 meas tran hi_check find v(hi_d) at=0.85u
@@ -196,10 +281,16 @@ if hi_check > half | lo_check > half
   echo "dac: wrong decision inside the range"
   let checks = checks + 1
 end
+meas tran hi_check find v(hi_d) at=0.99u
+meas tran lo_check find v(lo_d) at=0.99u
+if hi_check > half | lo_check > half
+  echo "dac: rail decision on the top tap"
+  let checks = checks + 1
+end
 meas tran hi_check find v(hi_d) at=1.75u
 meas tran lo_check find v(lo_d) at=1.75u
 if hi_check < half | lo_check > half
-  echo "dac: wrong decision above the top tap"
+  echo "dac: wrong decision above the high threshold"
   let checks = checks + 1
 end
 meas tran hi_check find v(hi_d) at=2.3u
@@ -213,11 +304,11 @@ if checks > 0
   set failed
 end
 
-* read the thresholds at the clock edge that made each decision
+* read vint at the clock edge that made each decision, against the threshold and the tap
 let t_lo = -1
 let t_hi = -1
 meas tran t_lo when v(lo_d)=half fall=1 from=0.1u
-meas tran t_hi when v(hi_d)=half rise=1 from=0.9u
+meas tran t_hi when v(hi_d)=half rise=1 from=1u
 if t_lo < 0 | t_hi < 0
   echo "dac: a rail output never switched"
   set failed
@@ -225,17 +316,24 @@ end
 let edge_lo = 5n + floor((t_lo - 5n) / 20n) * 20n
 let edge_hi = 5n + floor((t_hi - 5n) / 20n) * 20n
 let v_edge = 0
+let level_edge = 0
 let tap_edge = 0
 meas tran v_edge find v(vint_d) at=edge_lo
+meas tran level_edge find v(xd.threshold_low) at=edge_lo
 meas tran tap_edge find v(xd.tap0) at=edge_lo
-let lo_error_mv = (v_edge - tap_edge) * 1000
+let lo_error_mv = (v_edge - level_edge) * 1000
+let lo_from_tap_mv = (tap_edge - v_edge) * 1000
 meas tran v_edge find v(vint_d) at=edge_hi
+meas tran level_edge find v(xd.threshold_high) at=edge_hi
 meas tran tap_edge find v(xd.tap15) at=edge_hi
-let hi_error_mv = (v_edge - tap_edge) * 1000
+let hi_error_mv = (v_edge - level_edge) * 1000
+let hi_from_tap_mv = (v_edge - tap_edge) * 1000
 let delay_lo_ns = (t_lo - edge_lo) * 1e9
 let delay_hi_ns = (t_hi - edge_hi) * 1e9
 echo "rail_lo_threshold_error_mv = $&lo_error_mv"
 echo "rail_hi_threshold_error_mv = $&hi_error_mv"
+echo "rail_lo_decision_below_tap0_mv = $&lo_from_tap_mv"
+echo "rail_hi_decision_above_tap15_mv = $&hi_from_tap_mv"
 echo "clk_to_rail_lo_ns = $&delay_lo_ns"
 echo "clk_to_rail_hi_ns = $&delay_hi_ns"
 
