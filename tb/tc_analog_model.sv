@@ -46,6 +46,7 @@ module tc_analog_model (
   localparam real LOOP_C1 = 20.0e-12;
   localparam real DAC_R = 4.0e3;
   localparam real T_LD = 0.15;
+  localparam real DAC_STEP = 0.56 / 15.0 * VDD;
   localparam int STEPS = 400;
 
   // Knobs that the bench sets
@@ -56,6 +57,7 @@ module tc_analog_model (
   bit  force_rail_hi = 1'b0;
   bit  force_rail_lo = 1'b0;
   bit  force_slip = 1'b0;
+  real rail_offset = 0.0;
 
   // State the bench reads
   real vint = 0.0;
@@ -224,9 +226,11 @@ module tc_analog_model (
       end
 
       // Reference edge: clocked comparators, phase detector and mux
+      // The comparators trip half a DAC step outside the end taps, and rail_offset moves both
+      // thresholds towards their taps as a comparator offset would.
       ref_clk = 1'b1;
-      rail_hi = force_rail_hi || vint > 0.78 * VDD;
-      rail_lo = force_rail_lo || vint < 0.22 * VDD;
+      rail_hi = force_rail_hi || vint > tap_volts(15) + DAC_STEP / 2.0 - rail_offset;
+      rail_lo = force_rail_lo || vint < tap_volts(0) - DAC_STEP / 2.0 + rail_offset;
       inject_ref();
       pfd_ref(now);
 

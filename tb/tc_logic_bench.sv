@@ -12,6 +12,10 @@ module tc_logic_bench;
   localparam logic [1:0] MODE_FALLBACK = 2'd1;
   localparam logic [1:0] MODE_MANUAL = 2'd2;
 
+  // Rail comparator offset towards the taps, the worst of 20 mismatch samples of the DAC
+  // testbench at tt, rounded up
+  localparam real RAIL_OFFSET = 0.028;
+
   logic       rst_n = 1'b0;
   logic       we = 1'b0;
   logic [1:0] addr = CTRL;
@@ -108,6 +112,16 @@ module tc_logic_bench;
   logic [5:0] search_code = '0;
   always @(posedge ref_clk) if (dut.sar_done) search_code <= dut.sar_code;
 
+  // Count the rail decisions that the sequencer acts on, and any out_of_range
+  bit watch_rails = 1'b0;
+  int rail_actions = 0;
+  bit range_seen = 1'b0;
+  always @(posedge ref_clk)
+    if (watch_rails) begin
+      if (dut.seq.rail_held) rail_actions++;
+      if (out_of_range) range_seen = 1'b1;
+    end
+
   // Count the searches that start
   int searches = 0;
   always @(posedge dut.sar.busy) searches++;
@@ -165,6 +179,8 @@ module tc_logic_bench;
     core.force_rail_lo = 1'b0;
     core.force_slip = 1'b0;
     core.drop_early_fb = 1'b0;
+    core.rail_offset = 0.0;
+    watch_rails = 1'b0;
     core.vint = 0.0;
     watch_steps = 1'b0;
     step_violations = 0;
@@ -216,6 +232,35 @@ module tc_logic_bench;
            $sformatf("N = %0d at %0.3f MHz: code %0d, vint at tap %0.2f, lock %0.2f us after reset, error %0.3f%%",
                      n_value, 1000.0 / period, code[5:0], tap, lock_us,
                      100.0 * frequency_error()));
+  endtask
+
+  // SAR search that ends on an end tap, with the comparators' offset towards that tap: the loop
+  // must lock near the tap with no rail decision, band step or out_of_range, and hold it
+  task automatic end_tap_case(input int n_value, input real period, input logic [3:0] end_code,
+                              input string name);
+    int waited;
+    real tap, lock_us;
+    logic [7:0] code;
+    power_up(n_value[3:0], period);
+    core.rail_offset = RAIL_OFFSET;
+    rail_actions = 0;
+    range_seen = 1'b0;
+    watch_rails = 1'b1;
+    wait (dut.sar_done);
+    cycles(2);
+    watch_steps = 1'b1;
+    wait_lock(3000, waited);
+    lock_us = ($realtime - reset_released) / 1000.0;
+    cycles(100);
+    watch_rails = 1'b0;
+    read_reg(CODE, code);
+    tap = (core.vint / 1.8 - 0.22) * 15.0 / 0.56;
+    report(name, waited > 0 && lock_good() && search_code[3:0] == end_code && code[5:0] == search_code &&
+           band_steps == 0 && rail_actions == 0 && !range_seen && tap - end_code < 0.25 &&
+           end_code - tap < 0.25,
+           $sformatf("N = %0d at %0.3f MHz: code %0d, vint at tap %0.3f, lock %0.2f us after reset, %0d rail decisions, %0d band steps, out_of_range %0d",
+                     n_value, 1000.0 / period, search_code, tap, lock_us, rail_actions, band_steps,
+                     range_seen));
   endtask
 
   initial begin : watchdog
@@ -289,6 +334,11 @@ module tc_logic_bench;
     // Targets on the bottom edge of bands 2 and 3
     sar_case(10, 1000.0 / 47.4557, "boundary_band2");
     sar_case(12, 12000.0 / 610.117, "boundary_band3");
+
+    // Searches that end on DAC code 0 in band 0 and on code 15 in band 3, each with its target
+    // 3 to 4 mV inside the end tap
+    end_tap_case(10, 10000.0 / 285.2, 4'd0, "sar_end_dac0");
+    end_tap_case(15, 15000.0 / 1311.0, 4'd15, "sar_end_dac15");
 
     // Drift after lock: the ring speeds up until vint reaches the lower rail, slowly enough that
     // the loop tracks it without slips
