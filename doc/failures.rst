@@ -252,3 +252,18 @@ Band legs and starving bias left out of the jitter estimate
 
 V-to-I noise above the specification's jitter limit
    The control path gave most of the estimate because xmnv, xmpr, xmprc, the band legs and the vbp and vbn diodes all ran at small currents and low overdrive, so their thermal noise was large beside their current. The amplifier itself gave little. I_vtoi now runs at eight times its first value through two resistors in parallel, xmnv and the legs are at 2 um L, the vbp diode is as large as a starving PMOS at four times its first current, and the vbn chain runs at twice the starving current. A single shorter resistor with xmnv at its old width was tried first, and it left I_vtoi 3 to 7% low and sloping over the control range, because the shorter resistor reads differently and nv rose. The ring's currents, the band curves and icp_ref stay close to their first values, at the cost of a larger supply current in the V-to-I and the bias diodes.
+
+Rail comparators
+----------------
+
+Rail decision after a search that ends on an end tap
+   The rail comparators compared vint with the end taps themselves, so a search that ends on DAC code 0 or 15 left vint on a comparator threshold (see Rail at the end tap above). The logic bench's two end-tap cases were run against a copy of the core with its thresholds on the taps and a comparator offset of one sigma towards each tap (13.2 mV low, 4.8 mV high, from the DAC testbench's 20 mismatch samples at tt). At N = 10 and 285.2 MHz the search ended on code 0, rail_lo was counted for 8 cycles while the pump lifted vint off the tap, and the refused step below band 0 set out_of_range for a target inside band 0. At N = 15 and 1311 MHz the search ended on code 63, vint stayed above the shifted threshold for 8 cycles while the pump moved it from tap 15 towards its lock point 4 mV below the tap, and out_of_range was set the same way. The string now brings out a node half a DAC step (33.6 mV at 1.8 V) outside each end tap, between two pairs of unit segments, and the comparators compare vint with those nodes. The core's thresholds follow them, and with an offset of 28 mV towards each tap both cases lock with no rail decision.
+
+Low rail comparator offset (open)
+   Over 20 mismatch samples at tt the low comparator's input-referred offset has a sigma of 13.2 mV and a worst of 27.2 mV towards tap 0, so its threshold lies only 2.5 sigma outside the tap against the 5.6 sigma that the half step was meant to give. The high comparator has 4.8 mV sigma (7.1 sigma of margin, worst 9.7 mV). The low comparator's low-Vt PMOS pair (4/0.5 um) and NMOS mirror load (1/1 um) are the smallest devices in either comparator. Four times the area in both, for about half the sigma, is the next step and has not been simulated.
+
+DC sweep of a PWL source
+   An offset sweep with ``dc`` on the PWL source that drives vint gave rows at the wrong level, some with en and vint taken from late in the PWL. Every source that a DC sweep sees now has an explicit ``dc`` value.
+
+Offset sweep slowed by the hold instance
+   With instance c holding vint and vrep at 0.5 V, every point of the offset sweep fell back on gmin stepping and cost about 1.5 s of CPU. The deck moves c to 0.9 V for the sweeps and back before the transient.
