@@ -259,8 +259,8 @@ Rail comparators
 Rail decision after a search that ends on an end tap
    The rail comparators compared vint with the end taps themselves, so a search that ends on DAC code 0 or 15 left vint on a comparator threshold (see Rail at the end tap above). The logic bench's two end-tap cases were run against a copy of the core with its thresholds on the taps and a comparator offset of one sigma towards each tap (13.2 mV low, 4.8 mV high, from the DAC testbench's 20 mismatch samples at tt). At N = 10 and 285.2 MHz the search ended on code 0, rail_lo was counted for 8 cycles while the pump lifted vint off the tap, and the refused step below band 0 set out_of_range for a target inside band 0. At N = 15 and 1311 MHz the search ended on code 63, vint stayed above the shifted threshold for 8 cycles while the pump moved it from tap 15 towards its lock point 4 mV below the tap, and out_of_range was set the same way. The string now brings out a node half a DAC step (33.6 mV at 1.8 V) outside each end tap, between two pairs of unit segments, and the comparators compare vint with those nodes. The core's thresholds follow them, and with an offset of 28 mV towards each tap both cases lock with no rail decision.
 
-Low rail comparator offset (open)
-   Over 20 mismatch samples at tt the low comparator's input-referred offset has a sigma of 13.2 mV and a worst of 27.2 mV towards tap 0, so its threshold lies only 2.5 sigma outside the tap against the 5.6 sigma that the half step was meant to give. The high comparator has 4.8 mV sigma (7.1 sigma of margin, worst 9.7 mV). The low comparator's low-Vt PMOS pair (4/0.5 um) and NMOS mirror load (1/1 um) are the smallest devices in either comparator. Four times the area in both, for about half the sigma, is the next step and has not been simulated.
+Low rail comparator offset
+   Over 20 mismatch samples at tt the low comparator's input-referred offset had a sigma of 13.2 mV and a worst of 27.2 mV towards tap 0, so its threshold lay only 2.5 sigma outside the tap against the 5.6 sigma that the half step was meant to give. The high comparator had 4.8 mV (7.1 sigma). The low comparator's low-Vt PMOS pair (4/0.5 um) and NMOS mirror load (1/1 um) were the smallest devices in either comparator. At 16/1 um and 2/2 um the same 20 samples give 4.6 mV sigma (7.3 sigma of margin) and a worst of 10.2 mV. The larger devices slow the low comparator, so on the testbench's 0.14 mV/ns ramp its decision comes 6.9 mV past the threshold instead of 1.4 mV, which is still 26.6 mV outside tap 0.
 
 DC sweep of a PWL source
    An offset sweep with ``dc`` on the PWL source that drives vint gave rows at the wrong level, some with en and vint taken from late in the PWL. Every source that a DC sweep sees now has an explicit ``dc`` value.

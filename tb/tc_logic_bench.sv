@@ -12,8 +12,8 @@ module tc_logic_bench;
   localparam logic [1:0] MODE_FALLBACK = 2'd1;
   localparam logic [1:0] MODE_MANUAL = 2'd2;
 
-  // Rail comparator offset towards the taps, the worst of 20 mismatch samples of the DAC
-  // testbench at tt, rounded up
+  // Rail comparator offset towards the taps, about 6 sigma of the offset from 20 mismatch
+  // samples of the DAC testbench at tt
   localparam real RAIL_OFFSET = 0.028;
 
   logic       rst_n = 1'b0;
