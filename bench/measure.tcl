@@ -2,7 +2,7 @@
 
 namespace eval measure {
     namespace export read_table crossings periods ring_counts phase_errors lock_decision tone spur_dbc mean_power
-    namespace export between slope injected_period_errors window_misses select_margins
+    namespace export between slope window_misses select_margins
     namespace export cycle_periods worst_deviation follow_delays last_before close_margins high_cycles
 }
 
@@ -277,30 +277,6 @@ proc measure::slope {values} {
         incr index
     }
     return [expr {$sum_xy / $sum_xx}]
-}
-
-# Period at the injected edge minus the mean of the other periods
-# The injected ring edge is the first ring edge at or after each reference
-# edge, and its period runs from the ring edge before it. Returns one value for
-# every reference cycle that holds exactly n ring edges with one edge before.
-proc measure::injected_period_errors {ref_edges ring_edges n} {
-    if {$n < 2} {
-        error "measure: a period error needs n of at least 2"
-    }
-    set result {}
-    foreach start [lrange $ref_edges 0 end-1] stop [lrange $ref_edges 1 end] {
-        set inside {}
-        set before {}
-        foreach edge $ring_edges {
-            if {$edge < $start} { set before $edge }
-            if {$edge >= $start && $edge < $stop} { lappend inside $edge }
-        }
-        if {[llength $inside] != $n || $before eq {}} continue
-        set cycle_periods [periods [concat [list $before] $inside]]
-        set others [lrange $cycle_periods 1 end]
-        lappend result [expr {[lindex $cycle_periods 0] - [::tcl::mathop::+ {*}$others] / double($n - 1)}]
-    }
-    return $result
 }
 
 # Edges at which a gate waveform is below its threshold

@@ -86,7 +86,9 @@ Each source's timing noise is integrated from 10 kHz to 25 MHz after the referen
 Fault
 -----
 
-``tests/faults/pump_mirror_ratio.patch`` draws the pump's reference diode at twice the width of its copies, so every pump current is half of icp_ref. It is declared as a fault on ``spec:loop_bandwidth``.
+``tests/faults/pump_mirror_ratio.patch`` draws the pump's reference diode at twice the width of its copies, so every pump current is half of icp_ref. It is declared as a fault on ``spec:fits_loop_bandwidth``.
+
+The fits bench (``fits`` in ``signoff/treeclock.toml``, ``tclsh bench/fits.tcl``) runs only the ring, filter, pump and PFD fits and the loop equations, and prints ``bw_mhz``, ``pm_deg`` and its own CPU time as ``fits_cpu_s``. The project's rows ``fits_loop_bandwidth`` and ``fits_phase_margin`` hold it to the same bounds as the specification's rows, which still judge the model bench's figures. The fault therefore reruns the short bench alone. Both benches take the same fits from ``model/loop_fits.tcl``, and each makes its own, because benches share no results.
 
 Results
 -------

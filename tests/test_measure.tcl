@@ -207,42 +207,6 @@ test power-empty {an empty window fails} -body {
     measure::mean_power {0 1} {0 0} 1.8 1 1
 } -returnCodes error -match glob -result {*empty*}
 
-# Injected edges and windows
-# A ring of 1.3 ns periods whose first edge after each reference edge comes
-# late by a known amount, so that period is longer by exactly that amount.
-proc injected_ring {ref_edges n period extra} {
-    set edges {}
-    foreach ref [lrange $ref_edges 0 end-1] {
-        set start [expr {$ref + $extra}]
-        for {set index 0} {$index < $n} {incr index} {
-            lappend edges [expr {$start + $index * $period}]
-        }
-    }
-    return $edges
-}
-
-test period-error-known {an injected edge 40 ps late reads 40 ps} -body {
-    set refs [edges 10e-9 [expr {15 * 1.3e-9 + 40e-12}] 4]
-    set ring [injected_ring $refs 15 1.3e-9 0.0]
-    set errors [measure::injected_period_errors $refs $ring 15]
-    list [llength $errors] [near [lindex $errors 0] 40e-12 1e-15] [near [lindex $errors end] 40e-12 1e-15]
-} -result {2 1 1}
-
-test period-error-early {an injected edge 40 ps early reads -40 ps} -body {
-    set refs [edges 10e-9 [expr {15 * 1.3e-9 - 40e-12}] 4]
-    set ring [injected_ring $refs 15 1.3e-9 0.0]
-    near [lindex [measure::injected_period_errors $refs $ring 15] 0] -40e-12 1e-15
-} -result 1
-
-test period-error-count {a cycle with the wrong count is left out} -body {
-    set refs [edges 10e-9 [expr {15 * 1.3e-9}] 4]
-    llength [measure::injected_period_errors $refs [injected_ring $refs 14 1.3e-9 0.0] 15]
-} -result 0
-
-test period-error-bad-n {n below 2 fails} -body {
-    measure::injected_period_errors {0 1} {0.5} 1
-} -returnCodes error -match glob -result {*at least 2*}
-
 test slope-known {a ramp of 2 per cycle has slope 2} -body {
     near [measure::slope {1.0 3.0 5.0 7.0}] 2.0 1e-12
 } -result 1
