@@ -326,3 +326,50 @@ DC sweep of a PWL source
 
 Offset sweep slowed by the hold instance
    With instance c holding vint and vrep at 0.5 V, every point of the offset sweep fell back on gmin stepping and cost about 1.5 s of CPU. The deck moves c to 0.9 V for the sweeps and back before the transient.
+
+Select latch and windows
+------------------------
+
+The select latch, the divider's wider inject window, the PFD window timed from fb, the isolated mux and the reference replica below were built and run on their own benches, but they are not in the landed circuits. With all of them in place the transistor cycles parked the ring at tt and ss: in a search run the reference reached the mux about 200 to 270 ps ahead of fb's own rise, the select latch had set on fb's fall, and the injected edge met the ring's own edge, so fb made only a runt. n1 was then high and n3 high, which the clear does not accept, and fb stayed low, which kept the set path on. n5 stayed low until the reference fell 10 ns later, and the divider lost its windows. A clear from mux_sel's fall would release such a latch, and was not tried. The notes are kept for the next attempt.
+
+Set held back by its own clear
+   The first select latch cleared while fb and n1 were high, with fb on an NMOS of the clear stack. n1 stays high for two stages after fb falls, so at the set the clear stack stayed on until fb dropped below the NMOS threshold, and the set PMOS had to win against it. selp rose 221 ps after fb's fall at tt, and the select reached the mux only 0.22 T ahead of fb's rise at 664 MHz. The clear now qualifies n1 with n3 low, which turns off a stage before fb falls, and the set device is driven by its own sharpened copy of fb. The set then moves n5's rise by less than 1.5 ps at tt and ss.
+
+PFD window from tap and clk
+   clk is n1 through the ring's output buffer, which takes about 150 ps at tt, so its fall comes no earlier than tap's rise, two stages before fb's Nth rise. A window opened there keeps T/5 less a gate delay of lead, about 0.15 T at tt, too close to T/8 for ss. tc_div therefore takes fb as a port and passes the window on at fb's falls.
+
+Slow n5 rise after the injected edge
+   In the select bench, n5 rises 16 to 33 ps (tt) and 21 to 73 ps (ss) later after fb's first fall following an injected edge than in the other cycles with the reference high, even where the select closed 80 to 580 ps before that fall. With injection off, the first cycle after the reference's rise shows no such step (221.0 ps against 220.7 ps at tt). The cause is not found. The charge that the 24 um select devices move onto the mux's starving nodes at the clear, and the state that the mux's inner nodes keep from the injected cycle, are the candidates, and the mux section is being changed. The same runs show that the period after an injected edge follows the reference's phase by about 0.8 ps a ps at 480 MHz tt (1983 ps after a reference 113 ps early, 2359 ps after one 372 ps late, about 2124 ps on time), so one reference period moved by t_inj moves the next cycle's phase the other way by most of that. The bench therefore cannot place the reference at exactly ±t_inj, and it prints the phase of every judged cycle.
+
+Late edge after a removed reference pulse
+   The starved copy of fb was meant to clear a select that saw no reference edge about 3T/10 after fb's rise. In the bench the longest period around a removed pulse is 1.65 to 1.71 T at tt and ss, so the edge comes about 0.7 T late. The ring does not park, but the delay and the clear path are not yet trimmed to the plan's figure.
+
+Close margin with an early reference at ss
+   At ss and 780 MHz the select closes only 11.5 ps ahead of fb's next fall with the reference 89 ps early, and 12.4 ps after it with the reference 112 ps early. An early reference shortens the stages after the injected edge, while the clear still takes n1's rise, the latch and two drivers. A faster clear path or a clear from an earlier node is needed.
+
+Injection mux and reference replica
+-----------------------------------
+
+Idle reference branch on n5
+   With injection off, the ring's period at tt was 1344 ps while the reference was high and 1327 ps while it was low, because the mux's idle reference branch, with its data device at n5, joined its inner node to n5 at one reference level. The select devices now sit at n5 in both branches, so the off select device keeps the idle branch's inner nodes off n5.
+
+Select devices at n5 slowed the mux
+   With the select devices moved to n5 at their former width (twice the data devices), the ring ran about 26% slower at tt (band 3 tap 3 561 MHz against 763 MHz). Setting the inner nodes' junction areas to zero changed nothing, so the on select device's channel, which now swings with n5, was the load. The mux's delays from fb to n5 were 144 and 432 ps against 69 and 189 ps before. Select devices at half the data devices' width gave 114 and 271 ps, and starving devices at twice a stage's width then gave 80 and 180 ps, close to the other stages, and a period within 3% of the former one at the same control voltage.
+
+Shared starving node followed the reference level
+   With the select devices at n5 but both branches on one starving pair, the period was still 0.87% longer while the reference was high (1300.5 ps against 1289.2 ps at band 3, 0.58 V, tt), because the idle branch's data device joined its channel and inner node to the shared starving node at one level. Each branch now has its own starving pair, which took the difference to about 0.01%.
+
+Reference edges kicked the ring's bias
+   With each branch on its own starving pair fed from vbp and vbn, the periods next to a reference edge still moved by up to 4.4 ps (the period holding the second fall) and settled over three periods, because the replica's and the reference branch's starving devices couple their source nodes' swing into vbp and vbn. Those four devices now take their gates through an RC of about 40 ns, which left every period within 0.5 ps of its plateau.
+
+Plain inverter ahead of the replica
+   The first replica was a plain inverter followed by one copy of stage 4. Its sharp input and its starving node, which recovers fully in the 10 ns between reference edges, gave ref_rep a fast start and a slow top (0.2 to 0.5 V in 32 ps against fb's 92 ps, 0.9 to 1.1 V in 145 ps against 96 ps, band 1 at 480 MHz, tt). With both edges aligned at the PFD, the reference then reached n5 14.4 ps after fb at 480 MHz and 2.4 ps after at 750 MHz. A copy of stage 3 with n3's loads in place of the inverter brought the same case to 6.3 and 0.2 ps.
+
+Stall in the skew bench
+   The first skew bench raised mux_sel three ring periods before the reference edge. The present select opens at once, so the mux held n5 on the low reference and the ring stood still until the edge came, which left the next stages' starving nodes fully recovered and gave 6.3 ps at 480 MHz. The bench now takes fb's edges from a first run and times the reference on the ring's own next two rises, so no select design stalls the ring. Band 1 at 480 MHz then gave 1.9 ps.
+
+Replica skew under mismatch
+   The skew bench's 20 fixed-seed samples at tt put the mux's own share (the reference branch's delay from ref_rep to n5 less the fb branch's from fb) at a mean of 2.9 to 3.5 ps with a sigma of 4.3 to 4.5 ps and a worst of 13.7 ps at 480 MHz, and a mean of -2.3 ps, sigma 2.1 ps and worst -6.3 ps at 750 MHz, against the plan's 5 ps. The PFD gates' share, taken on bench copies of tc_pfd's minimum input gates, is larger still (sigma 9.5 to 15.3 ps, worst 41.5 ps), because those gates switch on the ring's slow edges. No attempt on either has been made yet. Wider mux data and select devices would cut the mux's share at the cost of load on fb and n5, and larger PFD input gates would cut the PFD's.
+
+Ring bench CPU time
+   On a quiet machine the ring bench at tt took 78.0 s of CPU before these changes and 108.9 s after (40% more, against an aim of about 30%). Every sweep point now carries about 26 more devices (the two replica stages and their loads, the RC filter, the reference branch's starving pair and the bench's PFD gate on ref_rep), and the run at the 750 MHz lock point adds 51 ns. No attempt to trim it has been made yet.
