@@ -332,6 +332,8 @@ Select latch and windows
 
 The select latch, the divider's wider inject window, the PFD window timed from fb, the isolated mux and the reference replica below were built and run on their own benches, but they are not in the landed circuits. With all of them in place the transistor cycles parked the ring at tt and ss: in a search run the reference reached the mux about 200 to 270 ps ahead of fb's own rise, the select latch had set on fb's fall, and the injected edge met the ring's own edge, so fb made only a runt. n1 was then high and n3 high, which the clear does not accept, and fb stayed low, which kept the set path on. n5 stayed low until the reference fell 10 ns later, and the divider lost its windows. A clear from mux_sel's fall would release such a latch, and was not tried. The notes are kept for the next attempt.
 
+The select bench showed the same park after its removed reference pulse: the late edge that follows puts the next pulse about 0.48 T ahead of fb's own rise, the latch sets while ref_rep is high, and the ring and the divider stand still for about 10 ns at ff and tt. The bench had stopped three periods after that pulse and measured the late edge only up to it, so it did not show the stop until its run was made to end three ring periods after the pulse's fall. Gating the set with the reference low, or a clear term for ref_rep high with n5 held low, are the candidates.
+
 Set held back by its own clear
    The first select latch cleared while fb and n1 were high, with fb on an NMOS of the clear stack. n1 stays high for two stages after fb falls, so at the set the clear stack stayed on until fb dropped below the NMOS threshold, and the set PMOS had to win against it. selp rose 221 ps after fb's fall at tt, and the select reached the mux only 0.22 T ahead of fb's rise at 664 MHz. The clear now qualifies n1 with n3 low, which turns off a stage before fb falls, and the set device is driven by its own sharpened copy of fb. The set then moves n5's rise by less than 1.5 ps at tt and ss.
 
