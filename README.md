@@ -76,7 +76,7 @@ The SAR, the frequency comparator, the fallback stepper and the acquisition time
 | planted fault | slip | caught by |
 |---|---|---|
 | `sar_keeps_higher` | the SAR keeps the trial bit when the comparator answers higher | `logic_bench` (9 failures) |
-| `pump_mirror_ratio` | the pump's reference diode drawn at twice the width of its copies | `loop_bandwidth` (0.72 to 0.77 MHz at the three corners) |
+| `pump_mirror_ratio` | the pump's reference diode drawn at twice the width of its copies | `fits_loop_bandwidth` (FAULTFIG) |
 | `ring_bias_diode_wide` | the ring's starving-bias diode drawn at twice its width | `range_high` (768.9 MHz at ss) |
 
 The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, with its ring bench on tc_ring alone (`bench/ring_alone.sp`, bias from a bench current). Its layout key is empty until the ring is drawn, so DRC, LVS and extraction are only noted, and its `range_high` row stays pending although the schematic ring reaches 1092.6 MHz at ss.
@@ -92,13 +92,14 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, O
 | command | what it does |
 |---|---|
 | `make` | builds the logic's d_cosim library and the Verilog-A ring model |
-| `make loop` | runs the closed transistor loop at the typical corner and prints its figures |
+| `make loop` | runs the closed transistor loop at the typical corner (about 40 minutes on a quiet machine), prints each running deck's simulated time every 30 s and the bench's own lines as they come, and ends by listing the rows that missed. It exits 0 once the run has finished, and non-zero only when a simulation fails |
 | `make test` | runs the unit and logic tests and then `signoff run` whole on `signoff/treeclock.toml` and `signoff/tc_ring.toml` (this is what CI runs) |
 | `make ring` | runs the ring bench at the typical, slow and fast corners |
 | `make logic-test` | runs the logic's Icarus testbenches: frequency comparator, SAR, fallback stepper, the manual path and the reset test |
 | `make logic-bench` | runs the closed-loop logic bench around its behavioural core |
 | `make blocks` | runs the block testbenches (bias, DAC, output buffer, divider, PFD and pump) at every corner through `bench/blocks.toml`, outside sign-off |
 | `make loop-full` | runs the whole pull-in on transistors at the typical corner, with both signs of the reference phase step (slow, over an hour) |
+| `make entry` | enters injection from a settled pump-only lock at tt, ss and ff and holds it for 20 reference cycles (transistors, outside sign-off) |
 
 ## Repository
 
