@@ -23,7 +23,7 @@ treeclock is a multiplying DLL for SKY130 at 1.8 V. It is the fabric clock of a 
 
 ## Results
 
-Unless a paragraph names another run, every figure below comes from the clean-clone run of `.ci/run` on commit b473a26 (the sign-off of `signoff/treeclock.toml` and `signoff/tc_ring.toml` inside `make test`), which ended in SIGNOFF OPEN for both configurations with all three planted faults caught. Schematic figures come from transistor simulations with junction areas and estimated wire loads. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner, and the random jitter is an estimate. The ring has not been drawn yet, so no figure is extracted. Everything that fails is on the pending list, `signoff/pending`, with its reason.
+Unless a paragraph names another run, every figure below comes from the clean-clone run of `.ci/run` on commit 9ad6fc9 (the sign-off of `signoff/treeclock.toml` and `signoff/tc_ring.toml` inside `make test`), which ended in SIGNOFF OPEN for both configurations with all three planted faults caught. Schematic figures come from transistor simulations with junction areas and estimated wire loads. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner, and the random jitter is an estimate. The ring has not been drawn yet, so no figure is extracted. Everything that fails is on the pending list, `signoff/pending`, with its reason.
 
 ### Ring and model
 
@@ -49,41 +49,49 @@ The hand-over sweep drives the lowest and highest lock points in manual mode and
 
 The closed loop is judged by the specification's two-run split, because the whole pull-in on transistors takes more than 30 minutes a corner. The settling run takes the ring and divider as models fitted to the ring bench at that corner, keeps every other block as transistors and runs the logic through d_cosim. It starts from the code that the SAR would reach, with the worst hand-over error that the frequency comparator lets through (6.25% fast) and a 1 ns reference phase step that adds to it, and it stops 20 reference cycles after the lock flag rises.
 
-The transistor cycles run beside it on transistors alone, started in lock with injection on. Two short alignment runs place the reference on the divider's first window, two search runs find the vint at which the filter takes no net charge over a reference cycle with injection on, and the lock run then holds that point for 13 reference cycles, the last 10 at 200 steps a ring cycle. A step run moves the reference 100 ps late and back, and the pump must correct each step with the right sign. `locked` is 1 only when the settling run locks and holds, and the transistor cycles count exactly N ring cycles in every reference cycle, inject on every reference edge and correct both steps with the right sign.
+The transistor cycles run beside it on transistors alone, started in lock with injection on. One alignment run places the reference on the divider's first window and the divider's release half a ring period from its sampling clock. Search runs of five reference cycles then find the vint at which the filter takes no net charge over a reference cycle with injection on. The zero must lie between two runs whose drifts differ in sign, and it is never extrapolated. One lock run holds that point at 100 steps a ring cycle, judges the spur, the power and every ring period over its last 10 reference cycles, and then moves the reference 100 ps late and back. The pump must correct each step with the sign of that cycle's own phase error. `locked` is 1 only when the settling run locks and holds, and the transistor cycles count exactly N ring cycles in every reference cycle, inject on every reference edge and correct both steps with the right sign.
+
+`period_error_ps` is the largest deviation of any of the N periods of an injected reference cycle from their mean, and the bench log prints every period of each cycle on a `period_pattern` line. At tt one cycle reads 1362.8, 1483.2, 1329.6 (six times), 1291.1, 1315.6 and 1313.5 (five times) ps. The period after the injected edge is stretched by the ring's select, which closes 88 ps after fb's next fall, and the reference level makes the two plateaus with the short period at its fall.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | lock (`locked`) | 1 | 0 | 0 | 1 | loop bench, both runs |
-| lock flag after reset, µs | 3.37 | 3.91 | 2.89 | | loop bench, settling run |
-| phase error over the last 10 cycles, ps (`phase_error_ps`) | 2.6 | 6.4 | 12.4 | | loop bench, settling run |
+| lock flag after reset, µs | 3.37 | 3.91 | 2.87 | | loop bench, settling run |
+| phase error over the last 10 cycles, ps (`phase_error_ps`) | 1.5 | 6.4 | 15.2 | | loop bench, settling run |
 | transistor cycles held in lock with injection (`cycles_held`) | 1 | 0 | 1 | | loop bench, transistor cycles |
-| period at the injected edge minus the others, ps (`period_error_ps`) | -185.0 | not printed | 3533.4 | | loop bench, transistor cycles |
-| reference spur, dBc (`spur_dbc`) | -14.1 | not printed | 2.8 | at most -30 at ss | loop bench, transistor cycles |
-| supply power at 750 MHz, mW (`power_mw`) | 4.10 | not printed | 4.92 | at most 8 at tt | loop bench, transistor cycles |
-| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 237 | not printed | 217 | | loop bench, transistor cycles |
-| static phase offset, worst of 20 samples, ps (`offset_ps`) | 67.6 | 72.7 | 73.9 | at most 40 | spo bench, schematic, mismatch |
+| corrections of the right sign (`cycles_sign_right`) | 1 | 0 | 0 | | loop bench, transistor cycles |
+| largest period deviation in an injected cycle, ps (`period_error_ps`) | 149.9 | not printed | 120.7 | at most 20 at tt and ss (plan) | loop bench, transistor cycles |
+| reference spur, dBc (`spur_dbc`) | -12.9 | not printed | -16.0 | at most -30 at ss | loop bench, transistor cycles |
+| supply power at 750 MHz, mW (`power_mw`) | 4.10 | not printed | 4.30 | at most 8 at tt | loop bench, transistor cycles |
+| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 308 | not printed | 371 | at least T/8 = 167 (plan) | loop bench, transistor cycles |
+| select closing before fb's next fall, ps (`select_close_ps`) | -88 | not printed | -59 | at least 0 (plan) | loop bench, transistor cycles |
+| static phase offset, worst of 20 samples, ps (`offset_ps`) | 71.9 | 79.4 | 77.4 | at most 40 | spo bench, schematic, mismatch |
 
-The transistor cycles hold lock with injection at tt only. At ss the divider's inject window reaches mux_sel about 0.5 ns after the tap's fall, and 7 reference edges of the first search run fall outside the mux window, so the ss loop bench reports `locked = 0` and no spur. At ff the lock run counts 15 ring cycles in every reference cycle, but the PFD holds a wrong pairing from its first comparison, so its period error and spur say nothing of the injection, and the step run's corrections come out with the wrong sign. `lock_corners` and `reference_spur` stay on the pending list.
+The transistor cycles hold lock with injection at tt only. At ss both search runs let every reference edge fall outside the mux window, so no lock run is made and the ss loop bench reports `locked = 0` and no spur. At ff the lock run counts 15 ring cycles in every reference cycle with the slip flag low, but fb's error alternates between about -110 and +30 ps from one cycle to the next, and the return step's correction reads the wrong sign against that pattern. `lock_corners`, `reference_spur` and the loop bench's own timing rows stay on the pending list.
 
-The spur is far from its limit. The ring's own fb edge and the reference reach the mux at different times, no replica stage matches their edges yet, and with injection off the ring's period is 1.4% longer while the reference is high than while it is low, because the mux's idle reference branch switches its inner node onto the ring. The V-to-I redesign for jitter raised the supply power from 2.93 to 4.10 mW at tt and moved the period error at the injected edge from -97.2 to -185.0 ps (the CI run of 0df6a68 against this one).
+The spur is far from its limit. The ring's select closes after fb's next fall and stalls the ring after every injected edge, and with injection off the mux's idle reference branch moves the ring's period by about 1.3% with the reference level. A select latch timed from fb, a wider inject window, a PFD window moved on fb's falls, a mux whose select devices sit at n5 in both branches and a two-stage replica on the reference path were built and met their own benches at tt (the period moved by at most 0.022% with the reference level). With all of them in the loop, the transistor cycles at tt and ss parked the ring whenever the reference reached the mux about 200 ps ahead of fb, because the latch set while the reference was high and no clear term could act. They are therefore not in this release, and the document *Design failures* keeps their notes for the next attempt.
 
-The static phase offset misses 40 ps at every corner, in 9 to 13 of the 20 samples. The replica amplifier's random offset is its largest share, followed by the steering pairs' threshold difference and the PFD's path skew. Cascoding the pump's sources cut the worst sample only from 81.9 to 72.6 ps at ss. The document *Design failures* records the analysis and the attempt.
+The static phase offset misses 40 ps at every corner, in 9 to 13 of the 20 samples. The spo bench now finds each sample's zero from three short cycles in place of a search, at about half the CPU a sample, and reads the far offsets more truly. Three attempts on the pump are recorded in the document *Design failures*: cascoded sources (kept), a replica amplifier with 16 times the mirror and 4 times the pair area (73.3 ps at tt, 90.0 ps at ss), and more pump current at the bottom of the range through the V-to-I's fixed part together with that amplifier (45.9 ps at tt, but the jitter estimate rose from 8.34 to 13.43 ps at ss). The last two were reverted, and the PFD's path skew is now the largest share.
 
 ### Logic and faults
 
-The SAR, the frequency comparator, the fallback stepper and the acquisition timer are built. The logic bench closes the loop around a behavioural core typed from the ring bench at tt and runs 21 cases, among them SAR lock for N = 10 to 15, targets that no band reaches, a stuck PFD pairing and every illegal write. It reports `failures = 0`, and the Icarus reset test reports `reset_unknowns = 0`.
+The SAR, the frequency comparator, the fallback stepper and the acquisition timer are built. The logic bench closes the loop around a behavioural core typed from the ring bench at tt and runs 23 cases, among them SAR lock for N = 10 to 15, targets that no band reaches, a stuck PFD pairing, every illegal write, and searches that end on DAC code 0 and on DAC code 15 and must not step a band. It reports `failures = 0`, and the Icarus reset test reports `reset_unknowns = 0`.
 
 | planted fault | slip | caught by |
 |---|---|---|
-| `sar_keeps_higher` | the SAR keeps the trial bit when the comparator answers higher | `logic_bench` (9 failures) |
-| `pump_mirror_ratio` | the pump's reference diode drawn at twice the width of its copies | `fits_loop_bandwidth` (FAULTFIG) |
+| `sar_keeps_higher` | the SAR keeps the trial bit when the comparator answers higher | `logic_bench` (11 failures) |
+| `pump_mirror_ratio` | the pump's reference diode drawn at twice the width of its copies | `fits_loop_bandwidth` (0.719 MHz at tt) |
 | `ring_bias_diode_wide` | the ring's starving-bias diode drawn at twice its width | `range_high` (768.9 MHz at ss) |
 
 The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, with its ring bench on tc_ring alone (`bench/ring_alone.sp`, bias from a bench current). Its layout key is empty until the ring is drawn, so DRC, LVS and extraction are only noted, and its `range_high` row stays pending although the schematic ring reaches 1092.6 MHz at ss.
 
-The PFD and pump testbench, `bench/pfd_cp.sp` (run by `make blocks`), gives on-time 235, 290.5 and 186.4 ps, slip threshold 138.4, 156.6 and 119.1 ps, and UP to DN current mismatch 1.01, 0.93 and 1.11% at tt, ss and ff, from `signoff sim bench/blocks.toml pfd_cp` on commit f342684, whose PFD and pump are those of b473a26. It still misses one check at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and that miss is on the pending list.
+The PFD and pump testbench, `bench/pfd_cp.sp` (run by `make blocks`), gives on-time 235, 290.5 and 186.4 ps, slip threshold 138.4, 156.6 and 119.1 ps, and UP to DN current mismatch 1.01, 0.93 and 1.11% at tt, ss and ff, from `signoff sim bench/blocks.toml pfd_cp` on commit f342684, whose PFD and pump are those of b473a26. It still misses one check at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and that miss is on the pending list. The idle pump leaks 0.002 nA into the filter at tt and 0.246 nA at ss, against the plan's 2 nA (branch commit 350f88f).
 
-The whole pull-in on transistors (`make loop-full`) was stopped after 57 minutes of CPU time at tt in an earlier commit, unfinished, so its lock result is not recorded yet. The clean-clone CI run took 48 minutes, over its 45-minute aim, and the document *Bench CPU time* gives each bench's share.
+The rail comparators' thresholds lie half a DAC step (33.6 mV at 1.8 V) outside the end taps, so a search that ends on DAC code 0 or 15 is not a rail decision. Under 20 mismatch samples at tt their offsets are 4.59 and 4.76 mV rms, which leaves 7.3 and 7.1 standard deviations of margin (`signoff sim bench/blocks.toml dac --samples 20` on branch commit afabc71).
+
+The fits bench runs the block fits and the loop equations apart from the model bench, so that the pump fault reruns it alone. Its rows `fits_loop_bandwidth` and `fits_phase_margin` hold it to the specification's bounds and gave the same figures as the model bench at every corner.
+
+The whole pull-in on transistors (`make loop-full`) was stopped after 57 minutes of CPU time at tt in an earlier commit, unfinished, so its lock result is not recorded yet. The clean-clone CI run took 39 minutes of wall time on 8 cores and 8552 s of CPU, within the plan's 45 minutes and 9,000 s but over its 30-minute aim, and the document *Bench CPU time* gives each bench's share. The settling run takes the behavioural output buffer, because the gated transistor buffer switched with the ring in every cycle and cut the time step for the whole run. The buffer sits outside the loop, the fitted ring model carries its load, and the transistor cycles keep the transistor buffer for the power and the spur.
 
 ## Using it
 
