@@ -1,7 +1,7 @@
 Bench CPU time
 ==============
 
-The figures below come from the clean-clone run of ``.ci/run`` on commit 9ad6fc9, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine. It took 2357 s (39 minutes) of wall time and 8552 s of CPU time (8472 s user and 80 s system), with 362% of a core on average. Its sign-off of ``signoff/treeclock.toml`` spent 1978 s of wall time on the spec check and 247 s on the three faults, and that of ``signoff/tc_ring.toml`` 107 s on its spec check, as each report gives them. The clean-clone run of 86994fb, with the benches as they were before, took 53 minutes and 11,396 s of CPU.
+The figures below come from the clean-clone run of ``.ci/run`` on commit 9ad6fc9, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine. It took 2357 s (39 minutes) of wall time and 8552 s of CPU time (8472 s user and 80 s system), with 362% of a core on average. Its sign-off of ``signoff/treeclock.toml`` spent 1978 s of wall time on the spec check and 247 s on the three faults, and that of ``signoff/tc_ring.toml`` 107 s on its spec check, as each report gives them. The clean-clone run of 86994fb, with the benches as they were before, took 53 minutes and 11,396 s of CPU. A second clean-clone run, on commit 66bc90d, which changes only documents and the pending list against 9ad6fc9, exited 0 with the same verdicts in 1693 s (28 minutes) of wall time and 6768 s of CPU (6701 s user and 68 s system), on a machine that no other work shared, so the figures of a run vary by about a quarter with the machine's load.
 
 The loop and spo benches print ngspice's own "Total analysis time", which in this build is elapsed time, not CPU time. A settling profile reported 558.7 s for a run that used 293.3 s of user and system time. Their figures are therefore those of a loaded machine and read high. The model and fits benches add up the kernel's user and system time of their finished ngspice runs instead.
 
