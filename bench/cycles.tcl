@@ -1,11 +1,13 @@
 # Transistor cycles in lock with injection
 
-# Start ngspice on one deck in the background
+# Queue ngspice on one deck
+# Runs go one at a time, in the order queued, when a bench waits for one of
+# them. Sign-off gives every bench one core, and here a run that shares its
+# core with another costs about a third more CPU time.
 # The kit's compatibility mode must be set before the deck is read, or a
 # device with nf fingers takes w as the width of each finger.
 proc spice_start {work name text} {
-    # Write the init file once, because a run that starts while another
-    # rewrites it reads it empty.
+    global spice_queue
     set path [file join $work .spiceinit]
     if {![file exists $path]} {
         set init [open $path.part w]
@@ -16,18 +18,57 @@ proc spice_start {work name text} {
     set channel [open [file join $work $name.sp] w]
     puts $channel $text
     close $channel
-    file delete -force [file join $work $name.status]
-    exec sh -c "cd '$work' && ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.status" &
-    puts "loop: started $name"
+    file delete -force [file join $work $name.status] [file join $work $name.log]
+    lappend spice_queue [list $work $name]
 }
 
-# Wait for a background run and check its log
+# Run one queued deck and keep its CPU time
+# The run is a child that exec waits for, so the kernel adds its user and
+# system time to this process's reaped children.
+proc spice_run {work name} {
+    global spice_cpu
+    set before [own_children_cpu]
+    puts "loop: running $name"
+    exec sh -c "cd '$work' && ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.status"
+    set spice_cpu([file join $work $name]) [expr {[own_children_cpu] - $before}]
+}
+
+# CPU seconds of this process's reaped children
+proc own_children_cpu {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    children_cpu $text [exec getconf CLK_TCK]
+}
+
+# CPU seconds of a finished run
+proc spice_seconds {work name} {
+    global spice_cpu
+    set key [file join $work $name]
+    if {![info exists spice_cpu($key)]} {
+        error "loop: $name has not run"
+    }
+    return $spice_cpu($key)
+}
+
+# Wait for a queued run and check its log
 # Returns the log text. A non-zero exit, an error line or a time step too
 # small stops the bench.
 proc spice_wait {work name} {
+    global spice_queue spice_cpu
+    if {![info exists spice_queue]} { set spice_queue {} }
+    while {![info exists spice_cpu([file join $work $name])]} {
+        if {[llength $spice_queue] == 0} {
+            error "loop: $name was never queued"
+        }
+        set next [lindex $spice_queue 0]
+        set spice_queue [lrange $spice_queue 1 end]
+        spice_run {*}$next
+    }
     set status_file [file join $work $name.status]
-    while {![file exists $status_file] || [file size $status_file] == 0} {
-        after 2000
+    if {![file exists $status_file]} {
+        puts stderr "loop: ngspice left no status for $name, see $name.log"
+        exit 1
     }
     set channel [open $status_file r]
     set status [string trim [read $channel]]
@@ -45,23 +86,16 @@ proc spice_wait {work name} {
             exit 1
         }
     }
-    puts [format "loop: %s took %.0f s of CPU" $name [analysis_seconds $output]]
+    puts [format "loop: %s took %.1f s of CPU" $name [spice_seconds $work $name]]
     return $output
 }
 
-# CPU seconds of a run from ngspice's resource report
-proc analysis_seconds {output} {
-    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $output -> seconds] || ![string is double -strict $seconds]} {
-        error "loop: the run's log has no analysis time"
-    }
-    return $seconds
-}
-
-# Start and wait for one run
+# Run one deck and wait for it
+# Returns the log text and the run's CPU seconds.
 proc spice {work name text} {
     spice_start $work $name $text
     set output [spice_wait $work $name]
-    return [list $output [analysis_seconds $output]]
+    return [list $output [spice_seconds $work $name]]
 }
 
 # Rising fb edges inside the divider's window
@@ -181,7 +215,7 @@ proc cycles_align {work header netlist root vdd n code curve} {
     set trial [expr {5e-9 + 0.5 * $period}]
     set output [lindex [spice $work align [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges $trial 1 0 \
         [expr {$trial + 1.75 * $period}] 50 align 0.0 1 {v(xcore.xdiv.clock) v(xcore.xdiv.reset_meta)}]] 0]
-    set cpu [analysis_seconds $output]
+    set cpu [spice_seconds $work align]
     set table [measure::read_table [file join $work align.txt]]
     set times [dict get $table time]
     set stop [lindex $times end]
@@ -322,7 +356,8 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
             lappend names $name $offset $volts
         }
         foreach {name offset volts} $names {
-            set cpu [expr {$cpu + [analysis_seconds [spice_wait $work $name]]}]
+            spice_wait $work $name
+            set cpu [expr {$cpu + [spice_seconds $work $name]}]
             set table [measure::read_table [file join $work $name.txt]]
             set outside [edges_outside_window $table [run_ref_edges $table $half [expr {$anchor + $period / 2}]] $half]
             if {$outside > 0} {
@@ -417,7 +452,7 @@ proc cycles_lock {work header netlist root vdd n code setup steps} {
     set output [lindex [spice $work $name [cycles_deck $header $netlist $root $vdd $n $code [dict get $setup lock_volts] $edges \
         [dict get $setup release] [dict get $setup pfd_on] 1 [expr {$anchor + $cycles * $period + 1e-9}] $steps $name \
         [dict get $setup step] [dict get $setup step_time] {v(xcore.xring.n5)}]] 0]
-    set cpu [analysis_seconds $output]
+    set cpu [spice_seconds $work $name]
     set table [measure::read_table [file join $work $name.txt]]
     set times [dict get $table time]
 
@@ -554,5 +589,5 @@ proc cycles_entry {work header netlist root vdd n code curve setup t_ld} {
         error_before $worst_before slip_cycles [::tcl::mathop::+ {*}$held_slips] \
         worst_error [::tcl::mathfunc::max {*}[lmap value $held_errors {expr {abs($value)}}]] \
         count_right [expr {[lsort -unique [lrange $counts $before end]] eq $n}] volts $volts \
-        cpu [analysis_seconds $output]]
+        cpu [spice_seconds $work entry]]
 }

@@ -107,7 +107,7 @@ if {!$full} {
 }
 
 set output [spice_wait $work settle]
-set settle_seconds [analysis_seconds $output]
+set settle_seconds [spice_seconds $work settle]
 set table [measure::read_table [file join $work loop.txt]]
 set times [dict get $table time]
 set ref_edges [measure::crossings $times [dict get $table v(ref)] $half rise]

@@ -435,4 +435,24 @@ proc measure::high_cycles {times values edges threshold} {
     return $result
 }
 
+# CPU seconds of reaped children, from the text of /proc/PID/stat
+# The fields after the command's closing parenthesis start at the state, so
+# cutime and cstime are the 14th and 15th of them.
+proc children_cpu {text ticks} {
+    set close [string last ")" $text]
+    if {$close < 0} {
+        error "measure: the process status has no command field"
+    }
+    set fields [string range $text [expr {$close + 1}] end]
+    if {![string is list $fields] || [llength $fields] < 15} {
+        error "measure: the process status is cut short"
+    }
+    set user [lindex $fields 13]
+    set system [lindex $fields 14]
+    if {![string is entier -strict $user] || ![string is entier -strict $system] || $ticks <= 0} {
+        error "measure: the process status gives '$user' and '$system' for the children's time"
+    }
+    return [expr {double($user + $system) / $ticks}]
+}
+
 package provide measure 1.0

@@ -140,26 +140,6 @@ proc report_sweep {sweep tag} {
     puts [format "injecting_gain_max = %.4f" [lindex [dict get $sweep injecting] $fast_injecting]]
 }
 
-# CPU seconds of reaped children, from the text of /proc/PID/stat
-# The fields after the command's closing parenthesis start at the state, so
-# cutime and cstime are the 14th and 15th of them.
-proc children_cpu {text ticks} {
-    set close [string last ")" $text]
-    if {$close < 0} {
-        error "model: the process status has no command field"
-    }
-    set fields [string range $text [expr {$close + 1}] end]
-    if {![string is list $fields] || [llength $fields] < 15} {
-        error "model: the process status is cut short"
-    }
-    set user [lindex $fields 13]
-    set system [lindex $fields 14]
-    if {![string is entier -strict $user] || ![string is entier -strict $system] || $ticks <= 0} {
-        error "model: the process status gives '$user' and '$system' for the children's time"
-    }
-    return [expr {double($user + $system) / $ticks}]
-}
-
 # Loop power from the block runs
 # parts is a dict of block and watts. Every block of the loop must be there
 # with a positive power. Returns the sum.

@@ -80,6 +80,45 @@ test release-missing-node {a table without the clock names the node} -body {
     release_shift [dict remove [release_table 2.1e-9] v(xcore.xdiv.clock)] 0.9 1.8e-9 1e-9
 } -returnCodes error -match glob -result {*v(xcore.xdiv.clock)*}
 
+# Queued runs
+# A stand-in ngspice on PATH appends the deck's name to a shared file and
+# spins for a moment, so the order and the CPU count can be read.
+proc stand_in_folder {} {
+    set folder [file join [tcltest::temporaryDirectory] queue_[pid]]
+    file mkdir [file join $folder bin]
+    set script [file join $folder bin ngspice]
+    set channel [open $script w]
+    puts $channel "#!/bin/sh\necho \"\$2\" >> ../order.txt\ni=0\nwhile \[ \$i -lt 200000 \]; do i=\$((i+1)); done\necho done"
+    close $channel
+    file attributes $script -permissions 0755
+    file mkdir [file join $folder work]
+    return $folder
+}
+
+test queue-order {waiting for a later run first runs the earlier ones in order} -body {
+    set folder [stand_in_folder]
+    set saved $::env(PATH)
+    set ::env(PATH) "[file join $folder bin]:$saved"
+    set work [file join $folder work]
+    spice_start $work first "* first"
+    spice_start $work second "* second"
+    spice_wait $work second
+    set ::env(PATH) $saved
+    set channel [open [file join $folder order.txt] r]
+    set order [string trim [read $channel]]
+    close $channel
+    file delete -force $folder
+    list [split $order \n] [expr {[spice_seconds $work first] > 0}] [expr {[spice_seconds $work second] > 0}]
+} -result {{first.sp second.sp} 1 1}
+
+test queue-unknown {waiting for a run that was never queued fails} -body {
+    spice_wait [file join [tcltest::temporaryDirectory] nowhere] never
+} -returnCodes error -match glob -result {*never queued*}
+
+test queue-not-run {asking the CPU of a run that has not run fails} -body {
+    spice_seconds [file join [tcltest::temporaryDirectory] nowhere] never
+} -returnCodes error -match glob -result {*has not run*}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests
