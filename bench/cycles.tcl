@@ -33,14 +33,6 @@ proc spice_run {work name} {
     set spice_cpu([file join $work $name]) [expr {[own_children_cpu] - $before}]
 }
 
-# CPU seconds of this process's reaped children
-proc own_children_cpu {} {
-    set channel [open /proc/self/stat r]
-    set text [read $channel]
-    close $channel
-    children_cpu $text [exec getconf CLK_TCK]
-}
-
 # CPU seconds of a finished run
 proc spice_seconds {work name} {
     global spice_cpu
@@ -307,6 +299,33 @@ proc search_toward_lost {points lost} {
     return [list [expr {$edge + ($nearest - $edge) / 3.0}] [expr {$edge + 2 * ($nearest - $edge) / 3.0}]]
 }
 
+# Whether a search point decides its step
+# points are the kept points so far, each {reached drift set offset}, point
+# the one just run and rest the step's offsets still to run. In a refining
+# step the first point whose drift differs in sign from the bracket's low end
+# (low_drift) fixes the narrowest bracket, which is the first pair in the
+# order of set vint whose drifts differ in sign, so the later points would not
+# change it. In any other step a bracket ends the step, and so does a point
+# whose drift puts the zero on its side away from every offset left, since the
+# drift is taken to change sign once, as the widening assumes.
+proc search_step_done {points refining low_drift point rest} {
+    set drift [lindex $point 1]
+    if {$refining} {
+        return [expr {$drift * $low_drift <= 0}]
+    }
+    if {[search_bracket $points] ne {}} {
+        return 1
+    }
+    set offset [lindex $point 3]
+    if {$drift > 0} {
+        return [expr {[::tcl::mathfunc::max {*}$rest] < $offset}]
+    }
+    if {$drift < 0} {
+        return [expr {[::tcl::mathfunc::min {*}$rest] > $offset}]
+    }
+    return 0
+}
+
 # Search for zero net charge
 # Every run starts like the alignment run, at the lock voltage, and a charge
 # pulse 4 ns after the divider's release, once its reset synchroniser has
@@ -323,8 +342,10 @@ proc search_toward_lost {points lost} {
 # such a point is left out, so the points below 0% are closer together. The
 # drift is far from linear in vint (at tt +1.2 mV a cycle at 0% against -45 uV
 # at 1.5%), so two more points split the bracket in three, and the zero is
-# interpolated inside the narrowest bracket, never extrapolated. That makes
-# four runs, or six with the widening, and two more for each step towards a
+# interpolated inside the narrowest bracket, never extrapolated. The runs of
+# a step go one at a time, nearest first, and a point that decides its step
+# leaves the rest unrun (search_step_done). That makes three to four runs, or
+# up to six with the widening, and up to two more for each step towards a
 # point left out.
 proc cycles_search {work header netlist root vdd n code curve setup} {
     set f_ref 50e6
@@ -344,8 +365,9 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
     set refined 0
     set lost {}
     set bisections 0
+    set low_drift 0.0
     while 1 {
-        set names {}
+        # Run the step's points one at a time, nearest first
         foreach offset $offsets {
             set volts [control_voltage $curve $band [expr {$n * $f_ref * (1 + $offset / 100.0) / [dict get $setup ratio]}]]
             set name search$run
@@ -353,9 +375,6 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
             spice_start $work $name [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges [dict get $setup release] \
                 [dict get $setup pfd_on] 1 [expr {$anchor + $cycles * $period + 1e-9}] 50 $name [expr {$volts - $lock_volts}] \
                 [dict get $setup step_time]]
-            lappend names $name $offset $volts
-        }
-        foreach {name offset volts} $names {
             spice_wait $work $name
             set cpu [expr {$cpu + [spice_seconds $work $name]}]
             set table [measure::read_table [file join $work $name.txt]]
@@ -370,7 +389,13 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
             set values [measure::resample_at [dict get $table time] [column $table v(vint)] $cycle_edges]
             set reached [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
             puts [format "loop: %s at %+.2f%% fast, vint %.4f V moves %+.1f uV a cycle" $name $offset $reached [expr {$slope * 1e6}]]
-            lappend points [list $reached $slope $volts $offset]
+            set point [list $reached $slope $volts $offset]
+            lappend points $point
+            set rest [lrange $offsets [expr {[lsearch -exact $offsets $offset] + 1}] end]
+            if {$rest ne {} && [search_step_done $points $refined $low_drift $point $rest]} {
+                puts "loop: [join [lmap value $rest {format %+.2f%% $value}] { and }] left unrun, since this point decides the step"
+                break
+            }
         }
         set points [lsort -real -index 2 $points]
         set bracket [search_bracket $points]
@@ -381,6 +406,7 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
             set low [lindex $bracket 0 3]
             set high [lindex $bracket 1 3]
             set offsets [list [expr {$low + ($high - $low) / 3.0}] [expr {$low + 2 * ($high - $low) / 3.0}]]
+            set low_drift [lindex $bracket 0 1]
             set refined 1
             puts "loop: refining at [join [lmap offset $offsets {format %+.2f%% $offset}] { and }]"
             continue

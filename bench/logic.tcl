@@ -33,6 +33,7 @@ proc run_bench {work name files figure} {
 
 if {[info exists argv0] && [file tail $argv0] eq "logic.tcl"} {
     set root [pwd]
+    source [file join $root bench measure.tcl]
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
         puts stderr "logic: SIGNOFF_DIR is not set"
         exit 1
@@ -51,4 +52,5 @@ if {[info exists argv0] && [file tail $argv0] eq "logic.tcl"} {
         failures
     run_bench $work tc_logic_reset_tb [concat $sources [list [file join $root tb tc_logic_reset_tb.sv]]] \
         reset_unknowns
+    puts [format "logic_cpu_s = %.1f" [own_children_cpu]]
 }

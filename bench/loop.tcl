@@ -55,6 +55,7 @@ if {$entry} {
     puts "entry_slip_cycles = [dict get $result slip_cycles]"
     puts [format "entry_phase_error_ps = %.1f" [expr {[dict get $result worst_error] * 1e12}]]
     puts "entry_count_right = [dict get $result count_right]"
+    puts [format "loop_cpu_s = %.0f" [own_children_cpu]]
     exit 0
 }
 
@@ -145,6 +146,7 @@ puts [format "settle_phase_error_start_ps = %.1f" [expr {[lindex $start_errors 0
 puts [format "handover_error_pct = %.2f" [expr {100 * $error}]]
 puts [format "sar_code = %d" $code]
 puts [format "settle_cpu_s = %.0f" $settle_seconds]
+puts [format "loop_cpu_s = %.0f" [own_children_cpu]]
 puts "settle_locked = $settled"
 puts "cycles_held = $cycles_held"
 puts "cycles_count_right = [dict get $cycles count_right]"

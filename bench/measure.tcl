@@ -455,4 +455,12 @@ proc children_cpu {text ticks} {
     return [expr {double($user + $system) / $ticks}]
 }
 
+# CPU seconds of this process's reaped children
+proc own_children_cpu {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    children_cpu $text [exec getconf CLK_TCK]
+}
+
 package provide measure 1.0

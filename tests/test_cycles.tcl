@@ -80,6 +80,25 @@ test release-missing-node {a table without the clock names the node} -body {
     release_shift [dict remove [release_table 2.1e-9] v(xcore.xdiv.clock)] 0.9 1.8e-9 1e-9
 } -returnCodes error -match glob -result {*v(xcore.xdiv.clock)*}
 
+# Search steps that end early
+test step-refine-decided {a refining point whose drift differs from the low end's decides the step} -body {
+    list [search_step_done {} 1 30e-6 {0.60 -5e-6 0.60 0.5} {1.0}] [search_step_done {} 1 30e-6 {0.60 8e-6 0.60 0.5} {1.0}]
+} -result {1 0}
+
+test step-bracket {a point that brackets the zero ends the step} -body {
+    search_step_done {{0.59 -20e-6 0.59 0.0} {0.58 40e-6 0.58 -0.75}} 0 0.0 {0.58 40e-6 0.58 -0.75} {-1.5}
+} -result 1
+
+test step-wrong-side {a first point that puts the zero below leaves the point above unrun} -body {
+    list [search_step_done {{0.59 -20e-6 0.59 0.0}} 0 0.0 {0.59 -20e-6 0.59 0.0} {1.5}] \
+        [search_step_done {{0.59 20e-6 0.59 0.0}} 0 0.0 {0.59 20e-6 0.59 0.0} {1.5}]
+} -result {1 0}
+
+test step-further-out {a widening point that still drifts alike runs the next one out} -body {
+    list [search_step_done {{0.59 -20e-6 0.59 0.0} {0.58 -9e-6 0.58 -0.75}} 0 0.0 {0.58 -9e-6 0.58 -0.75} {-1.5}] \
+        [search_step_done {{0.59 20e-6 0.59 1.5} {0.60 9e-6 0.60 3.0}} 0 0.0 {0.60 9e-6 0.60 3.0} {4.5}]
+} -result {0 0}
+
 # Queued runs
 # A stand-in ngspice on PATH appends the deck's name to a shared file and
 # spins for a moment, so the order and the CPU count can be read.
