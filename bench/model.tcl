@@ -167,7 +167,7 @@ proc manual_deck {name setting shift step_edge} {
     lassign $setting n band tap
     set schedule [model_schedule $f_ref 400 $step_edge $shift]
     set writes [list [list 6 1 [expr {$band | ($tap << 2)}]] [list 7 0 [expr {$n | (2 << 4) | (1 << 6)}]]]
-    return [model_loop_deck $root $work $name $vdd $schedule $n $writes 7.5e-6 0.2e-6]
+    return [model_loop_deck $root $work $name $vdd $schedule $n $writes [expr {375 / $f_ref}] [expr {10 / $f_ref}]]
 }
 
 # Reference hand-overs and the fallback run
@@ -183,14 +183,14 @@ foreach setting $settings index {0 1} {
 }
 set schedule [model_schedule $f_ref 2300 10000 0.0]
 lappend jobs fallback [model_loop_deck $root $work fallback $vdd $schedule $fallback_n \
-    [list [list 6 0 [expr {$fallback_n | (1 << 4) | (1 << 6)}]]] 45e-6 0.2e-6]
+    [list [list 6 0 [expr {$fallback_n | (1 << 4) | (1 << 6)}]]] [expr {2250 / $f_ref}] [expr {10 / $f_ref}]]
 set results [run_loops $jobs]
 
 # SAR runs and the swept hand-overs
 set jobs {}
 for {set n 10} {$n <= 15} {incr n} {
     set schedule [model_schedule $f_ref 1050 10000 0.0]
-    lappend jobs sar_$n [model_loop_deck $root $work sar_$n $vdd $schedule $n {} 20e-6 0.2e-6]
+    lappend jobs sar_$n [model_loop_deck $root $work sar_$n $vdd $schedule $n {} [expr {1000 / $f_ref}] [expr {10 / $f_ref}]]
 }
 set period [expr {1.0 / $f_ref}]
 set step_edges {}

@@ -64,10 +64,12 @@ proc fitted_blocks {root fits card} {
         "Aout \[sel_d divclk_q mux_d oe_q\]" \
         "Adiv_late divclk_q divclk_late div_late\n.model div_late d_buffer (rise_delay=$late fall_delay=$late input_load=0)\nAout \[sel_d divclk_late mux_d oe_q\]"] divider]\n
 
-    # Ring with the fitted curves
+    # Ring with the fitted curves and softer edges
+    # Each output still crosses half the supply where the phase says, and at
+    # sharpness 3 its edges no longer cut the time step below 53.2 ps.
     set ring [behav_text $root tc_ring]
     append text [string range $ring 0 [expr {[string first ".ends" $ring] + 4}]]\n
-    append text $card
+    append text "[string trimright $card]\n+ sharpness=3\n"
     return $text
 }
 
@@ -112,6 +114,9 @@ proc model_bus {schedule strap writes} {
 # The logic runs through d_cosim from the bus file bus_<name>.txt. The run
 # stops hold seconds after the lock flag rises, or at stop. Its results are
 # echoed as one line: run key value ...
+# The step is at most 53.2 ps, 25 a ring cycle at 750 MHz. At 26.6 ps the runs
+# took twice the CPU at tt and gave the same codes, with lock flags within
+# three reference cycles of these.
 proc model_loop_deck {root work name vdd schedule strap writes stop hold} {
     set channel [open [file join $work bus_$name.txt] w]
     puts $channel [model_bus $schedule $strap $writes]
@@ -185,7 +190,7 @@ alevels [band1_d band0_d c3_d c2_d c1_d c0_d drive_d pfd_en_d div_rst_d inj_req_
 pre_osdi @OSDI@
 set num_threads=1
 @STOP_RULE@
-tran 26.6p @STOP@ 0 26.6p
+tran 53.2p @STOP@ 0 53.2p
 @RESUME@
 rusage all
 

@@ -15,8 +15,13 @@ proc ring_circuit {header netlist root band volts} {
 # Charge kicks for the impulse sensitivity
 # One kick of charge coulombs lands on tap every (4 + 7/31) periods, so 31
 # kicks fall on 31 different phases. fb is written out for its edges.
+# The run takes 200 steps a ring period at reltol 1e-4. At tt, 2 ps steps at
+# reltol 1e-5 cost four times the CPU and gave a ring-stage term 2.5% larger,
+# which is within the spread between the odd and the even kicks, because the
+# few kicks on the sensitivity's steep flanks move with the ring's period.
 proc kick_deck {header netlist root vdd band volts frequency charge} {
     set period [expr {1.0 / $frequency}]
+    set step [format %.4g [expr {$period / 200}]]
     set interval [expr {(4 + 7.0 / 31) * $period}]
     set start 30e-9
     set points "0 0"
@@ -33,16 +38,16 @@ proc kick_deck {header netlist root vdd band volts frequency charge} {
         "xbias vdd vss" "xbias vdd_bias vss"
         "xtamp ibias_amp ibias_amp vdd vdd" "xtamp ibias_amp ibias_amp vdd_bias vdd_bias"
         "xring vdd vss" "xring vdd_ring vss"} "ring bench"]
-    append text [string map [list @POINTS@ $points @STOP@ $stop @START@ $start @VDD@ $vdd] {
+    append text [string map [list @POINTS@ $points @STEP@ $step @STOP@ $stop @START@ $start @VDD@ $vdd] {
 vsup_ring vdd_ring 0 {vdd}
 vsup_bias vdd_bias 0 {vdd}
 ikick 0 tap pwl(@POINTS@)
-.option reltol=1e-5
+.option reltol=1e-4
 
 .control
 set num_threads=1
 save fb vsup_ring#branch vsup_bias#branch
-tran 2p @STOP@ 0 2p
+tran @STEP@ @STOP@ 0 @STEP@
 rusage all
 meas tran ring_current avg i(vsup_ring) from=20n to=@STOP@
 meas tran bias_current avg i(vsup_bias) from=20n to=@STOP@
