@@ -124,6 +124,13 @@ test bus-back-to-back {two writes on adjacent edges keep the enable high between
     set lines [split [model_bus [model_schedule 50e6 10 100 0.0] 15 {{6 1 10} {7 0 111}}] "\n"]
     list [llength $lines] [lindex [lindex $lines 2] 2] [lindex [lindex $lines 3] 2] [lindex [lindex $lines 4] 2]
 } -result {5 1s 1s 0s}
+test blocks-ring-card {the softer edges continue the ring's card, with or without its last newline} -body {
+    set fits [dict create on_time_s 240e-12 gain_up 1.0 gain_dn 1.0 r_ohm 25e3 c1_f 20e-12 c2_f 0.67e-12 \
+        tap_first_v 0.4 tap_step_v 0.067 dac_ohms 3e3 rail_low_v 0.36 rail_high_v 1.44 divclk_s 700e-12]
+    lmap card [list ".model tc_ring_curves tc_ring_va\n+ alpha=1\n" ".model tc_ring_curves tc_ring_va\n+ alpha=1"] {
+        lrange [split [string trimright [fitted_blocks $root $fits $card]] \n] end-2 end
+    }
+} -result {{{.model tc_ring_curves tc_ring_va} {+ alpha=1} {+ sharpness=3}} {{.model tc_ring_curves tc_ring_va} {+ alpha=1} {+ sharpness=3}}}
 test schedule-step {edges from the step edge on move by the shift} -body {
     set edges [dict get [model_schedule 50e6 3 2 5e-9] edges]
     list [near [lindex $edges 1] 25e-9 1e-15] [near [lindex $edges 2] 50e-9 1e-15]
