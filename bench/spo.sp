@@ -6,17 +6,22 @@ tc_pfd and tc_cp static phase offset testbench
 * Plain Newton never finds the operating point here and gives up after 100 iterations,
 * so noopiter goes straight to gmin stepping, which reaches the same point.
 .csparam supply={vdd}
+.csparam period={period}
+.csparam window={window}
 
-* A run times one or two reference cycles, 20 ns apart, with fb's Nth edge at phase_first
+* A run times one or two reference edges, a cycle apart, with fb's Nth edge at phase_first
 * and then phase_second behind ref. sel opens half a ring period around the Nth edge, so it
-* follows the second phase by a longer period. fb gives only the (N-1)th and Nth ring cycles
+* follows the second phase by a longer cycle. fb gives only the (N-1)th and Nth ring cycles
 * and rests low in between, because its other edges behind the closed gate moved no charge
 * and cost half the time steps. Without the (N-1)th cycle the offset moved by 2 ps.
-.param t_first=2n period=20n
+* The pump settles within 1 ns of an edge, so a cycle's charge is read over a window from
+* half a nanosecond before its edge, and the cycles run 3.5 ns apart rather than a reference
+* period. A second cycle 4 ns after the first moved the same charge as one 20 ns after it,
+* within 1.2 aC.
+.param t_first=2n period=20n cycle=3.5n window=2.5n
 .param phase_first=0 phase_second=40p
-.param ring_period={(period + phase_second - phase_first)/15}
+.param ring_period={period/15}
 .param hold_volts={0.5*vdd} bit0=0 bit1=0 bit2=0 bit3=1
-.param probe_vctrl=0 probe_vint=0
 
 .subckt inverter in out vp vn wn=0.42 wp=0.84
 Xn out in vn vn sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -28,14 +33,14 @@ Vdut vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * reference, fb and sel through inverter pairs
-Vref ref_src 0 PULSE(0 {vdd} {t_first} 50p 50p {period/2-50p} {period})
+Vref ref_src 0 PULSE(0 {vdd} {t_first} 50p 50p {cycle/2-50p} {cycle})
 Xref1 ref_src ref_b vbench 0 inverter wn=0.84 wp=1.68
 Xref2 ref_b ref vbench 0 inverter wn=1.68 wp=3.36
 Vfb fb_first 0 PULSE(0 {vdd} {t_first+phase_first-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
-Vfb_second fb_src fb_first PULSE(0 {vdd} {t_first+period+phase_second-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
+Vfb_second fb_src fb_first PULSE(0 {vdd} {t_first+cycle+phase_second-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
 Xfb1 fb_src fb_b vbench 0 inverter wn=0.84 wp=1.68
 Xfb2 fb_b fb vbench 0 inverter wn=1.68 wp=3.36
-Vsel sel_src 0 PULSE(0 {vdd} {t_first+phase_first-ring_period/4} 50p 50p {ring_period/2-50p} {15*ring_period})
+Vsel sel_src 0 PULSE(0 {vdd} {t_first+phase_first-ring_period/4} 50p 50p {ring_period/2-50p} {cycle+phase_second-phase_first})
 Xsel1 sel_src sel_b vbench 0 inverter wn=0.84 wp=1.68
 Xsel2 sel_b sel vbench 0 inverter wn=1.68 wp=3.36
 
@@ -61,13 +66,17 @@ Xdac_en dac_en_src dac_en vbench 0 inverter
 * blocks as wired in tc_core
 Xbias vdd 0 ibias_cp ibias_amp ibias_ring ibias_dac tc_bias
 Xpfd vdd 0 ref fb sel en up upb dn dnb slip tc_pfd
-Xcp vdd 0 up upb dn dnb ibias_cp icp_ref vctrl vrep tc_cp
+Xcp vdd 0 up upb dn dnb ibias_cp icp_ref pump vrep tc_cp
 Xlf vctrl vint 0 tc_lf
 Xdac vdd 0 ibias_dac dac_en c0 c1 c2 c3 drive vint vrep ref rail_hi rail_lo tc_dac
 
+* pump current into the filter
+Vpump pump vctrl 0
+
 * ring for its V-to-I input on vctrl and its pump reference
-* mux_sel and ref high park the ring, because the select latch sets on fb's first fall
-* and then holds n5 low with no clear term on.
+* No setting of its pins parks the ring, because the park gate clears a select that the
+* reference holds, so it runs in band 1 from about 2 ns on. Its kicks on vctrl stay out of
+* the pump's current.
 Xring vdd 0 vctrl vdd 0 vdd vdd ring_fb ring_tap ring_out icp_ref ibias_ring ring_ref_rep tc_ring
 
 * spare bias output as in tc_core
@@ -97,10 +106,6 @@ Cw_slip slip 0 3f
 Xhold vint hold 0 sky130_fd_pr__res_high_po_0p69 l=208
 Vhold hold 0 {hold_volts}
 
-* small-signal probes for the node capacitances, idle in the transient
-Iprobe_vctrl 0 vctrl dc 0 ac {probe_vctrl}
-Iprobe_vint 0 vint dc 0 ac {probe_vint}
-
 .control
 set num_threads=1
 let half = supply/2
@@ -108,15 +113,15 @@ let failed = 0
 let offset_ps = 0
 let corner_ps = vector(3)
 let index = 0
-let omega = 2*pi*100e6
 
-* Each control voltage gets the DAC code of its nearest tap, the node capacitances at
-* 100 MHz and two runs. The first run's two cycles give a line through the charge, and
-* the second run repeats one cycle at that line's zero. The zero is then taken from the
-* parabola through all three cycles. The charge is not a straight line in the phase at the
-* low voltage, so one line through points 40 ps apart misses by up to 8 ps.
-* The charge into the filter over a cycle is the charge that its two nodes gain plus the
-* charge that leaves through the hold.
+* Each control voltage gets the DAC code of its nearest tap and two runs. The first run's
+* two cycles give a line through the charge, and the second run repeats one cycle at that
+* line's zero. The zero is then taken from the parabola through all three cycles. The charge
+* is not a straight line in the phase at the low voltage, so one line through points 40 ps
+* apart misses by up to 8 ps.
+* A cycle's charge is the pump's charge over its window plus the pump's idle current over the
+* rest of the reference period, and the idle current that the other blocks and the hold draw
+* from the filter over the whole period. Both idle currents come from the operating point.
 foreach fraction 0.22 0.5 0.78
   let held = $fraction*supply
   alterparam hold_volts=$&held
@@ -136,101 +141,62 @@ foreach fraction 0.22 0.5 0.78
   end
   let read_ok = 1
 
-  * node capacitances
-  alterparam probe_vctrl=1
-  alterparam probe_vint=0
-  reset
-  ac lin 1 100meg 100meg
-  let c_vctrl = imag(1/v(vctrl))/omega
-  set c_vctrl = "$&c_vctrl"
-  destroy all
-  alterparam probe_vctrl=0
-  alterparam probe_vint=1
-  reset
-  ac lin 1 100meg 100meg
-  let c_vint = imag(1/v(vint))/omega
-  set c_vint = "$&c_vint"
-  destroy all
-  alterparam probe_vint=0
-  rusage time
-  if $c_vctrl lt 0.3e-12 or $c_vctrl gt 2e-12 or $c_vint lt 10e-12 or $c_vint gt 40e-12
-    let read_ok = 0
-  end
-
   * line through two cycles
   * A step cap of 300 or 500 ps moved the third cycle's charge by 22 aC at 0.22 vdd, and
   * 200 ps stays within 0.1 aC of 50 ps.
   alterparam phase_first=0
   alterparam phase_second=40p
+  alterparam cycle=3.5n
   reset
-  tran 5p 41.5n 0 200p
+  tran 5p 7.5n 0 200p
   rusage time
   let ref_first = -1
   let ref_second = -1
   let fb_first = -1
   let fb_second = -1
-  let vint_0 = -1
-  let vint_1 = -1
-  let vint_2 = -1
-  let vctrl_0 = -1
-  let vctrl_1 = -1
-  let vctrl_2 = -1
-  let hold_1 = 1
-  let hold_2 = 1
+  let pump_idle = 1
+  let hold_idle = 1
+  let pump_1 = 1
+  let pump_2 = 1
   meas tran ref_first when v(ref)=half rise=1
   meas tran ref_second when v(ref)=half rise=2
   let from_first = ref_first - 0.5n
   let from_second = ref_second - 0.5n
+  let to_first = from_first + window
+  let to_second = from_second + window
   meas tran fb_first when v(fb)=half rise=1 from=from_first
   meas tran fb_second when v(fb)=half rise=1 from=from_second
-  meas tran vint_0 find v(vint) at=1.5n
-  meas tran vint_1 find v(vint) at=21.5n
-  meas tran vint_2 find v(vint) at=41.5n
-  meas tran vctrl_0 find v(vctrl) at=1.5n
-  meas tran vctrl_1 find v(vctrl) at=21.5n
-  meas tran vctrl_2 find v(vctrl) at=41.5n
-  meas tran hold_1 integ i(vhold) from=1.5n to=21.5n
-  meas tran hold_2 integ i(vhold) from=21.5n to=41.5n
+  meas tran pump_idle find i(vpump) at=0
+  meas tran hold_idle find i(vhold) at=0
+  meas tran pump_1 integ i(vpump) from=from_first to=to_first
+  meas tran pump_2 integ i(vpump) from=from_second to=to_second
+  let phase_1 = fb_first - ref_first
+  let phase_2 = fb_second - ref_second
   set ref_first = "$&ref_first"
   set ref_second = "$&ref_second"
   set fb_first = "$&fb_first"
   set fb_second = "$&fb_second"
-  set vint_0 = "$&vint_0"
-  set vint_1 = "$&vint_1"
-  set vint_2 = "$&vint_2"
-  set vctrl_0 = "$&vctrl_0"
-  set vctrl_1 = "$&vctrl_1"
-  set vctrl_2 = "$&vctrl_2"
-  set hold_1 = "$&hold_1"
-  set hold_2 = "$&hold_2"
-
-  * take differences before they turn into strings of a few digits
-  let step_vint_1 = vint_1 - vint_0
-  let step_vint_2 = vint_2 - vint_1
-  let step_vctrl_1 = vctrl_1 - vctrl_0
-  let step_vctrl_2 = vctrl_2 - vctrl_1
-  let phase_1 = fb_first - ref_first
-  let phase_2 = fb_second - ref_second
-  set step_vint_1 = "$&step_vint_1"
-  set step_vint_2 = "$&step_vint_2"
-  set step_vctrl_1 = "$&step_vctrl_1"
-  set step_vctrl_2 = "$&step_vctrl_2"
+  set pump_idle = "$&pump_idle"
+  set hold_idle = "$&hold_idle"
+  set pump_1 = "$&pump_1"
+  set pump_2 = "$&pump_2"
   set phase_1 = "$&phase_1"
   set phase_2 = "$&phase_2"
   destroy all
   if $ref_first lt 0 or $ref_second lt 0 or $fb_first lt 0 or $fb_second lt 0
     let read_ok = 0
   end
-  if $vint_0 lt 0 or $vint_1 lt 0 or $vint_2 lt 0 or $vctrl_0 lt 0 or $vctrl_1 lt 0 or $vctrl_2 lt 0
+  if abs($pump_idle) gt 1e-6 or abs($hold_idle) gt 1e-6
     let read_ok = 0
   end
-  if abs($hold_1) gt 1e-9 or abs($hold_2) gt 1e-9
+  if abs($pump_1) gt 1e-12 or abs($pump_2) gt 1e-12
     let read_ok = 0
   end
 
   * i(vhold) is positive into the source, so it is charge that leaves vint
-  let charge_1 = $c_vint*$step_vint_1 + $c_vctrl*$step_vctrl_1 + $hold_1
-  let charge_2 = $c_vint*$step_vint_2 + $c_vctrl*$step_vctrl_2 + $hold_2
+  let idle_charge = $hold_idle*period - $pump_idle*window
+  let charge_1 = $pump_1 + idle_charge
+  let charge_2 = $pump_2 + idle_charge
   let phase_1 = $phase_1
   let phase_2 = $phase_2
   let slope = (charge_2 - charge_1)/(phase_2 - phase_1)
@@ -242,7 +208,8 @@ foreach fraction 0.22 0.5 0.78
   let line_zero = phase_1 - charge_1/slope
 
   * one cycle at the line's zero
-  * The bench's driver skew is the first cycle's pin phase less its source phase.
+  * The bench's driver skew is the first cycle's pin phase less its source phase. A cycle of
+  * a whole reference period keeps the second cycle out of the run.
   let shift = line_zero - phase_1
   if abs(shift) gt 200p
     let read_ok = 0
@@ -251,45 +218,37 @@ foreach fraction 0.22 0.5 0.78
   let shift_second = shift + 40p
   alterparam phase_first=$&shift
   alterparam phase_second=$&shift_second
+  alterparam cycle=20n
   reset
-  tran 5p 21.5n 0 200p
+  tran 5p 4n 0 200p
   rusage time
   let ref_third = -1
   let fb_third = -1
-  let vint_3 = -1
-  let vint_4 = -1
-  let vctrl_3 = -1
-  let vctrl_4 = -1
-  let hold_3 = 1
+  let pump_idle_3 = 1
+  let hold_idle_3 = 1
+  let pump_3 = 1
   meas tran ref_third when v(ref)=half rise=1
   let from_third = ref_third - 0.5n
+  let to_third = from_third + window
   meas tran fb_third when v(fb)=half rise=1 from=from_third
-  meas tran vint_3 find v(vint) at=1.5n
-  meas tran vint_4 find v(vint) at=21.5n
-  meas tran vctrl_3 find v(vctrl) at=1.5n
-  meas tran vctrl_4 find v(vctrl) at=21.5n
-  meas tran hold_3 integ i(vhold) from=1.5n to=21.5n
+  meas tran pump_idle_3 find i(vpump) at=0
+  meas tran hold_idle_3 find i(vhold) at=0
+  meas tran pump_3 integ i(vpump) from=from_third to=to_third
+  let phase_3 = fb_third - ref_third
   set ref_third = "$&ref_third"
   set fb_third = "$&fb_third"
-  set vint_3 = "$&vint_3"
-  set vint_4 = "$&vint_4"
-  set vctrl_3 = "$&vctrl_3"
-  set vctrl_4 = "$&vctrl_4"
-  set hold_3 = "$&hold_3"
-  let step_vint_3 = vint_4 - vint_3
-  let step_vctrl_3 = vctrl_4 - vctrl_3
-  let phase_3 = fb_third - ref_third
-  set step_vint_3 = "$&step_vint_3"
-  set step_vctrl_3 = "$&step_vctrl_3"
+  set pump_idle_3 = "$&pump_idle_3"
+  set hold_idle_3 = "$&hold_idle_3"
+  set pump_3 = "$&pump_3"
   set phase_3 = "$&phase_3"
   destroy all
-  if $ref_third lt 0 or $fb_third lt 0 or $vint_3 lt 0 or $vint_4 lt 0 or $vctrl_3 lt 0 or $vctrl_4 lt 0
+  if $ref_third lt 0 or $fb_third lt 0
     let read_ok = 0
   end
-  if abs($hold_3) gt 1e-9
+  if abs($pump_idle_3) gt 1e-6 or abs($hold_idle_3) gt 1e-6 or abs($pump_3) gt 1e-12
     let read_ok = 0
   end
-  let charge_3 = $c_vint*$step_vint_3 + $c_vctrl*$step_vctrl_3 + $hold_3
+  let charge_3 = $pump_3 + $hold_idle_3*period - $pump_idle_3*window
   let phase_3 = $phase_3
 
   * parabola through the three cycles, written about the third
@@ -317,15 +276,15 @@ foreach fraction 0.22 0.5 0.78
   let zero_ps = (phase_3 + step)*1e12
 
   * report the voltage
-  let c_vctrl_ff = $c_vctrl*1e15
-  let c_vint_pf = $c_vint*1e12
+  let pump_idle_pa = $pump_idle*1e12
+  let hold_idle_pa = $hold_idle*1e12
   let charge_1_fc = charge_1*1e15
   let charge_2_fc = charge_2*1e15
   let charge_3_fc = charge_3*1e15
   let phase_1_ps = phase_1*1e12
   let phase_2_ps = phase_2*1e12
   let phase_3_ps = phase_3*1e12
-  echo "spo: vctrl $&held V, C $&c_vctrl_ff fF and $&c_vint_pf pF, slope $&slope_ua uA"
+  echo "spo: vctrl $&held V, idle current $&pump_idle_pa pA from the pump and $&hold_idle_pa pA into the hold, slope $&slope_ua uA"
   echo "spo: phase $&phase_1_ps ps charge $&charge_1_fc fC, phase $&phase_2_ps ps charge $&charge_2_fc fC, phase $&phase_3_ps ps charge $&charge_3_fc fC, zero $&zero_ps ps"
   if read_ok eq 0
     echo "Error: spo: the runs at $&held V were not read"

@@ -60,6 +60,12 @@ test spo-worst-first {the worst magnitude is picked when it comes first} -body {
     list [near $figures offset_low_ps -35] [near $figures offset_mid_ps 10] [near $figures offset_ps 35]
 } -result {1 1 1}
 
+test spo-pump-idle {a pump that idles at 15 nA out of the filter counts it over the whole period} -body {
+    set figures [search_on {leak_low=10n leak_low=0 leak_mid=-30n leak_mid=0 leak_high=20n leak_high=0 pump_leak=0 pump_leak=-15n}]
+    list [near $figures offset_low_ps 15] [near $figures offset_mid_ps 15] \
+        [near $figures offset_high_ps 15] [near $figures offset_ps 15]
+} -result {1 1 1 1}
+
 test spo-fb-missing {fb that never rises gives no offset} -body {
     set figures [search_on {fb_swing=1 fb_swing=0}]
     list [dict exists $figures offset_ps] [dict exists $figures error]
@@ -67,6 +73,11 @@ test spo-fb-missing {fb that never rises gives no offset} -body {
 
 test spo-no-pump {a pump of no current gives no offset} -body {
     set figures [search_on {icp=20u icp=0}]
+    list [dict exists $figures offset_ps] [dict exists $figures error]
+} -result {0 1}
+
+test spo-no-ammeter {a deck without the pump's ammeter gives no offset} -body {
+    set figures [search_on {{Vpump pump vctrl 0} {Rpump pump vctrl 1m}}]
     list [dict exists $figures offset_ps] [dict exists $figures error]
 } -result {0 1}
 
