@@ -7,25 +7,19 @@ tc_pfd and tc_cp static phase offset testbench
 * so noopiter goes straight to gmin stepping, which reaches the same point.
 .csparam supply={vdd}
 .csparam period={period}
-.csparam cycle={cycle}
 .csparam window={window}
-.csparam lead=0.5n
-.csparam t_first={t_first}
-.csparam ring_period={ring_period}
-.csparam edge=50p
-.csparam fb_high={vdd}
 
-* A run times three reference edges, a cycle apart, with fb's Nth edge at phase_first,
-* phase_second and phase_third behind ref. sel opens half a ring period around each Nth
-* edge. fb gives only the (N-1)th and Nth ring cycles and rests low in between, because its
-* other edges behind the closed gate moved no charge and cost half the time steps. Without
-* the (N-1)th cycle the offset moved by 2 ps.
+* A run times one or two reference edges, a cycle apart, with fb's Nth edge at phase_first
+* and then phase_second behind ref. sel opens half a ring period around the Nth edge, so it
+* follows the second phase by a longer cycle. fb gives only the (N-1)th and Nth ring cycles
+* and rests low in between, because its other edges behind the closed gate moved no charge
+* and cost half the time steps. Without the (N-1)th cycle the offset moved by 2 ps.
 * The pump settles within 1 ns of an edge, so a cycle's charge is read over a window from
 * half a nanosecond before its edge, and the cycles run 3.5 ns apart rather than a reference
 * period. A second cycle 4 ns after the first moved the same charge as one 20 ns after it,
-* within 1.2 aC. The third cycle's pulses wait a period away until the run moves them.
-.param t_first=2n period=20n cycle=3.5n window=2n
-.param phase_first=0 phase_second=40p phase_third={period}
+* within 1.2 aC.
+.param t_first=2n period=20n cycle=3.5n window=2.5n
+.param phase_first=0 phase_second=40p
 .param ring_period={period/15}
 .param hold_volts={0.5*vdd} bit0=0 bit1=0 bit2=0 bit3=1
 
@@ -42,13 +36,11 @@ Vbench vbench 0 {vdd}
 Vref ref_src 0 PULSE(0 {vdd} {t_first} 50p 50p {cycle/2-50p} {cycle})
 Xref1 ref_src ref_b vbench 0 inverter wn=0.84 wp=1.68
 Xref2 ref_b ref vbench 0 inverter wn=1.68 wp=3.36
-Vfb fb_one 0 PULSE(0 {vdd} {t_first+phase_first-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
-Vfb_second fb_two fb_one PULSE(0 {vdd} {t_first+cycle+phase_second-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
-Vfb_third fb_src fb_two PULSE(0 {vdd} {t_first+2*cycle+phase_third-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
+Vfb fb_first 0 PULSE(0 {vdd} {t_first+phase_first-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
+Vfb_second fb_src fb_first PULSE(0 {vdd} {t_first+cycle+phase_second-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
 Xfb1 fb_src fb_b vbench 0 inverter wn=0.84 wp=1.68
 Xfb2 fb_b fb vbench 0 inverter wn=1.68 wp=3.36
-Vsel sel_one 0 PULSE(0 {vdd} {t_first+phase_first-ring_period/4} 50p 50p {ring_period/2-50p} {cycle+phase_second-phase_first} 2)
-Vsel_third sel_src sel_one PULSE(0 {vdd} {t_first+2*cycle+phase_third-ring_period/4} 50p 50p {ring_period/2-50p} {cycle} 1)
+Vsel sel_src 0 PULSE(0 {vdd} {t_first+phase_first-ring_period/4} 50p 50p {ring_period/2-50p} {cycle+phase_second-phase_first})
 Xsel1 sel_src sel_b vbench 0 inverter wn=0.84 wp=1.68
 Xsel2 sel_b sel vbench 0 inverter wn=1.68 wp=3.36
 
@@ -121,23 +113,15 @@ let failed = 0
 let offset_ps = 0
 let corner_ps = vector(3)
 let index = 0
-let second_end = t_first + cycle - 0.5n + window
-let third_edge = t_first + 2*cycle
-let run_end = third_edge - 0.5n + window
-let fb_width = ring_period/2 - edge
-let sel_width = ring_period/2 - 50p
-let corners = vector(12)
 
-* Each control voltage gets the DAC code of its nearest tap and one run of three cycles. The
-* run stops after the second cycle, whose line through the charge places the third cycle at
-* its zero. The zero is then taken from the parabola through all three cycles. The charge is
-* not a straight line in the phase at the low voltage, so one line through points 40 ps apart
-* misses by up to 8 ps.
-* A cycle's charge is the pump's charge over its window, less the pump's current over the
-* half nanosecond before it scaled to the window, plus the current that the hold draws at the
-* operating point over a reference period. The current before the window carries the pump's
-* idle current and the charge that its own capacitance on vctrl returns while the cycle before
-* relaxes through the filter, which read 12 to 25 aC into the third cycle.
+* Each control voltage gets the DAC code of its nearest tap and two runs. The first run's
+* two cycles give a line through the charge, and the second run repeats one cycle at that
+* line's zero. The zero is then taken from the parabola through all three cycles. The charge
+* is not a straight line in the phase at the low voltage, so one line through points 40 ps
+* apart misses by up to 8 ps.
+* A cycle's charge is the pump's charge over its window plus the pump's idle current over the
+* rest of the reference period, and the idle current that the other blocks and the hold draw
+* from the filter over the whole period. Both idle currents come from the operating point.
 foreach fraction 0.22 0.5 0.78
   let held = $fraction*supply
   alterparam hold_volts=$&held
@@ -157,63 +141,62 @@ foreach fraction 0.22 0.5 0.78
   end
   let read_ok = 1
 
-  * line through the first two cycles
+  * line through two cycles
   * A step cap of 300 or 500 ps moved the third cycle's charge by 22 aC at 0.22 vdd, and
   * 200 ps stays within 0.1 aC of 50 ps.
+  alterparam phase_first=0
+  alterparam phase_second=40p
+  alterparam cycle=3.5n
   reset
-  stop when time > $&second_end
-  tran 5p $&run_end 0 200p
+  tran 5p 7.5n 0 200p
+  rusage time
   let ref_first = -1
   let ref_second = -1
   let fb_first = -1
   let fb_second = -1
+  let pump_idle = 1
   let hold_idle = 1
   let pump_1 = 1
   let pump_2 = 1
-  let base_1 = 1
-  let base_2 = 1
   meas tran ref_first when v(ref)=half rise=1
   meas tran ref_second when v(ref)=half rise=2
   let from_first = ref_first - 0.5n
   let from_second = ref_second - 0.5n
   let to_first = from_first + window
   let to_second = from_second + window
-  let before_first = from_first - lead
-  let before_second = from_second - lead
   meas tran fb_first when v(fb)=half rise=1 from=from_first
   meas tran fb_second when v(fb)=half rise=1 from=from_second
+  meas tran pump_idle find i(vpump) at=0
   meas tran hold_idle find i(vhold) at=0
   meas tran pump_1 integ i(vpump) from=from_first to=to_first
   meas tran pump_2 integ i(vpump) from=from_second to=to_second
-  meas tran base_1 integ i(vpump) from=before_first to=from_first
-  meas tran base_2 integ i(vpump) from=before_second to=from_second
   let phase_1 = fb_first - ref_first
   let phase_2 = fb_second - ref_second
   set ref_first = "$&ref_first"
   set ref_second = "$&ref_second"
   set fb_first = "$&fb_first"
   set fb_second = "$&fb_second"
+  set pump_idle = "$&pump_idle"
   set hold_idle = "$&hold_idle"
   set pump_1 = "$&pump_1"
   set pump_2 = "$&pump_2"
-  set base_1 = "$&base_1"
-  set base_2 = "$&base_2"
   set phase_1 = "$&phase_1"
   set phase_2 = "$&phase_2"
+  destroy all
   if $ref_first lt 0 or $ref_second lt 0 or $fb_first lt 0 or $fb_second lt 0
     let read_ok = 0
   end
-  if abs($hold_idle) gt 1e-6
+  if abs($pump_idle) gt 1e-6 or abs($hold_idle) gt 1e-6
     let read_ok = 0
   end
-  if abs($pump_1) gt 1e-12 or abs($pump_2) gt 1e-12 or abs($base_1) gt 1e-15 or abs($base_2) gt 1e-15
+  if abs($pump_1) gt 1e-12 or abs($pump_2) gt 1e-12
     let read_ok = 0
   end
 
   * i(vhold) is positive into the source, so it is charge that leaves vint
-  let hold_charge = $hold_idle*period
-  let charge_1 = $pump_1 - $base_1*window/lead + hold_charge
-  let charge_2 = $pump_2 - $base_2*window/lead + hold_charge
+  let idle_charge = $hold_idle*period - $pump_idle*window
+  let charge_1 = $pump_1 + idle_charge
+  let charge_2 = $pump_2 + idle_charge
   let phase_1 = $phase_1
   let phase_2 = $phase_2
   let slope = (charge_2 - charge_1)/(phase_2 - phase_1)
@@ -224,65 +207,48 @@ foreach fraction 0.22 0.5 0.78
   end
   let line_zero = phase_1 - charge_1/slope
 
-  * move the third cycle to the line's zero
-  * The bench's driver skew is the first cycle's pin phase less its source phase. A source
-  * moved by alter sets none of its own breakpoints, so the run stops at each corner of the
-  * two moved pulses instead.
+  * one cycle at the line's zero
+  * The bench's driver skew is the first cycle's pin phase less its source phase. A cycle of
+  * a whole reference period keeps the second cycle out of the run.
   let shift = line_zero - phase_1
   if abs(shift) gt 200p
     let read_ok = 0
     let shift = 0
   end
-  let fb_start = third_edge + shift - ring_period
-  let sel_start = third_edge + shift - ring_period/4
-  alter @vfb_third[pulse] = [ 0 $&fb_high $&fb_start $&edge $&edge $&fb_width $&ring_period 2 ]
-  alter @vsel_third[pulse] = [ 0 $&supply $&sel_start 50p 50p $&sel_width $&cycle 1 ]
-  let corners[0] = fb_start
-  let corners[1] = fb_start + edge
-  let corners[2] = fb_start + edge + fb_width
-  let corners[3] = fb_start + 2*edge + fb_width
-  let corners[4] = corners[0] + ring_period
-  let corners[5] = corners[1] + ring_period
-  let corners[6] = corners[2] + ring_period
-  let corners[7] = corners[3] + ring_period
-  let corners[8] = sel_start
-  let corners[9] = sel_start + 50p
-  let corners[10] = sel_start + 50p + sel_width
-  let corners[11] = sel_start + 100p + sel_width
-  delete all
-  let corner = 0
-  repeat 12
-    let stop_time = corners[corner]
-    stop when time = $&stop_time
-    let corner = corner + 1
-  end
-  repeat 13
-    resume
-  end
+  let shift_second = shift + 40p
+  alterparam phase_first=$&shift
+  alterparam phase_second=$&shift_second
+  alterparam cycle=20n
+  reset
+  tran 5p 4n 0 200p
   rusage time
-
-  * third cycle
   let ref_third = -1
   let fb_third = -1
+  let pump_idle_3 = 1
+  let hold_idle_3 = 1
   let pump_3 = 1
-  let base_3 = 1
-  meas tran ref_third when v(ref)=half rise=3
+  meas tran ref_third when v(ref)=half rise=1
   let from_third = ref_third - 0.5n
   let to_third = from_third + window
-  let before_third = from_third - lead
   meas tran fb_third when v(fb)=half rise=1 from=from_third
+  meas tran pump_idle_3 find i(vpump) at=0
+  meas tran hold_idle_3 find i(vhold) at=0
   meas tran pump_3 integ i(vpump) from=from_third to=to_third
-  meas tran base_3 integ i(vpump) from=before_third to=from_third
   let phase_3 = fb_third - ref_third
   set ref_third = "$&ref_third"
   set fb_third = "$&fb_third"
+  set pump_idle_3 = "$&pump_idle_3"
+  set hold_idle_3 = "$&hold_idle_3"
   set pump_3 = "$&pump_3"
-  set base_3 = "$&base_3"
   set phase_3 = "$&phase_3"
-  if $ref_third lt 0 or $fb_third lt 0 or abs($pump_3) gt 1e-12 or abs($base_3) gt 1e-15
+  destroy all
+  if $ref_third lt 0 or $fb_third lt 0
     let read_ok = 0
   end
-  let charge_3 = $pump_3 - $base_3*window/lead + hold_charge
+  if abs($pump_idle_3) gt 1e-6 or abs($hold_idle_3) gt 1e-6 or abs($pump_3) gt 1e-12
+    let read_ok = 0
+  end
+  let charge_3 = $pump_3 + $hold_idle_3*period - $pump_idle_3*window
   let phase_3 = $phase_3
 
   * parabola through the three cycles, written about the third
@@ -310,7 +276,7 @@ foreach fraction 0.22 0.5 0.78
   let zero_ps = (phase_3 + step)*1e12
 
   * report the voltage
-  let base_pa = $base_1/lead*1e12
+  let pump_idle_pa = $pump_idle*1e12
   let hold_idle_pa = $hold_idle*1e12
   let charge_1_fc = charge_1*1e15
   let charge_2_fc = charge_2*1e15
@@ -318,7 +284,7 @@ foreach fraction 0.22 0.5 0.78
   let phase_1_ps = phase_1*1e12
   let phase_2_ps = phase_2*1e12
   let phase_3_ps = phase_3*1e12
-  echo "spo: vctrl $&held V, pump $&base_pa pA before the first cycle and $&hold_idle_pa pA into the hold, slope $&slope_ua uA"
+  echo "spo: vctrl $&held V, idle current $&pump_idle_pa pA from the pump and $&hold_idle_pa pA into the hold, slope $&slope_ua uA"
   echo "spo: phase $&phase_1_ps ps charge $&charge_1_fc fC, phase $&phase_2_ps ps charge $&charge_2_fc fC, phase $&phase_3_ps ps charge $&charge_3_fc fC, zero $&zero_ps ps"
   if read_ok eq 0
     echo "Error: spo: the runs at $&held V were not read"
@@ -329,7 +295,6 @@ foreach fraction 0.22 0.5 0.78
     let offset_ps = abs(zero_ps)
   end
   let index = index + 1
-  destroy all
 end
 
 let offset_low_ps = corner_ps[0]
