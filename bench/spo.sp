@@ -16,8 +16,10 @@ tc_pfd and tc_cp static phase offset testbench
 * and cost half the time steps. Without the (N-1)th cycle the offset moved by 2 ps.
 * The pump settles within 1 ns of an edge, so a cycle's charge is read over a window from
 * half a nanosecond before its edge, and the cycles run 3.5 ns apart rather than a reference
-* period. A second cycle 4 ns after the first moved the same charge as one 20 ns after it,
-* within 1.2 aC.
+* period. A second cycle 4 ns after the first, at the same phase, moved the same charge as
+* one 20 ns after it within 1.2 aC at 0.22 vdd. A cycle 3.5 ns after one that moved 1.9 fC
+* read 43 aC low, though, because vctrl is still displaced, so the cycle at the line's zero
+* gets a run of its own.
 .param t_first=2n period=20n cycle=3.5n window=2.5n
 .param phase_first=0 phase_second=40p
 .param ring_period={period/15}
@@ -74,9 +76,9 @@ Xdac vdd 0 ibias_dac dac_en c0 c1 c2 c3 drive vint vrep ref rail_hi rail_lo tc_d
 Vpump pump vctrl 0
 
 * ring for its V-to-I input on vctrl and its pump reference
-* No setting of its pins parks the ring, because the park gate clears a select that the
-* reference holds, so it runs in band 1 from about 2 ns on. Its kicks on vctrl stay out of
-* the pump's current.
+* No setting of its pins parks the ring. Its select does not set while ref is high, and
+* clears once fb is high while ref is low, so the ring runs in band 1 from about 2 ns on.
+* Its kicks on vctrl stay out of the pump's current.
 Xring vdd 0 vctrl vdd 0 vdd vdd ring_fb ring_tap ring_out icp_ref ibias_ring ring_ref_rep tc_ring
 
 * spare bias output as in tc_core
