@@ -531,7 +531,7 @@ Free-running ring in the spo bench
    The spo bench holds the ring's reference and mux_sel high so that its select latch parks the ring, but the park gate added to the ring clears a select that the reference holds, and a select never sets while the reference is high. The ring therefore leaves its operating point at about 2 ns and runs in band 1 for the rest of every run (ring_fb crosses mid-rail 18 times in the first run of sample 1 at 0.22 vdd, tt). In the old 41.5 ns runs it held the time step near 25 ps throughout, with about 30 accepted points a nanosecond between edges. No setting of the ring's pins parks it. With the first ring stage's input tied low in a private copy of the cells, a 4.5 ns run took 240 accepted points against 275, and band 0 against band 1 saved 29 of 794 points, so the ring costs little once the runs are short.
 
 Short windows at the pump's pin
-   The bench now reads a cycle's charge at a 0 V source on the pump's output over 2.5 ns from half a nanosecond before the reference edge, and adds the pump's idle current over the rest of the 20 ns period and the hold's current over the whole period, both from the operating point. The two AC runs for the node capacitances and 18 ns of every cycle's tail are gone, and the first run's two cycles are 3.5 ns apart. Sample 1 at tt went from 103.8 s to 22.1 s of CPU, and the five tt runs from 99 to 142 s to 22 to 27 s, but ss sample 1 took 23.5 s and ff sample 1 29.6 s, against the 15 s line. What remains is about 1.9 s to load the deck, six operating points of about 0.9 s (553 Newton iterations each under gmin stepping) with six resets of 0.26 s, and about 800 accepted points a control voltage at 4 to 7 ms each, mostly on the source, inverter, PFD and pump edges of the three cycles at reltol 1e-4. The fifteen offsets (nominal and samples 1 to 4 at three control voltages) moved by 0.04 to 1.93 ps, 0.68 ps on average, with no common sign. The old bench itself moved by up to 1.35 ps when only the transient's print step went from 5 to 4 ps (sample 1 at 0.5 vdd, -23.21 to -24.55 ps), and the new bench's sample 1 lies within 0.2 ps of that run.
+   The bench now reads a cycle's charge at a 0 V source on the pump's output over 2.5 ns from half a nanosecond before the reference edge, and adds the pump's idle current over the rest of the 20 ns period and the hold's current over the whole period, both from the operating point. The two AC runs for the node capacitances and 18 ns of every cycle's tail are gone, and the first run's two cycles are 3.5 ns apart. Sample 1 at tt went from 103.8 s to 22.1 s of CPU, and the five tt runs from 99 to 142 s to 22 to 27 s, but ss sample 1 took 23.5 s and ff sample 1 29.6 s, against the 15 s line. What remains is about 1.9 s to load the deck, six operating points of about 0.9 s (553 Newton iterations each under gmin stepping) with six resets of 0.26 s, and about 800 accepted points a control voltage at 4 to 7 ms each, mostly on the source, inverter, PFD and pump edges of the three cycles at reltol 1e-4. The fifteen offsets (nominal and samples 1 to 4 at three control voltages) moved by 0.04 to 1.93 ps, 0.68 ps on average, with no common sign. The old bench itself moved by up to 1.35 ps when only the transient's print step went from 5 to 4 ps (sample 1 at 0.5 vdd, -23.21 to -24.55 ps), and the new bench's sample 1 lies within 0.2 ps of that run. The largest move at the corners was at ss sample 1, 0.78 vdd (-7.87 to -10.21 ps). There, one 21.5 ns cycle at the first cycle's phase read -50.05 aC from the node capacitances, -49.81 aC at the pump's pin with the idle currents and -49.44 aC at the filter's pins, so the pump's pin misses no charge from the DAC or the ring even at 125 C. The same cycle read -26 aC in the new bench's run and -71 aC in the old bench's, which is the scatter with the time steps that the bench gives as about 20 aC.
 
 Third cycle in the same run
    The third cycle was also run 3.5 ns after the second in the same run, with the run stopped after the second cycle, the third cycle's fb and sel pulses moved by alter, and a stop at each of their corners (a pulse moved by alter sets none of its own breakpoints, so its edges were otherwise stepped over at the 200 ps cap). That saved an operating point, a reset and a lead-in, about 1 s a control voltage, but the third cycle read 13 to 43 aC away from a fresh one at the same phase (43 aC low after a second cycle of 1.9 fC, sample 2 at 0.78 vdd), even with each window's baseline taken from the pump current just before it. vctrl is still displaced by the second cycle's charge, and the pump's charge depends on it. The nominal offset at 0.22 vdd moved from 20.42 to 17.41 ps, so the third cycle keeps a run of its own.
