@@ -3,7 +3,9 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include analog/tc_bias.spice
 .include analog/tc_ring.spice
-.option method=trap klu
+.option method=trap klu noopiter
+* Plain Newton never finds the operating point here and gives up after 100 iterations,
+* so noopiter goes straight to gmin stepping, which reaches the same point.
 
 * supply, control and band select
 vsup vdd 0 {vdd}
@@ -88,6 +90,13 @@ let itab = vector(64)
 let vtab = vector(16)
 let bad = 0
 let fband = 0
+let settle = 5
+let timed = 1
+let first = settle + 1
+let last = settle + timed + 1
+set timed = "$&timed"
+set first = "$&first"
+set last = "$&last"
 let b = 0
 while b < 4
   let b0 = $vs*(b - 2*floor(b/2))
@@ -101,21 +110,17 @@ while b < 4
     let vc = vtab[k]
     alter vctl dc = $&vc
 
-    * The bias nodes need about 5e-6/f seconds (12 ns at most) to settle after the
-    * start, so the count begins there. Stop after four periods of the previous point,
-    * and retry at 40 ns on a miss. The stop is put on the 10 ps grid. At ff one point
-    * aborted exactly at its stop with a time step too small, and on the grid it ran through.
-    let tdel = 12e-9
+    * Start every code from its own operating point. After a step of vctrl or of the band
+    * the V-to-I and the starving bias took 10 to 15 ns to settle, and a start from the
+    * operating point settles in a few periods. At ss band 0 tap 0 the fifth period after
+    * the start was still 0.2% long, so five periods are skipped and the sixth is timed.
+    * The stop is put on the 10 ps grid. At ff one point aborted exactly at its stop with
+    * a time step too small, and on the grid it ran through. A miss is run again to 100 ns.
     let tstop = 40e-9
     if fprev > 0
-      let tdel = 5e-6/fprev
-      if tdel > 12e-9
-        let tdel = 12e-9
-      end
-      let tstop = tdel + 0.6e-9 + 4/(fprev*1e6)
+      let tstop = 0.6e-9 + (settle + timed + 1)/(fprev*1e6)
       let tstop = 1e-11*ceil(tstop/1e-11)
     end
-    set tdel = "$&tdel"
     let freq = 0
     let icp = 0
     let try = 0
@@ -125,14 +130,14 @@ while b < 4
       let ta = -1
       let tb = -1
       let ia = 0
-      meas tran ta when v(fb)=$vmid rise=1 td=$tdel
-      meas tran tb when v(fb)=$vmid rise=4 td=$tdel
+      meas tran ta when v(fb)=$vmid rise=$first td=0.5n
+      meas tran tb when v(fb)=$vmid rise=$last td=0.5n
       if ta > 0 and tb > ta
         meas tran ia avg i(vicp) from=$&ta to=$&tb
       end
       let fx = 0
       if ta > 0 and tb > ta
-        let fx = 3/(tb - ta)/1e6
+        let fx = $timed/(tb - ta)/1e6
       end
       let ix = ia*1e6
       set fx = "$&fx"
@@ -144,8 +149,7 @@ while b < 4
       if freq > 0
         let try = 2
       else
-        let tstop = 40e-9
-        set tdel = "12e-9"
+        let tstop = 100e-9
         let try = try + 1
       end
     end
