@@ -90,13 +90,6 @@ let itab = vector(64)
 let vtab = vector(16)
 let bad = 0
 let fband = 0
-let settle = 5
-let timed = 1
-let first = settle + 1
-let last = settle + timed + 1
-set timed = "$&timed"
-set first = "$&first"
-set last = "$&last"
 let b = 0
 while b < 4
   let b0 = $vs*(b - 2*floor(b/2))
@@ -113,46 +106,82 @@ while b < 4
     * Start every code from its own operating point. After a step of vctrl or of the band
     * the V-to-I and the starving bias took 10 to 15 ns to settle, and a start from the
     * operating point settles in a few periods. At ss band 0 tap 0 the fifth period after
-    * the start was still 0.2% long, so five periods are skipped and the sixth is timed.
-    * The stop is put on the 10 ps grid. At ff one point aborted exactly at its stop with
-    * a time step too small, and on the grid it ran through. A miss is run again to 100 ns.
-    let tstop = 40e-9
+    * the start was still 0.2% long. The run pauses near each rise of fb from the sixth
+    * on, and the first period within 0.05% of the one before it is timed, from the fifth
+    * to the seventh. The pauses are set by a count of time points, because a pause set by
+    * a time puts a breakpoint there. Rises are counted before they are measured, because
+    * a failed measure voids the run.
+    let period = 2e-9
     if fprev > 0
-      let tstop = 0.6e-9 + (settle + timed + 1)/(fprev*1e6)
-      let tstop = 1e-11*ceil(tstop/1e-11)
+      let period = 1/(fprev*1e6)
     end
-    let freq = 0
-    let icp = 0
-    let try = 0
-    while try < 2
-      set tstop = "$&tstop"
-      tran 10p $tstop
-      let ta = -1
-      let tb = -1
-      let ia = 0
-      meas tran ta when v(fb)=$vmid rise=$first td=0.5n
-      meas tran tb when v(fb)=$vmid rise=$last td=0.5n
-      if ta > 0 and tb > ta
-        meas tran ia avg i(vicp) from=$&ta to=$&tb
+    let count = ceil((0.5e-9 + 5.1*period)/1e-11)
+    let grow = ceil(0.25*period/1e-11)
+    set count = "$&count"
+    set grow = "$&grow"
+    delete all
+    stop after $count
+    tran 10p 100n
+    let edge = 4
+    let ta = -1
+    let tb = -1
+    let before = -1
+    let last = -1
+    let going = 1
+    while going > 0
+      let points = length(time)
+      let final = points - 1
+      let previous = points - 2
+      let up = v(fb) gt $vmid
+      let ahead = up[1,$&final]
+      let behind = up[0,$&previous]
+      let started = time[1,$&final] gt 0.5e-9
+      let rising = (ahead gt behind)*started
+      let found = mean(rising)*length(rising)
+      let tx = -1
+      if found >= edge
+        meas tran tx when v(fb)=$vmid rise=$&edge td=0.5n
       end
-      let fx = 0
-      if ta > 0 and tb > ta
-        let fx = $timed/(tb - ta)/1e6
-      end
-      let ix = ia*1e6
-      set fx = "$&fx"
-      set ix = "$&ix"
-      destroy $curplot
-      setplot $tab
-      let freq = $fx
-      let icp = $ix
-      if freq > 0
-        let try = 2
+      if tx > 0
+        if edge >= 6
+          let newer = tx - last
+          let older = last - before
+          if abs(newer - older) <= 5e-4*newer or edge >= 8
+            let ta = last
+            let tb = tx
+            let going = 0
+          end
+        end
+        let before = last
+        let last = tx
+        let edge = edge + 1
       else
-        let tstop = 100e-9
-        let try = try + 1
+        if time[final] > 99.9e-9
+          let going = 0
+        else
+          let count = points + $grow
+          set count = "$&count"
+          delete all
+          stop after $count
+          resume
+        end
       end
     end
+    let ia = 0
+    if ta > 0 and tb > ta
+      meas tran ia avg i(vicp) from=$&ta to=$&tb
+    end
+    let fx = 0
+    if ta > 0 and tb > ta
+      let fx = 1/(tb - ta)/1e6
+    end
+    let ix = ia*1e6
+    set fx = "$&fx"
+    set ix = "$&ix"
+    destroy $curplot
+    setplot $tab
+    let freq = $fx
+    let icp = $ix
 
     let j = 16*b + k
     let ftab[j] = freq
@@ -299,6 +328,7 @@ if lock_vc > 0
   alter vctl dc = $&lock_vc
   alter @vref_src[pulse] = [ 0 $vs 5n 100p 100p 9.9n 20n ]
   set lock_mhz = "$&lock_f"
+  delete all
   tran 10p 51n
 
   * measure periods against the reference level
