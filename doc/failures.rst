@@ -523,3 +523,15 @@ Sources moved by alter in the spo bench
 
 Device bypass in the settling run
    With bypass set, the settling run's first 0.6 us at tt took 196.7 s of CPU against 248.4 s for the unchanged deck started beside it (21% less, at 106,810 against 108,091 iterations). The whole run at tt, again beside the unchanged deck, took 1092 s against 1282 s, but the lock flag rose at 3.466 us against 3.366 us, one lock-count window later, and ``phase_error_ps`` went from 1.5 to 6.8 ps. Devices on vint and vctrl, which move by a few uV a step, are the likely ones to keep stale currents. The settling run keeps full evaluation, and no other change to its solver settings was found that leaves its figures where they are.
+
+Ring sweep CPU time
+-------------------
+
+Stepped control voltage and band
+   One transient a band with vctrl stepped from tap to tap settles more slowly than a fresh start. At band 3 and tt, with vctrl stepped from tap 14 to tap 15 in 100 ps, the ring took 13 ns to come within 0.1% of the frequency that a start from the operating point gives, and icp_ref took 9 ns to come within 0.5%, so the V-to-I sets the settling. Stepping the band at a fixed tap was no better: 9 ns after the step from band 0 to band 1 at tap 15 the ring still ran 0.6% slow. A start from each code's own operating point settles in periods instead. At tt the fourth period was 0.06% long at band 0 tap 0, and at ss the fifth was 0.18% and the sixth 0.04% long there. The old 12 ns delay left that code 0.31% fast at ss (230.60 MHz against 229.88 MHz after 30 ns).
+
+Larger time steps
+   ngspice takes exactly the 10 ps step here, 100 time points a nanosecond, and the figures depend on it. At 20 ps band 3 tap 14 ran 0.29% slower at tt, and at 40 ps band 0 tap 0 ran 0.12% slower, so the step was kept.
+
+Timed periods and pauses
+   Each code now starts from its own operating point, and the run times the first period within 0.05% of the one before it, from the fifth to the seventh. It pauses on a count of time points and counts fb's rises before it measures one. The 64 periods at tt add up to 113 ns, and the five to seven periods that each code needs from its operating point come to about 690 ns of ring in all (68,900 time points), against 1,090 ns for the old delays. Alone on the core and run one after the other, the new deck took 117 s at tt and the old one 159 s. Beside a copy with a fixed five skipped periods and one timed, the pausing deck took 205 s against 238 s, at 287,991 against 363,875 Newton iterations. At 100 time points a nanosecond that settling now sets the CPU, and the 70 s goal for the ring benches is not met at the 10 ps step.
