@@ -123,8 +123,10 @@ foreach target 480 780
   * Find the band and control voltage from free-running points at the ends of
   * the control range and a log-linear fit between them. Each point waits
   * five target periods for the bias, as the ring bench does, and counts four
-  * periods. Every stop time lies on the step grid, because a run stopped off
-  * the grid can end in a time step too small.
+  * periods. The points above the low end run faster than it, so they stop
+  * five and a half of its periods after the wait. Every stop time lies on
+  * the step grid, because a run stopped off the grid can end in a time step
+  * too small.
   let fgoal = $target*1e6
   let band = 0
   if $target > 600
@@ -163,7 +165,15 @@ foreach target 480 780
     foreach vpoint $vlo $vhi
       alterparam vc=$vpoint
       reset
-      tran 20p $tstop 0 20p
+      set tend = $tstop
+      if point = 1 and flo > 0
+        let tend = tdel + 5.5/flo
+        let tend = 2e-11*ceil(tend/2e-11)
+        if tend < tstop
+          set tend = "$&tend"
+        end
+      end
+      tran 20p $tend 0 20p
       let ta = -1
       let tb = -1
       meas tran ta when v(fb)=$vmid rise=1 td=$tdel
@@ -208,7 +218,14 @@ foreach target 480 780
   set vset = "$&vset"
   alterparam vc=$vset
   reset
-  tran 20p $tstop 0 20p
+  let tend = tdel + 5.5/flo
+  let tend = 2e-11*ceil(tend/2e-11)
+  if tend < tstop
+    set tend = "$&tend"
+  else
+    set tend = $tstop
+  end
+  tran 20p $tend 0 20p
   let ta = -1
   let tb = -1
   meas tran ta when v(fb)=$vmid rise=1 td=$tdel
