@@ -117,6 +117,15 @@ setplot new
 set keep = $curplot
 let bad = 0
 
+* The search and free runs move their sources by alter, without a reset, and
+* the calibration and main runs read the deck again for their new pulse
+* times. A value that goes through a parameter is printed to 16 digits and
+* read back by the device parser, which can differ from the control
+* language's reading in the last bit and move every later edge, so alter is
+* given the parameter's value (exact for values of 6 digits).
+define digits(x) nint(abs(x)/10^(floor(log10(abs(x)))-5))
+define param(x) ((x gt 0) - (x lt 0))*(digits(x)*10^10)*10^(floor(log10(abs(x)))-15)
+
 foreach target 480 780
   echo "select bench: $target MHz"
 
@@ -150,6 +159,17 @@ foreach target 480 780
   alterparam a7=0
   alterparam a8=0
   alterparam a9=0
+  let level = @vref_src[pwl]
+  let k = 0
+  while k < 9
+    let level[5+8*k] = 0
+    let level[7+8*k] = 0
+    let k = k + 1
+  end
+  alter @vref_src[pwl] = level
+  let level = @vinj_src[pwl]
+  let level[5] = 0
+  alter @vinj_src[pwl] = level
   let tries = 0
   let fitted = 0
   while tries < 4
@@ -159,12 +179,22 @@ foreach target 480 780
     set b1 = "$&b1"
     alterparam b0=$b0
     alterparam b1=$b1
+    if b0 > 0
+      alter vb0 dc = param($b0)
+    else
+      alter vb0 dc = 0
+    end
+    if b1 > 0
+      alter vb1 dc = param($b1)
+    else
+      alter vb1 dc = 0
+    end
     let flo = 0
     let fhi = 0
     let point = 0
     foreach vpoint $vlo $vhi
       alterparam vc=$vpoint
-      reset
+      alter vctl dc = param($vpoint)
       set tend = $tstop
       if point = 1 and flo > 0
         let tend = tdel + 5.5/flo
@@ -217,7 +247,7 @@ foreach target 480 780
   * refine once between the fitted point and the end on the target's side
   set vset = "$&vset"
   alterparam vc=$vset
-  reset
+  alter vctl dc = param($vset)
   let tend = tdel + 5.5/flo
   let tend = 2e-11*ceil(tend/2e-11)
   if tend < tstop
@@ -254,6 +284,7 @@ foreach target 480 780
   end
   set vset = "$&vset"
   alterparam vc=$vset
+  alter vctl dc = param($vset)
   echo "select bench: band $&band vctrl $vset V"
 
   * Free run with the divider counting: fb's own rise inside the first two
@@ -261,7 +292,6 @@ foreach target 480 780
   * glitch on sel while the divider leaves its start state is skipped.
   let tstep = 1e-12*floor(1e12/(60*fgoal))
   set tstep = "$&tstep"
-  reset
   let tstop = 1.5e-9 + (2*$n + 5)/fgoal
   let tstop = tstep*ceil(tstop/tstep)
   set tstop = "$&tstop"
