@@ -525,7 +525,7 @@ Device bypass in the settling run
    With bypass set, the settling run's first 0.6 us at tt took 196.7 s of CPU against 248.4 s for the unchanged deck started beside it (21% less, at 106,810 against 108,091 iterations). The whole run at tt, again beside the unchanged deck, took 1092 s against 1282 s, but the lock flag rose at 3.466 us against 3.366 us, one lock-count window later, and ``phase_error_ps`` went from 1.5 to 6.8 ps. Devices on vint and vctrl, which move by a few uV a step, are the likely ones to keep stale currents. The settling run keeps full evaluation, and no other change to its solver settings was found that leaves its figures where they are.
 
 Select bench within 50 s a run (missed)
-   One select run at tt makes twelve transients, and each is preceded by a reset that reads the deck again (about 2 s). At 480 MHz the three search runs take 2208 points each (43.8 ns at 20 ps), the free run 1597, the calibration 1565 and the main run 6245 (206 ns at 34 ps, a sixtieth of the target period), and at 780 MHz the search runs take 1372 points each and the main run about 6080. Every step is the maximum step, so the CPU follows the simulated time over the step. A point costs 3.8 Newton iterations in the search and 5.2 in the main run, and the device load is about 70% of the analysis time (``rusage all`` after each run, at tt). The two main runs alone hold about 12,300 points, or 60 to 80 s at 5 to 6.7 ms a point, so 50 s a run cannot be reached while the main run keeps 60 steps a ring cycle, which the set shift row's 2 ps allowance assumes, and its nine reference pulses. The search points above the low end now stop five and a half low-end periods after the wait, and the search and free runs move their sources by alter with each value exactly as a parameter would give it (below), so a run reads the deck four times instead of twelve. This saves about 2200 of about 29,000 points and eight resets a run, and leaves every waveform the bench writes byte for byte as before.
+   One select run at tt makes twelve transients, and each is preceded by a reset that reads the deck again. At 480 MHz the three search runs take 2208 points each (43.8 ns at 20 ps), the free run 1597, the calibration 1565 and the main run 6245 (206 ns at 34 ps, a sixtieth of the target period), and at 780 MHz the search runs take 1372 points each and the main run about 6080. Every step is the maximum step, so the CPU follows the simulated time over the step. A point costs 3.8 Newton iterations in the search and 5.2 in the main run, and the device load is about 70% of the analysis time (``rusage all`` after each run, at tt). The two main runs alone hold about 12,300 points, or 60 to 80 s at 5 to 6.7 ms a point, so 50 s a run cannot be reached while the main run keeps 60 steps a ring cycle, which the set shift row's 2 ps allowance assumes, and its nine reference pulses. The search points above the low end now stop five and a half low-end periods after the wait, and the search and free runs move their sources by alter with each value exactly as a parameter would give it (below), so a run reads the deck four times instead of twelve. This saves about 2200 of about 29,000 points and eight resets a run, and leaves every waveform the bench writes byte for byte as before. The tt run took 141.2 s of CPU against 146.6 s for the old deck started beside it on the same core (``/usr/bin/time`` around ngspice), so the resets cost little.
 
 Select bench without resets (first attempt, dropped)
    Moving the control voltage, the band and the two PWL sources by alter instead of alterparam and reset, and pausing each search run (stop and resume) at its fifth fb rise, took 547 s for the three runs at tt against 755 s for the old bench, run earlier on the same core and not beside it. It moved every figure, though. A parameter reaches a source through numparam, which prints it to 16 digits for the device parser, so vctl at the high end after alterparam and reset is 1.40400000000000014 V, while alter with the control language's 1.404 gives 1.40399999999999991 V. That last bit moved the operating point by about a picovolt (``xring.sampled`` 9.81516e-07 against 9.81515e-07 V), and the ring, which starts from that unstable point, grew it into a start 0.65 ns earlier (the second search run's first fb rise after the wait). At -40 C the high end read 509.872 against 509.889 MHz and the control voltage 1.32133 against 1.32128 V. At tt ``set_shift_ps`` went from 4.36 to 1.19 ps and from 3.94 to 0.40 ps, ``period_480_10_ps`` from 2164.9 to 2170.3 ps and the phases by up to 4.4 ps. A paused run also takes a few more points after each resume (1529 against 1520 over 30 ns), which moved fb's fifth rise by 0.03 ps, so pausing was dropped. The operating point itself does not depend on the last run: the same run without a reset, given the parameter's value (the 6 digits times 10^10, times the power of ten), gave fb's rises to the last printed digit of the run after a reset. The set shift changes by about 3 ps with a one-bit change of one source, more than its 2 ps limit, so a bench change can only be judged against unchanged figures if its waveforms stay the same.
