@@ -538,6 +538,7 @@ Third cycle in the same run
 
 Solver settings tried for the spo bench
    In the single run of three cycles at 0.22 vdd, gear integration took 1031 accepted and 316 rejected points against 794 and 214 for trap, so trap stays. Static gmin stepping, source stepping and plain Newton first all took more iterations at the operating point (654 to 1193) than dynamic gmin stepping (553).
+
 Ring sweep CPU time
 -------------------
 
@@ -549,6 +550,10 @@ Larger time steps
 
 Timed periods and pauses
    Each code now starts from its own operating point, and the run times the first period within 0.05% of the one before it, from the fifth to the seventh. It pauses on a count of time points and counts fb's rises before it measures one. The 64 periods at tt add up to 113 ns, and the five to seven periods that each code needs from its operating point come to about 690 ns of ring in all (68,900 time points), against 1,090 ns for the old delays. Alone on the core and run one after the other, the new deck took 117 s at tt and the old one 159 s. Beside a copy with a fixed five skipped periods and one timed, the pausing deck took 205 s against 238 s, at 287,991 against 363,875 Newton iterations. At 100 time points a nanosecond that settling now sets the CPU, and the 70 s goal for the ring benches is not met at the 10 ps step.
+
+Select bench CPU time
+---------------------
+
 Select bench within 50 s a run (missed)
    One select run at tt makes twelve transients, and each is preceded by a reset that reads the deck again. At 480 MHz the three search runs take 2208 points each (43.8 ns at 20 ps), the free run 1597, the calibration 1565 and the main run 6245 (206 ns at 34 ps, a sixtieth of the target period), and at 780 MHz the search runs take 1372 points each and the main run about 6080. Every step is the maximum step, so the CPU follows the simulated time over the step. A point costs 3.8 Newton iterations in the search and 5.2 in the main run, and the device load is about 70% of the analysis time (``rusage all`` after each run, at tt). The two main runs alone hold about 12,300 points, or 60 to 80 s at 5 to 6.7 ms a point, so 50 s a run cannot be reached while the main run keeps 60 steps a ring cycle, which the set shift row's 2 ps allowance assumes, and its nine reference pulses. The search points above the low end now stop five and a half low-end periods after the wait, and the search and free runs move their sources by alter with each value exactly as a parameter would give it (below), so a run reads the deck four times instead of twelve. This saves about 2200 of about 29,000 points and eight resets a run, and leaves every waveform the bench writes byte for byte as before. The tt run took 141.2 s of CPU against 146.6 s for the old deck started beside it on the same core (``/usr/bin/time`` around ngspice), so the resets cost little.
 
