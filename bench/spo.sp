@@ -146,12 +146,15 @@ foreach fraction 0.22 0.5 0.78
   * line through two cycles
   * A step cap of 300 or 500 ps moved the third cycle's charge by 22 aC at 0.22 vdd, and
   * 200 ps stays within 0.1 aC of 50 ps.
+  * Each run ends about 0.1 ns after its last window, and a window past the end fails the
+  * voltage, because a measure cuts such a window short without an error.
   alterparam phase_first=0
   alterparam phase_second=40p
   alterparam cycle=3.5n
   reset
-  tran 5p 7.5n 0 200p
+  tran 5p 7.7n 0 200p
   rusage time
+  let run_end = time[length(time) - 1]
   let ref_first = -1
   let ref_second = -1
   let fb_first = -1
@@ -184,8 +187,13 @@ foreach fraction 0.22 0.5 0.78
   set pump_2 = "$&pump_2"
   set phase_1 = "$&phase_1"
   set phase_2 = "$&phase_2"
+  let late_second = to_second - run_end
+  set late_second = "$&late_second"
   destroy all
   if $ref_first lt 0 or $ref_second lt 0 or $fb_first lt 0 or $fb_second lt 0
+    let read_ok = 0
+  end
+  if $late_second gt 0
     let read_ok = 0
   end
   if abs($pump_idle) gt 1e-6 or abs($hold_idle) gt 1e-6
@@ -222,8 +230,9 @@ foreach fraction 0.22 0.5 0.78
   alterparam phase_second=$&shift_second
   alterparam cycle=20n
   reset
-  tran 5p 4n 0 200p
+  tran 5p 4.2n 0 200p
   rusage time
+  let run_end = time[length(time) - 1]
   let ref_third = -1
   let fb_third = -1
   let pump_idle_3 = 1
@@ -243,8 +252,10 @@ foreach fraction 0.22 0.5 0.78
   set hold_idle_3 = "$&hold_idle_3"
   set pump_3 = "$&pump_3"
   set phase_3 = "$&phase_3"
+  let late_third = to_third - run_end
+  set late_third = "$&late_third"
   destroy all
-  if $ref_third lt 0 or $fb_third lt 0
+  if $ref_third lt 0 or $fb_third lt 0 or $late_third gt 0
     let read_ok = 0
   end
   if abs($pump_idle_3) gt 1e-6 or abs($hold_idle_3) gt 1e-6 or abs($pump_3) gt 1e-12

@@ -81,4 +81,9 @@ test spo-no-ammeter {a deck without the pump's ammeter gives no offset} -body {
     list [dict exists $figures offset_ps] [dict exists $figures error]
 } -result {0 1}
 
+test spo-window-past-end {a window that runs past the end of its run gives no offset} -body {
+    set figures [search_on {window=2.5n window=3n}]
+    list [dict exists $figures offset_ps] [dict exists $figures error]
+} -result {0 1}
+
 cleanupTests
