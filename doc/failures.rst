@@ -540,7 +540,7 @@ Solver settings tried for the spo bench
    In the single run of three cycles at 0.22 vdd, gear integration took 1031 accepted and 316 rejected points against 794 and 214 for trap, so trap stays. Static gmin stepping, source stepping and plain Newton first all took more iterations at the operating point (654 to 1193) than dynamic gmin stepping (553).
 
 Operating point carried to the third cycle's run
-   No way was found in plain ngspice to reuse the first run's operating point. `reset` reads no included file again, so a `.nodeset` or `.ic` file written by `wrnodev` after the first run never reaches the second, and `tran ... uic` starts every node without an `.ic` at 0 V, including the 1776 BSIM4 body nodes, whose names take none. Nodesets on all 403 named nodes found the point in 10 plain Newton iterations (0.10 s) against 663 under gmin stepping (0.53 s) at 0.22 vdd, nominal tt, but without the pump's 19 or the ring's 109 they fell back to gmin stepping, and they need the deck read again (about 1.8 s). Moving the pulses by `alter` without a reset made the nominal and sample 1 runs slower (23.1 and 22.9 s against 22.5 s, each run's analysis 0.4 to 0.7 s longer) and moved the offsets by up to 1.0 ps. A gminfactor of 30, 100 or 1000 took 978, 815 and 1014 iterations.
+   No way was found in plain ngspice to reuse the first run's operating point. `reset` reads no included file again (an `.ic` file rewritten between two runs of a small deck kept its first value), so node values written after the first run, as `wrnodev` writes them, never reach the second. `tran ... uic` starts every node without an `.ic` at 0 V, and the bench has 1776 internal BSIM4 body nodes whose names hold a # besides its 403 named nodes. Nodesets on all 403 named nodes found the point in 10 plain Newton iterations (0.10 s) against 663 under gmin stepping (0.53 s) at 0.22 vdd, nominal tt, but without the pump's 19 or the ring's 109 they fell back to gmin stepping, and they need the deck read again (about 1.8 s). Moving the pulses by `alter` without a reset made the nominal and sample 1 runs slower (23.1 and 22.9 s against 22.5 s, each run's analysis 0.4 to 0.7 s longer) and moved the offsets by up to 1.0 ps. A gminfactor of 30, 100 or 1000 took 978, 815 and 1014 iterations.
 
 Looser transient tolerance
    reltol 2e-4 took 19.4 to 19.7 s a tt sample and 3e-4 took 17.1 to 18.6 s, against 22.0 to 22.5 s, but they moved the offsets at 0.22 vdd by up to 4.45 ps (sample 3, 42.35 to 37.90 ps) and 6.83 ps (42.35 to 35.52 ps), and 3e-4 moved sample 3 at 0.5 vdd by 3.10 ps. Both lie outside the bench's scatter, so reltol stays at 1e-4.
