@@ -539,6 +539,18 @@ Third cycle in the same run
 Solver settings tried for the spo bench
    In the single run of three cycles at 0.22 vdd, gear integration took 1031 accepted and 316 rejected points against 794 and 214 for trap, so trap stays. Static gmin stepping, source stepping and plain Newton first all took more iterations at the operating point (654 to 1193) than dynamic gmin stepping (553).
 
+Operating point carried to the third cycle's run
+   No way was found in plain ngspice to reuse the first run's operating point. ``reset`` reads no included file again (an ``.ic`` file rewritten between two runs of a small deck kept its first value), so node values written after the first run, as ``wrnodev`` writes them, never reach the second. ``tran ... uic`` starts every node without an ``.ic`` at 0 V, and the bench has 1776 internal BSIM4 body nodes whose names hold a # besides its 403 named nodes. Nodesets on all 403 named nodes found the point in 10 plain Newton iterations (0.10 s) against 663 under gmin stepping (0.53 s) at 0.22 vdd, nominal tt, but without the pump's 19 or the ring's 109 they fell back to gmin stepping, and they need the deck read again (about 1.8 s). Moving the pulses by ``alter`` without a reset made the nominal and sample 1 runs slower (23.1 and 22.9 s against 22.5 s, each run's analysis 0.4 to 0.7 s longer) and moved the offsets by up to 1.0 ps. A gminfactor of 30, 100 or 1000 took 978, 815 and 1014 iterations.
+
+Looser transient tolerance
+   reltol 2e-4 took 19.4 to 19.7 s a tt sample and 3e-4 took 17.1 to 18.6 s, against 22.0 to 22.5 s, but they moved the offsets at 0.22 vdd by up to 4.45 ps (sample 3, 42.35 to 37.90 ps) and 6.83 ps (42.35 to 35.52 ps), and 3e-4 moved sample 3 at 0.5 vdd by 3.10 ps. Both lie outside the bench's scatter, so reltol stays at 1e-4.
+
+Shorter windows
+   A 2.0 ns window with runs of 7.1 and 3.6 ns took about 20 s a tt sample, but the nominal offset at 0.22 vdd moved from 19.57 to 21.79 ps (21.87 ps with a 2.2 ns window), because the third cycle's charge changed by 23 aC. At the low voltage the pump still moves charge 1.5 ns after the edge, so the window stays at 2.5 ns. Cycles 3.0 ns apart in the first run (a 7.2 ns run) saved no CPU that stood out of the spread and moved samples 3 and 4 at 0.22 vdd by 1.53 and 1.63 ps, so they stay 3.5 ns apart. The lead-in ahead of the (N-1)th fb edge holds only the enable's edge and was left as it is.
+
+Windows past the end of their runs
+   The second and third cycles' windows ended about 0.1 ns after their runs (7.60 ns against 7.5 ns and 4.10 ns against 4 ns at tt), and the integ measure took the charge up to the run's end without an error. The runs now last 7.7 and 4.2 ns, and a window that outruns its run fails the control voltage. The fifteen tt offsets moved by at most 0.15 ps. A tt sample took 20.8 to 22.0 s against 22.0 to 22.5 s before, which is within the spread between batches on this machine. Sample 1 took 19.5 s at ss and 24.6 s at ff, against 19.2 and 23.9 s for the old deck in the same batch (the 23.5 and 29.6 s above were read under another load). The bench therefore still needs about 22 s a tt sample against the 15 s line. Of that, the six runs' analyses take about 19 s, and the operating points about 0.5 s each of it.
+
 Ring sweep CPU time
 -------------------
 
@@ -559,14 +571,3 @@ Select bench within 50 s a run (missed)
 
 Select bench without resets (first attempt, dropped)
    Moving the control voltage, the band and the two PWL sources by alter instead of alterparam and reset, and pausing each search run (stop and resume) at its fifth fb rise, took 547 s for the three runs at tt against 755 s for the old bench, run earlier on the same core and not beside it. It moved every figure, though. A parameter reaches a source through numparam, which prints it to 16 digits for the device parser, so vctl at the high end after alterparam and reset is 1.40400000000000014 V, while alter with the control language's 1.404 gives 1.40399999999999991 V. That last bit moved the operating point by about a picovolt (``xring.sampled`` 9.81516e-07 against 9.81515e-07 V), and the ring, which starts from that unstable point, grew it into a start 0.65 ns earlier (the second search run's first fb rise after the wait). At -40 C the high end read 509.872 against 509.889 MHz and the control voltage 1.32133 against 1.32128 V. At tt ``set_shift_ps`` went from 4.36 to 1.19 ps and from 3.94 to 0.40 ps, ``period_480_10_ps`` from 2164.9 to 2170.3 ps and the phases by up to 4.4 ps. A paused run also takes a few more points after each resume (1529 against 1520 over 30 ns), which moved fb's fifth rise by 0.03 ps, so pausing was dropped. The operating point itself does not depend on the last run: the same run without a reset, given the parameter's value (the 6 digits times 10^10, times the power of ten), gave fb's rises to the last printed digit of the run after a reset. The set shift changes by about 3 ps with a one-bit change of one source, more than its 2 ps limit, so a bench change can only be judged against unchanged figures if its waveforms stay the same.
-Operating point carried to the third cycle's run
-   No way was found in plain ngspice to reuse the first run's operating point. `reset` reads no included file again (an `.ic` file rewritten between two runs of a small deck kept its first value), so node values written after the first run, as `wrnodev` writes them, never reach the second. `tran ... uic` starts every node without an `.ic` at 0 V, and the bench has 1776 internal BSIM4 body nodes whose names hold a # besides its 403 named nodes. Nodesets on all 403 named nodes found the point in 10 plain Newton iterations (0.10 s) against 663 under gmin stepping (0.53 s) at 0.22 vdd, nominal tt, but without the pump's 19 or the ring's 109 they fell back to gmin stepping, and they need the deck read again (about 1.8 s). Moving the pulses by `alter` without a reset made the nominal and sample 1 runs slower (23.1 and 22.9 s against 22.5 s, each run's analysis 0.4 to 0.7 s longer) and moved the offsets by up to 1.0 ps. A gminfactor of 30, 100 or 1000 took 978, 815 and 1014 iterations.
-
-Looser transient tolerance
-   reltol 2e-4 took 19.4 to 19.7 s a tt sample and 3e-4 took 17.1 to 18.6 s, against 22.0 to 22.5 s, but they moved the offsets at 0.22 vdd by up to 4.45 ps (sample 3, 42.35 to 37.90 ps) and 6.83 ps (42.35 to 35.52 ps), and 3e-4 moved sample 3 at 0.5 vdd by 3.10 ps. Both lie outside the bench's scatter, so reltol stays at 1e-4.
-
-Shorter windows
-   A 2.0 ns window with runs of 7.1 and 3.6 ns took about 20 s a tt sample, but the nominal offset at 0.22 vdd moved from 19.57 to 21.79 ps (21.87 ps with a 2.2 ns window), because the third cycle's charge changed by 23 aC. At the low voltage the pump still moves charge 1.5 ns after the edge, so the window stays at 2.5 ns. Cycles 3.0 ns apart in the first run (a 7.2 ns run) saved no CPU that stood out of the spread and moved samples 3 and 4 at 0.22 vdd by 1.53 and 1.63 ps, so they stay 3.5 ns apart. The lead-in ahead of the (N-1)th fb edge holds only the enable's edge and was left as it is.
-
-Windows past the end of their runs
-   The second and third cycles' windows ended about 0.1 ns after their runs (7.60 ns against 7.5 ns and 4.10 ns against 4 ns at tt), and the integ measure took the charge up to the run's end without an error. The runs now last 7.7 and 4.2 ns, and a window that outruns its run fails the control voltage. The fifteen tt offsets moved by at most 0.15 ps. A tt sample took 20.8 to 22.0 s against 22.0 to 22.5 s before, which is within the spread between batches on this machine. Sample 1 took 19.5 s at ss and 24.6 s at ff, against 19.2 and 23.9 s for the old deck in the same batch (the 23.5 and 29.6 s above were read under another load). The bench therefore still needs about 22 s a tt sample against the 15 s line. Of that, the six runs' analyses take about 19 s, and the operating points about 0.5 s each of it.
