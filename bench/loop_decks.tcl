@@ -353,16 +353,24 @@ end}]
 # Ring bench deck at the corner
 # The ring bench's own model and cell lines give way to the corner's header
 # and netlist, as sign-off does when it runs the deck, and the run reports
-# its CPU time.
+# its CPU time. The deck is set to time all 64 codes.
 proc ring_deck {header netlist root} {
     set channel [open [file join $root bench ring.sp] r]
     set lines [split [read $channel] "\n"]
     close $channel
     set text "[lindex $lines 0]\n.include $header\n.include $netlist\n"
+    set switches 0
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.(include|lib)\s} $line]} continue
         if {[regexp -nocase {^\s*\.endc} $line]} { append text "rusage all\n" }
+        if {$line eq "set sweep_all = 0"} {
+            set line "set sweep_all = 1"
+            incr switches
+        }
         append text $line\n
+    }
+    if {$switches != 1} {
+        error "loop: the ring bench has $switches sweep_all switches, not one"
     }
     return $text
 }

@@ -79,120 +79,186 @@ set vmid = "$&half"
 destroy $curplot
 
 * sweep bands and DAC taps
+* Unless sweep_all is set, only the end taps of each band are timed, then the lock band's
+* taps that bracket 750 MHz, found by halving. The loop decks set it to time every code.
+set sweep_all = 0
 setplot new
 set tab = $curplot
-let ftab = vector(64)
-let itab = vector(64)
+let ftab = 0*vector(64)
+let itab = 0*vector(64)
 let vtab = vector(16)
+let k = 0
+while k < 16
+  let vtab[k] = (0.22 + k*0.56/15)*$vs
+  let k = k + 1
+end
 let bad = 0
 let fband = 0
+let fprev = 0
+let lock_f = 750
+let halving = 0
+let low = 0
+let high = 15
 let b = 0
-while b < 4
+let k = 0
+let sweeping = 1
+while sweeping > 0
   let b0 = $vs*(b - 2*floor(b/2))
   let b1 = $vs*floor(b/2)
   alter vb0 dc = $&b0
   alter vb1 dc = $&b1
-  let fprev = fband
-  let k = 0
-  while k < 16
-    let vtab[k] = (0.22 + k*0.56/15)*$vs
-    let vc = vtab[k]
-    alter vctl dc = $&vc
+  let vc = vtab[k]
+  alter vctl dc = $&vc
 
-    * Start every code from its own operating point. After a step of vctrl or of the band
-    * the V-to-I and the starving bias took 10 to 15 ns to settle, and a start from the
-    * operating point settles in a few periods. At ss band 0 tap 0 the fifth period after
-    * the start was still 0.2% long. The run pauses near each rise of fb from the sixth
-    * on, and the first period within 0.05% of the one before it is timed, from the fifth
-    * to the seventh. The pauses are set by a count of time points, because a pause set by
-    * a time puts a breakpoint there. Rises are counted before they are measured, because
-    * a failed measure voids the run.
-    let period = 2e-9
-    if fprev > 0
-      let period = 1/(fprev*1e6)
+  * Start every code from its own operating point. After a step of vctrl or of the band
+  * the V-to-I and the starving bias took 10 to 15 ns to settle, and a start from the
+  * operating point settles in a few periods. At ss band 0 tap 0 the fifth period after
+  * the start was still 0.2% long. The run pauses near each rise of fb from the sixth
+  * on, and the first period within 0.05% of the one before it is timed, from the fifth
+  * to the seventh. The pauses are set by a count of time points, because a pause set by
+  * a time puts a breakpoint there. Rises are counted before they are measured, because
+  * a failed measure voids the run.
+  let period = 2e-9
+  if fprev > 0
+    let period = 1/(fprev*1e6)
+  end
+  let count = ceil((0.5e-9 + 5.1*period)/1e-11)
+  let grow = ceil(0.25*period/1e-11)
+  set count = "$&count"
+  set grow = "$&grow"
+  delete all
+  stop after $count
+  tran 10p 100n
+  let edge = 4
+  let ta = -1
+  let tb = -1
+  let before = -1
+  let last = -1
+  let going = 1
+  while going > 0
+    let points = length(time)
+    let final = points - 1
+    let previous = points - 2
+    let up = v(fb) gt $vmid
+    let ahead = up[1,$&final]
+    let behind = up[0,$&previous]
+    let started = time[1,$&final] gt 0.5e-9
+    let rising = (ahead gt behind)*started
+    let found = mean(rising)*length(rising)
+    let tx = -1
+    if found >= edge
+      meas tran tx when v(fb)=$vmid rise=$&edge td=0.5n
     end
-    let count = ceil((0.5e-9 + 5.1*period)/1e-11)
-    let grow = ceil(0.25*period/1e-11)
-    set count = "$&count"
-    set grow = "$&grow"
-    delete all
-    stop after $count
-    tran 10p 100n
-    let edge = 4
-    let ta = -1
-    let tb = -1
-    let before = -1
-    let last = -1
-    let going = 1
-    while going > 0
-      let points = length(time)
-      let final = points - 1
-      let previous = points - 2
-      let up = v(fb) gt $vmid
-      let ahead = up[1,$&final]
-      let behind = up[0,$&previous]
-      let started = time[1,$&final] gt 0.5e-9
-      let rising = (ahead gt behind)*started
-      let found = mean(rising)*length(rising)
-      let tx = -1
-      if found >= edge
-        meas tran tx when v(fb)=$vmid rise=$&edge td=0.5n
+    if tx > 0
+      if edge >= 6
+        let newer = tx - last
+        let older = last - before
+        if abs(newer - older) <= 5e-4*newer or edge >= 8
+          let ta = last
+          let tb = tx
+          let going = 0
+        end
       end
-      if tx > 0
-        if edge >= 6
-          let newer = tx - last
-          let older = last - before
-          if abs(newer - older) <= 5e-4*newer or edge >= 8
-            let ta = last
-            let tb = tx
-            let going = 0
+      let before = last
+      let last = tx
+      let edge = edge + 1
+    else
+      if time[final] > 99.9e-9
+        let going = 0
+      else
+        let count = points + $grow
+        set count = "$&count"
+        delete all
+        stop after $count
+        resume
+      end
+    end
+  end
+  let ia = 0
+  if ta > 0 and tb > ta
+    meas tran ia avg i(vicp) from=$&ta to=$&tb
+  end
+  let fx = 0
+  if ta > 0 and tb > ta
+    let fx = 1/(tb - ta)/1e6
+  end
+  let ix = ia*1e6
+  set fx = "$&fx"
+  set ix = "$&ix"
+  destroy $curplot
+  setplot $tab
+  let freq = $fx
+  let icp = $ix
+
+  let j = 16*b + k
+  let ftab[j] = freq
+  let itab[j] = icp
+  if freq <= 0 or icp <= 0
+    let bad = bad + 1
+  end
+  let fprev = freq
+  if k = 0
+    let fband = freq
+  end
+  echo "band $&b tap $&k vctrl $&vc f_mhz $&freq icp_ua $&icp"
+
+  * pick the next code
+  if $sweep_all > 0
+    let k = k + 1
+    if k = 16
+      let k = 0
+      let b = b + 1
+      let fprev = fband
+    end
+    if b = 4
+      let sweeping = 0
+    end
+  else
+    if halving > 0
+      if freq > lock_f
+        let high = k
+      else
+        let low = k
+      end
+      if freq <= 0
+        let high = low
+      end
+    else
+      if k = 0
+        let k = 15
+      else
+        let k = 0
+        let b = b + 1
+        let fprev = fband
+      end
+      if b = 4
+        let sweeping = 0
+        let lock_band = -1
+        let e = 0
+        while e < 4
+          if ftab[16*e] > 0 and ftab[16*e] < lock_f
+            let lock_band = e
+          end
+          let e = e + 1
+        end
+        if lock_band >= 0
+          if ftab[16*lock_band + 15] > lock_f
+            let halving = 1
+            let sweeping = 1
+            let b = lock_band
           end
         end
-        let before = last
-        let last = tx
-        let edge = edge + 1
-      else
-        if time[final] > 99.9e-9
-          let going = 0
-        else
-          let count = points + $grow
-          set count = "$&count"
-          delete all
-          stop after $count
-          resume
-        end
       end
     end
-    let ia = 0
-    if ta > 0 and tb > ta
-      meas tran ia avg i(vicp) from=$&ta to=$&tb
+    if halving > 0
+      if high - low > 1
+        let k = floor((low + high)/2)
+        let fprev = ftab[16*b + low]
+      else
+        let sweeping = 0
+      end
     end
-    let fx = 0
-    if ta > 0 and tb > ta
-      let fx = 1/(tb - ta)/1e6
-    end
-    let ix = ia*1e6
-    set fx = "$&fx"
-    set ix = "$&ix"
-    destroy $curplot
-    setplot $tab
-    let freq = $fx
-    let icp = $ix
-
-    let j = 16*b + k
-    let ftab[j] = freq
-    let itab[j] = icp
-    if freq <= 0 or icp <= 0
-      let bad = bad + 1
-    end
-    let fprev = freq
-    if k = 0
-      let fband = freq
-    end
-    echo "band $&b tap $&k vctrl $&vc f_mhz $&freq icp_ua $&icp"
-    let k = k + 1
   end
-  let b = b + 1
 end
 
 * report band ends
@@ -247,40 +313,42 @@ end
 echo "band_ratio_min = $&band_ratio_min"
 
 * report pump current times normalised gain between neighbouring taps
-let icp_kn_min_uav = 1e9
-let icp_kn_max_uav = 0
-let kn_min_per_v = 1e9
-let kn_max_per_v = 0
-let b = 0
-while b < 4
-  let k = 0
-  while k < 15
-    let j = 16*b + k
-    let product = 0
-    if ftab[j] > 0 and ftab[j+1] > 0
-      let kn = ln(ftab[j+1]/ftab[j])/(vtab[k+1] - vtab[k])
-      let product = kn*(itab[j] + itab[j+1])/2
-      if kn < kn_min_per_v
-        let kn_min_per_v = kn
+if $sweep_all > 0
+  let icp_kn_min_uav = 1e9
+  let icp_kn_max_uav = 0
+  let kn_min_per_v = 1e9
+  let kn_max_per_v = 0
+  let b = 0
+  while b < 4
+    let k = 0
+    while k < 15
+      let j = 16*b + k
+      let product = 0
+      if ftab[j] > 0 and ftab[j+1] > 0
+        let kn = ln(ftab[j+1]/ftab[j])/(vtab[k+1] - vtab[k])
+        let product = kn*(itab[j] + itab[j+1])/2
+        if kn < kn_min_per_v
+          let kn_min_per_v = kn
+        end
+        if kn > kn_max_per_v
+          let kn_max_per_v = kn
+        end
       end
-      if kn > kn_max_per_v
-        let kn_max_per_v = kn
+      if product < icp_kn_min_uav
+        let icp_kn_min_uav = product
       end
+      if product > icp_kn_max_uav
+        let icp_kn_max_uav = product
+      end
+      let k = k + 1
     end
-    if product < icp_kn_min_uav
-      let icp_kn_min_uav = product
-    end
-    if product > icp_kn_max_uav
-      let icp_kn_max_uav = product
-    end
-    let k = k + 1
+    let b = b + 1
   end
-  let b = b + 1
+  echo "icp_kn_min_uav = $&icp_kn_min_uav"
+  echo "icp_kn_max_uav = $&icp_kn_max_uav"
+  echo "kn_min_per_v = $&kn_min_per_v"
+  echo "kn_max_per_v = $&kn_max_per_v"
 end
-echo "icp_kn_min_uav = $&icp_kn_min_uav"
-echo "icp_kn_max_uav = $&icp_kn_max_uav"
-echo "kn_min_per_v = $&kn_min_per_v"
-echo "kn_max_per_v = $&kn_max_per_v"
 let icp_low_ua = itab[0]
 let icp_high_ua = itab[15]
 echo "icp_low_ua = $&icp_low_ua"
@@ -290,7 +358,6 @@ echo "failed_points = $&bad"
 * find the 750 MHz lock point
 * The SAR keeps the highest band whose bottom tap runs below the target, and the control
 * voltage is interpolated in ln f between the two taps around it.
-let lock_f = 750
 let lock_band = -1
 let b = 0
 while b < 4

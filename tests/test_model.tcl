@@ -131,6 +131,51 @@ test blocks-ring-card {the softer edges continue the ring's card, with or withou
         lrange [split [string trimright [fitted_blocks $root $fits $card]] \n] end-2 end
     }
 } -result {{{.model tc_ring_curves tc_ring_va} {+ alpha=1} {+ sharpness=3}} {{.model tc_ring_curves tc_ring_va} {+ alpha=1} {+ sharpness=3}}}
+# Ring bench deck and curve
+test ring-deck-full {the loop's ring deck swaps the models and times every code} -body {
+    set lines [split [ring_deck /corner/header.spice /corner/netlist.spice $root] \n]
+    set endc [lsearch -exact $lines .endc]
+    list [lrange $lines 1 2] [llength [lsearch -all -regexp $lines {^\s*\.(lib|include) .*(sky130|analog/)}]] \
+        [lsearch -all -inline -glob $lines {set sweep_all*}] [lindex $lines $endc-1]
+} -result {{{.include /corner/header.spice} {.include /corner/netlist.spice}} 0 {{set sweep_all = 1}} {rusage all}}
+test ring-deck-no-switch {a ring bench without its sweep switch fails} -setup {
+    set fake [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ring_deck_[pid]]
+    file mkdir [file join $fake bench]
+    set channel [open [file join $fake bench ring.sp] w]
+    puts $channel "* ring\n.control\nset sweep_all = 2\n.endc\n.end"
+    close $channel
+} -body {
+    ring_deck header netlist $fake
+} -cleanup {
+    file delete -force $fake
+} -returnCodes error -result {loop: the ring bench has 0 sweep_all switches, not one}
+
+# Build a ring table of every code, or of the given codes only
+proc ring_table {{codes {}}} {
+    set text "f_low_mhz = 500\n"
+    for {set code 0} {$code < 64} {incr code} {
+        if {[llength $codes] && $code ni $codes} continue
+        set band [expr {$code / 16}]
+        set tap [expr {$code % 16}]
+        append text "band $band tap $tap vctrl [expr {0.4 + 0.067 * $tap}] f_mhz [expr {400 + 100 * $band + 20 * $tap}] icp_ua [expr {10 + $tap}]\n"
+    }
+    return $text
+}
+test ring-curve-full {every code is read with its units} -body {
+    set curve [ring_curve [ring_table]]
+    set point [dict get $curve 37]
+    list [dict size $curve] [near [dict get $point volts] 0.735 1e-9] [near [dict get $point frequency] 700e6 1] \
+        [near [dict get $point current] 15e-6 1e-12]
+} -result {64 1 1 1}
+test ring-curve-ends {a table of the band ends only fails} -body {
+    ring_curve [ring_table {0 15 16 31 32 47 48 63 39 40}]
+} -returnCodes error -result {loop: the ring table holds 10 of 64 codes}
+test ring-curve-dead {a code that did not run fails} -body {
+    ring_curve [string map {"f_mhz 980 " "f_mhz 0 "} [ring_table]]
+} -returnCodes error -result {loop: the ring did not run at band 3 tap 14}
+test ring-curve-garbled {a garbled frequency fails} -body {
+    ring_curve [string map {"f_mhz 980 " "f_mhz 9x0 "} [ring_table]]
+} -returnCodes error -match glob -result {loop: ring table line * holds no number}
 test schedule-step {edges from the step edge on move by the shift} -body {
     set edges [dict get [model_schedule 50e6 3 2 5e-9] edges]
     list [near [lindex $edges 1] 25e-9 1e-15] [near [lindex $edges 2] 50e-9 1e-15]

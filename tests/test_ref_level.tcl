@@ -126,6 +126,25 @@ test both-decks-same {the ring decks measure the reference level alike} -body {
     string equal [measure_block [file join $root bench ring.sp]] [measure_block [file join $root bench ring_alone.sp]]
 } -result 1
 
+# Cut the control section out of a ring deck
+proc control_block {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set start [string first "\n.control\n" $text]
+    set stop [string first "\n.endc\n" $text]
+    if {$start < 0 || $stop < 0} {
+        error "no control section in $path"
+    }
+    return [string range $text $start $stop]
+}
+
+test both-decks-sweep {the ring decks sweep and report alike, with the sweep switch off} -body {
+    set ring [control_block [file join $root bench ring.sp]]
+    list [string equal $ring [control_block [file join $root bench ring_alone.sp]]] \
+        [regexp -all -line {^set sweep_all = 0$} $ring]
+} -result {1 1}
+
 test high-long {a longer period at the high level, the worst fall at the second fall} -body {
     puts "running high-long"
     set rises [fb_rises $high_long]
