@@ -12,17 +12,23 @@ set channel [open [file join $work .spiceinit] w]
 puts $channel "set num_threads=1\nset numdgt=10\nset ngbehavior=hsa"
 close $channel
 
-# Cut the measurement out of a ring deck
-proc measure_block {path} {
+# Cut the text between two markers out of a ring deck
+proc deck_section {path first last what} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set start [string first "  * measure periods against the reference level" $text]
-    set stop [string first "\nelse\n  echo \"reference level: no 750" $text]
+    set start [string first $first $text]
+    set stop [string first $last $text]
     if {$start < 0 || $stop < 0} {
-        error "no reference level measurement in $path"
+        error "no $what in $path"
     }
     return [string range $text $start $stop]
+}
+
+# Cut the measurement out of a ring deck
+proc measure_block {path} {
+    deck_section $path "  * measure periods against the reference level" "\nelse\n  echo \"reference level: no 750" \
+        "reference level measurement"
 }
 
 # Build fb rises from a list of periods in ps
@@ -128,15 +134,7 @@ test both-decks-same {the ring decks measure the reference level alike} -body {
 
 # Cut the control section out of a ring deck
 proc control_block {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set start [string first "\n.control\n" $text]
-    set stop [string first "\n.endc\n" $text]
-    if {$start < 0 || $stop < 0} {
-        error "no control section in $path"
-    }
-    return [string range $text $start $stop]
+    deck_section $path "\n.control\n" "\n.endc\n" "control section"
 }
 
 test both-decks-sweep {the ring decks sweep and report alike, with the sweep switch off} -body {
