@@ -1,77 +1,241 @@
 Bench CPU time
 ==============
 
-The figures below come from the clean-clone run of ``.ci/run`` on commit c247a85, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine with no other work on it. It exited 0 after 3884 s (65 minutes) of wall time and 20,977 s of CPU time (20,852 s user and 125 s system), with 539% of a core on average. Its sign-off of ``signoff/treeclock.toml`` spent 3068 s of wall time on the spec check and 572 s on the three faults, and that of ``signoff/tc_ring.toml`` 213 s on its spec check, as each report gives them. This is far over the plan's 45 minutes and 9,000 s, and on a two-core machine the run would not finish inside CI's 120 minutes.
+The figures below come from the clean-clone run of ``.ci/run`` on commit 79a029e, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine with no other work on it. It exited 0 after 1771 s (29.5 minutes) of wall time and 8,873 s of CPU time (8,806 s user and 66 s system), with 501% of a core on average. Both sign-offs ended SIGNOFF OPEN. The sign-off of ``signoff/treeclock.toml`` spent 1476 s of wall time on its spec check and 243 s on the three faults, and that of ``signoff/tc_ring.toml`` 34 s on its spec check. The run before, on commit c247a85, took 65 minutes and 20,977 s.
 
-Against the run of 9ad6fc9 (39 minutes and 8552 s), this run adds the select bench (five runs), a lock run of the transistor cycles at ss, which the earlier run never reached, and 43 reference cycles of the logic's bias wait at the start of every settling run. Much of the rise is contention, though. The model bench's power decks cost nothing measurable (677 s against 693 s side by side on one core at tt), and the bias wait lengthens its SAR runs by about a tenth (``sar_lock_us`` 10.79 against 9.55 µs at tt), yet its own count of kernel CPU rose from 763 to 1139 s at tt. The spo bench, whose circuits and samples did not change, took 9575 s of analysis time against 3288 s. During the loop benches each of the three corners runs two or three ngspice processes at once, so more than 8 processes share the 8 cores for most of the run, and on this machine a process's CPU time grows when it shares a core (the same settling deck took 108.7 s alone and 205.0 to 248.4 s beside another run, with the same Newton iterations).
+The command benches print their own CPU, the kernel's user and system time of their finished ngspice and Icarus runs (``loop_cpu_s``, ``settle_cpu_s``, ``cycles_cpu_s``, ``model_cpu_s``, ``fits_cpu_s`` and ``logic_cpu_s``). The deck benches print none, so their figures below are each run's time from its deck to its finished log, which at one run a core is close to its CPU time.
 
-Two benches were rerun at tt on commit 4bec7b7 (the circuits and benches of c247a85) with nothing else on the machine but each other, each pinned to three cores of its own. The loop bench (``signoff sim signoff/treeclock.toml loop --corner tt``) took 15 minutes of wall time against about 42 in the CI run, with ``settle_cpu_s`` 702 against 1986, ``cycles_cpu_s`` 876 against 2336, the lock run 309 s against 710 s and each search run 87 to 89 s against 210 to 322 s, and every figure came out the same (``spur_dbc`` -38.6, ``power_mw`` 4.516). ``/usr/bin/time -v`` reported 777 s of user and system time for it, less than the sum of its runs' analysis times, so part of the loop bench's work may not be counted there, and this was not looked into. The select bench at tt (three runs) took 621 s of user and system time and 3.5 minutes of wall time. The CI run's per-run times are therefore about 2.3 to 2.8 times those of a machine with a core for every process, because the benches that signoff starts at once run more ngspice processes than there are cores.
+.. list-table::
+   :header-rows: 1
 
-The loop and spo benches print ngspice's own "Total analysis time", which in this build is elapsed time, not CPU time. The model and fits benches add up the kernel's user and system time of their finished ngspice runs instead.
+   * - Bench (CI run of 79a029e)
+     - tt, s
+     - ss, s
+     - ff, s
+   * - loop bench in all (``loop_cpu_s``)
+     - 1323
+     - 1294
+     - 1438
+   * - settling run (``settle_cpu_s``)
+     - 690
+     - 737
+     - 641
+   * - transistor cycles (``cycles_cpu_s``)
+     - 518
+     - 416
+     - 692
+   * - the loop bench's ring sweep
+     - 115.5
+     - 140.5
+     - 105.5
+   * - model bench (``model_cpu_s``, with its ring sweep)
+     - 412
+     - 436
+     - 404
+   * - fits bench (``fits_cpu_s``, with its ring sweep)
+     - 133
+     - 160
+     - 123
+   * - spo bench, 20 samples (mean a sample)
+     - 474 (23.7)
+     - 411 (20.5)
+     - 550 (27.5)
+   * - select bench, the corner and its crossing
+     - 150
+     - 152 and 190 (-40 C)
+     - 197 and 152 (125 C, 1.71 V)
+   * - treeclock ring bench
+     - 34
+     - 39
+     - 32
+   * - tc_ring ring bench
+     - 31
+     - 34
+     - 29
+
+The logic bench took 58.0 s (``logic_cpu_s``). The three faults rerun the logic bench once and the fits and ring benches at each corner, about 580 s by the figures above. The transistor cycles made 4, 3 and 5 search runs at tt, ss and ff (each 51 to 85 s), a lock run of 254, 238 and 264 s and an alignment run of 20 to 36 s.
+
+Runs one at a time
+------------------
+
+Every command bench now runs its ngspice decks one at a time (``spice_start`` queues a deck and ``spice_wait`` runs the queue up to it), because sign-off hands each bench one core, and the loop bench's two or three runs beside each other put more processes on the machine than it had cores. A run is a child that Tcl waits for, so the kernel adds its user and system time to the bench's reaped children, and each run's CPU (the ``took`` lines) and the loop bench's ``settle_cpu_s``, ``cycles_cpu_s`` and ``loop_cpu_s`` are that count. Before, they were ngspice's analysis time, which in this build is wall time, and a run that the bench script had not reaped when it exited was missing from ``/usr/bin/time``'s total.
+
+On this machine a process's CPU time grows with the load on the other cores, and more for a large deck than for a small one. The same ring deck (a five-stage ring, 150 ns) took 23.5 s of user time alone, 24.4 s with two copies at once, 29.0 s with eight and 36.4 s with sixteen on the 8 cores, and 30.5 s with two copies on one core. The settling run at tt took 1005 s of CPU on one core while the other seven ran helpers' benches, against 702 s of analysis time on three otherwise idle cores in an earlier calibration.
 
 Loop bench
 ----------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run (ngspice analysis time)
-     - tt, s
-     - ss, s
-     - ff, s
-   * - ring sweep
-     - 347
-     - 419
-     - 624
-   * - one alignment run
-     - 98
-     - 99
-     - 90
-   * - search runs of five reference cycles, two at a time
-     - 317 + 322, 224 + 233, 210 + 223
-     - 280 + 271, 216 + 224
-     - 251 + 244, 220 + 208, 197 + 219
-   * - lock and step run, 100 steps a ring cycle
-     - 710
-     - 740
-     - 682
-   * - transistor cycles in all (``cycles_cpu_s``)
-     - 2336
-     - 1830
-     - 2111
-   * - settling run, beside the transistor cycles (``settle_cpu_s``)
-     - 1986
-     - 2013
-     - 1505
-
-The bench's wall time is set by the settling run and the transistor cycles, which run side by side from the start.
-
-Other benches
--------------
+The zero-charge search now runs a step's points one at a time, the nearer one first, and leaves the rest of the step unrun once a point decides it (``search_step_done``): a bracket ends a widening step, a first point whose drift puts the zero on its far side leaves the point beyond it unrun, and a refining point whose drift differs from the bracket's low end fixes the narrowest bracket. The bracket and the zero come out as if every point had run, as long as the drift changes sign once, which the widening already takes for granted.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - tt, s
-     - ss, s
-     - ff, s
-   * - model bench (``model_cpu_s``, kernel CPU of its runs)
-     - 1139
-     - 1230
-     - 1111
-   * - fits bench (``fits_cpu_s``, kernel CPU of its runs)
-     - 323
-     - 336
-     - 333
-   * - spo bench, mean analysis time a sample, 20 samples
-     - 201.5
-     - 123.2
-     - 154.1
+   * - Loop bench
+     - tt before
+     - tt after
+     - ss after
+     - ff after
+   * - search runs
+     - 6
+     - 4
+     - 3
+     - 5
+   * - zero-charge vint, V
+     - 0.6631
+     - 0.6631
+     - 0.8159
+     - 0.5106
+   * - ``spur_dbc``
+     - -38.6
+     - -38.6
+     - -28.9
+     - -27.5
+   * - ``period_error_ps``
+     - 77.9
+     - 77.9
+     - 62.0
+     - 116.5
+   * - ``power_mw``
+     - 4.516
+     - 4.516
+     - 4.276
+     - 4.787
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+     - 0
+   * - CPU of the whole bench, s
+     - 2632
+     - 2046
+     - 1950
+     - 2335
 
-The select bench, the ring benches and the logic bench print no CPU time of their own. Outside CI, the select bench took 716 s of user time for its three runs at tt (about 239 s a run, branch commit b07507c), the logic bench 63.5 s (branch commit b1c7a32), and the two ring benches 196.9 and 222.5 s at tt on a loaded machine (branch commit bf41ba1). The three faults rerun the logic bench once, the fits bench and the ring bench at each corner.
+Before is main at 71ec866 with its runs side by side on three cores, after is 34211bb with one run at a time on one core, both at ``signoff sim signoff/treeclock.toml loop --corner C`` with the bench's process tree counted by a cpuacct cgroup while the other cores ran other benches. The ss and ff figures are those of the CI run of c247a85, which made 4 and 6 search runs there. In the after runs the settling run took 1005, 962 and 842 s, the transistor cycles 788, 775 and 1306 s (lock run 395, 437 and 530 s) and the ring sweep 245, 204 and 178 s.
 
-Changed benches, before and after
+In the CI run of 79a029e, which also has the ring decks' settled frequencies (see Ring benches), the lock run gave ``spur_dbc`` -39.6, -28.9 and -24.9 dBc and ``period_error_ps`` 75.1, 62.0 and 134.8 ps at tt, ss and ff. At ff the SAR's curve moved by up to 0.03%, the search's zero moved from 0.5106 to 0.5100 V, and the two-cycle pattern of fb's error grew from about 80 to about 125 ps, so the ff lock, which misses already, is that sensitive to its start.
+
+The settling run was profiled again by the swap method over its first 2.0 us at tt, two decks started together on two cores of a loaded machine. With every block on transistors it took 394.5 s of user time, with the behavioural DAC 190.9 s (started beside it), and with the behavioural PFD 188.2 s against 315.3 s with the behavioural pump (that pair started together later). Time points (81,617 to 82,128) and Newton iterations (0.295 to 0.311 million) hardly change, so the DAC and the PFD each cost about half of the device evaluations, and the two shares do not add up, which this profile does not explain. Both blocks are in the loop (the DAC hands vint over at the end of the hold and its rail comparators watch vint for the logic), so both stay on transistors. The time step is the 50 steps a ring cycle of the maximum step throughout. A maximum step of a tenth of a ring period over the first 0.6 us, where the PFD is off, took 8,560 time points and 42.3 s against 23,215 and 68.6 s, but ngspice keeps one maximum step for a run, and the breakpoints that would bring back 50 steps a ring cycle from the hold's end cut the step and the integration order after each one, so this was not tried in the settling run.
+
+Ring benches
+------------
+
+Each code now starts from its own operating point with gmin stepping, skips five ring periods and times the first later period that lies within 0.05% of the one before it, where it used to wait 5/f (at most 12 ns) and time four periods. Run as a ring bench, a deck times only the two end taps of every band and then halves the lock band's taps down to the two around 750 MHz (12 codes at tt and ss), and the loop, fits and model benches get all 64 codes through ``ring_deck``, which sets the deck's ``sweep_all``. The gain figures (``kn_min_per_v``, ``kn_max_per_v``, ``icp_kn_min_uav`` and ``icp_kn_max_uav``) come only from the whole sweep, and no row uses them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, user and system time
+     - before, s
+     - after, s
+   * - treeclock ring bench, tt (d92ba00 against 41a904d)
+     - 115.7
+     - 37.2
+   * - tc_ring ring bench, tt (the same commits)
+     - 121.2
+     - 34.8
+   * - treeclock ring bench, ss (the same commits)
+     - 145.8
+     - 42.4
+   * - whole sweep, tt, alone one after the other (841f2bc against 9d1796c)
+     - 159.0
+     - 117.4
+   * - tc_ring whole sweep, tt, the same way
+     - 148.3
+     - 106.2
+
+Every figure that the two ring benches print at tt and ss is the same on both sides of the last change, to every printed digit (f_low 254.896 and f_high 1216.56 MHz, ``ref_level_pct`` 0.0230175 and ``ref_fall_ps`` 0.75 at tt for treeclock). The per-code change moved every tt frequency by at most 0.022% (band 0 tap 0, 254.952 to 254.896 MHz, the settled value), every pump current by at most 0.0009%, ``ref_level_pct`` from 0.02083 to 0.02302 and ``ref_fall_ps`` from 0.7546 to 0.7500 at tt. At ss band 0's taps 0 to 3 moved by up to 0.31%, because the old 12 ns wait gave only about three periods at 230 MHz, and a 60 ns run from the operating point settles where the new deck reads.
+
+Spo bench
+---------
+
+The spo bench reads a cycle's charge at a 0 V source on the pump's output over 2.5 ns from half a nanosecond before the reference edge, and adds the pump's idle current over the rest of the reference period and the hold's current over the whole period, both from the operating point. The two AC runs for the node capacitances and 18 ns of every cycle's tail are gone. Each deck was run alone on a core (``/usr/bin/time -v``), before at 841f2bc and after at d2ea09b, with the decks that ``signoff sim signoff/treeclock.toml spo --corner tt --samples 4`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt run
+     - before, ps at 0.22, 0.5, 0.78 vdd
+     - before, s
+     - after, ps
+     - after, s
+   * - nominal
+     - 20.42, -12.36, -6.49
+     - 141.6
+     - 19.57, -13.38, -5.96
+     - 22.0
+   * - sample 1
+     - 1.90, -23.21, -15.08
+     - 103.8
+     - 2.18, -24.77, -14.06
+     - 21.5
+   * - sample 2
+     - 0.49, -30.87, -26.11
+     - 99.9
+     - 0.75, -30.66, -26.97
+     - 20.8
+   * - sample 3
+     - 40.42, 1.98, 6.36
+     - 99.3
+     - 42.34, 1.51, 6.39
+     - 21.5
+   * - sample 4
+     - 47.23, -10.68, -6.20
+     - 127.0
+     - 48.24, -10.78, -6.49
+     - 21.9
+
+The offsets moved by 0.04 to 1.93 ps with no common sign. The old bench itself moved by up to 1.35 ps when only its print step went from 5 to 4 ps (sample 1 at 0.5 vdd), and the new sample 1 lies within 0.2 ps of that run. Sample 1 took 19.5 s at ss and 24.6 s at ff after the change. The 15 s line is not met; the design failures give the attempts.
+
+Select bench
+------------
+
+The select bench's search points above the low end stop five low-end periods after their wait, and the search and free runs move the control voltage, the band and the PWL levels by alter with each parameter's exact value instead of alterparam and a reset. Every figure and every waveform file it writes at tt and at its two ``at`` points is byte for byte the same as before. The tt run took 141.2 s of CPU on branch commit 7f5172a against 146.6 s for the old deck started beside it on the same core, and the three runs at tt 708 s against 740 s (73f60e4 beside main). The two main runs at 60 steps a ring cycle hold about 12,300 time points, which sets the floor, so the 50 s a run of the budget is not met.
+
+Model and fits benches
+----------------------
+
+The model bench's kick run takes 200 steps a ring period at reltol 1e-4 (2 ps and 1e-5 before), and its behavioural loop runs take a maximum step of 53.2 ps with the ring model's edges at sharpness 3, which leaves each output's crossing where it was. Its run limits are counts of reference cycles. Each run below is alone on one core, ``signoff sim signoff/treeclock.toml model --corner tt`` on 841f2bc and on branch commit cbb7db8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure or run
+     - before
+     - after
+   * - ``sar_lock_us``
+     - 10.79
+     - 10.73
+   * - ``fallback_lock_us``
+     - 5.65
+     - 5.69
+   * - ``handover_misses``
+     - 0
+     - 0
+   * - ``bw_mhz``, ``pm_deg``
+     - 1.368 to 1.852, 62.87
+     - the same
+   * - ``rj_ps``, ring stages' share, ps
+     - 5.4557, 3.4456
+     - 5.4014, 3.3589
+   * - kick run, s
+     - 165.3
+     - 56.5
+   * - six SAR runs, s
+     - 206.3
+     - 124.1
+   * - fallback and eight hand-over runs, s
+     - 146.8
+     - 80.5
+   * - every run but the ring sweep, s
+     - 577
+     - 321
+
+The SAR codes are unchanged and the lock flags move by at most three reference cycles. At ss and ff the bench took 318 and 343 s without its ring sweep, with ``rj_ps`` 4.3549 and 7.5385 ps against 4.35 and 7.24 ps in the CI run of c247a85. At ff the kick run's sensitivity has its steepest flanks, and main's kick deck rerun on the same ff deck gives 5.522 ps for the ring stages against 5.912 ps at the new step, so the estimate there is about 4% more pessimistic. The fits bench at tt took 127.7 s of CPU on d92ba00 (with the per-code ring change), against 203.2 s on 71ec866.
+
+The logic bench now prints ``logic_cpu_s``. It took 63.0 s at 71ec866.
+
+Earlier changes, before and after
 ---------------------------------
 
 Each bench that changed was run once at tt before and after the change, and the figures agree within the bench's resolution.
@@ -181,41 +345,47 @@ The model bench gained two short decks for the loop's power (output buffer 3.7 s
 Budget
 ------
 
-The plan's CPU budget for CI is 9,000 s. The table sets this run's figures beside each line, where the run prints one. The analysis times count the time that each run waited for a core, so they add up to more than the run's CPU.
+The plan's CPU budget for CI is 9,000 s. The lines below add up to 8,850 s with the benches still to come, and the CI run of 79a029e stands beside each line where it runs the bench. The benches of today already take 8,873 s against their 6,950 s of lines, so the ripple bench, the flow and the drawn ring's checks do not fit yet.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Budget, s
-     - CI run of c247a85
+     - CI run of 79a029e, s
    * - settling runs, three corners
-     - 2,400
-     - 5,504 (analysis time)
+     - 2,100
+     - 2,068
    * - transistor cycles, three corners
      - 1,500
-     - 6,277 (analysis time)
-   * - model fits and loop equations (fits bench), three corners
-     - 180
-     - 992
-   * - model acquisition runs and kicks, three corners
+     - 1,626 (over)
+   * - the loop bench's ring sweeps, three corners
+     - 300
+     - 361 (over)
+   * - model bench with its ring sweeps, three corners
      - 1,050
-     - 3,480
+     - 1,252 (over)
+   * - fits bench with its ring sweeps, three corners
+     - 300
+     - 416 (over)
    * - spo, 60 samples
      - 660
-     - 9,575 (analysis time)
+     - 1,435 (over)
    * - ring benches of both configurations
-     - 600
-     - not printed
-   * - logic
-     - 90
-     - not printed (63.5 outside CI)
-   * - faults
-     - 360
-     - 572 s of wall time
-   * - select bench
      - 240
-     - not printed (about 1,200 for five runs)
+     - 199
+   * - select bench, five runs
+     - 240
+     - 841 (over)
+   * - logic
+     - 60
+     - 58
+   * - faults
+     - 450
+     - about 580 (over)
+   * - build and unit tests
+     - 50
+     - about 40
    * - ripple, three corners
      - 1,200
      - not built

@@ -339,3 +339,8 @@ Bias wait
 ---------
 
 The sequencer waits 48 reference cycles (about 1 µs) after the synchronised reset release before its first search or hold, because tc_bias must start within 1 µs. The model runs the same logic through d_cosim, so the wait is in every acquisition time, and the SAR lock budget of 15 µs holds it. In the clean-clone CI run of commit c247a85, with the wait and on the landed select latch, the model bench gave ``sar_lock_us`` 10.79, 9.99 and 10.25 µs, ``fallback_lock_us`` 5.65, 7.19 and 3.59 µs and ``rj_ps`` 5.46, 4.35 and 7.24 ps at tt, ss and ff, with every hand-over setting locked. At ss the estimate splits into 3.43 ps from the V-to-I and band mirrors, 2.15 ps from the ring stages, 1.48 ps from tc_bias, 0.55 ps from the filter resistor and 0.22 ps from the pump, and the figure of merit is -221.0 dB on 4.23 mW.
+
+Time steps
+----------
+
+The behavioural loop runs take a maximum step of 53.2 ps, and the ring model in them has its output edges at sharpness 3 (6 in the loop bench's settling run and in ``make loop-behav``). Each output still crosses half the supply where the model's phase says, so the step sets only how finely the edges are drawn. The kick run takes 200 steps a ring period at reltol 1e-4. In the clean-clone CI run of 79a029e the bench gave ``sar_lock_us`` 10.73, 10.19 and 10.23 µs, ``fallback_lock_us`` 5.67, 7.23 and 3.59 µs and ``rj_ps`` 5.40, 4.34 and 7.57 ps at tt, ss and ff, with ``model_cpu_s`` 412, 436 and 404 s. Against the earlier 26.6 ps and 2 ps steps the SAR codes are the same and the lock flags move by at most three reference cycles. The ring stages' share of the estimate at ff is 5.91 ps at the new kick step against 5.52 ps at 2 ps on the same deck, because the sensitivity's flanks are steepest there, so the ff estimate is about 4% high. The document *Bench CPU time* gives the runs side by side.
