@@ -1,7 +1,7 @@
 Bench CPU time
 ==============
 
-The figures below come from the clean-clone run of ``.ci/run`` on commit 79a029e, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine with no other work on it. It exited 0 after 1771 s (29.5 minutes) of wall time and 8,873 s of CPU time (8,806 s user and 66 s system), with 501% of a core on average. Both sign-offs ended SIGNOFF OPEN. The sign-off of ``signoff/treeclock.toml`` spent 1476 s of wall time on its spec check and 243 s on the three faults, and that of ``signoff/tc_ring.toml`` 34 s on its spec check. The run before, on commit c247a85, took 65 minutes and 20,977 s.
+The figures below come from the clean-clone run of ``.ci/run`` on commit 79a029e, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine with no other work on it. It exited 0 after 1771 s (29.5 minutes) of wall time and 8,873 s of CPU time (8,806 s user and 66 s system), with 501% of a core on average. Both sign-offs ended SIGNOFF OPEN. The sign-off of ``signoff/treeclock.toml`` spent 1476 s of wall time on its spec check and 243 s on the three faults, and that of ``signoff/tc_ring.toml`` 34 s on its spec check. The run before, on commit c247a85, took 65 minutes and 20,977 s. A second clean-clone run of the same tree (commit 5367aef, which adds only a test helper's refactor) pinned to two of the cores with ``taskset -c 0,1`` exited 0 after 86 minutes (5180 s) and took 9,988 s of CPU (9,912 s user, 76 s system), over the 9,000 s. In it the loop bench took 1481, 1412 and 1807 s at tt, ss and ff, with the transistor cycles at 663, 505 and 1083 s against 518, 416 and 692 s on 8 cores, and the model and fits benches about the same as on 8 cores. Why the transistor cycles cost more there was not looked into.
 
 The command benches print their own CPU, the kernel's user and system time of their finished ngspice and Icarus runs (``loop_cpu_s``, ``settle_cpu_s``, ``cycles_cpu_s``, ``model_cpu_s``, ``fits_cpu_s`` and ``logic_cpu_s``). The deck benches print none, so their figures below are each run's time from its deck to its finished log, which at one run a core is close to its CPU time.
 

@@ -92,7 +92,7 @@ The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, 
 
 The PFD and pump testbench, `bench/pfd_cp.sp` (run by `make blocks`), still misses `dn_lag_ok` at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and a new enable case shows that an enable released 250 to 450 ps ahead of an edge pair at tt holds one output for a whole reference period (`signoff sim bench/blocks.toml pfd_cp` on branch commit 164b2b1). Both causes are written in the document *Design failures*, and both misses are listed. The rail comparators' thresholds lie half a DAC step (33.6 mV at 1.8 V) outside the end taps, with offsets of 4.59 and 4.76 mV rms under 20 mismatch samples at tt (branch commit afabc71).
 
-The whole pull-in on transistors (`make loop-full`) has not been run to the end, so its lock result is not recorded yet. This CI run took 29.5 minutes of wall time on 8 cores and 8,873 s of user and system time, inside the plan's 45 minutes and 9,000 s, but with no room yet for the ripple bench, the flow and the drawn ring's checks. The document *Bench CPU time* gives each bench's share.
+The whole pull-in on transistors (`make loop-full`) has not been run to the end, so its lock result is not recorded yet. This CI run took 29.5 minutes of wall time on 8 cores and 8,873 s of user and system time, inside the plan's 45 minutes and 9,000 s, but with no room yet for the ripple bench, the flow and the drawn ring's checks. Pinned to two cores, the same tree took 86 minutes and 9,988 s, inside CI's 120 minutes but over 9,000 s. The document *Bench CPU time* gives each bench's share.
 
 ## Using it
 
