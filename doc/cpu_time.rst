@@ -235,6 +235,27 @@ The SAR codes are unchanged and the lock flags move by at most three reference c
 
 The logic bench now prints ``logic_cpu_s``. It took 63.0 s at 71ec866.
 
+Leakage bench
+-------------
+
+The leakage bench makes one operating point and two transients of 12.6 and 8 ns. Sign-off runs it twice, at ss and at ff at 125 °C and 1.71 V, which adds about 21 s to the 8,873 s of the CI run of 79a029e. The decks that ``signoff sim -j 1 signoff/treeclock.toml leak --corner tt,ss,ff`` wrote on branch commit c786738 were each run again alone with ngspice under ``/usr/bin/time``, one at a time on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leakage deck
+     - user and system time, s
+   * - tt
+     - 11.5
+   * - ss
+     - 11.3
+   * - ff
+     - 14.4
+   * - ff at 125 °C and 1.71 V
+     - 9.6
+
+The six runs of that command, signoff's own work included, took 65.4 s of CPU.
+
 Earlier changes, before and after
 ---------------------------------
 
