@@ -98,7 +98,8 @@ cw_ob ob_in vss 2f
 
 .control
 set num_threads=1
-save vdd fb sel ref ref_rep xring.n5 xring.n1 xring.sel xring.selb mux_sel
+set saved = ( vdd fb sel ref ref_rep xring.n5 xring.n1 xring.sel xring.selb mux_sel )
+save $saved
 op
 let supply = v(vdd)
 set vs = "$&supply"
@@ -126,6 +127,14 @@ let bad = 0
 define digits(x) nint(abs(x)/10^(floor(log10(abs(x)))-5))
 define param(x) ((x gt 0) - (x lt 0))*(digits(x)*10^10)*10^(floor(log10(abs(x)))-15)
 
+* The search, free and calibration runs pause every half target period and
+* stop once the edges they measure are in. A pause at a point count leaves
+* every time step as in the whole run, while a pause at a time adds one. A
+* pause is also a save entry, so both are set again after each delete. An
+* edge is counted once the sample before it lies past the window's start, so
+* that a measure never finds fewer edges than the count, and a run that ends
+* short of its edges measures nothing and gives no frequency.
+
 foreach target 480 780
   echo "select bench: $target MHz"
 
@@ -149,6 +158,8 @@ foreach target 480 780
   let tstop = 2e-11*ceil(tstop/2e-11)
   set tdel = "$&tdel"
   set tstop = "$&tstop"
+  let chunk = ceil(0.5/(fgoal*20e-12))
+  set chunk = "$&chunk"
   alterparam inject=0
   alterparam a1=0
   alterparam a2=0
@@ -203,11 +214,35 @@ foreach target 480 780
           set tend = "$&tend"
         end
       end
+      * pause until fb's fifth rise after the wait
+      let pause = ceil((tdel + 3/fgoal)/20e-12)
+      set pause = "$&pause"
+      stop after $pause
       tran 20p $tend 0 20p
+      let waiting = 1
+      while waiting > 0
+        let count = length(time)
+        let high = v(fb) gt $vmid
+        let found = mean(((high[1,count-1] - high[0,count-2]) gt 0.5)*(time[0,count-2] gt $tdel))*(count-1)
+        if found > 4.5 or count < $pause or time[count-1] > $tend - 1e-11
+          let waiting = 0
+        else
+          let pause = $pause + $chunk
+          set pause = "$&pause"
+          delete all
+          save $saved
+          stop after $pause
+          resume
+        end
+      end
+      delete all
+      save $saved
       let ta = -1
       let tb = -1
-      meas tran ta when v(fb)=$vmid rise=1 td=$tdel
-      meas tran tb when v(fb)=$vmid rise=5 td=$tdel
+      if found > 4.5
+        meas tran ta when v(fb)=$vmid rise=1 td=$tdel
+        meas tran tb when v(fb)=$vmid rise=5 td=$tdel
+      end
       let fx = 0
       if ta > 0 and tb > ta
         let fx = 4/(tb - ta)
@@ -255,11 +290,35 @@ foreach target 480 780
   else
     set tend = $tstop
   end
+  * pause until fb's fifth rise after the wait
+  let pause = ceil((tdel + 3/fgoal)/20e-12)
+  set pause = "$&pause"
+  stop after $pause
   tran 20p $tend 0 20p
+  let waiting = 1
+  while waiting > 0
+    let count = length(time)
+    let high = v(fb) gt $vmid
+    let found = mean(((high[1,count-1] - high[0,count-2]) gt 0.5)*(time[0,count-2] gt $tdel))*(count-1)
+    if found > 4.5 or count < $pause or time[count-1] > $tend - 1e-11
+      let waiting = 0
+    else
+      let pause = $pause + $chunk
+      set pause = "$&pause"
+      delete all
+      save $saved
+      stop after $pause
+      resume
+    end
+  end
+  delete all
+  save $saved
   let ta = -1
   let tb = -1
-  meas tran ta when v(fb)=$vmid rise=1 td=$tdel
-  meas tran tb when v(fb)=$vmid rise=5 td=$tdel
+  if found > 4.5
+    meas tran ta when v(fb)=$vmid rise=1 td=$tdel
+    meas tran tb when v(fb)=$vmid rise=5 td=$tdel
+  end
   let fx = 0
   if ta > 0 and tb > ta
     let fx = 4/(tb - ta)
@@ -295,13 +354,45 @@ foreach target 480 780
   let tstop = 1.5e-9 + (2*$n + 5)/fgoal
   let tstop = tstep*ceil(tstop/tstep)
   set tstop = "$&tstop"
+  let chunk = ceil(0.5/(fgoal*tstep))
+  set chunk = "$&chunk"
+  * pause until fb rises in the second window
+  let pause = ceil((3e-9 + $n/fgoal)/tstep)
+  set pause = "$&pause"
+  stop after $pause
   tran $tstep $tstop 0 $tstep
+  let waiting = 1
+  while waiting > 0
+    let count = length(time)
+    let high = v(sel) gt $vmid
+    let windows = mean(((high[1,count-1] - high[0,count-2]) gt 0.5)*(time[0,count-2] gt 3e-9))*(count-1)
+    let found = 0
+    if windows > 1.5
+      meas tran w2 when v(sel)=$vmid rise=2 td=3n
+      let high = v(fb) gt $vmid
+      let found = mean(((high[1,count-1] - high[0,count-2]) gt 0.5)*(time[0,count-2] gt w2))*(count-1)
+    end
+    if found > 0.5 or count < $pause or time[count-1] > $tstop - 1e-12
+      let waiting = 0
+    else
+      let pause = $pause + $chunk
+      set pause = "$&pause"
+      delete all
+      save $saved
+      stop after $pause
+      resume
+    end
+  end
+  delete all
+  save $saved
   let w1 = -1
   let w2 = -1
   let f1 = -1
   let f2 = -1
-  meas tran w1 when v(sel)=$vmid rise=1 td=3n
-  meas tran w2 when v(sel)=$vmid rise=2 td=3n
+  if found > 0.5
+    meas tran w1 when v(sel)=$vmid rise=1 td=3n
+    meas tran w2 when v(sel)=$vmid rise=2 td=3n
+  end
   if w1 > 0 and w2 > w1
     meas tran f1 when v(fb)=$vmid rise=1 from=$&w1
     meas tran f2 when v(fb)=$vmid rise=1 from=$&w2
@@ -341,11 +432,43 @@ foreach target 480 780
   let tstop = t2 + 3/fgoal
   let tstop = tstep*ceil(tstop/tstep)
   set tstop = "$&tstop"
+  * pause until fb's own rise and the second reference edge are in
+  let pause = ceil(t2/tstep)
+  set pause = "$&pause"
+  stop after $pause
   tran $tstep $tstop 0 $tstep
+  let waiting = 1
+  while waiting > 0
+    let count = length(time)
+    let high = v(sel) gt $vmid
+    let windows = mean(((high[1,count-1] - high[0,count-2]) gt 0.5)*(time[0,count-2] gt 3e-9))*(count-1)
+    let high = v(ref_rep) gt $vmid
+    let edges = mean(((high[1,count-1] - high[0,count-2]) gt 0.5)*(time[0,count-2] gt 3e-9))*(count-1)
+    let found = 0
+    if windows > 1.5 and edges > 1.5
+      meas tran w when v(sel)=$vmid rise=2 td=3n
+      let high = v(fb) gt $vmid
+      let found = mean(((high[1,count-1] - high[0,count-2]) gt 0.5)*(time[0,count-2] gt w))*(count-1)
+    end
+    if found > 0.5 or count < $pause or time[count-1] > $tstop - 1e-12
+      let waiting = 0
+    else
+      let pause = $pause + $chunk
+      set pause = "$&pause"
+      delete all
+      save $saved
+      stop after $pause
+      resume
+    end
+  end
+  delete all
+  save $saved
   let w = -1
   let fown = -1
   let rin = -1
-  meas tran w when v(sel)=$vmid rise=2 td=3n
+  if found > 0.5
+    meas tran w when v(sel)=$vmid rise=2 td=3n
+  end
   if w > 0
     meas tran fown when v(fb)=$vmid rise=1 from=$&w
     meas tran rin when v(ref_rep)=$vmid rise=2 td=3n

@@ -108,6 +108,7 @@ proc select::cycle {edges ref period} {
     }
 
     dict set result phase [expr {$ref - $own}]
+    dict set result own $own
     dict set result lead [expr {($early - $open) / $period}]
     dict set result close_margin [expr {$fb_fall_after - $close}]
     dict set result set_order [expr {$open - $selb_fall}]
@@ -177,6 +178,70 @@ proc select::missing_late {edges start stop period} {
     return [expr {$longest / $period - 1.0}]
 }
 
+# Reference phase and span of each injected cycle but the last
+# The span runs from fb's own Nth rise at one reference edge to fb's own Nth
+# rise at the next, so it holds the N ring periods that start at the injected
+# edge. Each entry is {phase span}, in seconds.
+proc select::spans {cycles} {
+    set result {}
+    foreach this [lrange $cycles 0 end-1] next [lrange $cycles 1 end] {
+        foreach entry [list $this $next] {
+            foreach key {phase own} {
+                if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
+                    error "select: an injected cycle has no $key"
+                }
+            }
+        }
+        lappend result [list [dict get $this phase] [expr {[dict get $next own] - [dict get $this own]}]]
+    }
+    return $result
+}
+
+# Ring's phase shift after the injected edge per unit of reference phase
+# The first span is the on-time cycle, where the calibration puts the
+# reference on fb's own edge. The figure is the span's change against it over
+# the reference phase's change, so an ideal injection reads 1 and a ring that
+# ignores the reference reads 0. side picks the cycles whose reference leads
+# fb (lead) or lags it (lag), and of those the one whose phase lies nearest
+# t_inj from the on-time cycle. A phase under half of t_inj fails, because
+# the edge interpolation would then swamp the figure.
+proc select::inject_shift {spans side tinj} {
+    if {$side ni {lead lag}} {
+        error "select: side must be lead or lag, not $side"
+    }
+    if {![string is double -strict $tinj] || $tinj <= 0} {
+        error "select: t_inj must be a positive time, not $tinj"
+    }
+    if {[llength $spans] < 2} {
+        error "select: the injection shift needs the on-time cycle and one more"
+    }
+    foreach entry $spans {
+        if {[llength $entry] != 2 || ![string is double -strict [lindex $entry 0]] \
+                || ![string is double -strict [lindex $entry 1]]} {
+            error "select: a span entry is not {phase span}: $entry"
+        }
+    }
+    lassign [lindex $spans 0] phase_on span_on
+
+    set best {}
+    foreach entry [lrange $spans 1 end] {
+        lassign $entry phase span
+        set move [expr {$phase - $phase_on}]
+        if {($side eq "lead" && $move >= 0) || ($side eq "lag" && $move <= 0)} continue
+        if {$best eq {} || abs(abs($move) - $tinj) < abs(abs([lindex $best 0]) - $tinj)} {
+            set best [list $move [expr {$span - $span_on}]]
+        }
+    }
+    if {$best eq {}} {
+        error "select: no injected cycle whose reference ${side}s fb's own edge"
+    }
+    lassign $best move change
+    if {abs($move) < $tinj / 2.0} {
+        error [format "select: the reference %ss fb's own edge by only %.1f ps" $side [expr {abs($move) * 1e12}]]
+    }
+    return [dict create shift [expr {$change / $move}] phase $move]
+}
+
 # Read a cases line: tag, nine reference source times, n, t_inj and the supply
 proc select::read_cases {path} {
     if {![file readable $path]} {
@@ -238,6 +303,10 @@ proc select::figures {table cases} {
         dict lappend figures set_shift [n5_shift $delays [dict get $result set_fall] $skip]
         dict lappend figures stall [n5_shift $delays [dict get $result clear_fall] $skip]
     }
+    set spans [spans $cycles]
+    foreach side {lead lag} {
+        dict set figures shift_$side [inject_shift $spans $side [dict get $cases tinj]]
+    }
     dict set figures periods [cycle_periods $edges $r2 $r3 $n]
     dict set figures missing_late [missing_late $edges $r7 [lindex [dict get $table time] end] $period]
     return $figures
@@ -262,6 +331,11 @@ proc select::report {folder tags} {
         foreach value [dict get $figures stall] { puts [format "stall_%s_ps = %.2f" $tag [expr {$value * 1e12}]] }
         foreach value [dict get $figures window_open] { puts [format "pfd_open_lead = %.4f" $value] }
         foreach value [dict get $figures window_close] { puts [format "pfd_close_lag = %.4f" $value] }
+        foreach side {lead lag} {
+            set shift [dict get $figures shift_$side]
+            puts [format "inject_shift_%s = %.3f" $side [dict get $shift shift]]
+            puts [format "inject_phase_%s_%s_ps = %.1f" $tag $side [expr {[dict get $shift phase] * 1e12}]]
+        }
         set index 1
         foreach value [dict get $figures periods] {
             puts [format "period_%s_%02d_ps = %.1f" $tag $index [expr {$value * 1e12}]]

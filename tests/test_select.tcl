@@ -135,6 +135,80 @@ test missing-parked {a ring that stops fails} -body {
     select::missing_late $edges 0.5e-9 9e-9 1e-9
 } -returnCodes error -match glob -result {*stopped*}
 
+puts "select bench tests: injection shift"
+
+# Spans of a ring with a 20 ns span at the on-time phase, which moves by lead
+# times the reference phase where it leads and by lag where it lags
+proc ring_spans {lead lag phase_on phases} {
+    set spans [list [list $phase_on 20e-9]]
+    foreach phase $phases {
+        set move [expr {$phase - $phase_on}]
+        set slope [expr {$move < 0 ? $lead : $lag}]
+        lappend spans [list $phase [expr {20e-9 + $slope * $move}]]
+    }
+    return $spans
+}
+
+proc shift_of {spans side} { dict get [select::inject_shift $spans $side 100e-12] shift }
+
+test shift-ideal {an ideal injection moves the ring by the reference's phase} -body {
+    set spans [ring_spans 1.0 1.0 0 {-100e-12 100e-12}]
+    list [near [shift_of $spans lead] 1.0 1e-9] [near [shift_of $spans lag] 1.0 1e-9]
+} -result {1 1}
+
+test shift-ignored {a ring that ignores the reference reads 0} -body {
+    set spans [ring_spans 0.0 0.0 0 {-100e-12 100e-12}]
+    list [near [shift_of $spans lead] 0.0 1e-9] [near [shift_of $spans lag] 0.0 1e-9]
+} -result {1 1}
+
+test shift-sides {each side reads its own slope} -body {
+    set spans [ring_spans 1.6 0.2 0 {-100e-12 100e-12}]
+    list [near [shift_of $spans lead] 1.6 1e-9] [near [shift_of $spans lag] 0.2 1e-9]
+} -result {1 1}
+
+test shift-on-time-offset {phases count from the on-time cycle} -body {
+    set spans [ring_spans 1.6 0.5 30e-12 {-70e-12 130e-12}]
+    set lead [select::inject_shift $spans lead 100e-12]
+    list [near [dict get $lead shift] 1.6 1e-9] [near [dict get $lead phase] -100e-12 1e-18] \
+        [near [shift_of $spans lag] 0.5 1e-9]
+} -result {1 1 1}
+
+test shift-nearest {the cycle nearest t_inj is read, in either order} -body {
+    set on {0 20e-9}
+    set near_cycle [list 90e-12 [expr {20e-9 + 90e-12}]]
+    set far_cycle [list 300e-12 [expr {20e-9 + 600e-12}]]
+    list [near [shift_of [list $on $near_cycle $far_cycle] lag] 1.0 1e-9] \
+        [near [shift_of [list $on $far_cycle $near_cycle] lag] 1.0 1e-9]
+} -result {1 1}
+
+test shift-no-side {a run with no lagging cycle fails} -body {
+    select::inject_shift [ring_spans 1.0 1.0 0 {-100e-12 -90e-12}] lag 100e-12
+} -returnCodes error -match glob -result {*no injected cycle whose reference lags*}
+
+test shift-small {a phase under half of t_inj fails} -body {
+    select::inject_shift [ring_spans 1.0 1.0 0 {-100e-12 40e-12}] lag 100e-12
+} -returnCodes error -match glob -result {*lags fb's own edge by only 40.0 ps*}
+
+test shift-garbled {a span that is no number fails} -body {
+    select::inject_shift [list {0 20e-9} {-100e-12 x}] lead 100e-12
+} -returnCodes error -match glob -result {*not {phase span}*}
+
+test shift-alone {the on-time cycle alone fails} -body {
+    select::inject_shift [list {0 20e-9}] lead 100e-12
+} -returnCodes error -match glob -result {*on-time cycle and one more*}
+
+test spans-edges {a span runs from fb's own rise to the next one} -body {
+    set cycles [list [dict create phase 1e-12 own 10e-9] [dict create phase -90e-12 own 30.5e-9] \
+        [dict create phase 5e-12 own 50.2e-9]]
+    set spans [select::spans $cycles]
+    list [llength $spans] [near [lindex $spans 0 1] 20.5e-9 1e-18] [near [lindex $spans 1 0] -90e-12 1e-18] \
+        [near [lindex $spans 1 1] 19.7e-9 1e-18]
+} -result {2 1 1 1}
+
+test spans-missing {a cycle with no fb rise fails} -body {
+    select::spans [list [dict create phase 1e-12 own 10e-9] [dict create phase -90e-12]]
+} -returnCodes error -match glob -result {*has no own*}
+
 puts "select bench tests: input files"
 
 test cases-ok {a cases line reads its times, n and supply} -body {
