@@ -190,7 +190,54 @@ The offsets moved by 0.04 to 1.93 ps with no common sign. The old bench itself m
 Select bench
 ------------
 
-The select bench's search points above the low end stop five low-end periods after their wait, and the search and free runs move the control voltage, the band and the PWL levels by alter with each parameter's exact value instead of alterparam and a reset. Every figure and every waveform file it writes at tt and at its two ``at`` points is byte for byte the same as before. The tt run took 141.2 s of CPU on branch commit 7f5172a against 146.6 s for the old deck started beside it on the same core, and the three runs at tt 708 s against 740 s (73f60e4 beside main). The two main runs at 60 steps a ring cycle hold about 12,300 time points, which sets the floor, so the 50 s a run of the budget is not met.
+The select bench's search points above the low end stop five low-end periods after their wait, and the search and free runs move the control voltage, the band and the PWL levels by alter with each parameter's exact value instead of alterparam and a reset (7f5172a, 141.2 s against 146.6 s at tt).
+
+The search, free and calibration runs now pause on a count of time points every half target period and stop once the edges they measure are in: fb's fifth rise after the wait in a search point, fb's rise in the second PFD window in the free run, and fb's own rise and the second reference edge in the calibration. A pause at a point count leaves every time step as in the whole run, so the main runs start from the same control voltage and pulse times, and both waveform files and every figure the bench printed before are byte for byte the same at tt. The two runs below were started together, each as ``signoff sim signoff/treeclock.toml select --corner tt --at temp=27 --at vdd=1.8 -j 1`` under ``/usr/bin/time -v``, before on e5cba40 and after on branch commit 3844bbb, while other benches loaded the machine (a load of about 18 on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt run
+     - before
+     - after
+   * - 480 MHz search points, time points
+     - 2208, 1663, 1663
+     - 1417, 993, 993
+   * - 480 MHz free run and calibration, time points
+     - 1597, 1561
+     - 1383, 1398
+   * - 480 MHz main run, time points
+     - 6215
+     - 6215
+   * - 780 MHz search points, time points
+     - 1372, 834, 834
+     - 810, 579, 612
+   * - 780 MHz free run and calibration, time points
+     - 1624, 1510
+     - 1343, 1349
+   * - 780 MHz main run, time points
+     - 6079
+     - 6079
+   * - time points in all
+     - 27,160
+     - 23,171
+   * - CPU time (user and system), s
+     - 139.3
+     - 121.7
+   * - ``ring_mhz_480``, ``ring_mhz_780``
+     - 486.91, 797.23
+     - 486.91, 797.23
+   * - ``phase_480_early_ps``, ``phase_480_late_ps``
+     - -83.7, 10.9
+     - -83.7, 10.9
+   * - ``set_shift_ps``, worst of 12
+     - 6.44
+     - 6.44
+   * - ``missing_late`` at 480 and 780 MHz
+     - 0.4574, 0.5711
+     - 0.4574, 0.5711
+
+The after column also prints ``inject_shift_lead`` and ``inject_shift_lag`` (the design failures, "Injection shift on the select bench"), which take no run of their own. The same bench took 136.8 s at ss, 180.5 s at ff, 147.1 s at ss and -40 °C and 154.1 s at ff, 125 °C and 1.71 V, one point a command and two commands at once on the same loaded machine, so about 740 s for the five runs against about 841 s in the CI run of 79a029e, which was not run beside it. The ss and -40 °C run now gives its figures (see the design failures). The two main runs at 60 steps a ring cycle hold 12,294 of the 23,171 time points, and they are what keeps the bench above the 240 s of its budget line.
 
 Model and fits benches
 ----------------------

@@ -571,3 +571,53 @@ Select bench within 50 s a run (missed)
 
 Select bench without resets (first attempt, dropped)
    Moving the control voltage, the band and the two PWL sources by alter instead of alterparam and reset, and pausing each search run (stop and resume) at its fifth fb rise, took 547 s for the three runs at tt against 755 s for the old bench, run earlier on the same core and not beside it. It moved every figure, though. A parameter reaches a source through numparam, which prints it to 16 digits for the device parser, so vctl at the high end after alterparam and reset is 1.40400000000000014 V, while alter with the control language's 1.404 gives 1.40399999999999991 V. That last bit moved the operating point by about a picovolt (``xring.sampled`` 9.81516e-07 against 9.81515e-07 V), and the ring, which starts from that unstable point, grew it into a start 0.65 ns earlier (the second search run's first fb rise after the wait). At -40 C the high end read 509.872 against 509.889 MHz and the control voltage 1.32133 against 1.32128 V. At tt ``set_shift_ps`` went from 4.36 to 1.19 ps and from 3.94 to 0.40 ps, ``period_480_10_ps`` from 2164.9 to 2170.3 ps and the phases by up to 4.4 ps. A paused run also takes a few more points after each resume (1529 against 1520 over 30 ns), which moved fb's fifth rise by 0.03 ps, so pausing was dropped. The operating point itself does not depend on the last run: the same run without a reset, given the parameter's value (the 6 digits times 10^10, times the power of ten), gave fb's rises to the last printed digit of the run after a reset. The set shift changes by about 3 ps with a one-bit change of one source, more than its 2 ps limit, so a bench change can only be judged against unchanged figures if its waveforms stay the same.
+
+Injection shift on the select bench
+-----------------------------------
+
+The figures below come from ``signoff sim signoff/treeclock.toml select`` on branch commit 3844bbb, whose circuits are those of e5cba40, with ``--corner`` and ``--at`` set to one point a command (tt at 27 °C and 1.8 V, ss at 125 °C and 1.71 V, ff at -40 °C and 1.89 V, and the two crossings).
+
+Ring overshoot after the injected edge (unmet)
+   The select bench now prints the ring's phase shift after the injected edge per unit of reference phase. A cycle's span runs from fb's own Nth rise at its reference edge to fb's own Nth rise at the next one, and the figure is the change of that span against the first on-time cycle, where the calibration puts the reference on fb's own edge, over the change of the reference's phase against fb at the mux. An ideal injection reads 1 and a ring that ignores the reference reads 0. The pattern's early and late cycles do not lead and lag fb by t_inj on this ring, because fb's own edge still carries the overshoot of the cycle before. At tt and 480 MHz the late cycle's reference lags fb by only 7 ps more than in the on-time cycle, while the second on-time cycle's lags by 118 ps. Of the cycles whose reference leads fb (or lags it), the bench therefore reads the one whose measured phase lies nearest t_inj, and a phase under half of t_inj fails. t_inj stays at 100 ps, the largest error at which injection is requested. The spans come from the same interpolated fb edges as the set shift, whose row allows 2 ps for them, so the figure is good to about 0.05 there. Every figure but the two lag figures at ss and -40 °C misses the plan's 0.7 to 1.15, and the lead is worse than the lag at every point:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - lead, 480 MHz
+        - lag, 480 MHz
+        - lead, 780 MHz
+        - lag, 780 MHz
+      * - tt
+        - 2.111 (-87.5 ps)
+        - 1.832 (118.4 ps)
+        - 1.581 (-86.0 ps)
+        - 1.325 (79.4 ps)
+      * - ss
+        - 1.956 (-83.7 ps)
+        - 1.721 (79.7 ps)
+        - 1.484 (-87.1 ps)
+        - 1.274 (87.8 ps)
+      * - ff
+        - 2.134 (-104.3 ps)
+        - 1.930 (186.9 ps)
+        - 1.881 (-82.4 ps)
+        - 1.549 (60.1 ps)
+      * - ss, -40 °C
+        - 1.439 (-90.2 ps)
+        - 1.143 (101.0 ps)
+        - 1.232 (-92.3 ps)
+        - 1.095 (98.4 ps)
+      * - ff, 125 °C, 1.71 V
+        - 1.951 (-83.5 ps)
+        - 1.662 (63.9 ps)
+        - 1.761 (-87.9 ps)
+        - 1.403 (69.3 ps)
+
+   The phase in parentheses is the reference's against the on-time cycle. The slope b of the plan is 1 less the figure, so it runs from -1.13 (ff, 480 MHz, reference leading) to -0.10, and at 780 MHz it is about -0.5 at ss and -0.9 at ff for a leading reference, as the design review found from the loop bench's pump-off runs in its review of the injected loop on the select latch. The review puts the overshoot down to the starved stages' rising outputs, which are much slower than their falling ones, so the pulse narrowed by an early injected edge shrinks at every stage. The fix is to balance each stage's rise and fall over the control range, which is a change to the ring and not to this bench.
+
+Select bench paused at its edges
+   The search, free and calibration runs now pause on a count of time points every half target period and stop once their edges are in, as the ring benches do. The first attempt's pauses added a few time points after each resume and moved fb's fifth rise by 0.03 ps. A pause on a count of time points leaves the time steps alone, so at tt the two waveform files and every figure printed before are byte for byte the same, and the run holds 23,171 time points against 27,160. Beside the old deck at tt it took 121.7 s of CPU against 139.3 s, 13% less, where the two earlier changes cut 4 to 8%. The two main runs hold 12,294 of those points at the 60 steps a ring cycle that the set shift's 2 ps assumes, so the 240 s for five runs is still out of reach (the document Bench CPU time gives the runs in its section Select bench).
+
+Search point short of its fifth rise
+   At ss and -40 °C band 0's low end (0.376 V) never reaches its fifth fb rise before its stop time. The measure of that rise failed, and because other lines use its name, sign-off discarded the whole run, so the crossing printed no figure although the deck went on to band 2. A search point now measures only the edges it has counted, so such a point gives no frequency and no failed measure, and the search moves up a band as it was written to. At that crossing band 0 gives no low end, band 1 tops out at 470.0 MHz and band 2 holds 480 MHz at 1.01317 V. The crossing's rows are now judged there, with ``select_lead`` 0.1874 T, ``select_close_margin_ps`` 102.1 ps, ``set_shift_ps`` 1.83 ps, ``pfd_open_lead`` 0.2576 T and ``pfd_close_lag`` 0.6013 T met and ``missing_late`` 0.7557 T missed. The deck of e5cba40 rerun at that crossing was discarded for the failed measure of ``tb`` and wrote the same two waveform files, byte for byte, so only the judging changed. The other points do not depend on it, because their search points all reach their fifth rise.
