@@ -89,8 +89,12 @@ xmnw3 vbp t3 leg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * starving bias
 * The diodes carry far more current than the first design's quarter-size ones, so their
 * noise is small beside the stages' own and the bias poles stay above 15 MHz.
-xmpbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ as large as a starving PMOS
-xmpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=32 ad=27.84 as=29.58 pd=201.28 ps=213.86 $ twice xmpbd, for xmnbd's noise
+* The starving PMOS run at 1.8 times the starving NMOS's current. With equal currents
+* the NMOS, whose copy of vbn sits at a larger drain voltage, sank 1.4 to 1.75 times what
+* the PMOS gave, so a rising node still crept towards vdd when the next edge came and an
+* early injected edge moved the ring by about twice its own lead at ff.
+xmpbd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=0.35 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ 0.56 of a starving PMOS, so each carries 1.8 times the leg current
+xmpbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=108 l=0.35 nf=18 ad=15.66 as=17.4 pd=113.22 ps=125.8 $ twice xmpbd, so the starving NMOS keeps the leg current
 xmnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.3 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ twice a starving NMOS, its flicker was the largest single term
 Cw_vbp vbp vss 3f
 Cw_vbn vbn vss 3f
@@ -194,8 +198,8 @@ xxd2ns xd2_n vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.
 * before fb falls, so no clear term is on while the set pulls up.
 xmn3n n3b n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on n3
 xmn3p n3b n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ light load on n3
-xmps1 selp_s armb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmps2 selp fbs selp_s vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ sets at fb's fall
+xmpl1 selp_s armb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmpl2 selp fbs selp_s vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ sets at fb's fall
 xmnc1 selp n1 selp_c vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ low Vt, acts early on n1's slow edge
 xmnc2 selp fbd selp_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnc3 selp_c n3b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
