@@ -8,22 +8,26 @@ tc_pfd and tc_cp static phase offset testbench
 .csparam supply={vdd}
 .csparam period={period}
 .csparam window={window}
+.csparam t_first={t_first}
+.csparam ring_period={ring_period}
 
-* A run times one or two reference edges, a cycle apart, with fb's Nth edge at phase_first
-* and then phase_second behind ref. sel opens half a ring period around the Nth edge, so it
+* A run times one or two reference edges, a cycle apart, with fb's Nth edge at a first and
+* then a second phase behind ref. sel opens half a ring period around the Nth edge, so it
 * follows the second phase by a longer cycle. fb gives only the (N-1)th and Nth ring cycles
 * and rests low in between, because its other edges behind the closed gate moved no charge
-* and cost half the time steps. Without the (N-1)th cycle the offset moved by 2 ps.
+* and cost half the time steps. Without the (N-1)th cycle the offset moved by 2 ps, and by
+* 1.5 ps at 0.22 vdd even at reltol 1e-5 and 5 ps steps.
 * The pump settles within 1 ns of an edge, so a cycle's charge is read over a window from
 * half a nanosecond before its edge, and the cycles run 3.5 ns apart rather than a reference
 * period. A second cycle 4 ns after the first, at the same phase, moved the same charge as
 * one 20 ns after it within 1.2 aC at 0.22 vdd. A cycle 3.5 ns after one that moved 1.9 fC
 * read 43 aC low, though, because vctrl is still displaced, so the cycle at the line's zero
 * gets a run of its own.
+* The sources below hold the first run's cycles. The control section moves the hold, the
+* DAC code and the pulses by alter before each run rather than by parameters, because each
+* reset reads the deck again for about 0.45 s of CPU.
 .param t_first=2n period=20n cycle=3.5n window=2.5n
-.param phase_first=0 phase_second=40p
 .param ring_period={period/15}
-.param hold_volts={0.5*vdd} bit0=0 bit1=0 bit2=0 bit3=1
 
 .subckt inverter in out vp vn wn=0.42 wp=0.84
 Xn out in vn vn sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -38,11 +42,11 @@ Vbench vbench 0 {vdd}
 Vref ref_src 0 PULSE(0 {vdd} {t_first} 50p 50p {cycle/2-50p} {cycle})
 Xref1 ref_src ref_b vbench 0 inverter wn=0.84 wp=1.68
 Xref2 ref_b ref vbench 0 inverter wn=1.68 wp=3.36
-Vfb fb_first 0 PULSE(0 {vdd} {t_first+phase_first-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
-Vfb_second fb_src fb_first PULSE(0 {vdd} {t_first+cycle+phase_second-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
+Vfb fb_first 0 PULSE(0 {vdd} {t_first-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
+Vfb_second fb_src fb_first PULSE(0 {vdd} {t_first+cycle+40p-ring_period} 50p 50p {ring_period/2-50p} {ring_period} 2)
 Xfb1 fb_src fb_b vbench 0 inverter wn=0.84 wp=1.68
 Xfb2 fb_b fb vbench 0 inverter wn=1.68 wp=3.36
-Vsel sel_src 0 PULSE(0 {vdd} {t_first+phase_first-ring_period/4} 50p 50p {ring_period/2-50p} {cycle+phase_second-phase_first})
+Vsel sel_src 0 PULSE(0 {vdd} {t_first-ring_period/4} 50p 50p {ring_period/2-50p} {cycle+40p})
 Xsel1 sel_src sel_b vbench 0 inverter wn=0.84 wp=1.68
 Xsel2 sel_b sel vbench 0 inverter wn=1.68 wp=3.36
 
@@ -52,10 +56,10 @@ Xen1 en_src en_b vbench 0 inverter
 Xen2 en_b en vbench 0 inverter
 
 * DAC code, enable and drive, one inverter each
-Vc0 c0_src 0 {vdd*(1-bit0)}
-Vc1 c1_src 0 {vdd*(1-bit1)}
-Vc2 c2_src 0 {vdd*(1-bit2)}
-Vc3 c3_src 0 {vdd*(1-bit3)}
+Vc0 c0_src 0 {vdd}
+Vc1 c1_src 0 {vdd}
+Vc2 c2_src 0 {vdd}
+Vc3 c3_src 0 0
 Vdrive drive_src 0 {vdd}
 Vdac_en dac_en_src 0 0
 Xc0 c0_src c0 vbench 0 inverter
@@ -76,10 +80,11 @@ Xdac vdd 0 ibias_dac dac_en c0 c1 c2 c3 drive vint vrep ref rail_hi rail_lo tc_d
 Vpump pump vctrl 0
 
 * ring for its V-to-I input on vctrl and its pump reference
-* No setting of its pins parks the ring. Its select does not set while ref is high, and
-* clears once fb is high while ref is low, so the ring runs in band 1 from about 2 ns on.
-* Its kicks on vctrl stay out of the pump's current.
-Xring vdd 0 vctrl vdd 0 vdd vdd ring_fb ring_tap ring_out icp_ref ibias_ring ring_ref_rep tc_ring
+* Its tap is tied to ground to stop the ring, because a free ring sets a short time step in
+* every run. No setting of its inputs stops it, since the park gate clears any select that
+* the reference holds. The tie only breaks the stage loop, so the V-to-I, icp_ref and the
+* idle currents at the operating point are the same as with the tap open.
+Xring vdd 0 vctrl vdd 0 vdd vdd ring_fb 0 ring_out icp_ref ibias_ring ring_ref_rep tc_ring
 
 * spare bias output as in tc_core
 Xspare ibias_amp ibias_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -106,15 +111,46 @@ Cw_slip slip 0 3f
 * Its time constant with C1 is 2 us, so it holds the operating point and passes a
 * small, measured share of a cycle's charge.
 Xhold vint hold 0 sky130_fd_pr__res_high_po_0p69 l=208
-Vhold hold 0 {hold_volts}
+Vhold hold 0 {0.5*vdd}
 
 .control
 set num_threads=1
+
+* read the deck again once
+* The first load keeps every model card of the kit (about 105,000 lines) and a reset only
+* those in use (6,550 lines). A Newton iteration then took about 15% less CPU at tt.
+reset
+
 let half = supply/2
 let failed = 0
 let offset_ps = 0
 let corner_ps = vector(3)
 let index = 0
+
+* pulses for alter
+* alter takes a vector at full precision, while $& prints six digits, which parts the edges
+* that coincide in the deck by a few fs and cuts the time step to match.
+let ref_pulse = vector(7)
+let fb_pulse = vector(8)
+let sel_pulse = vector(7)
+let ref_pulse[0] = 0
+let ref_pulse[1] = supply
+let ref_pulse[2] = t_first
+let ref_pulse[3] = 50p
+let ref_pulse[4] = 50p
+let fb_pulse[0] = 0
+let fb_pulse[1] = supply
+let fb_pulse[3] = 50p
+let fb_pulse[4] = 50p
+let fb_pulse[5] = ring_period/2 - 50p
+let fb_pulse[6] = ring_period
+let fb_pulse[7] = 2
+let fb_second_pulse = fb_pulse
+let sel_pulse[0] = 0
+let sel_pulse[1] = supply
+let sel_pulse[3] = 50p
+let sel_pulse[4] = 50p
+let sel_pulse[5] = ring_period/2 - 50p
 
 * Each control voltage gets the DAC code of its nearest tap and two runs. The first run's
 * two cycles give a line through the charge, and the second run repeats one cycle at that
@@ -126,20 +162,22 @@ let index = 0
 * from the filter over the whole period. Both idle currents come from the operating point.
 foreach fraction 0.22 0.5 0.78
   let held = $fraction*supply
-  alterparam hold_volts=$&held
+  alter vhold dc = held
+
+  * set the nearest tap's code
   if $fraction lt 0.3
-    alterparam bit3=0
+    alter vc3 dc = supply
   else
-    alterparam bit3=1
+    alter vc3 dc = 0
   end
   if $fraction gt 0.7
-    alterparam bit0=1
-    alterparam bit1=1
-    alterparam bit2=1
+    alter vc0 dc = 0
+    alter vc1 dc = 0
+    alter vc2 dc = 0
   else
-    alterparam bit0=0
-    alterparam bit1=0
-    alterparam bit2=0
+    alter vc0 dc = supply
+    alter vc1 dc = supply
+    alter vc2 dc = supply
   end
   let read_ok = 1
 
@@ -148,10 +186,17 @@ foreach fraction 0.22 0.5 0.78
   * 200 ps stays within 0.1 aC of 50 ps.
   * Each run ends about 0.1 ns after its last window, and a window past the end fails the
   * voltage, because a measure cuts such a window short without an error.
-  alterparam phase_first=0
-  alterparam phase_second=40p
-  alterparam cycle=3.5n
-  reset
+  let cycle = 3.5n
+  let ref_pulse[5] = cycle/2 - 50p
+  let ref_pulse[6] = cycle
+  let fb_pulse[2] = t_first - ring_period
+  let fb_second_pulse[2] = t_first + cycle + 40p - ring_period
+  let sel_pulse[2] = t_first - ring_period/4
+  let sel_pulse[6] = cycle + 40p
+  alter @vref[pulse] = ref_pulse
+  alter @vfb[pulse] = fb_pulse
+  alter @vfb_second[pulse] = fb_second_pulse
+  alter @vsel[pulse] = sel_pulse
   tran 5p 7.7n 0 200p
   rusage time
   let run_end = time[length(time) - 1]
@@ -225,11 +270,17 @@ foreach fraction 0.22 0.5 0.78
     let read_ok = 0
     let shift = 0
   end
-  let shift_second = shift + 40p
-  alterparam phase_first=$&shift
-  alterparam phase_second=$&shift_second
-  alterparam cycle=20n
-  reset
+  let cycle = 20n
+  let ref_pulse[5] = cycle/2 - 50p
+  let ref_pulse[6] = cycle
+  let fb_pulse[2] = t_first + shift - ring_period
+  let fb_second_pulse[2] = t_first + cycle + shift + 40p - ring_period
+  let sel_pulse[2] = t_first + shift - ring_period/4
+  let sel_pulse[6] = cycle + 40p
+  alter @vref[pulse] = ref_pulse
+  alter @vfb[pulse] = fb_pulse
+  alter @vfb_second[pulse] = fb_second_pulse
+  alter @vsel[pulse] = sel_pulse
   tran 5p 4.2n 0 200p
   rusage time
   let run_end = time[length(time) - 1]

@@ -32,6 +32,9 @@ proc search_on {replacements} {
         if {[regexp {^(offset\w*_ps) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
         }
+        if {[regexp {^spo: phase .* phase (\S+) ps charge \S+ fC, zero} $line -> third]} {
+            dict lappend figures third $third
+        }
     }
     if {[string match "*Error: spo*" $log]} {
         dict set figures error 1
@@ -65,6 +68,18 @@ test spo-pump-idle {a pump that idles at 15 nA out of the filter counts it over 
     list [near $figures offset_low_ps 15] [near $figures offset_mid_ps 15] \
         [near $figures offset_high_ps 15] [near $figures offset_ps 15]
 } -result {1 1 1 1}
+
+test spo-third-cycle {the third cycle runs at the first line's zero at every voltage} -body {
+    set figures [search_on {}]
+    set third [dict get $figures third]
+    list [llength $third] [expr {abs([lindex $third 0] + 10) < 0.5}] \
+        [expr {abs([lindex $third 1] - 30) < 0.5}] [expr {abs([lindex $third 2] + 20) < 0.5}]
+} -result {3 1 1 1}
+
+test spo-code {each voltage sets the DAC code of its nearest tap} -body {
+    set figures [search_on {{v(hold) < 0.6} {v(c3_src) > 0.9} {v(hold) < 1.2} {v(c0_src) > 0.9}}]
+    list [near $figures offset_low_ps -10] [near $figures offset_mid_ps 30] [near $figures offset_high_ps -20]
+} -result {1 1 1}
 
 test spo-fb-missing {fb that never rises gives no offset} -body {
     set figures [search_on {fb_swing=1 fb_swing=0}]
