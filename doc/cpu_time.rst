@@ -149,6 +149,58 @@ Every figure that the two ring benches print at tt and ss is the same on both si
 Spo bench
 ---------
 
+The spo bench ties the ring's tap to ground, so the ring stands at its operating point while its V-to-I still sets icp_ref, and it moves the hold, the DAC code and its pulses by ``alter`` after one reset at the start instead of a reset before each of its six runs. A tt sample now takes 2,233 to 2,273 time points and 13,133 to 13,910 Newton iterations, against 2,643 to 2,685 and 17,752 to 18,336 before, and the six operating points still take 2,290 to 2,950 of them (5,054 at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - before, ps at 0.22, 0.5, 0.78 vdd
+     - before, s
+     - after, ps
+     - after, s
+   * - tt nominal
+     - 19.57, -13.38, -5.96
+     - 24.4
+     - 19.31, -12.83, -5.71
+     - 15.5
+   * - tt sample 1
+     - 2.18, -24.77, -14.06
+     - 23.5
+     - 1.42, -23.16, -14.28
+     - 17.8
+   * - tt sample 2
+     - 0.75, -30.66, -26.97
+     - 23.7
+     - -0.11, -29.62, -26.15
+     - 15.8
+   * - tt sample 3
+     - 42.34, 1.51, 6.39
+     - 23.5
+     - 40.62, 1.80, 7.09
+     - 18.1
+   * - tt sample 4
+     - 48.24, -10.78, -6.49
+     - 26.7
+     - 48.10, -10.66, -5.69
+     - 17.8
+   * - ss sample 1
+     - -8.77, -39.03, -10.21
+     - 20.8
+     - -9.58, -40.13, -8.72
+     - 16.8
+   * - ff sample 1
+     - 13.45, -28.73, -27.29
+     - 26.2
+     - 14.56, -29.67, -25.90
+     - 18.2
+
+Before is main at e5cba40 and after is commit 15fa282. Each deck was built as ``signoff sim signoff/treeclock.toml spo --corner C`` builds it for that sample (the kit's mismatch section and the sample's seed), the old and the new deck of a row were started together, two ngspice runs on the shared 8-core machine, and the time is each finished run's user and system time. A second batch of the same tt runs took 22.3 to 25.3 s before and 15.7 to 17.0 s after, so a tt sample costs about 30% less, an ss sample about 19% and an ff sample about 31%. Scaled from the CI run of 79a029e, the 60 samples come to about 1,040 s against 1,435 s, which still misses the 660 s line.
+
+The offsets moved by up to 1.72 ps (tt sample 3 at 0.22 vdd), 1.49 ps at ss and 1.39 ps at ff, more than the 0.5 ps that the change was to keep. Most of that is the bench's own scatter with its time steps. The old deck with only its print step at 4 ps instead of 5 ps moved by up to 2.33 ps (tt sample 2 at 0.78 vdd), while the new deck gave every offset to the last digit. Both decks were also run at reltol 1e-5 with a 5 ps step cap, and there the tt offsets of old and new agree within 0.64 ps except sample 3 at 0.22 vdd (41.31 against 42.33 ps). A 4.8 ps cap moved those runs by up to 0.85 ps on its own. Against its own fine run, the old deck was off by up to 2.67 ps (0.88 ps on average over the fifteen offsets) and the new deck by up to 2.83 ps (1.19 ps). The attempts that were dropped are in the design failures under "Static phase offset bench at 11 s a sample".
+
+The change before this one is below.
+
 The spo bench reads a cycle's charge at a 0 V source on the pump's output over 2.5 ns from half a nanosecond before the reference edge, and adds the pump's idle current over the rest of the reference period and the hold's current over the whole period, both from the operating point. The two AC runs for the node capacitances and 18 ns of every cycle's tail are gone. Each deck was run alone on a core (``/usr/bin/time -v``), before at 841f2bc and after at d2ea09b, with the decks that ``signoff sim signoff/treeclock.toml spo --corner tt --samples 4`` writes.
 
 .. list-table::

@@ -571,3 +571,29 @@ Select bench within 50 s a run (missed)
 
 Select bench without resets (first attempt, dropped)
    Moving the control voltage, the band and the two PWL sources by alter instead of alterparam and reset, and pausing each search run (stop and resume) at its fifth fb rise, took 547 s for the three runs at tt against 755 s for the old bench, run earlier on the same core and not beside it. It moved every figure, though. A parameter reaches a source through numparam, which prints it to 16 digits for the device parser, so vctl at the high end after alterparam and reset is 1.40400000000000014 V, while alter with the control language's 1.404 gives 1.40399999999999991 V. That last bit moved the operating point by about a picovolt (``xring.sampled`` 9.81516e-07 against 9.81515e-07 V), and the ring, which starts from that unstable point, grew it into a start 0.65 ns earlier (the second search run's first fb rise after the wait). At -40 C the high end read 509.872 against 509.889 MHz and the control voltage 1.32133 against 1.32128 V. At tt ``set_shift_ps`` went from 4.36 to 1.19 ps and from 3.94 to 0.40 ps, ``period_480_10_ps`` from 2164.9 to 2170.3 ps and the phases by up to 4.4 ps. A paused run also takes a few more points after each resume (1529 against 1520 over 30 ns), which moved fb's fifth rise by 0.03 ps, so pausing was dropped. The operating point itself does not depend on the last run: the same run without a reset, given the parameter's value (the 6 digits times 10^10, times the power of ten), gave fb's rises to the last printed digit of the run after a reset. The set shift changes by about 3 ps with a one-bit change of one source, more than its 2 ps limit, so a bench change can only be judged against unchanged figures if its waveforms stay the same.
+
+Static phase offset bench at 11 s a sample
+------------------------------------------
+
+Every run below is one deck built as ``signoff sim signoff/treeclock.toml spo --corner C`` builds it, started beside another on the shared 8-core machine. Iterations and time points are more reliable than CPU there, so they are quoted first. The kept changes are in commit 15fa282 and the bench's CPU time gives their figures.
+
+Ring stopped by its tap (kept)
+   The ring's select cannot hold the ring, since the park gate clears any select that a static reference holds, and no band stops it because leg 0 is always on. The tap is now tied to ground, which breaks the stage loop with one stage driving into the tie. icp_ref, vrep and both idle currents at the operating point are the same as with the tap open to every printed digit (sample 1 at 0.22 vdd, icp_ref 0.740096 V), and the ring's nodes then move by less than 3 uV in a run at ss and ff. A tt sample took 2,271 time points and 13,217 iterations against 2,678 and 18,336, and each operating point about 390 iterations instead of 780, likely because the ring no longer sits at its unstable point.
+
+Sources moved by alter after one reset (kept)
+   With no reset at all the analyses took 19.2 s against 16.3 s for the same iterations, which is the slowdown that the earlier attempt could not explain. The first load keeps every model card of the kit (104,578 lines in ngspice's count) and a reset only those in use (6,550 lines), and the device loops probably run over fewer models. One reset at the start keeps the faster loop and saves the other five resets, about 0.45 s each. The pulses must be given as vectors: ``$&`` prints six digits, which split edges that coincide in the deck by a few fs, and the first run took 539 time points instead of 509. The runs after the change differ from those with a reset before each by a few time points (498 against 509 in the first run), because the altered pulses set a breakpoint at fb's last edge (6.873 ns) that the parsed ones did not.
+
+Scatter of the bench with its time steps
+   At reltol 1e-4 a cycle's charge moved by about 24 aC between a normal run and one at reltol 1e-5 with a 5 ps step cap (the third cycle at 0.22 vdd, nominal tt), and all of it moved inside the pump's pulse, whose edges came up to 2.6 ps late and DN's start 0.9 ps later than UP's. At 7.6 uA of slope that is about 3 ps. The old deck moved by up to 2.33 ps with only its print step changed, and the fine runs themselves by up to 0.85 ps when the cap went from 5 to 4.8 ps. A change to this bench that moves its time steps therefore cannot be held to 0.5 ps in the normal runs, and only the fine runs say what it does to the circuit.
+
+(N-1)th ring cycle left out (dropped)
+   fb with only its Nth cycle took 1,886 time points a nominal tt sample against 2,241. In the fine runs the offset at 0.22 vdd of sample 3 moved from 42.33 to 43.87 ps at the 5 ps cap and from 41.48 to 43.02 ps at 4.8 ps, so the 1.5 ps is the circuit and not the scatter. The other fine offsets of samples 0 to 4 moved by at most 0.51 ps.
+
+Source edges without breakpoints (dropped)
+   Edges of tanh form in behavioural sources gave 1,778 time points against 2,271 but 12,884 iterations against 13,217, since the steps that land on an edge are rejected, and the nominal offset at 0.22 vdd moved from 19.50 to 24.02 ps. Ramps of 10 ps took 2,427 points and of 100 ps 2,217 points at almost the same iterations, so the sources keep their 50 ps ramps.
+
+Other settings tried
+   A step cap of 20 ps took 2,825 points. abstol 1e-10 and vntol 1e-5 changed the iterations by less than 2%. Driving the DAC's clock from ground took the same points and moved the nominal offset at 0.5 vdd by 2.3 ps, so the DAC stays on the reference. Starting every run 0.3 ns earlier saved 33 of 2,271 points. Plain Newton still fails the operating point with itl1 at 400 or 500 and the ring stopped. At ff, 0.78 vdd and sample 1, source stepping alone took 702 iterations against 805 for dynamic gmin stepping and spice3 gmin steps 966, which is too small a gain to change the start for every corner. The operating points remain 18% of a tt sample's iterations and 31% of an ff sample's.
+
+11 s a sample (missed)
+   A sample now takes about 16 to 18 s at tt, 17 s at ss and 18 s at ff (sample 1), against 21 to 27 s before. The transient runs need about 2,250 time points a sample for the three cycles, the two lead-ins and the (N-1)th cycles at reltol 1e-4, the six operating points about 2,300 to 5,000 iterations, and loading the kit about 1.7 s. 11 s would need about 1,300 points a sample, which none of the attempts above came near without moving the offsets.
