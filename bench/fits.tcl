@@ -17,9 +17,10 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 
 # Fit the ring, filter, pump and PFD
+# The ring is timed only in the bands that the loop sweep reads.
 puts "fits: ring, filter, pump and PFD fits at $corner"
-start_loop_fits $work $header $netlist $root $vdd
-set fits [finish_loop_fits $work $header $netlist $vdd]
+start_loop_fits $work $header $netlist $root $vdd 0
+set fits [finish_loop_fits $work $header $netlist $vdd 0 $root]
 foreach point [dict get $fits pump] {
     lassign $point volts up dn
     puts [format "fits: pump at %.3f V, UP %.3f and DN %.3f of icp_ref" $volts $up $dn]

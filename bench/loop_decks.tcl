@@ -353,13 +353,18 @@ end}]
 # Ring bench deck at the corner
 # The ring bench's own model and cell lines give way to the corner's header
 # and netlist, as sign-off does when it runs the deck, and the run reports
-# its CPU time. The deck is set to time all 64 codes.
-proc ring_deck {header netlist root} {
+# its CPU time. The deck is set to time all 64 codes, or to follow a plan of
+# 64 entries: 2 times a code, 1 takes only its pump current, 0 leaves it out.
+proc ring_deck {header netlist root {plan {}}} {
+    if {[llength $plan] && ([llength $plan] != 64 || [llength [lsearch -all -not -regexp $plan {^[012]$}]])} {
+        error "loop: a ring plan needs 64 entries of 0, 1 or 2, not '$plan'"
+    }
     set channel [open [file join $root bench ring.sp] r]
     set lines [split [read $channel] "\n"]
     close $channel
     set text "[lindex $lines 0]\n.include $header\n.include $netlist\n"
     set switches 0
+    set plans 0
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\s*\.(include|lib)\s} $line]} continue
         if {[regexp -nocase {^\s*\.endc} $line]} { append text "rusage all\n" }
@@ -367,32 +372,75 @@ proc ring_deck {header netlist root} {
             set line "set sweep_all = 1"
             incr switches
         }
+        if {$line eq "let plan = 2 + 0*vector(64)"} {
+            if {[llength $plan]} { set line "compose plan values $plan" }
+            incr plans
+        }
         append text $line\n
     }
     if {$switches != 1} {
         error "loop: the ring bench has $switches sweep_all switches, not one"
     }
+    if {$plans != 1} {
+        error "loop: the ring bench has $plans code plans, not one"
+    }
     return $text
 }
 
-# Ring curve from the ring bench's table
-# One line a code: band B tap K vctrl V f_mhz F icp_ua I.
-proc ring_curve {output} {
-    set curve [dict create]
+# Ring points from ring bench tables
+# One line a code: band B tap K vctrl V f_mhz F icp_ua I, or without the
+# frequency for a code whose pump current alone was taken. A timed line
+# takes the place of an untimed one, and a code timed twice fails.
+proc ring_points {output} {
+    set points [dict create]
     foreach {line band tap volts mhz microamps} [regexp -all -line -inline \
-            {^band (\d+) tap (\d+) vctrl (\S+) f_mhz (\S+) icp_ua (\S+)$} $output] {
-        foreach value [list $volts $mhz $microamps] {
+            {^band (\d+) tap (\d+) vctrl (\S+)(?: f_mhz (\S+))? icp_ua (\S+)$} $output] {
+        set values [list $volts $microamps]
+        if {$mhz ne ""} { lappend values $mhz }
+        foreach value $values {
             if {![string is double -strict $value]} {
                 error "loop: ring table line '$line' holds no number"
             }
         }
-        if {$mhz <= 0 || $microamps <= 0} {
+        if {($mhz ne "" && $mhz <= 0) || $microamps <= 0} {
             error "loop: the ring did not run at band $band tap $tap"
         }
-        dict set curve [expr {$band * 16 + $tap}] [dict create volts $volts frequency [expr {$mhz * 1e6}] current [expr {$microamps * 1e-6}]]
+        set code [expr {$band * 16 + $tap}]
+        set point [dict create volts $volts current [expr {$microamps * 1e-6}]]
+        if {$mhz ne ""} {
+            if {[dict exists $points $code frequency]} {
+                error "loop: the ring tables time band $band tap $tap twice"
+            }
+            dict set point frequency [expr {$mhz * 1e6}]
+        } elseif {[dict exists $points $code]} {
+            continue
+        }
+        dict set points $code $point
     }
-    if {[dict size $curve] != 64} {
-        error "loop: the ring table holds [dict size $curve] of 64 codes"
+    return $points
+}
+
+# Ring curve from the ring bench's tables
+# Every code needs its pump current, and every code in timed (all 64 unless
+# given) its frequency.
+proc ring_curve {output {timed {}}} {
+    set points [ring_points $output]
+    if {[dict size $points] != 64} {
+        error "loop: the ring table holds [dict size $points] of 64 codes"
+    }
+    if {![llength $timed]} {
+        for {set code 0} {$code < 64} {incr code} { lappend timed $code }
+    }
+    foreach code $timed {
+        if {![dict exists $points $code frequency]} {
+            error "loop: the ring table has no frequency at band [expr {$code >> 4}] tap [expr {$code & 15}]"
+        }
+    }
+
+    # Keep the codes in order, so that fits over them add up alike
+    set curve [dict create]
+    for {set code 0} {$code < 64} {incr code} {
+        dict set curve $code [dict get $points $code]
     }
     return $curve
 }

@@ -84,12 +84,14 @@ destroy $curplot
 
 * sweep bands and DAC taps
 * Unless sweep_all is set, only the end taps of each band are timed, then the lock band's
-* taps that bracket 750 MHz, found by halving. The loop decks set it to time every code.
+* taps that bracket 750 MHz, found by halving. The loop decks set it and may give a plan
+* of the 64 codes: 2 times a code, 1 takes only its pump current, 0 leaves it out.
 set sweep_all = 0
 setplot new
 set tab = $curplot
 let ftab = 0*vector(64)
 let itab = 0*vector(64)
+let plan = 2 + 0*vector(64)
 let vtab = vector(16)
 let k = 0
 while k < 16
@@ -107,6 +109,11 @@ let b = 0
 let k = 0
 let sweeping = 1
 while sweeping > 0
+  let j = 16*b + k
+  let mode = 2
+  if $sweep_all > 0
+    let mode = plan[j]
+  end
   let b0 = $vs*(b - 2*floor(b/2))
   let b1 = $vs*floor(b/2)
   alter vb0 dc = $&b0
@@ -114,97 +121,114 @@ while sweeping > 0
   let vc = vtab[k]
   alter vctl dc = $&vc
 
-  * Start every code from its own operating point. After a step of vctrl or of the band
-  * the V-to-I and the starving bias took 10 to 15 ns to settle, and a start from the
-  * operating point settles in a few periods. At ss band 0 tap 0 the fifth period after
-  * the start was still 0.2% long. The run pauses near each rise of fb from the sixth
-  * on, and the first period within 0.05% of the one before it is timed, from the fifth
-  * to the seventh. The pauses are set by a count of time points, because a pause set by
-  * a time puts a breakpoint there. Rises are counted before they are measured, because
-  * a failed measure voids the run.
-  let period = 2e-9
-  if fprev > 0
-    let period = 1/(fprev*1e6)
-  end
-  let count = ceil((0.5e-9 + 5.1*period)/1e-11)
-  let grow = ceil(0.25*period/1e-11)
-  set count = "$&count"
-  set grow = "$&grow"
-  delete all
-  stop after $count
-  tran 10p 100n
-  let edge = 4
-  let ta = -1
-  let tb = -1
-  let before = -1
-  let last = -1
-  let going = 1
-  while going > 0
-    let points = length(time)
-    let final = points - 1
-    let previous = points - 2
-    let up = v(fb) gt $vmid
-    let ahead = up[1,$&final]
-    let behind = up[0,$&previous]
-    let started = time[1,$&final] gt 0.5e-9
-    let rising = (ahead gt behind)*started
-    let found = mean(rising)*length(rising)
-    let tx = -1
-    if found >= edge
-      meas tran tx when v(fb)=$vmid rise=$&edge td=0.5n
+  * take the pump current from the operating point
+  * It lies within 9 ppm of the mean over a timed period at every code at tt.
+  if mode = 1
+    op
+    let ia = i(vicp)*1e6
+    set ix = "$&ia"
+    destroy $curplot
+    setplot $tab
+    let icp = $ix
+    let itab[j] = icp
+    if icp <= 0
+      let bad = bad + 1
     end
-    if tx > 0
-      if edge >= 6
-        let newer = tx - last
-        let older = last - before
-        if abs(newer - older) <= 5e-4*newer or edge >= 8
-          let ta = last
-          let tb = tx
+    echo "band $&b tap $&k vctrl $&vc icp_ua $&icp"
+  end
+
+  if mode = 2
+    * Start every code from its own operating point. After a step of vctrl or of the band
+    * the V-to-I and the starving bias took 10 to 15 ns to settle, and a start from the
+    * operating point settles in a few periods. At ss band 0 tap 0 the fifth period after
+    * the start was still 0.2% long. The run pauses near each rise of fb from the sixth
+    * on, and the first period within 0.05% of the one before it is timed, from the fifth
+    * to the seventh. The pauses are set by a count of time points, because a pause set by
+    * a time puts a breakpoint there. Rises are counted before they are measured, because
+    * a failed measure voids the run.
+    let period = 2e-9
+    if fprev > 0
+      let period = 1/(fprev*1e6)
+    end
+    let count = ceil((0.5e-9 + 5.1*period)/1e-11)
+    let grow = ceil(0.25*period/1e-11)
+    set count = "$&count"
+    set grow = "$&grow"
+    delete all
+    stop after $count
+    tran 10p 100n
+    let edge = 4
+    let ta = -1
+    let tb = -1
+    let before = -1
+    let last = -1
+    let going = 1
+    while going > 0
+      let points = length(time)
+      let final = points - 1
+      let previous = points - 2
+      let up = v(fb) gt $vmid
+      let ahead = up[1,$&final]
+      let behind = up[0,$&previous]
+      let started = time[1,$&final] gt 0.5e-9
+      let rising = (ahead gt behind)*started
+      let found = mean(rising)*length(rising)
+      let tx = -1
+      if found >= edge
+        meas tran tx when v(fb)=$vmid rise=$&edge td=0.5n
+      end
+      if tx > 0
+        if edge >= 6
+          let newer = tx - last
+          let older = last - before
+          if abs(newer - older) <= 5e-4*newer or edge >= 8
+            let ta = last
+            let tb = tx
+            let going = 0
+          end
+        end
+        let before = last
+        let last = tx
+        let edge = edge + 1
+      else
+        if time[final] > 99.9e-9
           let going = 0
+        else
+          let count = points + $grow
+          set count = "$&count"
+          delete all
+          stop after $count
+          resume
         end
       end
-      let before = last
-      let last = tx
-      let edge = edge + 1
-    else
-      if time[final] > 99.9e-9
-        let going = 0
-      else
-        let count = points + $grow
-        set count = "$&count"
-        delete all
-        stop after $count
-        resume
-      end
     end
-  end
-  let ia = 0
-  if ta > 0 and tb > ta
-    meas tran ia avg i(vicp) from=$&ta to=$&tb
-  end
-  let fx = 0
-  if ta > 0 and tb > ta
-    let fx = 1/(tb - ta)/1e6
-  end
-  let ix = ia*1e6
-  set fx = "$&fx"
-  set ix = "$&ix"
-  destroy $curplot
-  setplot $tab
-  let freq = $fx
-  let icp = $ix
+    let ia = 0
+    if ta > 0 and tb > ta
+      meas tran ia avg i(vicp) from=$&ta to=$&tb
+    end
+    let fx = 0
+    if ta > 0 and tb > ta
+      let fx = 1/(tb - ta)/1e6
+    end
+    let ix = ia*1e6
+    set fx = "$&fx"
+    set ix = "$&ix"
+    destroy $curplot
+    setplot $tab
+    let freq = $fx
+    let icp = $ix
 
-  let j = 16*b + k
-  let ftab[j] = freq
-  let itab[j] = icp
-  if freq <= 0 or icp <= 0
-    let bad = bad + 1
+    let ftab[j] = freq
+    let itab[j] = icp
+    if freq <= 0 or icp <= 0
+      let bad = bad + 1
+    end
+    let fprev = freq
+    if k = 0
+      let fband = freq
+    end
+    echo "band $&b tap $&k vctrl $&vc f_mhz $&freq icp_ua $&icp"
   end
-  let fprev = freq
-  if k = 0
-    let fband = freq
-  end
-  echo "band $&b tap $&k vctrl $&vc f_mhz $&freq icp_ua $&icp"
 
   * pick the next code
   if $sweep_all > 0
@@ -265,103 +289,122 @@ while sweeping > 0
   end
 end
 
-* report band ends
-let fbot = vector(4)
-let ftop = vector(4)
-let b = 0
-while b < 4
-  let fbot[b] = ftab[16*b]
-  let ftop[b] = ftab[16*b + 15]
-  let b = b + 1
-end
-let f_low_mhz = fbot[0]
-let f_high_mhz = ftop[3]
-echo "f_low_mhz = $&f_low_mhz"
-echo "f_high_mhz = $&f_high_mhz"
-let f_b0_low_mhz = fbot[0]
-let f_b0_high_mhz = ftop[0]
-let f_b1_low_mhz = fbot[1]
-let f_b1_high_mhz = ftop[1]
-let f_b2_low_mhz = fbot[2]
-let f_b2_high_mhz = ftop[2]
-let f_b3_low_mhz = fbot[3]
-let f_b3_high_mhz = ftop[3]
-echo "f_b0_low_mhz = $&f_b0_low_mhz"
-echo "f_b0_high_mhz = $&f_b0_high_mhz"
-echo "f_b1_low_mhz = $&f_b1_low_mhz"
-echo "f_b1_high_mhz = $&f_b1_high_mhz"
-echo "f_b2_low_mhz = $&f_b2_low_mhz"
-echo "f_b2_high_mhz = $&f_b2_high_mhz"
-echo "f_b3_low_mhz = $&f_b3_low_mhz"
-echo "f_b3_high_mhz = $&f_b3_high_mhz"
-
-* report overlap of adjacent bands
-let band_ratio_min = 1e9
-let b = 0
-while b < 3
-  let overlap_pct = 0
-  let span = ftop[b] - fbot[b]
-  if span > 0
-    let overlap_pct = (ftop[b] - fbot[b+1])/span*100
-  end
-  echo "overlap_pct = $&overlap_pct"
-  let ratio = 0
-  if fbot[b+1] > 0
-    let ratio = ftop[b]/fbot[b+1]
-  end
-  if ratio < band_ratio_min
-    let band_ratio_min = ratio
-  end
-  let b = b + 1
-end
-echo "band_ratio_min = $&band_ratio_min"
-
-* report pump current times normalised gain between neighbouring taps
+* count the codes left untimed
+let untimed = 0
 if $sweep_all > 0
-  let icp_kn_min_uav = 1e9
-  let icp_kn_max_uav = 0
-  let kn_min_per_v = 1e9
-  let kn_max_per_v = 0
+  let j = 0
+  while j < 64
+    if plan[j] < 2
+      let untimed = untimed + 1
+    end
+    let j = j + 1
+  end
+end
+if untimed > 0
+  echo "partial sweep: $&untimed codes untimed, so no band figures"
+end
+
+* report band ends
+if untimed = 0
+  let fbot = vector(4)
+  let ftop = vector(4)
   let b = 0
   while b < 4
-    let k = 0
-    while k < 15
-      let j = 16*b + k
-      let product = 0
-      if ftab[j] > 0 and ftab[j+1] > 0
-        let kn = ln(ftab[j+1]/ftab[j])/(vtab[k+1] - vtab[k])
-        let product = kn*(itab[j] + itab[j+1])/2
-        if kn < kn_min_per_v
-          let kn_min_per_v = kn
-        end
-        if kn > kn_max_per_v
-          let kn_max_per_v = kn
-        end
-      end
-      if product < icp_kn_min_uav
-        let icp_kn_min_uav = product
-      end
-      if product > icp_kn_max_uav
-        let icp_kn_max_uav = product
-      end
-      let k = k + 1
+    let fbot[b] = ftab[16*b]
+    let ftop[b] = ftab[16*b + 15]
+    let b = b + 1
+  end
+  let f_low_mhz = fbot[0]
+  let f_high_mhz = ftop[3]
+  echo "f_low_mhz = $&f_low_mhz"
+  echo "f_high_mhz = $&f_high_mhz"
+  let f_b0_low_mhz = fbot[0]
+  let f_b0_high_mhz = ftop[0]
+  let f_b1_low_mhz = fbot[1]
+  let f_b1_high_mhz = ftop[1]
+  let f_b2_low_mhz = fbot[2]
+  let f_b2_high_mhz = ftop[2]
+  let f_b3_low_mhz = fbot[3]
+  let f_b3_high_mhz = ftop[3]
+  echo "f_b0_low_mhz = $&f_b0_low_mhz"
+  echo "f_b0_high_mhz = $&f_b0_high_mhz"
+  echo "f_b1_low_mhz = $&f_b1_low_mhz"
+  echo "f_b1_high_mhz = $&f_b1_high_mhz"
+  echo "f_b2_low_mhz = $&f_b2_low_mhz"
+  echo "f_b2_high_mhz = $&f_b2_high_mhz"
+  echo "f_b3_low_mhz = $&f_b3_low_mhz"
+  echo "f_b3_high_mhz = $&f_b3_high_mhz"
+
+  * report overlap of adjacent bands
+  let band_ratio_min = 1e9
+  let b = 0
+  while b < 3
+    let overlap_pct = 0
+    let span = ftop[b] - fbot[b]
+    if span > 0
+      let overlap_pct = (ftop[b] - fbot[b+1])/span*100
+    end
+    echo "overlap_pct = $&overlap_pct"
+    let ratio = 0
+    if fbot[b+1] > 0
+      let ratio = ftop[b]/fbot[b+1]
+    end
+    if ratio < band_ratio_min
+      let band_ratio_min = ratio
     end
     let b = b + 1
   end
-  echo "icp_kn_min_uav = $&icp_kn_min_uav"
-  echo "icp_kn_max_uav = $&icp_kn_max_uav"
-  echo "kn_min_per_v = $&kn_min_per_v"
-  echo "kn_max_per_v = $&kn_max_per_v"
+  echo "band_ratio_min = $&band_ratio_min"
+
+  * report pump current times normalised gain between neighbouring taps
+  if $sweep_all > 0
+    let icp_kn_min_uav = 1e9
+    let icp_kn_max_uav = 0
+    let kn_min_per_v = 1e9
+    let kn_max_per_v = 0
+    let b = 0
+    while b < 4
+      let k = 0
+      while k < 15
+        let j = 16*b + k
+        let product = 0
+        if ftab[j] > 0 and ftab[j+1] > 0
+          let kn = ln(ftab[j+1]/ftab[j])/(vtab[k+1] - vtab[k])
+          let product = kn*(itab[j] + itab[j+1])/2
+          if kn < kn_min_per_v
+            let kn_min_per_v = kn
+          end
+          if kn > kn_max_per_v
+            let kn_max_per_v = kn
+          end
+        end
+        if product < icp_kn_min_uav
+          let icp_kn_min_uav = product
+        end
+        if product > icp_kn_max_uav
+          let icp_kn_max_uav = product
+        end
+        let k = k + 1
+      end
+      let b = b + 1
+    end
+    echo "icp_kn_min_uav = $&icp_kn_min_uav"
+    echo "icp_kn_max_uav = $&icp_kn_max_uav"
+    echo "kn_min_per_v = $&kn_min_per_v"
+    echo "kn_max_per_v = $&kn_max_per_v"
+  end
+  let icp_low_ua = itab[0]
+  let icp_high_ua = itab[15]
+  echo "icp_low_ua = $&icp_low_ua"
+  echo "icp_high_ua = $&icp_high_ua"
 end
-let icp_low_ua = itab[0]
-let icp_high_ua = itab[15]
-echo "icp_low_ua = $&icp_low_ua"
-echo "icp_high_ua = $&icp_high_ua"
 echo "failed_points = $&bad"
 
 * find the 750 MHz lock point
 * The SAR keeps the highest band whose bottom tap runs below the target, and the control
-* voltage is interpolated in ln f between the two taps around it.
+* voltage is interpolated in ln f between the two taps around it. The loop decks read only
+* the table, so their sweeps skip the run.
+set lock_note = "no 750 MHz lock point in the ring table"
 let lock_band = -1
 let b = 0
 while b < 4
@@ -369,6 +412,10 @@ while b < 4
     let lock_band = b
   end
   let b = b + 1
+end
+if $sweep_all > 0
+  set lock_note = "not measured in a sweep for the loop decks"
+  let lock_band = -1
 end
 let lock_vc = -1
 if lock_band >= 0
@@ -516,7 +563,7 @@ if lock_vc > 0
     echo "reference level: $&missing edges missing, $&n_high high and $&n_low low plateau periods"
   end
 else
-  echo "reference level: no 750 MHz lock point in the ring table"
+  echo "reference level: $lock_note"
 end
 .endc
 .end

@@ -1,21 +1,35 @@
 # Loop fits for the model and fits benches
 
 # Start the ring sweep and the filter fit
-proc start_loop_fits {work header netlist root vdd} {
-    spice_start $work ring [ring_deck $header $netlist $root]
+# With whole at 0 the sweep times only the seed codes, and finish_loop_fits
+# times what the loop sweep reads beyond them.
+proc start_loop_fits {work header netlist root vdd {whole 1}} {
+    if {$whole} {
+        spice_start $work ring [ring_deck $header $netlist $root]
+    } else {
+        spice_start $work ring_1 [ring_deck $header $netlist $root [ring_plan [sweep_seed] {}]]
+    }
     spice_start $work filter [filter_deck $header $netlist $vdd]
 }
 
 # Finish the loop fits
 # Waits for the ring and the filter, then fits the pump and the PFD at the
-# ring's own reference current.
-proc finish_loop_fits {work header netlist vdd} {
+# ring's own reference current. With whole at 0 the ring curve holds only
+# the codes that the loop sweep reads, and the fits have no model card.
+proc finish_loop_fits {work header netlist vdd {whole 1} {root {}}} {
+    set f_ref 50e6
     set v_low [expr {0.22 * $vdd}]
     set v_high [expr {0.78 * $vdd}]
     set filter [fit_values [spice_wait $work filter] "fit filter" {r_ohm c1_f c2_f}]
 
     # Fit the ring
-    set curve [ring_curve [spice_wait $work ring]]
+    if {$whole} {
+        set curve [ring_curve [spice_wait $work ring]]
+        set cubics [band_cubics $curve $v_low]
+    } else {
+        set curve [used_ring_curve $work $header $netlist $root $f_ref]
+        set cubics [timed_cubics $curve $v_low]
+    }
     set volts_all {}
     set currents {}
     dict for {code point} $curve {
@@ -23,8 +37,10 @@ proc finish_loop_fits {work header netlist vdd} {
         lappend currents [dict get $point current]
     }
     set reference [polyfit $volts_all $currents 1]
-    set fits [dict create vdd $vdd f_ref 50e6 v_low $v_low curve $curve card [ring_model_card $curve $vdd] \
-        cubics [band_cubics $curve $v_low] reference $reference filter $filter]
+    set fits [dict create vdd $vdd f_ref $f_ref v_low $v_low curve $curve cubics $cubics reference $reference filter $filter]
+    if {$whole} {
+        dict set fits card [ring_model_card $curve $vdd]
+    }
 
     # Fit the pump and the PFD at the ring's reference current
     set pump_points {}
@@ -40,6 +56,103 @@ proc finish_loop_fits {work header netlist vdd} {
     dict set fits pfd_power [fit_values $pfd_output "power" {pfd_w pump_w}]
     dict set fits pump [pump_table $pump_rows]
     return $fits
+}
+
+# Codes that every ring sweep of the fits bench times first
+# Tap 0 of bands 1 to 3 decides the SAR's band bits, and band 2's ends are
+# where the fallback starts.
+proc sweep_seed {} { list 16 32 47 48 }
+
+# Ring plan from the codes to time and those that need only the pump current
+proc ring_plan {timed current_only} {
+    set plan {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend plan [expr {$code in $timed ? 2 : ($code in $current_only ? 1 : 0)}]
+    }
+    return $plan
+}
+
+# Untimed codes that the loop sweep would read
+# Each N's SAR and fallback run on the timed frequencies. A search that reads
+# an untimed code wants that code's band, and one that ends wants its own
+# band, because the band's cubic and lock point read every tap.
+proc sweep_wants {points f_ref} {
+    set lookup [list apply {{points code} {
+        if {![dict exists $points $code frequency]} {
+            return -code error -errorcode [list RING UNTIMED $code] "loop: code $code is untimed"
+        }
+        dict get $points $code frequency
+    }} $points]
+    set bands {}
+    for {set n 10} {$n <= 15} {incr n} {
+        set f_target [expr {$n * $f_ref}]
+        foreach search {sar_search fallback_band} {
+            if {[catch {$search $lookup $f_target} result options]} {
+                lassign [dict get $options -errorcode] kind reason code
+                if {$kind ne "RING" || $reason ne "UNTIMED"} {
+                    return -options $options $result
+                }
+                lappend bands [expr {$code >> 4}]
+            } elseif {$search eq "sar_search"} {
+                lappend bands [expr {$result >> 4}]
+            } else {
+                lappend bands [lindex $result 0]
+            }
+        }
+    }
+    set wanted {}
+    foreach band [lsort -unique -integer $bands] {
+        for {set code [expr {$band * 16}]} {$code < $band * 16 + 16} {incr code} {
+            if {![dict exists $points $code frequency]} { lappend wanted $code }
+        }
+    }
+    return $wanted
+}
+
+# Ring curve of the codes that the loop sweep reads
+# Each round times what sweep_wants asks for and takes the pump current alone
+# at every code still without one. A round that leaves a wanted code untimed
+# fails, so the rounds end.
+proc used_ring_curve {work header netlist root f_ref} {
+    set output [spice_wait $work ring_1]
+    for {set round 2} {1} {incr round} {
+        set points [ring_points $output]
+        set wanted [sweep_wants $points $f_ref]
+        set current_only {}
+        for {set code 0} {$code < 64} {incr code} {
+            if {$code ni $wanted && ![dict exists $points $code]} { lappend current_only $code }
+        }
+        if {![llength $wanted] && ![llength $current_only]} break
+        spice_start $work ring_$round [ring_deck $header $netlist $root [ring_plan $wanted $current_only]]
+        append output [spice_wait $work ring_$round]
+        set points [ring_points $output]
+        foreach code $wanted {
+            if {![dict exists $points $code frequency]} {
+                error "loop: ring run $round left band [expr {$code >> 4}] tap [expr {$code & 15}] untimed"
+            }
+        }
+    }
+    set timed [dict keys [dict filter $points script {code point} {dict exists $point frequency}]]
+    puts "loop: ring timed at [llength $timed] of 64 codes in [expr {$round - 1}] runs"
+    return [ring_curve $output $timed]
+}
+
+# Band cubics of the fully timed bands, an empty list for the others
+# A figure that reads an empty cubic fails.
+proc timed_cubics {curve v_low} {
+    set result {}
+    for {set band 0} {$band < 4} {incr band} {
+        set xs {}
+        set ys {}
+        for {set tap 0} {$tap < 16} {incr tap} {
+            set point [dict get $curve [expr {$band * 16 + $tap}]]
+            if {![dict exists $point frequency]} break
+            lappend xs [expr {[dict get $point volts] - $v_low}]
+            lappend ys [expr {log([dict get $point frequency])}]
+        }
+        lappend result [expr {[llength $ys] == 16 ? [polyfit $xs $ys 3] : {}}]
+    }
+    return $result
 }
 
 # Pump gains from the pump fit's rows

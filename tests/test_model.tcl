@@ -176,6 +176,82 @@ test ring-curve-dead {a code that did not run fails} -body {
 test ring-curve-garbled {a garbled frequency fails} -body {
     ring_curve [string map {"f_mhz 980 " "f_mhz 9x0 "} [ring_table]]
 } -returnCodes error -match glob -result {loop: ring table line * holds no number}
+test ring-deck-plan {a plan gives every code its treatment in the deck} -body {
+    set plan [lrepeat 64 0]
+    lset plan 5 1
+    lset plan 47 2
+    set lines [split [ring_deck header netlist $root $plan] \n]
+    set composed [lsearch -all -inline -glob $lines {compose plan *}]
+    list [llength $composed] [lrange [lindex $composed 0] 3 end] [llength [lsearch -all -glob $lines {let plan =*}]]
+} -result [list 1 [lreplace [lreplace [lrepeat 64 0] 5 5 1] 47 47 2] 0]
+test ring-deck-whole {without a plan the deck times every code} -body {
+    set lines [split [ring_deck header netlist $root] \n]
+    list [llength [lsearch -all -glob $lines {compose plan *}]] [lsearch -all -inline -glob $lines {let plan =*}]
+} -result {0 {{let plan = 2 + 0*vector(64)}}}
+test ring-deck-short-plan {a plan of 63 codes fails} -body {
+    ring_deck header netlist $root [lrepeat 63 2]
+} -returnCodes error -match glob -result {loop: a ring plan needs 64 entries*}
+test ring-deck-bad-plan {a plan entry other than 0, 1 or 2 fails} -body {
+    ring_deck header netlist $root [lreplace [lrepeat 64 2] 9 9 3]
+} -returnCodes error -match glob -result {loop: a ring plan needs 64 entries*}
+test ring-deck-no-plan {a ring bench without its plan line fails} -setup {
+    set fake [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ring_plan_[pid]]
+    file mkdir [file join $fake bench]
+    set channel [open [file join $fake bench ring.sp] w]
+    puts $channel "* ring\n.control\nset sweep_all = 0\n.endc\n.end"
+    close $channel
+} -body {
+    ring_deck header netlist $fake
+} -cleanup {
+    file delete -force $fake
+} -returnCodes error -result {loop: the ring bench has 0 code plans, not one}
+test ring-plan-codes {timed codes get 2 and current-only codes 1} -body {
+    set plan [ring_plan {3 40} {0 41}]
+    list [llength $plan] [lindex $plan 0] [lindex $plan 3] [lindex $plan 40] [lindex $plan 41] [lindex $plan 63]
+} -result {64 1 2 2 1 0}
+
+# Turn the lines of given codes into current-only lines
+proc current_only_lines {table codes} {
+    set lines {}
+    foreach line [split $table \n] {
+        if {[regexp {^band (\d+) tap (\d+) vctrl (\S+) f_mhz \S+ icp_ua (\S+)$} $line -> band tap volts microamps]
+                && $band * 16 + $tap in $codes} {
+            set line "band $band tap $tap vctrl $volts icp_ua $microamps"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+test ring-curve-current-only {a current-only code that must be timed fails} -body {
+    set timed {}
+    for {set code 0} {$code < 64} {incr code} { if {$code != 5} { lappend timed $code } }
+    ring_curve [current_only_lines [ring_table] {5 20}] $timed
+} -returnCodes error -result {loop: the ring table has no frequency at band 1 tap 4}
+test ring-curve-partial {a table with current-only codes reads when only the timed codes must have frequencies} -body {
+    set timed {}
+    for {set code 0} {$code < 64} {incr code} { if {$code ni {5 20}} { lappend timed $code } }
+    set curve [ring_curve [current_only_lines [ring_table] {5 20}] $timed]
+    list [dict size $curve] [dict exists $curve 5 frequency] [near [dict get $curve 5 current] 15e-6 1e-12] \
+        [near [dict get $curve 6 frequency] 520e6 1] [dict keys $curve]
+} -result [list 64 0 1 1 [lsearch -all [lrepeat 64 x] x]]
+test ring-curve-whole-needs-all {by default every code must be timed} -body {
+    ring_curve [current_only_lines [ring_table] {63}]
+} -returnCodes error -result {loop: the ring table has no frequency at band 3 tap 15}
+test ring-points-timed-wins {a timed line replaces a current-only one in either order} -body {
+    set timed_line "band 2 tap 3 vctrl 0.6 f_mhz 650 icp_ua 12"
+    set untimed_line "band 2 tap 3 vctrl 0.6 icp_ua 12.0001"
+    list [dict get [ring_points "$untimed_line\n$timed_line"] 35 frequency] [dict get [ring_points "$timed_line\n$untimed_line"] 35 frequency] \
+        [dict get [ring_points "$untimed_line\n$timed_line"] 35 current]
+} -result {650000000.0 650000000.0 1.2e-5}
+test ring-points-twice {a code timed twice fails} -body {
+    ring_points "band 2 tap 3 vctrl 0.6 f_mhz 650 icp_ua 12\nband 2 tap 3 vctrl 0.6 f_mhz 651 icp_ua 12"
+} -returnCodes error -result {loop: the ring tables time band 2 tap 3 twice}
+test ring-points-dead-current {a current-only code without current fails} -body {
+    ring_points "band 0 tap 7 vctrl 0.6 icp_ua 0"
+} -returnCodes error -result {loop: the ring did not run at band 0 tap 7}
+test ring-points-garbled-current {a garbled current fails} -body {
+    ring_points "band 0 tap 7 vctrl 0.6 icp_ua 1x2"
+} -returnCodes error -match glob -result {loop: ring table line * holds no number}
 test schedule-step {edges from the step edge on move by the shift} -body {
     set edges [dict get [model_schedule 50e6 3 2 5e-9] edges]
     list [near [lindex $edges 1] 25e-9 1e-15] [near [lindex $edges 2] 50e-9 1e-15]
@@ -228,6 +304,100 @@ test sweep-double-dn {a pump at twice its reference on average nearly doubles th
     set ratio [expr {[lindex [dict get [loop_sweep [flat_fits 1.0 3.0] test] bw_mhz] 0] / 1.3701}]
     expr {$ratio > 1.6 && $ratio < 2.1}
 } -result 1
+# Used bands of the fits bench
+# Bands from 300, 420, 560 and 760 MHz whose ln f rises 0.6, 0.55, 0.5 and
+# 0.45 /V from 0.4 V and bends up by 0.1 /V^2, with a pump reference that
+# bends up too. For N = 10 and 11 the SAR and the fallback end in band 1, and
+# from N = 12 in band 2, so bands 0 and 3 are read only at the seed.
+proc bent_curve {} {
+    set curve [dict create]
+    foreach base {300e6 420e6 560e6 760e6} slope {0.6 0.55 0.5 0.45} band {0 1 2 3} {
+        for {set tap 0} {$tap < 16} {incr tap} {
+            set x [expr {$tap / 15.0}]
+            dict set curve [expr {$band * 16 + $tap}] [dict create volts [expr {0.4 + $x}] \
+                frequency [expr {$base * exp($slope * $x + 0.1 * $x * $x)}] current [expr {5e-6 + 10e-6 * $x + 2e-6 * $x * $x}]]
+        }
+    }
+    return $curve
+}
+
+# The ring points that a sweep of the given timed codes gives
+proc timed_points {curve timed} {
+    set points [dict create]
+    dict for {code point} $curve {
+        if {$code ni $timed} { dict unset point frequency }
+        dict set points $code $point
+    }
+    return $points
+}
+
+# Fits from a curve and its cubics, with a flat pump
+proc curve_fits {curve cubics} {
+    set volts {}
+    set currents {}
+    dict for {code point} $curve {
+        lappend volts [dict get $point volts]
+        lappend currents [dict get $point current]
+    }
+    dict create vdd 1.8 f_ref 50e6 v_low 0.4 curve $curve cubics $cubics reference [polyfit $volts $currents 1] \
+        filter [dict create r_ohm 25e3 c1_f 20e-12 c2_f 0.67e-12] \
+        pump [pump_table [list [dict create vctrl 1.4 iref 20e-6 up 20e-6 dn 20e-6] [dict create vctrl 0.4 iref 20e-6 up 20e-6 dn 20e-6]]]
+}
+
+# Silence the sweep's lines
+proc quiet_sweep {fits} {
+    rename puts real_puts
+    proc puts {args} {}
+    set result [catch {loop_sweep $fits test} sweep]
+    rename puts {}
+    rename real_puts puts
+    if {$result} { error $sweep }
+    return $sweep
+}
+
+test wants-from-seed {from the seed the sweep wants the rest of bands 1 and 2} -body {
+    set wanted [sweep_wants [timed_points [bent_curve] [sweep_seed]] 50e6]
+    set expected {}
+    for {set code 16} {$code < 48} {incr code} { if {$code ni [sweep_seed]} { lappend expected $code } }
+    list [llength $wanted] [expr {$wanted eq $expected}]
+} -result {29 1}
+test wants-none-once-timed {with bands 1 and 2 and the seed timed nothing more is wanted} -body {
+    set timed [sweep_seed]
+    for {set code 16} {$code < 48} {incr code} { lappend timed $code }
+    sweep_wants [timed_points [bent_curve] $timed] 50e6
+} -result {}
+test wants-nothing-timed {with nothing timed the SAR's first trial code's band is wanted} -body {
+    sweep_wants [timed_points [bent_curve] {}] 50e6
+} -result {32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47}
+test wants-no-band {a target that no band reaches fails as the fallback does} -body {
+    set curve [bent_curve]
+    dict for {code point} $curve { dict set curve $code frequency [expr {[dict get $point frequency] * 3}] }
+    sweep_wants [timed_points $curve [dict keys $curve]] 50e6
+} -returnCodes error -match glob -result {model: no band reaches*}
+test used-bands-same-sweep {the sweep on the used bands equals the sweep on the whole curve} -body {
+    set curve [bent_curve]
+    set timed [sweep_seed]
+    set rounds 0
+    while {[llength [set wanted [sweep_wants [timed_points $curve $timed] 50e6]]]} {
+        lappend timed {*}$wanted
+        incr rounds
+    }
+    set points [timed_points $curve $timed]
+    set whole [quiet_sweep [curve_fits $curve [band_cubics $curve 0.4]]]
+    set used [quiet_sweep [curve_fits $points [timed_cubics $points 0.4]]]
+    list $rounds [llength $timed] [expr {$used eq $whole}] [llength [dict get $whole label]]
+} -result {1 33 1 18}
+test timed-cubics-whole {on a whole curve the timed cubics are the band cubics} -body {
+    expr {[timed_cubics [bent_curve] 0.4] eq [band_cubics [bent_curve] 0.4]}
+} -result 1
+test timed-cubics-partial {a band with an untimed tap has no cubic, and its gain fails} -body {
+    set timed {}
+    for {set code 16} {$code < 64} {incr code} { if {$code != 40} { lappend timed $code } }
+    set cubics [timed_cubics [timed_points [bent_curve] $timed] 0.4]
+    set fits [curve_fits [bent_curve] $cubics]
+    list [lindex $cubics 0] [llength [lindex $cubics 1]] [lindex $cubics 2] [llength [lindex $cubics 3]] \
+        [catch {loop_at $fits 2 0.6}] [catch {loop_at $fits 1 0.6}]
+} -result {{} 4 {} 4 1 0}
 test sweep-report {the narrowest and widest loops are printed in order} -body {
     set sweep [dict create label {a b c} bw_mhz {2.5 0.9 1.2} pm_deg {60 58 70} injecting {0.01 0.02 0.005}]
     set printed {}

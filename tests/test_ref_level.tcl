@@ -27,7 +27,7 @@ proc deck_section {path first last what} {
 
 # Cut the measurement out of a ring deck
 proc measure_block {path} {
-    deck_section $path "  * measure periods against the reference level" "\nelse\n  echo \"reference level: no 750" \
+    deck_section $path "  * measure periods against the reference level" "\nelse\n  echo \"reference level: \$lock_note" \
         "reference level measurement"
 }
 
