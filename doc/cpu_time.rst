@@ -120,7 +120,7 @@ The settling run was profiled again by the swap method over its first 2.0 us at 
 Ring benches
 ------------
 
-Each code now starts from its own operating point with gmin stepping, skips five ring periods and times the first later period that lies within 0.05% of the one before it, where it used to wait 5/f (at most 12 ns) and time four periods. Run as a ring bench, a deck times only the two end taps of every band and then halves the lock band's taps down to the two around 750 MHz (12 codes at tt and ss), and the loop, fits and model benches get all 64 codes through ``ring_deck``, which sets the deck's ``sweep_all``. The gain figures (``kn_min_per_v``, ``kn_max_per_v``, ``icp_kn_min_uav`` and ``icp_kn_max_uav``) come only from the whole sweep, and no row uses them.
+Each code now starts from its own operating point with gmin stepping, skips five ring periods and times the first later period that lies within 0.05% of the one before it, where it used to wait 5/f (at most 12 ns) and time four periods. Run as a ring bench, a deck times only the two end taps of every band and then halves the lock band's taps down to the two around 750 MHz (12 codes at tt and ss). The loop and model benches get all 64 codes through ``ring_deck``, which sets the deck's ``sweep_all``, and the fits bench gives the deck a plan of codes (below). The gain figures (``kn_min_per_v``, ``kn_max_per_v``, ``icp_kn_min_uav`` and ``icp_kn_max_uav``) come only from a whole sweep, and no row uses them.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,76 @@ Each code now starts from its own operating point with gmin stepping, skips five
      - 106.2
 
 Every figure that the two ring benches print at tt and ss is the same on both sides of the last change, to every printed digit (f_low 254.896 and f_high 1216.56 MHz, ``ref_level_pct`` 0.0230175 and ``ref_fall_ps`` 0.75 at tt for treeclock). The per-code change moved every tt frequency by at most 0.022% (band 0 tap 0, 254.952 to 254.896 MHz, the settled value), every pump current by at most 0.0009%, ``ref_level_pct`` from 0.02083 to 0.02302 and ``ref_fall_ps`` from 0.7546 to 0.7500 at tt. At ss band 0's taps 0 to 3 moved by up to 0.31%, because the old 12 ns wait gave only about three periods at 230 MHz, and a 60 ns run from the operating point settles where the new deck reads.
+
+A whole sweep at tt (the ring deck of ``signoff sim signoff/treeclock.toml fits --corner tt`` on e5cba40, rerun with ``rusage`` after every code beside another run) spent its time as below. Each operating point takes about 560 Newton iterations of gmin stepping, each transient runs at exactly the 10 ps step to fb's sixth rise (the seventh at band 0 tap 0) at 3.4 iterations a point, and the times are ngspice's analysis times, which here are wall times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the sweep
+     - time points
+     - transients, s
+     - operating points, s
+   * - band 0, 16 codes
+     - 23,624
+     - 36.8
+     - 3.8
+   * - band 1, 16 codes
+     - 18,699
+     - 33.2
+     - 3.5
+   * - band 2, 16 codes
+     - 14,848
+     - 24.7
+     - 3.5
+   * - band 3, 16 codes
+     - 11,663
+     - 21.8
+     - 3.9
+   * - 750 MHz run
+     - 5,144
+     - 9.6
+     -
+
+A code takes 485 (band 3 tap 15) to 2,498 (band 0 tap 0) time points and 1.0 to 3.7 s. Fewer settled periods and source stepping for the operating points were tried too (see the design failures) and not used.
+
+A sweep for the loop decks now leaves out the 750 MHz run, whose figures only the ring bench prints, and is otherwise the same deck, so the loop and model benches get the same table to every digit. The fits bench reads frequencies only in the bands that its SAR and fallback end in for some N, and the pump current of every code. Its deck therefore follows a plan. A first run times tap 0 of bands 1 to 3 and band 2's top tap, and each later run times every untimed tap of a band that a search ends in or reads on the frequencies so far, until no search reads an untimed code. The last run also takes the operating point's pump current at every other code, which lies within 9 ppm of the mean over a timed period. At tt and ss this times bands 2 and 3 (33 codes) and at ff bands 1 to 3 (48 codes), each in two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure or run, tt
+     - before (e5cba40)
+     - after (229fa37)
+   * - frequencies, worst change
+     -
+     - 0% (every timed code the same to six digits)
+   * - pump currents, worst change
+     -
+     - 0.00087% (band 1 tap 6, 11.4336 to 11.4335 uA, from the operating point)
+   * - fits bench ``bw_mhz``
+     - 1.368 to 1.852
+     - the same
+   * - fits bench ``pm_deg``
+     - 62.87
+     - the same
+   * - whole sweep, time points
+     - 73,978
+     - 68,834
+   * - whole sweep, CPU, s (the two decks started together)
+     - 122.5
+     - 115.3
+   * - fits bench's sweep, CPU, s (started together)
+     - 116.8
+     - 55.7 (9.4 and 46.3)
+   * - fits bench, ``fits_cpu_s``
+     - 148
+     - 75
+   * - model bench, ``model_cpu_s``
+     - 547
+     - 491
+
+The paired runs were ``ngspice -b`` under ``/usr/bin/time`` on the decks that the benches wrote, the old deck on one core beside the new one on another. The bench figures come from ``signoff sim signoff/treeclock.toml fits --corner C`` and ``signoff sim signoff/treeclock.toml model --corner tt``, run before and after on a machine shared with other work, so their CPU times compare only roughly. The model bench printed every figure the same before and after. At ss and ff the fits bench printed the same ``bw_mhz`` (1.368 to 1.894 and 1.403 to 1.884), ``pm_deg`` (61.48 and 61.95) and sweep lines, every timed frequency was the same to six digits and every current within 0.00073%, and ``fits_cpu_s`` went from 187 to 92 s at ss and from 138 to 88 s at ff. Both ring benches at tt printed every figure the same as before. The loop bench and the pump fault were not rerun.
 
 Spo bench
 ---------

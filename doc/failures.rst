@@ -571,3 +571,17 @@ Select bench within 50 s a run (missed)
 
 Select bench without resets (first attempt, dropped)
    Moving the control voltage, the band and the two PWL sources by alter instead of alterparam and reset, and pausing each search run (stop and resume) at its fifth fb rise, took 547 s for the three runs at tt against 755 s for the old bench, run earlier on the same core and not beside it. It moved every figure, though. A parameter reaches a source through numparam, which prints it to 16 digits for the device parser, so vctl at the high end after alterparam and reset is 1.40400000000000014 V, while alter with the control language's 1.404 gives 1.40399999999999991 V. That last bit moved the operating point by about a picovolt (``xring.sampled`` 9.81516e-07 against 9.81515e-07 V), and the ring, which starts from that unstable point, grew it into a start 0.65 ns earlier (the second search run's first fb rise after the wait). At -40 C the high end read 509.872 against 509.889 MHz and the control voltage 1.32133 against 1.32128 V. At tt ``set_shift_ps`` went from 4.36 to 1.19 ps and from 3.94 to 0.40 ps, ``period_480_10_ps`` from 2164.9 to 2170.3 ps and the phases by up to 4.4 ps. A paused run also takes a few more points after each resume (1529 against 1520 over 30 ns), which moved fb's fifth rise by 0.03 ps, so pausing was dropped. The operating point itself does not depend on the last run: the same run without a reset, given the parameter's value (the 6 digits times 10^10, times the power of ten), gave fb's rises to the last printed digit of the run after a reset. The set shift changes by about 3 ps with a one-bit change of one source, more than its 2 ps limit, so a bench change can only be judged against unchanged figures if its waveforms stay the same.
+
+Ring sweep for the loop decks
+-----------------------------
+
+The figures below come from the tt ring deck of ``signoff sim signoff/treeclock.toml fits --corner tt`` on commit e5cba40, rerun by hand in its own folder.
+
+Fewer settled periods (not used)
+   A copy of the deck that ran on to the fourteenth rise of fb at every code showed how each code settles from its operating point. Against the thirteenth period, the first is up to 36% off, the second up to 3.5%, the third up to 0.48% and the fourth up to 0.05%. From the fifth on every period lies within 130 ppm, partly from a slow tail (about 100 ppm at band 0 tap 0, decaying over the fifth to the twelfth period) and partly from the scatter of a crossing read between 10 ps points, so the timed period is good to about 0.01%. Checking from the fifth rise instead of the sixth would have cut the simulated time by 11% and moved a frequency by up to 0.016% (band 3 tap 12), and with a tolerance of 0.02% it cut only 1.5%. The sixth rise was kept.
+
+Operating point by source stepping (not used)
+   Four operating points with ``gminsteps=0``, so that ngspice steps the sources instead of gmin, took 1,664 Newton iterations against 2,203 (0.53 against 0.66 s). The ring's nodes sit at the metastable point, where the two methods stop 55 uV apart (xring.n1 0.684213 against 0.684268 V at band 1 tap 0), so every transient would start from another state. The saving is about 2% of a sweep, so gmin stepping was kept.
+
+Pump current from the operating point
+   The pump current averaged over a timed period matches the one at the code's operating point to within 9 ppm at every tt code, and is the same to six digits from the first period on. The fits bench therefore takes the operating point's current at every code whose frequency it does not read.
