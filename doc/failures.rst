@@ -647,3 +647,16 @@ Other settings tried
 
 11 s a sample (missed)
    A sample now takes about 16 to 18 s at tt, 17 s at ss and 18 s at ff (sample 1), against 21 to 27 s before. The transient runs need about 2,250 time points a sample for the three cycles, the two lead-ins and the (N-1)th cycles at reltol 1e-4, the six operating points about 2,300 to 5,000 iterations, and loading the kit about 1.7 s. 11 s would need about 1,300 points a sample, which none of the attempts above came near without moving the offsets.
+Ring sweep for the loop decks
+-----------------------------
+
+The figures below come from the tt ring deck of ``signoff sim signoff/treeclock.toml fits --corner tt`` on commit e5cba40, rerun by hand in its own folder.
+
+Fewer settled periods (not used)
+   A copy of the deck that ran on to the fourteenth rise of fb at every code showed how each code settles from its operating point. Against the thirteenth period, the first is up to 36% off, the second up to 3.5%, the third up to 0.48% and the fourth up to 0.05%. From the fifth on every period lies within 130 ppm, partly from a slow tail (about 100 ppm at band 0 tap 0, decaying over the fifth to the twelfth period) and partly from the scatter of a crossing read between 10 ps points, so the timed period is good to about 0.01%. Checking from the fifth rise instead of the sixth would have cut the simulated time by 11% and moved a frequency by up to 0.016% (band 3 tap 12), and with a tolerance of 0.02% it cut only 1.5%. The sixth rise was kept.
+
+Operating point by source stepping (not used)
+   Four operating points with ``gminsteps=0``, so that ngspice steps the sources instead of gmin, took 1,664 Newton iterations against 2,203 (0.53 against 0.66 s). The ring's nodes sit at the metastable point, where the two methods stop 55 uV apart (xring.n1 0.684213 against 0.684268 V at band 1 tap 0), so every transient would start from another state. The saving is about 2% of a sweep, so gmin stepping was kept.
+
+Pump current from the operating point
+   The pump current averaged over a timed period matches the one at the code's operating point to within 9 ppm at every tt code, and is the same to six digits from the first period on. The fits bench therefore takes the operating point's current at every code whose frequency it does not read.
