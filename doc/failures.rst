@@ -616,6 +616,17 @@ Ring overshoot after the injected edge (unmet)
 
    The phase in parentheses is the reference's against the on-time cycle. The slope b of the plan is 1 less the figure, so it runs from -1.13 (ff, 480 MHz, reference leading) to -0.10, and at 780 MHz it is about -0.5 at ss and -0.9 at ff for a leading reference, as the design review found from the loop bench's pump-off runs in its review of the injected loop on the select latch. The review puts the overshoot down to the starved stages' rising outputs, which are much slower than their falling ones, so the pulse narrowed by an early injected edge shrinks at every stage. The fix is to balance each stage's rise and fall over the control range, which is a change to the ring and not to this bench.
 
+Ring overshoot, first attempt: starving currents balanced (kept, unmet)
+   The starving NMOS of every stage sank 1.4 to 1.75 times what the starving PMOS gave (0.4 V across each, at the operating point of band 3's lock point at ss, tt and ff), because vbn comes from a copy of the PMOS diode whose drain sits about 0.7 V further from its source. At ff and 750 MHz each stage's rising output took 426 to 466 ps from 20% to 80% against 204 to 224 ps for its fall, and no rising node reached vdd before its next fall (n1 peaked at 1.796 V of 1.89 V). An injected edge that comes early meets nodes that are still rising and falls through them sooner, so it gains about 0.08 to 0.28 of its lead at each of stages 2 to 4, and the ring's later edges moved by about 1.9 times the reference's move. The diode xmpbd and its vbn copy xmpbn are now 0.56 of their former width, so every starving PMOS carries 1.8 times the leg current and every starving NMOS the same as before. On the select bench (``signoff sim signoff/treeclock.toml select`` at each corner on main at b123500) the shift per unit of reference phase fell, lead and lag worst over 480 and 780 MHz, from 2.111 and 1.832 to 1.493 and 1.311 at tt, from 1.956 and 1.721 to 1.627 and 1.352 at ss, from 2.134 and 1.930 to 1.568 and 1.204 at ff, from 1.439 and 1.143 to 1.156 and 1.049 at ss and -40 C, and from 1.951 and 1.662 to 1.593 and 1.301 at ff, 125 C and 1.71 V. Only the lag at ss and -40 C meets 0.7 to 1.15. The set shift at ff fell from 39.3 to 20.3 ps. The ring bench gives 194 to 1098 MHz at ss, 208 to 1315 MHz at tt and 235 to 1641 MHz at ff, and the model bench's jitter estimate at ss rose from 4.34 to 5.14 ps (``signoff sim`` of the ring and model benches on branch commit 3afe5a5). Beyond 1.8 the gain did not fall further: at 2.5 times the current it read 1.33 at ff but 1.49 at ss.
+
+Ring overshoot, second attempt: PMOS starving devices widened or NMOS bias lowered (dropped)
+   At ff and a fixed control voltage (0.51 V, band 3), widening every starving PMOS by 1.8 times gave about the same shift as the narrower diode (1.54 and 1.40 one period after the injected edge, against 1.92 and 1.80 before), with 80% more device area and drain capacitance on every sp node. A vbn diode 1.6 times wider, which lowers the NMOS's current instead, lengthened the ring's period by 46% at the same code, and a reference 100 ps early still moved the ring by 2.4 to 2.5 times its lead, against 2.6 to 2.7 before. Both were dropped for the first attempt.
+
+Ring overshoot, third attempt: reservoir capacitors or half-width switches (dropped)
+   Capacitors of 25 to 300 fF from every starving node to its rail hold sp and sn during a transition, so each stage switches fully and at once. At ff and a fixed control voltage 50 fF gave a shift of 0.90 and 1.05 and 300 fF 0.52, but the ring ran 1.9 to 2.8 times faster at the same code and its frequency no longer followed the starving current (at ff with the balanced currents and 20 fF, band 1 spans 1082 to 1188 MHz and band 0 916 to 998 MHz), so no band plan is left. Switches at half width, which cut the load on every node, did the same (band 0 890 to 1193 MHz at ff). Both need the stage currents and the band legs planned again, and were dropped.
+
+   The second and third attempts and the first attempt's sweep ran on a probe deck outside the sign-off: tc_ring alone at a fixed control voltage with a bench bias current, mux_sel raised over fb's (N-1)th and Nth rises, and one reference edge placed at fb's own Nth rise less 30 ps, 0 and +30 ps, where the shift is the move of fb's rises 9 to 12 periods later against the run at 0. The script that wrote those decks is not kept in the project, and only the select bench's figures above are the rows' record.
+
 Select bench paused at its edges
    The search, free and calibration runs now pause on a count of time points every half target period and stop once their edges are in, as the ring benches do. The first attempt's pauses added a few time points after each resume and moved fb's fifth rise by 0.03 ps. A pause on a count of time points leaves the time steps alone, so at tt the two waveform files and every figure printed before are byte for byte the same, and the run holds 23,171 time points against 27,160. Beside the old deck at tt it took 121.7 s of CPU against 139.3 s, 13% less, where the two earlier changes cut 4 to 8%. The two main runs hold 12,294 of those points at the 60 steps a ring cycle that the set shift's 2 ps assumes, so the 240 s for five runs is still out of reach (the document Bench CPU time gives the runs in its section Select bench).
 
