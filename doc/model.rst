@@ -15,7 +15,7 @@ The bench first runs short decks on the transistor blocks.
      - Deck
      - Used for
    * - Band curves and icp_ref
-     - The ring bench deck, 64 codes
+     - The ring bench deck, 64 codes in the model bench. The fits bench times only the bands that its SAR and fallback searches end in or read, and takes every other code's icp_ref from its operating point
      - Verilog-A ring card, k_n, I_cp and the SAR's codes
    * - R, C1 and C2
      - tc_lf, DC and 100 kHz
