@@ -186,10 +186,17 @@ proc n5_set_delay {table half start stop} {
 proc transistor_cycles {work header netlist root vdd n code curve {steps 100}} {
     set setup [cycles_align $work $header $netlist $root $vdd $n $code $curve]
     set search [cycles_search $work $header $netlist $root $vdd $n $code $curve $setup]
-    set result [cycles_lock $work $header $netlist $root $vdd $n $code [dict merge $setup $search] $steps]
+    set result [cycles_equilibrium $work $header $netlist $root $vdd $n $code [dict merge $setup $search] $steps]
     dict set result cpu [expr {[dict get $setup cpu] + [dict get $search cpu] + [dict get $result cpu]}]
-    dict set result volts [dict get $search volts]
     return $result
+}
+
+# CPU of a finished run, in all and per reference cycle simulated
+proc run_cost {work name stop} {
+    set seconds [spice_seconds $work $name]
+    puts [format "loop: %s took %.1f s of CPU, %.2f s a reference cycle over %.1f cycles" \
+        $name $seconds [expr {$seconds / ($stop * 50e6)}] [expr {$stop * 50e6}]]
+    return $seconds
 }
 
 # Alignment run
@@ -454,17 +461,134 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
     set v1 [lindex $high 0]
     puts [format "loop: zero charge near %.4f V, between %.4f and %.4f V, %+.2f mV from the lock voltage" \
         $volts $v0 $v1 [expr {($requested - $lock_volts) * 1e3}]]
-    return [dict create volts $volts step [expr {$requested - $lock_volts}] cpu $cpu]
+    set drift_slope [expr {([lindex $high 1] - [lindex $low 1]) / ([lindex $high 2] - [lindex $low 2])}]
+    return [dict create volts $volts step [expr {$requested - $lock_volts}] drift_slope $drift_slope cpu $cpu]
 }
 
-# Lock and phase-step run
-# The run starts at the zero-charge vint with the pump on and injection held.
+# Settled drift and phase error of a short run at 100 steps
+# The search's runs go at 50 steps a ring cycle, where the ring settles
+# against the reference at another phase, so their zero is not the lock
+# run's. This run starts like the lock run and is read over the same settled
+# cycles from the fourth on, because fb's error still rings at the third
+# (+9.5 ps against a settled -40 ps in a run at ss).
+proc cycles_probe {work header netlist root vdd n code setup step steps name} {
+    set period [expr {1.0 / 50e6}]
+    set half [expr {$vdd / 2.0}]
+    set anchor [dict get $setup anchor]
+    set cycles 7
+    set window {4 7}
+    set edges [reference_grid $anchor $period $cycles]
+    set stop [expr {$anchor + $cycles * $period + 1e-9}]
+    spice $work $name [cycles_deck $header $netlist $root $vdd $n $code [dict get $setup lock_volts] $edges \
+        [dict get $setup release] [dict get $setup pfd_on] 1 $stop $steps $name $step [dict get $setup step_time]]
+    set cpu [run_cost $work $name $stop]
+    set table [measure::read_table [file join $work $name.txt]]
+    set ref_edges [run_ref_edges $table $half [expr {$anchor - $period / 2}]]
+    if {[llength $ref_edges] != $cycles + 1} {
+        error "loop: $name gave [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
+    }
+    set settled [lrange $ref_edges {*}$window]
+    if {[edges_outside_window $table [lrange $ref_edges 1 end] $half] > 0} {
+        error "loop: a reference edge fell outside the mux window in $name"
+    }
+    set errors [measure::phase_errors $settled [gated_edges $table $half]]
+    set drift [vint_slope $table $settled]
+    set error [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}]
+    puts [format "loop: %s at %+.2f mV, vint moves %+.2f uV a cycle with fb %+.1f ps late" \
+        $name [expr {$step * 1e3}] [expr {$drift * 1e6}] [expr {$error * 1e12}]]
+    return [dict create step $step drift $drift error $error cpu $cpu]
+}
+
+# Lock runs corrected to the loop's equilibrium
+# A lock run must start within the phase error that 3 ps stands for, or its
+# spur, period error and pattern belong to the start. Its drift over the
+# settled lock cycles, over the static slope (drift per ps of settled fb
+# error between it and the other 100-step run whose error lies furthest from
+# its own), gives that distance. Two short runs come first: one at the
+# search's zero and one moved from it by the search bracket's slope, at least
+# 0.5 mV so that the two differ. The lock run goes to their secant's zero,
+# and a lock run that misses moves by the secant of the two runs nearest in
+# vint. At most two corrections of the lock run are made, and the last run
+# is reported.
+proc cycles_equilibrium {work header netlist root vdd n code setup steps} {
+    set limit 3e-12
+    set corrections 2
+    set shortest 0.5e-3
+    set cpu 0.0
+    set runs {}
+    set step [dict get $setup step]
+    foreach name {probe0 probe1} {
+        set probe [cycles_probe $work $header $netlist $root $vdd $n $code $setup $step $steps $name]
+        set cpu [expr {$cpu + [dict get $probe cpu]}]
+        lappend runs [list $step [dict get $probe drift] [dict get $probe error]]
+        if {$name eq "probe0"} {
+            set move [measure::zero_step [list [list $step [dict get $probe drift]]] [dict get $setup drift_slope]]
+            if {abs($move) < $shortest} {
+                set move [expr {$move < 0 ? -$shortest : $shortest}]
+            }
+            set step [expr {$step + $move}]
+        }
+    }
+    if {[catch {measure::zero_step [lmap run $runs {lrange $run 0 1}]} move]} {
+        puts "loop: the short runs give no secant ($move), so the lock run moves by the search bracket's slope"
+        set move [measure::zero_step [list [lrange [lindex $runs end] 0 1]] [dict get $setup drift_slope]]
+    }
+    set step [expr {$step + $move}]
+    set index 0
+    while 1 {
+        incr index
+        set result [cycles_lock $work $header $netlist $root $vdd $n $code $setup $steps lock$index $step]
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+        set drift [dict get $result drift]
+        set error [dict get $result error]
+
+        # Static slope against the run furthest in error
+        set other {}
+        foreach run $runs {
+            if {$other eq {} || abs([lindex $run 2] - $error) > abs([lindex $other 2] - $error)} { set other $run }
+        }
+        lappend runs [list $step $drift $error]
+        puts [format "loop: lock%d at %+.2f mV drifts %+.2f uV a cycle with fb %+.1f ps late" \
+            $index [expr {$step * 1e3}] [expr {$drift * 1e6}] [expr {$error * 1e12}]]
+        if {[catch {measure::static_slope [lrange $other 1 2] [list $drift $error] 1e-12} slope]} {
+            puts "loop: lock$index has no start error: $slope"
+            set slope {}
+            set start {}
+            set met 0
+        } else {
+            set start [measure::start_error $drift $slope]
+            set met [expr {abs($start) <= $limit}]
+            puts [format "loop: static slope %.3f uV a cycle per ps, so lock%d starts %+.2f ps from equilibrium%s" \
+                [expr {$slope * 1e-6}] $index [expr {$start * 1e12}] [expr {$met ? "" : ", outside 3 ps"}]]
+        }
+        if {$met || $index > $corrections} break
+
+        # Correct vint from the run's own drift
+        set step [expr {$step + [measure::zero_step [lmap run $runs {lrange $run 0 1}]]}]
+        puts [format "loop: correcting vint to %+.2f mV for the next lock run" [expr {$step * 1e3}]]
+    }
+    set estimate $step
+    if {!$met} {
+        puts "loop: no lock run started within 3 ps of equilibrium, so the spur, period error, pattern, select margins and power are not printed"
+        set estimate [expr {$step + [measure::zero_step [lmap run $runs {lrange $run 0 1}]]}]
+    }
+    return [dict merge $result [dict create start_error $start static_slope $slope met $met lock_runs $index \
+        equilibrium [expr {$start eq {} ? {} : $error - $start}] step $step estimate $estimate \
+        volts [expr {[dict get $setup lock_volts] + $step}] cpu $cpu]]
+}
+
+# Lock, phase-step and pump-off run
+# The run starts at lock_volts plus step with the pump on and injection held.
 # Reference cycles 3 to 13 give the count, the period pattern, the spur and
 # the power. The reference then moves 100 ps late at cycle 14 and back at 16,
 # and each of those cycles' corrections is judged against its own phase error.
 # The whole run goes at steps a ring cycle, because at 50 a step run settled
 # about 150 ps later against the reference than at 200.
-proc cycles_lock {work header netlist root vdd n code setup steps} {
+# The PFD's enable falls half a cycle after edge 17, so vint stays put, and
+# the reference moves 100 ps late at edge 18 and back at 20. Pairs of edges
+# from 18 to 22 then give the slope of fb's error on the error before it for
+# each sign, with the lock cycles' mean error as the settled one.
+proc cycles_lock {work header netlist root vdd n code setup steps name step} {
     set f_ref 50e6
     set period [expr {1.0 / $f_ref}]
     set half [expr {$vdd / 2.0}]
@@ -472,37 +596,41 @@ proc cycles_lock {work header netlist root vdd n code setup steps} {
     set anchor [dict get $setup anchor]
     set window {3 13}
     set moves [dict create 14 100e-12 16 0.0]
-    set cycles 17
-    set edges [reference_grid $anchor $period $cycles $moves]
-    set name lock
-    set output [lindex [spice $work $name [cycles_deck $header $netlist $root $vdd $n $code [dict get $setup lock_volts] $edges \
-        [dict get $setup release] [dict get $setup pfd_on] 1 [expr {$anchor + $cycles * $period + 1e-9}] $steps $name \
-        [dict get $setup step] [dict get $setup step_time] {v(xcore.xring.n5)}]] 0]
-    set cpu [spice_seconds $work $name]
+    set pump_off 17
+    set tail_moves [dict create 18 100e-12 20 0.0]
+    set cycles 22
+    set edges [reference_grid $anchor $period $cycles [dict merge $moves $tail_moves]]
+    set stop [expr {$anchor + $cycles * $period + 1e-9}]
+    spice $work $name [cycles_deck $header $netlist $root $vdd $n $code [dict get $setup lock_volts] $edges \
+        [dict get $setup release] [dict get $setup pfd_on] 1 $stop $steps $name \
+        $step [dict get $setup step_time] {v(xcore.xring.n5)} {} [expr {$anchor + ($pump_off + 0.5) * $period}]]
+    set cpu [run_cost $work $name $stop]
     set table [measure::read_table [file join $work $name.txt]]
     set times [dict get $table time]
 
     # Pick the edges
     set ref_edges [run_ref_edges $table $half [expr {$anchor - $period / 2}]]
     if {[llength $ref_edges] != $cycles + 1} {
-        error "loop: the lock run gave [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
+        error "loop: $name gave [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
     }
+    set pumped [lrange $ref_edges 0 $pump_off]
     set last [lrange $ref_edges {*}$window]
     set ring_edges [measure::crossings $times [column $table v(xcore.ring_out)] $half rise]
-    set counts [measure::ring_counts $ref_edges $ring_edges]
+    set counts [measure::ring_counts $pumped $ring_edges]
     set feedback_edges [gated_edges $table $half]
     set errors [measure::phase_errors $ref_edges $feedback_edges]
-    puts "loop: lock run counts $counts"
-    puts "loop: lock run fb error [join [lmap value $errors {format %.0f [expr {$value * 1e12}]}] { }] ps"
+    puts "loop: $name counts $counts with the pump on, [measure::ring_counts [lrange $ref_edges $pump_off end] $ring_edges] off"
+    puts "loop: $name fb error [join [lmap value $errors {format %.0f [expr {$value * 1e12}]}] { }] ps"
 
     # Period pattern
     set worst 0.0
     set index [lindex $window 0]
+    set pattern {}
     foreach cycle_periods [measure::cycle_periods $last $ring_edges $n] {
         if {$cycle_periods eq {}} {
-            error "loop: reference cycle $index of the lock run did not hold $n ring edges"
+            error "loop: reference cycle $index of $name did not hold $n ring edges"
         }
-        puts "period_pattern cycle $index: [join [lmap value $cycle_periods {format %.1f [expr {$value * 1e12}]}] { }] ps"
+        lappend pattern "period_pattern cycle $index: [join [lmap value $cycle_periods {format %.1f [expr {$value * 1e12}]}] { }] ps"
         set deviation [measure::worst_deviation $cycle_periods]
         if {abs($deviation) > abs($worst)} { set worst $deviation }
         incr index
@@ -516,16 +644,22 @@ proc cycles_lock {work header netlist root vdd n code setup steps} {
     set samples [measure::resample $times [column $table v(clk_out)] $window_start $resample_step $count]
     set spur [measure::spur_dbc $samples $resample_step $f_target $f_ref]
     set power [measure::mean_power $times [column $table i(vcore)] $vdd $window_start $window_stop]
-    set drift [vint_slope $table $last]
-    set outside [edges_outside_window $table [lrange $ref_edges 1 end] $half]
+    set outside [edges_outside_window $table [lrange $pumped 1 end] $half]
     set slip_high [expr {[lindex [measure::resample_at $times [column $table v(slip)] [list $window_stop]] 0] > $half}]
-    puts [format "loop: vint drifts %+.1f uV a cycle over the lock cycles" [expr {$drift * 1e6}]]
 
     # Select timing at the mux
     # The ring's own Nth edge is fb's gated edge, and the select must open
     # ahead of the earlier of it and the reference and close before fb falls
     # again.
     set lock_errors [measure::phase_errors $last $feedback_edges]
+
+    # Drift and mean error of the settled cycles
+    # fb's error still rings at the third edge, so both are read from the
+    # fourth, as in the probe runs.
+    set settled_edges [lrange $ref_edges [expr {[lindex $window 0] + 1}] [lindex $window 1]]
+    set drift [vint_slope $table $settled_edges]
+    set settled_errors [measure::phase_errors $settled_edges $feedback_edges]
+    set settled [expr {[::tcl::mathop::+ {*}$settled_errors] / [llength $settled_errors]}]
     set own_edges [lmap ref $last error $lock_errors {expr {$ref + $error}}]
     set select [column $table v(xcore.xring.sel)]
     set opens [measure::crossings $times $select $half rise]
@@ -544,7 +678,7 @@ proc cycles_lock {work header netlist root vdd n code setup steps} {
     # change of the lock cycles before the step, and its phase error is taken
     # from the mean error of those cycles. The pump corrects right when the
     # correction has the sign of that error (fb late pumps up).
-    set vint [measure::resample_at $times [column $table v(vint)] $ref_edges]
+    set vint [measure::resample_at $times [column $table v(vint)] $pumped]
     set changes [measure::periods $vint]
     set quiet [lrange $changes 8 12]
     set quiet_errors [lrange $errors 8 12]
@@ -559,34 +693,63 @@ proc cycles_lock {work header netlist root vdd n code setup steps} {
         if {abs($error) < 50e-12 || $error * $correction <= 0} { set sign_right 0 }
     }
 
+    # Slopes with the pump off
+    # A reference edge outside the mux window is not injected, and its pair
+    # would give the free ring's slope, so the slopes then fail.
+    set tail [lrange $ref_edges [expr {$pump_off + 1}] end]
+    set tail_outside [edges_outside_window $table $tail $half]
+    set slopes {}
+    if {$tail_outside > 0} {
+        puts "loop: $tail_outside reference edges fell outside the mux window with the pump off, so $name gives no slope"
+    } else {
+        set shifts {}
+        set shift 0.0
+        for {set index [expr {$pump_off + 1}]} {$index <= $cycles} {incr index} {
+            if {[dict exists $tail_moves $index]} { set shift [dict get $tail_moves $index] }
+            lappend shifts $shift
+        }
+        set vint_tail [measure::resample_at $times [column $table v(vint)] [list [lindex $tail 0] [lindex $tail end]]]
+        puts [format "loop: vint moves %+.1f uV over the pump-off cycles" [expr {([lindex $vint_tail 1] - [lindex $vint_tail 0]) * 1e6}]]
+        if {[catch {measure::injection_slopes [lrange $errors [expr {$pump_off + 1}] end] $shifts $settled 40e-12} slopes]} {
+            puts "loop: $name gives no slope: $slopes"
+            set slopes {}
+        } else {
+            foreach sign {lead lag} {
+                puts "loop: pump off, $sign pairs [join [lmap pair [dict get $slopes pairs $sign] \
+                    {format {%+.0f to %+.0f} {*}[lmap value $pair {expr {$value * 1e12}}]}] {, }] ps, slope [format %+.3f [dict get $slopes $sign]]"
+            }
+        }
+    }
+
     return [dict create counts $counts count_right [expr {[lsort -unique $counts] eq $n}] \
         sign_right $sign_right period_error [expr {abs($worst)}] spur $spur power $power drift $drift \
-        outside $outside slip_high $slip_high lead $lead close $close n5_set $n5_set cpu $cpu]
+        error $settled outside $outside slip_high $slip_high lead $lead close $close n5_set $n5_set \
+        pattern $pattern slopes $slopes cpu $cpu]
 }
 
 # Injection entry from a settled pump-only lock
-# The run starts like the others, with vint moved to where the ring in the core
-# runs at N times the reference, and the pump alone holds it for six reference
-# cycles. The request then rises at mid-cycle, as the sequencer raises it after
-# its clean cycles, and injection is held for 20 cycles. The pump-only cycles
-# must already lie inside t_ld, or the run does not show an entry the
-# sequencer would make.
-proc cycles_entry {work header netlist root vdd n code curve setup t_ld} {
+# The run starts like the others, with vint moved to the injected loop's
+# equilibrium, and the pump alone holds it for six reference cycles from the
+# PFD's enable on an aligned pair of edges. The request then rises at
+# mid-cycle, as the sequencer raises it after its clean cycles, and injection
+# is held for 20 cycles. The pump-only cycles must already lie inside t_ld,
+# or the run does not show an entry the sequencer would make.
+proc cycles_entry {work header netlist root vdd n code setup step steps t_ld} {
     set f_ref 50e6
     set period [expr {1.0 / $f_ref}]
     set half [expr {$vdd / 2.0}]
-    set band [expr {$code >> 4}]
     set anchor [dict get $setup anchor]
     set lock_volts [dict get $setup lock_volts]
     set before 6
     set held 20
     set cycles [expr {$before + $held}]
-    set volts [control_voltage $curve $band [expr {$n * $f_ref / [dict get $setup ratio]}]]
     set request [expr {$anchor + ($before - 0.5) * $period}]
     set edges [reference_grid $anchor $period $cycles]
-    set output [lindex [spice $work entry [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges \
-        [dict get $setup release] [dict get $setup pfd_on] 1 [expr {$anchor + $cycles * $period + 1e-9}] 50 entry \
-        [expr {$volts - $lock_volts}] [dict get $setup step_time] {} $request]] 0]
+    set stop [expr {$anchor + $cycles * $period + 1e-9}]
+    spice $work entry [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges \
+        [dict get $setup release] [dict get $setup pfd_on] 1 $stop $steps entry \
+        $step [dict get $setup step_time] {} $request]
+    set cpu [run_cost $work entry $stop]
     set table [measure::read_table [file join $work entry.txt]]
     set times [dict get $table time]
 
@@ -614,6 +777,6 @@ proc cycles_entry {work header netlist root vdd n code curve setup t_ld} {
     return [dict create settled [expr {$worst_before < $t_ld && $slips_before == 0}] \
         error_before $worst_before slip_cycles [::tcl::mathop::+ {*}$held_slips] \
         worst_error [::tcl::mathfunc::max {*}[lmap value $held_errors {expr {abs($value)}}]] \
-        count_right [expr {[lsort -unique [lrange $counts $before end]] eq $n}] volts $volts \
-        cpu [spice_seconds $work entry]]
+        count_right [expr {[lsort -unique [lrange $counts $before end]] eq $n}] \
+        volts [expr {$lock_volts + $step}] cpu $cpu]
 }

@@ -46,10 +46,21 @@ puts [format "loop: SAR ends on code %d (%.1f MHz), vint steps %+.1f mV after th
     $code [expr {[dict get $handover frequency] / 1e6}] [expr {1e3 * [dict get $handover step]}] [expr {100 * $error}]]
 
 # Injection entry run
+# The pump-only loop starts at the injected loop's equilibrium, found by the
+# transistor cycles, or at the last lock runs' estimate of it when none met
+# the start row.
 if {$entry} {
+    set steps 100
     set setup [cycles_align $work $header $netlist $root $vdd $n $code $curve]
-    set result [cycles_entry $work $header $netlist $root $vdd $n $code $curve $setup $t_ld]
-    puts [format "entry_cpu_s = %.0f" [expr {[dict get $setup cpu] + [dict get $result cpu]}]]
+    set search [cycles_search $work $header $netlist $root $vdd $n $code $curve $setup]
+    set setup [dict merge $setup $search]
+    set equilibrium [cycles_equilibrium $work $header $netlist $root $vdd $n $code $setup $steps]
+    set result [cycles_entry $work $header $netlist $root $vdd $n $code $setup [dict get $equilibrium estimate] $steps $t_ld]
+    if {[dict get $equilibrium start_error] ne {}} {
+        puts [format "entry_start_error_ps = %.2f" [expr {[dict get $equilibrium start_error] * 1e12}]]
+    }
+    puts [format "entry_vint_v = %.5f" [dict get $result volts]]
+    puts [format "entry_cpu_s = %.0f" [expr {[dict get $setup cpu] + [dict get $equilibrium cpu] + [dict get $result cpu]}]]
     puts "entry_settled = [dict get $result settled]"
     puts [format "entry_error_before_ps = %.1f" [expr {[dict get $result error_before] * 1e12}]]
     puts "entry_slip_cycles = [dict get $result slip_cycles]"
@@ -155,14 +166,29 @@ puts "locked = $locked"
 puts [format "phase_error_ps = %.1f" [expr {abs([dict get $decision worst_error]) * 1e12}]]
 if {$cycles_held} {
     puts [format "cycles_cpu_s = %.0f" [dict get $cycles cpu]]
-    puts [format "cycles_vint_v = %.4f" [dict get $cycles volts]]
+    puts "cycles_lock_runs = [dict get $cycles lock_runs]"
+    puts [format "cycles_vint_v = %.5f" [dict get $cycles volts]]
     puts [format "cycles_drift_uv = %.2f" [expr {[dict get $cycles drift] * 1e6}]]
+    if {[dict get $cycles start_error] ne {}} {
+        puts [format "static_slope_uv_ps = %.3f" [expr {[dict get $cycles static_slope] * 1e-6}]]
+        puts [format "start_error_ps = %.2f" [expr {[dict get $cycles start_error] * 1e12}]]
+        puts [format "equilibrium_error_ps = %.1f" [expr {[dict get $cycles equilibrium] * 1e12}]]
+    }
     puts "cycles_outside_window = [dict get $cycles outside]"
     puts "cycles_slip_high = [dict get $cycles slip_high]"
-    puts [format "select_lead_ps = %.0f" [expr {[dict get $cycles lead] * 1e12}]]
-    puts [format "select_close_ps = %.0f" [expr {[dict get $cycles close] * 1e12}]]
     puts [format "n5_set_delay_ps = %.1f" [expr {[dict get $cycles n5_set] * 1e12}]]
-    puts [format "period_error_ps = %.1f" [expr {[dict get $cycles period_error] * 1e12}]]
-    puts [format "spur_dbc = %.1f" [dict get $cycles spur]]
-    puts [format "power_mw = %.3f" [expr {[dict get $cycles power] * 1e3}]]
+    if {[dict get $cycles slopes] ne {}} {
+        puts [format "slope_lead = %.3f" [dict get $cycles slopes lead]]
+        puts [format "slope_lag = %.3f" [dict get $cycles slopes lag]]
+    }
+
+    # Figures of a run at equilibrium only
+    if {[dict get $cycles met]} {
+        puts [join [dict get $cycles pattern] \n]
+        puts [format "select_lead_ps = %.0f" [expr {[dict get $cycles lead] * 1e12}]]
+        puts [format "select_close_ps = %.0f" [expr {[dict get $cycles close] * 1e12}]]
+        puts [format "period_error_ps = %.1f" [expr {[dict get $cycles period_error] * 1e12}]]
+        puts [format "spur_dbc = %.1f" [dict get $cycles spur]]
+        puts [format "power_mw = %.3f" [expr {[dict get $cycles power] * 1e3}]]
+    }
 }

@@ -522,9 +522,12 @@ proc control_voltage {curve band frequency} {
 # rounded step ran through. A charge pulse
 # onto the filter at step_time moves vint by step volts (C1 + C2 at their
 # drawn values), so that runs at different vint stay alike until then. extra
-# names more vectors to save, and a request time raises the injection request
-# then instead of at the release.
-proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inject stop steps name {step 0.0} {step_time 1} {extra {}} {request {}}} {
+# names more vectors to save, a request time raises the injection request
+# then instead of at the release, and pfd_off drops the PFD's enable, which
+# holds both pump switches off.
+# The pins that keep one level take it through 100 Ohm instead of a bench
+# driver, because their 52 transistors never switch and cost every step.
+proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inject stop steps name {step 0.0} {step_time 1} {extra {}} {request {}} {pfd_off {}}} {
     global core_inputs
     set period [expr {1.0 / 50e6}]
     set ring_period [expr {$period / $n}]
@@ -535,19 +538,20 @@ proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inje
 
     set text "treeclock reference cycles on transistors\n"
     append text [bench_common $header $netlist $root $vdd]
-    append text [bench_drivers $core_inputs]
+    append text [bench_drivers [lmap pin $core_inputs {expr {[dict exists $levels $pin] ? [continue] : $pin}}]]
     dict for {pin level} $levels {
-        append text "v_$pin v_$pin 0 [expr {$level * $vdd}]\n"
+        append text "v_$pin v_$pin 0 [expr {$level * $vdd}]\nrheld_$pin v_$pin $pin 100\n"
     }
     append text [reference_pwl [dict create period $period edges $edges] $vdd]\n
     set vectors [concat {v(ref) v(xcore.ref_rep) v(xcore.fb) v(xcore.tap) v(div_rst) v(xcore.sel) v(xcore.mux_sel) v(xcore.xring.sel) v(xcore.ring_out) v(clk_out) i(vcore) v(vctrl) v(vint) v(slip)} $extra]
     append text [string map [list @VDD@ $vdd @STOP@ $stop @STEP@ [expr {floor($ring_period / $steps * 1e14) / 1e14}] @VOLTS@ $volts \
         @RELEASE@ $release @PFD_ON@ $pfd_on @NAME@ $name @VECTORS@ $vectors @INJECT@ [expr {$inject * $vdd}] \
         @REQUEST@ [expr {$request eq {} ? $release : $request}] \
+        @PFD_OFF@ [expr {$pfd_off eq {} ? "" : " $pfd_off $vdd [expr {$pfd_off + 100e-12}] 0"}] \
         @STEP_CURRENT@ [expr {$step * 20.67e-12 / 10e-9}] @STEP_TIME@ $step_time] {
 xdrv_ref v_ref ref vdd_bench 0 bench_driver
 v_div_rst v_div_rst 0 pwl(0 @VDD@ @RELEASE@ @VDD@ {@RELEASE@+100p} 0)
-v_pfd_en v_pfd_en 0 pwl(0 0 @PFD_ON@ 0 {@PFD_ON@+100p} @VDD@)
+v_pfd_en v_pfd_en 0 pwl(0 0 @PFD_ON@ 0 {@PFD_ON@+100p} @VDD@@PFD_OFF@)
 v_inj_req v_inj_req 0 pwl(0 0 @REQUEST@ 0 {@REQUEST@+100p} @INJECT@)
 istep 0 vint pulse(0 @STEP_CURRENT@ @STEP_TIME@ 100p 100p 9.9n 1)
 .ic v(vint)=@VOLTS@ v(vctrl)=@VOLTS@ v(xcore.fb)=0

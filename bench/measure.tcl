@@ -4,6 +4,7 @@ namespace eval measure {
     namespace export read_table crossings periods ring_counts phase_errors lock_decision tone spur_dbc mean_power
     namespace export between slope window_misses select_margins
     namespace export cycle_periods worst_deviation follow_delays last_before close_margins high_cycles
+    namespace export injection_slopes static_slope start_error zero_step
 }
 
 # Read an ngspice wrdata table
@@ -433,6 +434,126 @@ proc measure::high_cycles {times values edges threshold} {
         lappend result $high
     }
     return $result
+}
+
+# Slope of the injected phase error with the pump off, for each sign
+# errors holds e at successive reference edges with the pump off over every
+# interval between them, and shifts each edge's phase shift (later positive).
+# A reference that moves by d between two edges lowers the later e by d, so
+# each pair gives x = e(k) - settled and y = e(k+1) + d - settled, and y = b x.
+# A pair with x of at least minimum counts for lead (x > 0, the reference ahead
+# of its settled place) or lag (x < 0). Returns a dict of lead and lag, each
+# the slope through the origin of its pairs, and the pairs themselves.
+proc measure::injection_slopes {errors shifts settled minimum} {
+    if {[llength $errors] != [llength $shifts]} {
+        error "measure: [llength $errors] errors against [llength $shifts] shifts"
+    }
+    if {[llength $errors] < 2} {
+        error "measure: a slope needs at least two edges"
+    }
+    foreach value [concat $errors $shifts [list $settled $minimum]] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    if {$minimum <= 0} {
+        error "measure: the smallest error of a pair must be positive"
+    }
+    set pairs [dict create lead {} lag {}]
+    foreach error [lrange $errors 0 end-1] next [lrange $errors 1 end] \
+            shift [lrange $shifts 0 end-1] next_shift [lrange $shifts 1 end] {
+        set x [expr {$error - $settled}]
+        if {abs($x) < $minimum} continue
+        set y [expr {$next + ($next_shift - $shift) - $settled}]
+        dict lappend pairs [expr {$x > 0 ? "lead" : "lag"}] [list $x $y]
+    }
+    set result [dict create pairs $pairs]
+    foreach sign {lead lag} {
+        set sum_xy 0.0
+        set sum_xx 0.0
+        foreach pair [dict get $pairs $sign] {
+            lassign $pair x y
+            set sum_xy [expr {$sum_xy + $x * $y}]
+            set sum_xx [expr {$sum_xx + $x * $x}]
+        }
+        if {$sum_xx == 0} {
+            error "measure: no pair of edges with a $sign of at least [format %.0f [expr {$minimum * 1e12}]] ps"
+        }
+        dict set result $sign [expr {$sum_xy / $sum_xx}]
+    }
+    return $result
+}
+
+# Drift of vint per unit of settled phase error between two runs
+# Each run is {drift error} at its own fixed start. fb late pumps vint up, so
+# the drift must rise with the error, and the two errors must lie at least
+# minimum apart for the ratio to mean anything.
+proc measure::static_slope {first second minimum} {
+    foreach run [list $first $second] {
+        if {[llength $run] != 2 || ![string is double -strict [lindex $run 0]] || ![string is double -strict [lindex $run 1]]} {
+            error "measure: a run must be {drift error}, not '$run'"
+        }
+    }
+    lassign $first drift_a error_a
+    lassign $second drift_b error_b
+    if {abs($error_b - $error_a) < $minimum} {
+        error "measure: the two runs' errors lie [format %.2f [expr {abs($error_b - $error_a) * 1e12}]] ps apart, under [format %.2f [expr {$minimum * 1e12}]] ps"
+    }
+    set slope [expr {($drift_b - $drift_a) / ($error_b - $error_a)}]
+    if {$slope <= 0} {
+        error "measure: the drift falls as fb's error rises, so the runs give no static slope"
+    }
+    return $slope
+}
+
+# Distance from equilibrium, as the phase error that the drift stands for
+proc measure::start_error {drift slope} {
+    if {![string is double -strict $drift] || ![string is double -strict $slope]} {
+        error "measure: drift '$drift' and slope '$slope' must be numbers"
+    }
+    if {$slope <= 0} {
+        error "measure: the static slope must be positive"
+    }
+    return [expr {$drift / $slope}]
+}
+
+# vint step towards zero drift from the last run
+# Each run is {vint drift}. The drift's slope against vint is slope when
+# given, or else comes from the last run and the other run nearest to it in
+# vint, and the step is the zero of that line through the last run. A faster
+# ring makes fb early and pumps vint down, so a slope that is not negative
+# fails.
+proc measure::zero_step {runs {slope {}}} {
+    if {[llength $runs] < ($slope eq {} ? 2 : 1)} {
+        error "measure: a correction needs [expr {$slope eq {} ? "two runs" : "a run"}]"
+    }
+    foreach run $runs {
+        if {[llength $run] != 2 || ![string is double -strict [lindex $run 0]] || ![string is double -strict [lindex $run 1]]} {
+            error "measure: a run must be {vint drift}, not '$run'"
+        }
+    }
+    lassign [lindex $runs end] volts drift
+    if {$slope ne {}} {
+        if {![string is double -strict $slope] || $slope >= 0} {
+            error "measure: the drift's slope against vint must be negative, not '$slope'"
+        }
+        return [expr {-$drift / $slope}]
+    }
+    set nearest {}
+    foreach run [lrange $runs 0 end-1] {
+        if {[lindex $run 0] == $volts} continue
+        if {$nearest eq {} || abs([lindex $run 0] - $volts) < abs([lindex $nearest 0] - $volts)} {
+            set nearest $run
+        }
+    }
+    if {$nearest eq {}} {
+        error "measure: every run sits at the same vint"
+    }
+    set slope [expr {($drift - [lindex $nearest 1]) / ($volts - [lindex $nearest 0])}]
+    if {$slope >= 0} {
+        error "measure: the drift does not fall as vint rises, so there is no zero to step to"
+    }
+    return [expr {-$drift / $slope}]
 }
 
 # CPU seconds of reaped children, from the text of /proc/PID/stat

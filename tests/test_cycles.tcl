@@ -99,6 +99,123 @@ test step-further-out {a widening point that still drifts alike runs the next on
         [search_step_done {{0.59 20e-6 0.59 1.5} {0.60 9e-6 0.60 3.0}} 0 0.0 {0.60 9e-6 0.60 3.0} {4.5}]
 } -result {0 0}
 
+# Pump-off slopes
+# Errors from e(k+1) - settled = b (e(k) - settled) - d, with b taken by the
+# sign of e(k) - settled and d the reference's move at edge k+1.
+proc tail_errors {first shifts settled lead lag} {
+    set errors [list [expr {$settled + $first}]]
+    set x $first
+    foreach shift [lrange $shifts 0 end-1] next_shift [lrange $shifts 1 end] {
+        set x [expr {($x > 0 ? $lead : $lag) * $x - ($next_shift - $shift)}]
+        lappend errors [expr {$settled + $x}]
+    }
+    return $errors
+}
+
+set tail_shifts {100e-12 100e-12 0.0 0.0 0.0}
+
+test slopes-known {a tail with a reference step each way gives each sign's slope} -body {
+    set slopes [measure::injection_slopes [tail_errors -100e-12 $tail_shifts -30e-12 -0.8 -0.2] $tail_shifts -30e-12 40e-12]
+    list [format %.3f [dict get $slopes lead]] [format %.3f [dict get $slopes lag]] \
+        [llength [dict get $slopes pairs lead]] [llength [dict get $slopes pairs lag]]
+} -result {-0.800 -0.200 1 2}
+
+test slopes-swapped {the signs' slopes swapped come out swapped} -body {
+    set slopes [measure::injection_slopes [tail_errors -100e-12 $tail_shifts -30e-12 -0.2 -0.8] $tail_shifts -30e-12 40e-12]
+    list [format %.3f [dict get $slopes lead]] [format %.3f [dict get $slopes lag]]
+} -result {-0.200 -0.800}
+
+test slopes-other-step {a step the other way gives the same slopes} -body {
+    set shifts {-100e-12 -100e-12 0.0 0.0 0.0}
+    set slopes [measure::injection_slopes [tail_errors 100e-12 $shifts 20e-12 0.1 0.25] $shifts 20e-12 40e-12]
+    list [format %.3f [dict get $slopes lead]] [format %.3f [dict get $slopes lag]]
+} -result {0.100 0.250}
+
+test slopes-free-ring {a ring that ignores the injection gives a slope of one} -body {
+    set errors {-50e-12 -50e-12 50e-12 50e-12 50e-12}
+    set slopes [measure::injection_slopes $errors {100e-12 100e-12 0.0 0.0 0.0} 0.0 40e-12]
+    list [format %.3f [dict get $slopes lead]] [format %.3f [dict get $slopes lag]]
+} -result {1.000 1.000}
+
+test slopes-one-sign {a tail that never leads fails} -body {
+    measure::injection_slopes {-100e-12 -60e-12 -30e-12} {0.0 0.0 0.0} 0.0 40e-12
+} -returnCodes error -match glob -result {*no pair of edges with a lead*}
+
+test slopes-lengths {errors and shifts of different lengths fail} -body {
+    measure::injection_slopes {-100e-12 20e-12 84e-12} {0.0 0.0} 0.0 40e-12
+} -returnCodes error -match glob -result {*3 errors against 2 shifts*}
+
+test slopes-garbled {an error that is no number fails} -body {
+    measure::injection_slopes {-100e-12 nan? 84e-12} {0.0 0.0 0.0} 0.0 40e-12
+} -returnCodes error -match glob -result {*is not a number*}
+
+# Static slope and start error
+test static-known {two runs give the drift's change per ps of error} -body {
+    format %.3f [expr {[measure::static_slope {-7.9e-6 -39e-12} {-3.25e-6 -31.4e-12} 1e-12] * 1e-6}]
+} -result 0.612
+
+test static-order {the two runs in either order give the same slope} -body {
+    list [format %.4f [expr {[measure::static_slope {1.22e-6 -24.1e-12} {-3.25e-6 -31.4e-12} 1e-12] * 1e-6}]] \
+        [format %.4f [expr {[measure::static_slope {-3.25e-6 -31.4e-12} {1.22e-6 -24.1e-12} 1e-12] * 1e-6}]]
+} -result {0.6123 0.6123}
+
+test static-close {runs whose errors lie too close fail} -body {
+    measure::static_slope {-7.9e-6 -39e-12} {-7.5e-6 -38.5e-12} 1e-12
+} -returnCodes error -match glob -result {*0.50 ps apart*}
+
+test static-wrong-sign {a drift that falls as fb's error rises fails} -body {
+    measure::static_slope {-7.9e-6 -31.4e-12} {-3.25e-6 -39e-12} 1e-12
+} -returnCodes error -match glob -result {*no static slope*}
+
+test static-garbled {a run that is not two numbers fails} -body {
+    measure::static_slope {-7.9e-6} {-3.25e-6 -31.4e-12} 1e-12
+} -returnCodes error -match glob -result {*must be {drift error}*}
+
+test start-known {a drift over the static slope gives ps from equilibrium, with its sign} -body {
+    list [format %.2f [expr {[measure::start_error -7.9e-6 0.6e6] * 1e12}]] \
+        [format %.2f [expr {[measure::start_error 1.2e-6 0.6e6] * 1e12}]]
+} -result {-13.17 2.00}
+
+test start-bad-slope {a slope that is not positive fails} -body {
+    measure::start_error -7.9e-6 -0.6e6
+} -returnCodes error -match glob -result {*must be positive*}
+
+test start-garbled {a drift that is no number fails} -body {
+    measure::start_error {} 0.6e6
+} -returnCodes error -match glob -result {*must be numbers*}
+
+# Correction step
+test zero-known {two runs put the zero between them by their secant} -body {
+    format %.3f [expr {[measure::zero_step {{0.8159 -7.9e-6} {0.8150 -3.25e-6}}] * 1e3}]
+} -result -0.629
+
+test zero-nearest {the secant uses the run nearest the last in vint, in any order} -body {
+    set one [measure::zero_step {{0.8100 40e-6} {0.8159 -7.9e-6} {0.8150 -3.25e-6}}]
+    set two [measure::zero_step {{0.8159 -7.9e-6} {0.8100 40e-6} {0.8150 -3.25e-6}}]
+    list [format %.3f [expr {$one * 1e3}]] [format %.3f [expr {$two * 1e3}]]
+} -result {-0.629 -0.629}
+
+test zero-given-slope {a given slope steps from the last run alone} -body {
+    list [format %.3f [expr {[measure::zero_step {{0.8159 -7.9e-6}} -5e-3] * 1e3}]] \
+        [format %.3f [expr {[measure::zero_step {{0.8159 4e-6}} -5e-3] * 1e3}]]
+} -result {-1.580 0.800}
+
+test zero-rising {a drift that rises with vint fails} -body {
+    measure::zero_step {{0.8150 -7.9e-6} {0.8159 -3.25e-6}}
+} -returnCodes error -match glob -result {*does not fall*}
+
+test zero-one-run {one run without a slope fails} -body {
+    measure::zero_step {{0.8159 -7.9e-6}}
+} -returnCodes error -match glob -result {*needs two runs*}
+
+test zero-same-vint {runs at one vint fail} -body {
+    measure::zero_step {{0.8159 -7.9e-6} {0.8159 -3.25e-6}}
+} -returnCodes error -match glob -result {*same vint*}
+
+test zero-garbled {a run that is not two numbers fails} -body {
+    measure::zero_step {{0.8159 -7.9e-6} {0.8150}}
+} -returnCodes error -match glob -result {*must be {vint drift}*}
+
 # Queued runs
 # A stand-in ngspice on PATH appends the deck's name to a shared file and
 # spins for a moment, so the order and the CPU count can be read.
