@@ -194,8 +194,8 @@ proc transistor_cycles {work header netlist root vdd n code curve {steps 100}} {
 # CPU of a finished run, in all and per reference cycle simulated
 proc run_cost {work name stop} {
     set seconds [spice_seconds $work $name]
-    puts [format "loop: %s took %.1f s of CPU, %.2f s a reference cycle over %.1f cycles" \
-        $name $seconds [expr {$seconds / ($stop * 50e6)}] [expr {$stop * 50e6}]]
+    puts [format "loop: %s ran %.1f reference cycles at %.2f s of CPU each" \
+        $name [expr {$stop * 50e6}] [expr {$seconds / ($stop * 50e6)}]]
     return $seconds
 }
 
@@ -499,6 +499,13 @@ proc cycles_probe {work header netlist root vdd n code setup step steps name} {
     return [dict create step $step drift $drift error $error cpu $cpu]
 }
 
+# Runs for the vint secant, each {step drift}
+# runs holds the two short runs and then the lock runs, each {step drift error}.
+proc secant_runs {runs} {
+    set locks [lrange $runs 2 end]
+    lmap run [expr {[llength $locks] >= 2 ? $locks : $runs}] {lrange $run 0 1}
+}
+
 # Lock runs corrected to the loop's equilibrium
 # A lock run must start within the phase error that 3 ps stands for, or its
 # spur, period error and pattern belong to the start. Its drift over the
@@ -508,8 +515,8 @@ proc cycles_probe {work header netlist root vdd n code setup step steps name} {
 # search's zero and one moved from it by the search bracket's slope, at least
 # 0.5 mV so that the two differ. The lock run goes to their secant's zero,
 # and a lock run that misses moves by the secant of the two runs nearest in
-# vint. At most two corrections of the lock run are made, and the last run
-# is reported.
+# vint, lock runs only once there are two. At most two corrections of the
+# lock run are made, and the last run is reported.
 proc cycles_equilibrium {work header netlist root vdd n code setup steps} {
     set limit 3e-12
     set corrections 2
@@ -564,13 +571,16 @@ proc cycles_equilibrium {work header netlist root vdd n code setup steps} {
         if {$met || $index > $corrections} break
 
         # Correct vint from the run's own drift
-        set step [expr {$step + [measure::zero_step [lmap run $runs {lrange $run 0 1}]]}]
+        # fb's error still rings through the short runs' cycles at tt, so
+        # their drifts lie off the lock runs' (+4.23 uV a cycle 0.36 mV below
+        # a short run at -1.57 uV), and two lock runs give the secant alone.
+        set step [expr {$step + [measure::zero_step [secant_runs $runs]]}]
         puts [format "loop: correcting vint to %+.2f mV for the next lock run" [expr {$step * 1e3}]]
     }
     set estimate $step
     if {!$met} {
         puts "loop: no lock run started within 3 ps of equilibrium, so the spur, period error, pattern, select margins and power are not printed"
-        set estimate [expr {$step + [measure::zero_step [lmap run $runs {lrange $run 0 1}]]}]
+        set estimate [expr {$step + [measure::zero_step [secant_runs $runs]]}]
     }
     return [dict merge $result [dict create start_error $start static_slope $slope met $met lock_runs $index \
         equilibrium [expr {$start eq {} ? {} : $error - $start}] step $step estimate $estimate \

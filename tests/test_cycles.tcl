@@ -216,6 +216,15 @@ test zero-garbled {a run that is not two numbers fails} -body {
     measure::zero_step {{0.8159 -7.9e-6} {0.8150}}
 } -returnCodes error -match glob -result {*must be {vint drift}*}
 
+test secant-lock-runs {two lock runs give the secant without the short runs} -body {
+    set runs {{20.40e-3 -3.77e-6 -11.9e-12} {19.90e-3 -1.57e-6 -7.7e-12} {19.54e-3 4.23e-6 0.5e-12} {19.80e-3 2.69e-6 -1.7e-12}}
+    list [secant_runs $runs] [format %.2f [expr {[measure::zero_step [secant_runs $runs]] * 1e3}]]
+} -result {{{19.54e-3 4.23e-6} {19.80e-3 2.69e-6}} 0.45}
+
+test secant-one-lock-run {one lock run still uses the short runs} -body {
+    llength [secant_runs {{20.40e-3 -3.77e-6 -11.9e-12} {19.90e-3 -1.57e-6 -7.7e-12} {19.54e-3 4.23e-6 0.5e-12}}]
+} -result 3
+
 # Queued runs
 # A stand-in ngspice on PATH appends the deck's name to a shared file and
 # spins for a moment, so the order and the CPU count can be read.
