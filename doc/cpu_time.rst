@@ -395,3 +395,48 @@ The plan's CPU budget for CI is 9,000 s. The lines below add up to 8,850 s with 
    * - drawn ring's DRC, LVS and extraction
      - 200
      - not built
+
+Equilibrium start
+-----------------
+
+The transistor cycles now make, after the alignment run and the search at 50 steps a ring cycle, two short runs at 100 steps (7 reference cycles, 8.9 simulated) and one to three lock runs of 22 reference cycles (23.9 simulated), where the lock run used to be 17 cycles (18.9 simulated). The lock run's five extra cycles are its pump-off tail. Each run prints its simulated reference cycles and its CPU a cycle. All runs below are ``signoff sim signoff/treeclock.toml loop --corner C``, on e5cba40 (before) and on branch commit 2f3c7eb (after), while up to five other lock-sized decks ran on the machine. The CPU a cycle of the same deck moved from 12.2 to 21.7 s with that load (the ss lock run of 2f3c7eb, once by hand and once in the bench), so the runs are compared by their simulated cycles as well as by their seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (ss)
+     - before, s
+     - before, s a cycle
+     - after, s
+     - after, s a cycle
+   * - alignment, 2.5 cycles at 50 steps
+     - 31.6
+     - 12.6
+     - 30.7
+     - 12.3
+   * - search, 3 runs of 6.9 cycles at 50 steps
+     - 263.3
+     - 12.7
+     - 237.8
+     - 11.5
+   * - short runs, 2 of 8.9 cycles at 100 steps
+     - none
+     -
+     - 360.1
+     - 20.3
+   * - lock run, 18.9 and 23.9 cycles at 100 steps
+     - 316.0
+     - 16.7
+     - 517.0
+     - 21.7
+   * - ``cycles_cpu_s``
+     - 611
+     -
+     - 1146
+     -
+
+At tt the same command on 2f3c7eb took ``cycles_cpu_s`` 3135 s under a heavier load: alignment 33.0 s, four search runs 365.9 s (13.3 s a cycle), the two short runs 506.5 s (28.5 s a cycle) and three lock runs 2229.4 s (28.4 to 33.0 s a cycle), because no lock run met the start row (see the design failures, "Short runs read inside the start transient at tt"). The old bench was not run at tt in the same session, and the CI run of 79a029e gave 518 s there. Near 30 s a cycle, the CPU of one deck rose to about 2.5 times its quiet figure.
+
+At ss the first lock run met the start row, so the after column holds one lock run. The 100-step cycles went from 18.9 to 41.7. At the CI run's cost of 12.6 s a cycle (its ss lock run, 238 s for 18.9 cycles) that adds about 287 s, so ``cycles_cpu_s`` would come to about 700 s at ss against the 500 s line, and every correction of a lock run adds about 300 s more. The pins that keep one level now take it through 100 Ohm, which removes 52 bench transistors from every cycles deck. The ss alignment deck of 2f3c7eb and a copy with the bench drivers put back, run one after the other twice on a loaded machine with ``/usr/bin/time``, took 44.1 and 40.1 s against 47.3 and 43.1 s of user and system time (about 7% less), with the same 1942 time points and the ring's last edge and the first divided edge at the same time to 0.1 ps.
+
+The entry run (``signoff sim bench/blocks.toml entry --corner ss``, outside CI) took ``entry_cpu_s`` 2298 s on 2f3c7eb: alignment 52.5 s, search 415.1 s, short runs 511.4 s, one lock run 704.3 s and the entry run 667.2 s (27.9 cycles at 100 steps, 23.9 s a cycle).

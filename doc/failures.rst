@@ -571,3 +571,23 @@ Select bench within 50 s a run (missed)
 
 Select bench without resets (first attempt, dropped)
    Moving the control voltage, the band and the two PWL sources by alter instead of alterparam and reset, and pausing each search run (stop and resume) at its fifth fb rise, took 547 s for the three runs at tt against 755 s for the old bench, run earlier on the same core and not beside it. It moved every figure, though. A parameter reaches a source through numparam, which prints it to 16 digits for the device parser, so vctl at the high end after alterparam and reset is 1.40400000000000014 V, while alter with the control language's 1.404 gives 1.40399999999999991 V. That last bit moved the operating point by about a picovolt (``xring.sampled`` 9.81516e-07 against 9.81515e-07 V), and the ring, which starts from that unstable point, grew it into a start 0.65 ns earlier (the second search run's first fb rise after the wait). At -40 C the high end read 509.872 against 509.889 MHz and the control voltage 1.32133 against 1.32128 V. At tt ``set_shift_ps`` went from 4.36 to 1.19 ps and from 3.94 to 0.40 ps, ``period_480_10_ps`` from 2164.9 to 2170.3 ps and the phases by up to 4.4 ps. A paused run also takes a few more points after each resume (1529 against 1520 over 30 ns), which moved fb's fifth rise by 0.03 ps, so pausing was dropped. The operating point itself does not depend on the last run: the same run without a reset, given the parameter's value (the 6 digits times 10^10, times the power of ten), gave fb's rises to the last printed digit of the run after a reset. The set shift changes by about 3 ps with a one-bit change of one source, more than its 2 ps limit, so a bench change can only be judged against unchanged figures if its waveforms stay the same.
+
+Equilibrium start and pump-off slopes
+-------------------------------------
+
+The figures below come from ``signoff sim signoff/treeclock.toml loop --corner C`` and ``signoff sim bench/blocks.toml entry --corner C`` on branch commit 2f3c7eb, and for the old start from the first command on e5cba40, all on this machine while other helpers' benches ran.
+
+Lock run at the search's 50-step zero
+   On e5cba40 at ss the lock run started at the search's zero (0.8159 V) and drifted -7.88 uV a cycle with fb 39 ps early, which reproduces the CI run of 79a029e (spur -28.9 dBc, period error 62.0 ps). Two 7-cycle runs at 100 steps from that zero drifted -8.73 uV a cycle at fb -40.5 ps and -4.38 uV a cycle at fb -33.4 ps 1.03 mV lower, a static slope of 0.61 uV a cycle per ps, so the old lock run sat about 13 ps from equilibrium, as the review found. The search bracket's slope (-8.5 uV a cycle per mV between its 0% and 0.5% points) is twice the local slope at 100 steps (-4.2 uV a cycle per mV between the two short runs), so a single short run corrected by the bracket's slope would have left the lock run about half its distance away. The lock run now goes to the secant zero of the two short runs. At ss it landed at 0.81751 V, drifted +1.34 uV a cycle with fb 25.0 ps early and started +2.06 ps from equilibrium (static slope 0.648 uV a cycle per ps against the first short run), so no correction was needed. There the spur is -33.6 dBc, the period error 51.8 ps and the equilibrium's phase error -27.1 ps.
+
+Start transient in the lock cycles
+   fb's error still rings through the first lock cycles: -105, +204, -164 and +29 ps at edges 0 to 3 against a settled -24 ps in the ss lock run. The ring reaches its first divided edge about 105 ps early, because vint is stepped up by about 32 mV after the alignment run, which was made at the ring bench's lock voltage, while the ring in the core runs at 0.98 of that bench's frequency. The drift and the mean error are therefore read from the fourth edge on. The period pattern still carries it: the first period of cycle 4 is 1386.7 ps against 1369 ps in the settled cycles, and it sets the 51.8 ps period error at ss, where the settled cycles alone give about 36 ps (1369.1 ps against a mean of 1333.3 ps). Placing the reference grid for the ring's speed after the vint step was not tried.
+
+Short runs read inside the start transient at tt
+   At tt the ringing lasts longer (fb errors -60, +34, -18, +13, -5 and +6 ps at edges 4 to 9 of a lock run that settles near +2 ps), so the short runs' cycles 4 to 7 lie inside it. Their drifts (-3.77 uV a cycle at +20.40 mV and -1.57 uV a cycle at +19.90 mV from the lock voltage) lie about 3 uV a cycle below the lock runs' curve, and the first lock run at their secant zero (+19.54 mV) drifted +4.23 uV a cycle, +6.58 ps from equilibrium. The first correction took the secant of that run and the short run nearest in vint, whose slope (-42.6 uV a cycle per mV) mixed the two curves, so the two corrections moved vint by only 0.26 and 0.06 mV and the last lock run still started +3.68 ps away (+2.34 uV a cycle at +19.86 mV, static slope 0.636 uV a cycle per ps). The three lock runs alone lie on one line of -5.9 uV a cycle per mV, whose zero is +20.26 mV. The bench now takes the secant from the lock runs alone once there are two (branch commit e8a5ec0). The third lock run's deck, run by hand with ngspice at that zero (+20.25 mV), drifted -0.11 uV a cycle with fb 5.8 ps early, -0.17 ps from equilibrium, and gave a spur of -39.5 dBc, a period error of 75.5 ps (the start transient again), 4.516 mW and slopes of -0.591 and -0.508. The bench itself was not run again on e8a5ec0. At tt the equilibrium's phase error is -6.0 ps. Short runs read over more cycles, or a start without the transient, would also place the first lock run better.
+
+Pump-off slopes on today's ring
+   With the PFD's enable low after edge 17, the reference 100 ps late at edge 18 and back at edge 20, the ss lock run gave fb errors of -111, 0, +69, -69 and -10 ps at edges 18 to 22 (vint moved -2.9 uV over those cycles). Against the settled -25.0 ps that is a lead pair of +94 ps followed by -44 ps, a slope of -0.469, and lag pairs of -86 to +25 ps and -44 to +15 ps, a slope of -0.300. At tt the last lock run gave a lead slope of -0.587 (+90 to -55 ps) and a lag slope of -0.537 (-72 to +38 ps and -53 to +30 ps), and the three lock runs agree within 0.01 and 0.016. All four miss the plan's -0.15 to +0.3, as review item W1 expects of this ring, whose stages rise more slowly than they fall. The rows stay unmet until the ring is mended, and ff was not run.
+
+Entry from the injected equilibrium
+   The entry run now starts the pump-only loop at the equilibrium that the lock runs found, at 100 steps a ring cycle. At ss (0.81751 V) the pump-only errors were -121, +56, +112, +105, +69 and +24 ps with the slip flag low, so the start transient of the first divided edge had not died out, and cycle 3 missed t_ld by 4.7 ps (``entry_settled`` 0). After the request the injected loop went -3, -45, -22 and -27 ps and then held -25 ps for 16 cycles with the slip flag low and 15 ring edges in every cycle (``entry_slip_cycles`` 0, ``entry_phase_error_ps`` 45.5). The same early first divided edge, about 120 ps, starts both this run and the lock runs, so a reference grid placed for the ring's speed at the run's own vint is the likely remedy.
