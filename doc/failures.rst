@@ -590,4 +590,6 @@ Pump-off slopes on today's ring
    With the PFD's enable low after edge 17, the reference 100 ps late at edge 18 and back at edge 20, the ss lock run gave fb errors of -111, 0, +69, -69 and -10 ps at edges 18 to 22 (vint moved -2.9 uV over those cycles). Against the settled -25.0 ps that is a lead pair of +94 ps followed by -44 ps, a slope of -0.469, and lag pairs of -86 to +25 ps and -44 to +15 ps, a slope of -0.300. At tt the last lock run gave a lead slope of -0.587 (+90 to -55 ps) and a lag slope of -0.537 (-72 to +38 ps and -53 to +30 ps), and the three lock runs agree within 0.01 and 0.016. All four miss the plan's -0.15 to +0.3, as review item W1 expects of this ring, whose stages rise more slowly than they fall. The rows stay unmet until the ring is mended, and ff was not run.
 
 Entry from the injected equilibrium
-   The entry run now starts the pump-only loop at the equilibrium that the lock runs found, at 100 steps a ring cycle. At ss (0.81751 V) the pump-only errors were -121, +56, +112, +105, +69 and +24 ps with the slip flag low, so the start transient of the first divided edge had not died out, and cycle 3 missed t_ld by 4.7 ps (``entry_settled`` 0). After the request the injected loop went -3, -45, -22 and -27 ps and then held -25 ps for 16 cycles with the slip flag low and 15 ring edges in every cycle (``entry_slip_cycles`` 0, ``entry_phase_error_ps`` 45.5). The same early first divided edge, about 120 ps, starts both this run and the lock runs, so a reference grid placed for the ring's speed at the run's own vint is the likely remedy.
+   The entry run now starts the pump-only loop at the equilibrium that the lock runs found, at 100 steps a ring cycle. At ss (0.81751 V) the pump-only errors were -121, +56, +112, +105, +69 and +24 ps with the slip flag low, so the start transient of the first divided edge had not died out, and cycle 3 missed t_ld by 4.7 ps (``entry_settled`` 0). After the request the injected loop went -3, -45, -22 and -27 ps and then held -25 ps for 16 cycles with the slip flag low and 15 ring edges in every cycle (``entry_slip_cycles`` 0, ``entry_phase_error_ps`` 45.5). The same early first divided edge, about 120 ps, starts both this run and the lock runs, so a reference grid placed for the ring's speed at the run's own vint is the likely remedy at ss.
+
+   The tt entry run of the bench was stopped before it reached its entry, because its lock runs would not have ended in the time left. Its entry deck was run instead from a Tcl script that calls the bench's ``cycles_entry`` with the tt bench run's alignment and the hand-run equilibrium above (0.66314 V, branch commit e8a5ec0). The pump-only errors were -131, +42, +106, +122, +116 and +103 ps with the slip flag low, so the pump-only loop at the injected loop's equilibrium settles towards its own lock point only slowly and sits just outside t_ld after six cycles (``entry_settled`` 0, 121.8 ps). After the request the error went +100, -105, +36, -29 and +9 ps and then held -3 to -4 ps, with the slip flag low in all 20 cycles and 15 ring edges in each (``entry_phase_error_ps`` 104.8). At tt the equilibrium start alone does not settle the pump-only cycles, and more of them, or a start at the pump-only loop's own lock point, is needed. ff was not run, because it waits for the mended ring.
