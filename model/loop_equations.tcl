@@ -68,17 +68,20 @@ proc ring_gain {coefficients v_low volts} {
 }
 
 # Band cubics of ln f against vctrl - v_low, one list per band
-proc band_cubics {curve v_low} {
+# With partial set, a band with an untimed tap gets an empty list, and a
+# figure that reads it fails.
+proc band_cubics {curve v_low {partial 0}} {
     set result {}
     for {set band 0} {$band < 4} {incr band} {
         set xs {}
         set ys {}
         for {set tap 0} {$tap < 16} {incr tap} {
             set point [dict get $curve [expr {$band * 16 + $tap}]]
+            if {$partial && ![dict exists $point frequency]} break
             lappend xs [expr {[dict get $point volts] - $v_low}]
             lappend ys [expr {log([dict get $point frequency])}]
         }
-        lappend result [polyfit $xs $ys 3]
+        lappend result [expr {[llength $ys] == 16 ? [polyfit $xs $ys 3] : {}}]
     }
     return $result
 }

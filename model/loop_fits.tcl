@@ -138,21 +138,8 @@ proc used_ring_curve {work header netlist root f_ref} {
 }
 
 # Band cubics of the fully timed bands, an empty list for the others
-# A figure that reads an empty cubic fails.
 proc timed_cubics {curve v_low} {
-    set result {}
-    for {set band 0} {$band < 4} {incr band} {
-        set xs {}
-        set ys {}
-        for {set tap 0} {$tap < 16} {incr tap} {
-            set point [dict get $curve [expr {$band * 16 + $tap}]]
-            if {![dict exists $point frequency]} break
-            lappend xs [expr {[dict get $point volts] - $v_low}]
-            lappend ys [expr {log([dict get $point frequency])}]
-        }
-        lappend result [expr {[llength $ys] == 16 ? [polyfit $xs $ys 3] : {}}]
-    }
-    return $result
+    band_cubics $curve $v_low 1
 }
 
 # Pump gains from the pump fit's rows
