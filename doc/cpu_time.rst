@@ -1,6 +1,56 @@
 Bench CPU time
 ==============
 
+The newest clean-clone run of ``.ci/run`` is on commit 9938b6a, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine while no other work ran. It exited 0 after 2715 s (45.2 minutes) of wall time and 12,427 s of CPU time (12,282 s user and 146 s system), with both sign-offs SIGNOFF OPEN and all three faults caught. That is over the plan's 9,000 s. This machine also ran slower than for the runs below: the model bench of e5cba40 took 547 s at tt alone on the quiet machine in the same session, against 412 s in the CI run of 79a029e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run of 9938b6a)
+     - tt, s
+     - ss, s
+     - ff, s
+   * - loop bench in all (``loop_cpu_s``)
+     - 2394
+     - 2409
+     - 2369
+   * - settling run (``settle_cpu_s``)
+     - 812
+     - 925
+     - 755
+   * - transistor cycles (``cycles_cpu_s``)
+     - 1427
+     - 1285
+     - 1485
+   * - the loop bench's ring sweep
+     - 154.6
+     - 198.6
+     - 129.2
+   * - model bench (``model_cpu_s``)
+     - 600
+     - 648
+     - 611
+   * - fits bench (``fits_cpu_s``)
+     - 78
+     - 107
+     - 75
+   * - spo bench, 20 samples (mean a sample, deck to log)
+     - 398 (19.9)
+     - 392 (19.6)
+     - 448 (22.4)
+   * - select bench, the corner and its crossing (deck to log)
+     - 156
+     - 152 and 188 (-40 C)
+     - 181 and 168 (125 C, 1.71 V)
+   * - leakage bench (deck to log)
+     - not run
+     - 10
+     - 11 (125 C, 1.71 V)
+
+The transistor cycles now make an alignment run, three or four search runs of five cycles at 50 steps (79 to 131 s each), two probe runs of 8.9 cycles at 100 steps (200 to 262 s each) and one lock run of 22 cycles (530 to 584 s). That is about 24 to 27 s a reference cycle at 100 steps, against 13.4 s in the CI run of 79a029e. The logic bench took 70 s and the faults 180 s of wall time.
+
+The run of 79a029e below is the one that the earlier changes were measured against.
+
 The figures below come from the clean-clone run of ``.ci/run`` on commit 79a029e, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine with no other work on it. It exited 0 after 1771 s (29.5 minutes) of wall time and 8,873 s of CPU time (8,806 s user and 66 s system), with 501% of a core on average. Both sign-offs ended SIGNOFF OPEN. The sign-off of ``signoff/treeclock.toml`` spent 1476 s of wall time on its spec check and 243 s on the three faults, and that of ``signoff/tc_ring.toml`` 34 s on its spec check. The run before, on commit c247a85, took 65 minutes and 20,977 s. A second clean-clone run of the same tree (commit 5367aef, which adds only a test helper's refactor) pinned to two of the cores with ``taskset -c 0,1`` exited 0 after 86 minutes (5180 s) and took 9,988 s of CPU (9,912 s user, 76 s system), over the 9,000 s. In it the loop bench took 1481, 1412 and 1807 s at tt, ss and ff, with the transistor cycles at 663, 505 and 1083 s against 518, 416 and 692 s on 8 cores, and the model and fits benches about the same as on 8 cores. Why the transistor cycles cost more there was not looked into.
 
 The command benches print their own CPU, the kernel's user and system time of their finished ngspice and Icarus runs (``loop_cpu_s``, ``settle_cpu_s``, ``cycles_cpu_s``, ``model_cpu_s``, ``fits_cpu_s`` and ``logic_cpu_s``). The deck benches print none, so their figures below are each run's time from its deck to its finished log, which at one run a core is close to its CPU time.

@@ -23,28 +23,28 @@ treeclock is a multiplying DLL for SKY130 at 1.8 V. It is the fabric clock of a 
 
 ## Results
 
-Unless a paragraph names another run, every figure below comes from the clean-clone run of `.ci/run` on commit 79a029e (the sign-off of `signoff/treeclock.toml` and `signoff/tc_ring.toml` inside `make test`), which ended in SIGNOFF OPEN for both configurations with all three planted faults caught. Schematic figures come from transistor simulations with junction areas and estimated wire loads. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner, and the random jitter is an estimate. The ring has not been drawn yet, so no figure is extracted. Everything that fails is on the pending list, `signoff/pending`, with its reason.
+Unless a paragraph names another run, every figure below comes from the clean-clone run of `.ci/run` on commit 9938b6a (the sign-off of `signoff/treeclock.toml` and `signoff/tc_ring.toml` inside `make test`), which ended in SIGNOFF OPEN for both configurations with all three planted faults caught. Schematic figures come from transistor simulations with junction areas and estimated wire loads. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner, and the random jitter is an estimate. The ring has not been drawn yet, so no figure is extracted. Everything that fails is on the pending list, `signoff/pending`, with its reason.
 
 ### Ring and model
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest output, MHz (`f_low_mhz`) | 254.9 | 229.9 | 286.9 | at most 480 | ring bench, schematic |
-| highest output, MHz (`f_high_mhz`) | 1216.6 | 1010.5 | 1530.1 | at least 780 | ring bench, schematic |
-| smallest band overlap, % (`overlap_pct`) | 75.2 | 72.3 | 76.4 | at least 10 | ring bench, schematic |
-| smallest band top over next bottom (`band_ratio_min`) | 1.70 | 1.61 | 1.78 | | ring bench, schematic |
-| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | 7.68 | 6.28 | 9.59 | | loop bench's ring sweep, schematic |
-| period change between reference levels, injection off, % (`ref_level_pct`) | 0.023 | 0.014 | 0.056 | at most 0.1 | ring bench, schematic |
-| period change at the reference's fall, injection off, ps (`ref_fall_ps`) | 0.75 | 0.60 | 1.08 | at most 3 | ring bench, schematic |
-| SAR lock from reset, worst N, µs (`sar_lock_us`) | 10.73 | 10.19 | 10.23 | at most 15 | model bench, model |
-| fallback lock from reset, µs (`fallback_lock_us`) | 5.67 | 7.23 | 3.59 | at most 40 | model bench, model |
-| loop bandwidth, smallest and largest, MHz (`bw_mhz`) | 1.37, 1.85 | 1.37, 1.89 | 1.40, 1.88 | 0.8 to 3 | model bench, model |
-| phase margin, smallest, degrees (`pm_deg`) | 62.9 | 61.5 | 62.0 | at least 55 | model bench, model |
-| random jitter at 750 MHz, 10 kHz to 25 MHz, ps rms (`rj_ps`) | 5.40 | 4.34 | 7.57 | at most 9 at ss | model bench, estimate |
-| jitter-power figure of merit, dB (`rj_estimate_fom_db`) | -218.8 | -221.0 | -215.6 | | model bench, estimate |
+| lowest output, MHz (`f_low_mhz`) | 208.5 | 194.2 | 235.3 | at most 480 | ring bench, schematic |
+| highest output, MHz (`f_high_mhz`) | 1315.1 | 1098.1 | 1641.4 | at least 780 | ring bench, schematic |
+| smallest band overlap, % (`overlap_pct`) | 74.4 | 70.7 | 76.5 | at least 10 | ring bench, schematic |
+| smallest band top over next bottom (`band_ratio_min`) | 1.81 | 1.65 | 1.94 | | ring bench, schematic |
+| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | 9.15 | 6.76 | 11.68 | | loop bench's ring sweep, schematic |
+| period change between reference levels, injection off, % (`ref_level_pct`) | 0.024 | 0.012 | 0.062 | at most 0.1 | ring bench, schematic |
+| period change at the reference's fall, injection off, ps (`ref_fall_ps`) | 0.82 | 0.69 | 1.17 | at most 3 | ring bench, schematic |
+| SAR lock from reset, worst N, µs (`sar_lock_us`) | 10.61 | 11.07 | 10.31 | at most 15 | model bench, model |
+| fallback lock from reset, µs (`fallback_lock_us`) | 5.51 | 6.93 | 4.47 | at most 40 | model bench, model |
+| loop bandwidth, smallest and largest, MHz (`bw_mhz`) | 1.50, 2.04 | 1.49, 1.84 | 1.69, 2.24 | 0.8 to 3 | model bench, model |
+| phase margin, smallest, degrees (`pm_deg`) | 62.0 | 61.9 | 61.5 | at least 55 | model bench, model |
+| random jitter at 750 MHz, 10 kHz to 25 MHz, ps rms (`rj_ps`) | 5.74 | 5.14 | 6.26 | at most 9 at ss | model bench, estimate |
+| jitter-power figure of merit, dB (`rj_estimate_fom_db`) | -218.4 | -219.8 | -217.3 | | model bench, estimate |
 | hand-over settings without lock, of 8 (`handover_misses`) | 0 | 0 | 0 | | model bench, model |
 
-Both lock times include the sequencer's wait of 48 reference cycles (about 1 µs) for the bias after reset release. The loop equations judge the injection-off loop at every N from 10 to 15, at the SAR's final code and at the lock points of the SAR's and the fallback's bands. The jitter estimate combines the ring's impulse sensitivity from 31 charge kicks with .noise at the cycle's bias points, and it weights each source by the time-averaged spectrum of the reset that injection makes once a reference cycle, integrated from exactly 10 kHz to exactly 25 MHz. At ss its 4.34 ps is split into 3.43 ps from the V-to-I and band mirrors, 2.13 ps from the ring stages, 1.48 ps from tc_bias, 0.55 ps from the filter resistor and 0.22 ps from the pump, so the stretch goal of 7 ps is met as well. The figure of merit takes the whole loop's supply power at 750 MHz (4.23 mW at ss), summed from the model bench's own block runs. The document *Loop model* describes the fits, the equations and the estimate.
+Both lock times include the sequencer's wait of 48 reference cycles (about 1 µs) for the bias after reset release. The loop equations judge the injection-off loop at every N from 10 to 15, at the SAR's final code and at the lock points of the SAR's and the fallback's bands. The jitter estimate combines the ring's impulse sensitivity from 31 charge kicks with .noise at the cycle's bias points, and it weights each source by the time-averaged spectrum of the reset that injection makes once a reference cycle, integrated from exactly 10 kHz to exactly 25 MHz. At ss its 5.14 ps is split into 4.18 ps from the V-to-I and band mirrors, 2.19 ps from the ring stages, 1.91 ps from tc_bias, 0.68 ps from the filter resistor and 0.25 ps from the pump, so the stretch goal of 7 ps is met as well. It was 4.34 ps before the starving PMOS were given 1.8 times the leg current (see Closed loop), which made the ring faster at every code, so 750 MHz now lies lower in band 3 and the V-to-I runs at a lower current there. The figure of merit takes the whole loop's supply power at 750 MHz, summed from the model bench's own block runs. The document *Loop model* describes the fits, the equations and the estimate.
 
 The hand-over sweep drives the lowest and highest lock points in manual mode and moves the reference by a quarter period at a time at the first comparison. Since the model's rail comparators trip half a DAC step outside the end taps, as the transistor DAC's do, every setting locks at every corner.
 
@@ -52,31 +52,38 @@ The hand-over sweep drives the lowest and highest lock points in manual mode and
 
 The closed loop is judged by the specification's two-run split, because the whole pull-in on transistors takes more than 30 minutes a corner. The settling run takes the ring and divider as models fitted to the ring bench at that corner, keeps every other block as transistors and runs the logic through d_cosim. It starts from the code that the SAR would reach, with the worst hand-over error that the frequency comparator lets through (6.25% fast) and a 1 ns reference phase step that adds to it, and it stops 20 reference cycles after the lock flag rises.
 
-The transistor cycles run after it on transistors alone, started in lock with injection on. One alignment run places the reference on the divider's first window and the divider's release half a ring period from its sampling clock. Search runs of five reference cycles then find the vint at which the filter takes no net charge over a reference cycle with injection on. The zero must lie between two runs whose drifts differ in sign, and it is never extrapolated. One lock run holds that point at 100 steps a ring cycle, judges the spur, the power and every ring period over its last 10 reference cycles, and then moves the reference 100 ps late and back. The pump must correct each step with the sign of that cycle's own phase error. `locked` is 1 only when the settling run locks and holds, and the transistor cycles count exactly N ring cycles in every reference cycle, inject on every reference edge and correct both steps with the right sign.
+The transistor cycles run after it on transistors alone, started in lock with injection on. One alignment run places the reference on the divider's first window and the divider's release half a ring period from its sampling clock. Search runs of five reference cycles at 50 steps a ring cycle then find the vint at which the filter takes no net charge over a reference cycle with injection on. The zero must lie between two runs whose drifts differ in sign, and it is never extrapolated. Because the injected loop's integral gain is only about 0.005 a cycle, a lock run keeps nearly all of its start's error, so two probe runs of about nine reference cycles at 100 steps place the lock run at the zero of their drifts. The lock run's own drift over the static slope of drift against settled phase error gives its distance from the loop's equilibrium (`start_error_ps`, at most 3 ps), and a run that misses it is corrected from its own drift, twice at most. Only a run that meets it prints the spur, the power, the select timing and every ring period over its reference cycles 3 to 13. The lock run then moves the reference 100 ps late and back, and the pump must correct each step with the sign of that cycle's own phase error. In its last five cycles the PFD's enable is low and the reference moves 100 ps each way, so that vint stays put and the slope b of fb's error on the cycle before gives what the injection alone does (`slope_lead`, `slope_lag`, between -0.15 and 0.3 in the plan; an ideal MDLL gives 0). `locked` is 1 only when the settling run locks and holds, and the transistor cycles count exactly N ring cycles in every reference cycle, inject on every reference edge and correct both steps with the right sign.
+
+The starving PMOS of every stage carry 1.8 times the leg current, while the starving NMOS carry the leg current as before. With equal currents the starving NMOS sank 1.4 to 1.75 times what the PMOS gave, because vbn is taken from a copy of the PMOS diode at a larger drain voltage. Each rising node then crept towards vdd for most of a half period, and an early injected edge fell through nodes that were still rising, so the ring moved by about twice the reference's lead at ff (b about -0.9) and held a two-cycle pattern there. With the currents balanced every node settles before its next fall, the ring moves by 1.2 to 1.6 times the reference's move, and the loop locks at every corner. The slope rows are still missed. Three attempts and what is left are recorded in the document *Design failures* ("Ring overshoot").
 
 The ring's select is a latch in tc_ring. It is armed on fb's (N-1)th rise while the divider's mux_sel is high and set on fb's next fall, but only while the reference replica (ref_rep) is low, so a reference that leads by more than half a period is not injected in that cycle. It is cleared once fb is high and the injected edge has reached n1, after fb has been high for about 3T/10 through a starved delay, or once the whole ring has settled at a high reference's level, so that no reference phase can hold the ring. The mux's select devices sit next to n5 in both branches, each branch has its own starving pair, and the reference reaches the PFD and the mux through a two-stage replica of ring stages 3 and 4 with loads equal to fb's.
 
-`period_error_ps` is the largest deviation of any of the N periods of an injected reference cycle from their mean, and the bench log prints every period of each cycle on a `period_pattern` line. At tt the last cycle reads 1340.1, 1316.2 and then 1333.4 to 1334.4 ps thirteen times, and at ss 1383.6, 1323.3 and then 1329.6 to 1330.7 ps. The first period after the injected edge is long at ss and ff, because n5 rises late after the injected edge. At tt the bench's worst deviation, 75.1 ps, comes from the first cycles after the start, where fb's error still swings.
+`period_error_ps` is the largest deviation of any of the N periods of an injected reference cycle from their mean, and the bench log prints every period of each cycle on a `period_pattern` line. Each listed period begins at a ring_out rise, the first at the one that the injected edge makes, and ends at the next. In the last lock cycle at tt the first two read 1331.4 and 1319.2 ps and the other thirteen 1334.2 to 1334.8 ps, at ss 1351.5, 1321.1 and 1332.2 to 1333.3 ps, and at ff 1313.6, 1313.1 and 1335.7 to 1336.9 ps. The worst figure at tt (30.1 ps) and ff (54.7 ps) comes from reference cycle 3, where fb's error still rings from the start (its first divided edge arrives about 120 ps early), and at ss the period that begins at the injected edge is 18 ps long in every settled cycle.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lock (`locked`) | 1 | 1 | 0 | 1 | loop bench, both runs |
-| lock flag after reset, µs | 4.25 | 4.75 | 3.79 | | loop bench, settling run |
-| phase error over the last 10 cycles, ps (`phase_error_ps`) | 0.8 | 8.1 | 11.2 | | loop bench, settling run |
+| lock (`locked`) | 1 | 1 | 1 | 1 | loop bench, both runs |
+| lock flag after reset, µs | 4.21 | 4.73 | 3.79 | | loop bench, settling run |
+| phase error over the last 10 cycles, ps (`phase_error_ps`) | 2.5 | 4.0 | 11.1 | | loop bench, settling run |
 | transistor cycles held in lock with injection (`cycles_held`) | 1 | 1 | 1 | | loop bench, transistor cycles |
 | corrections of the right sign (`cycles_sign_right`) | 1 | 1 | 1 | | loop bench, transistor cycles |
-| largest period deviation in an injected cycle, ps (`period_error_ps`) | 75.1 | 62.0 | 134.8 | at most 20 at tt and ss (plan) | loop bench, transistor cycles |
-| reference spur, dBc (`spur_dbc`) | -39.6 | -28.9 | -24.9 | at most -30 at ss | loop bench, transistor cycles |
-| supply power at 750 MHz, mW (`power_mw`) | 4.52 | 4.28 | 4.78 | at most 8 at tt | loop bench, transistor cycles |
-| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 384 | 356 | 409 | at least T/8 = 167 (plan) | loop bench, transistor cycles |
-| select closing before fb's next fall, ps (`select_close_ps`) | 136 | 133 | 129 | at least 0 (plan) | loop bench, transistor cycles |
-| static phase offset, worst of 20 samples, ps (`offset_ps`) | 66.9 | 79.2 | 79.9 | at most 40 | spo bench, schematic, mismatch |
+| lock run's start from the equilibrium, ps (`start_error_ps`) | 0.82 | 1.29 | 1.69 | at most 3 (plan) | loop bench, transistor cycles |
+| phase error at the equilibrium, ps (`equilibrium_error_ps`) | 0.8 | -11.6 | 11.0 | | loop bench, transistor cycles |
+| pump-off slope, reference leading and lagging (`slope_lead`, `slope_lag`) | -0.450, -0.188 | -0.425, -0.156 | -0.556, -0.312 | -0.15 to 0.3 (plan) | loop bench, transistor cycles |
+| largest period deviation in an injected cycle, ps (`period_error_ps`) | 30.1 | 20.3 | 54.7 | at most 20 at tt and ss (plan) | loop bench, transistor cycles |
+| reference spur, dBc (`spur_dbc`) | -36.6 | -45.5 | -29.0 | at most -30 at ss | loop bench, transistor cycles |
+| supply power at 750 MHz, mW (`power_mw`) | 4.33 | 4.01 | 4.72 | at most 8 at tt | loop bench, transistor cycles |
+| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 426 | 344 | 475 | at least T/8 = 167 (plan) | loop bench, transistor cycles |
+| select closing before fb's next fall, ps (`select_close_ps`) | 209 | 157 | 234 | at least 0 (plan) | loop bench, transistor cycles |
+| static phase offset, worst of 20 samples, ps (`offset_ps`) | 72.4 | 79.4 | 77.8 | at most 40 | spo bench, schematic, mismatch |
 
-The transistor cycles hold lock with injection at tt and ss. At ff they count 15 ring cycles in every reference cycle with the slip flag low and correct both steps with the right sign, but fb's error alternates by about 125 ps from one cycle to the next and one reference edge falls outside the select window, so `lock_corners` stays on the pending list. The spur meets -30 dBc at tt and misses it by 1.1 dB at ss, the corner where the specification judges it. Three attempts on it are recorded in the document *Design failures*, and the late n5 rise after the injected edge is what is left.
+The transistor cycles hold lock with injection at every corner, so `lock_corners` is met, and every lock run started within 1.7 ps of its equilibrium. The spur meets -30 dBc at ss, the corner where the specification judges it, with 15.5 dB to spare, and misses it by 1 dB at ff. The period error misses the plan's 20 ps at tt and ss, and both slope rows miss at every corner, so they stay on the pending list.
 
-The select bench runs tc_ring with tc_div, the tap taken from the ring itself, at 480 and 780 MHz, with the reference early, on time and late and with one reference pulse removed, at tt, ss and ff and at the two crossings (ss at -40 °C, ff at 125 °C and 1.71 V). The select leads the earlier edge by at least 0.17 T (ss) and closes at least 52.5 ps ahead of fb's next fall. It misses its set-shift row (up to 39.3 ps at ff against 2 ps) and its removed-pulse row (the late edge is up to 0.76 T at ss against 0.5 T, although the ring no longer stops), and at ss and -40 °C it prints no figure, because band 0 at 0.4 V never reaches its fifth fb rise. Those rows are listed.
+The leakage bench (`bench/leak.sp`) holds vctrl and vint at the ss lock point with the PFD disabled and the DAC's switch open. At 125 °C the pump and the DAC's switch leak 0.262 nA into C1 together, almost all of it the DAC's, against 1.5 nA at ss and at ff, 125 °C and 1.71 V, and UP and DN differ by 0.62% at ss against 1.5%.
 
-The static phase offset misses 40 ps at every corner, in 36 of the 60 samples. Four attempts on the pump and PFD are recorded in the document *Design failures*, and none met the row at every corner without raising the jitter estimate, so the pump and PFD are unchanged.
+The select bench runs tc_ring with tc_div, the tap taken from the ring itself, at 480 and 780 MHz, with the reference early, on time and late and with one reference pulse removed, at tt, ss and ff and at the two crossings (ss at -40 °C, ff at 125 °C and 1.71 V). The select leads the earlier edge by at least 0.176 T (ss) and closes at least 84.8 ps ahead of fb's next fall, and the PFD's window meets its rows at every point, the ss and -40 °C crossing included. The ring's phase shift after the injected edge per unit of reference phase is 1.11 to 1.63 against 0.7 to 1.15 (1.83 to 2.13 at tt and ff before the currents were balanced), and only the lagging reference at ss and -40 °C meets it. The bench also misses its set-shift row (up to 20.3 ps at ff against 2 ps) and its removed-pulse row (the late edge is up to 0.75 T at ss and -40 °C against 0.5 T, although the ring no longer stops). Those rows are listed.
+
+The static phase offset misses 40 ps at every corner, in 34 of the 60 samples. Four attempts on the pump and PFD are recorded in the document *Design failures*, and none met the row at every corner without raising the jitter estimate, so the pump and PFD are unchanged.
 
 ### Logic and faults
 
@@ -86,13 +93,13 @@ The SAR, the frequency comparator, the fallback stepper, the acquisition timer a
 |---|---|---|
 | `sar_keeps_higher` | the SAR keeps the trial bit when the comparator answers higher | `logic_bench` |
 | `pump_mirror_ratio` | the pump's reference diode drawn at twice the width of its copies | `fits_loop_bandwidth` |
-| `ring_bias_diode_wide` | the ring's starving-bias diode drawn at twice its width | `range_high` |
+| `ring_bias_diode_wide` | the ring's starving-bias diode drawn at twice its width | `band_overlap` |
 
-The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, with its ring bench on tc_ring alone (`bench/ring_alone.sp`, bias from a bench current). Its layout key is empty until the ring is drawn, so DRC, LVS and extraction are only noted, and its rows stay pending although the schematic ring meets them (worst range_high 1008.1 MHz, ref_level 0.0555% and ref_fall_step 1.12 ps).
+The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, with its ring bench on tc_ring alone (`bench/ring_alone.sp`, bias from a bench current). Its layout key is empty until the ring is drawn, so DRC, LVS and extraction are only noted, and its rows stay pending although the schematic ring meets them (worst range_high 1095.5 MHz, ref_level 0.064% and ref_fall_step 1.07 ps, `signoff sim signoff/tc_ring.toml ring` on commit 0f6d0d2).
 
 The PFD and pump testbench, `bench/pfd_cp.sp` (run by `make blocks`), still misses `dn_lag_ok` at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and a new enable case shows that an enable released 250 to 450 ps ahead of an edge pair at tt holds one output for a whole reference period (`signoff sim bench/blocks.toml pfd_cp` on branch commit 164b2b1). Both causes are written in the document *Design failures*, and both misses are listed. The rail comparators' thresholds lie half a DAC step (33.6 mV at 1.8 V) outside the end taps, with offsets of 4.59 and 4.76 mV rms under 20 mismatch samples at tt (branch commit afabc71).
 
-The whole pull-in on transistors (`make loop-full`) has not been run to the end, so its lock result is not recorded yet. This CI run took 29.5 minutes of wall time on 8 cores and 8,873 s of user and system time, inside the plan's 45 minutes and 9,000 s, but with no room yet for the ripple bench, the flow and the drawn ring's checks. Pinned to two cores, the same tree took 86 minutes and 9,988 s, inside CI's 120 minutes but over 9,000 s. The document *Bench CPU time* gives each bench's share.
+The whole pull-in on transistors (`make loop-full`) has not been run to the end, so its lock result is not recorded yet. This CI run took 45.2 minutes of wall time on 8 cores and 12,427 s of user and system time, over the plan's 45 minutes and 9,000 s, so it may not finish on a two-core machine inside CI's 120 minutes. The loop bench alone took about 2,390 s a corner, of which the transistor cycles took 1,285 to 1,485 s: the equilibrium start's two probe runs and the longer lock run doubled their reference cycles at 100 steps, and every run cost more a reference cycle than in earlier CI runs. The document *Bench CPU time* gives each bench's share, and the row `ci_time` of the pending list says what is left.
 
 ## Using it
 
