@@ -44,7 +44,7 @@ Unless a paragraph names another run, every figure below comes from the clean-cl
 | jitter-power figure of merit, dB (`rj_estimate_fom_db`) | -218.4 | -219.8 | -217.3 | | model bench, estimate |
 | hand-over settings without lock, of 8 (`handover_misses`) | 0 | 0 | 0 | | model bench, model |
 
-Both lock times include the sequencer's wait of 48 reference cycles (about 1 µs) for the bias after reset release. The loop equations judge the injection-off loop at every N from 10 to 15, at the SAR's final code and at the lock points of the SAR's and the fallback's bands. The jitter estimate combines the ring's impulse sensitivity from 31 charge kicks with .noise at the cycle's bias points, and it weights each source by the time-averaged spectrum of the reset that injection makes once a reference cycle, integrated from exactly 10 kHz to exactly 25 MHz. At ss its 5.14 ps is split into 4.18 ps from the V-to-I and band mirrors, 2.19 ps from the ring stages, 1.91 ps from tc_bias, 0.68 ps from the filter resistor and 0.25 ps from the pump, so the stretch goal of 7 ps is met as well. It was 4.34 ps before the starving PMOS were given 1.8 times the leg current (see Closed loop), which made the ring faster at every code, so 750 MHz now lies lower in band 3 and the V-to-I runs at a lower current there. The figure of merit takes the whole loop's supply power at 750 MHz, summed from the model bench's own block runs. The document *Loop model* describes the fits, the equations and the estimate.
+Both lock times include the sequencer's wait of 48 reference cycles (about 1 µs) for the bias after reset release. The loop equations judge the injection-off loop at every N from 10 to 15, at the SAR's final code and at the lock points of the SAR's and the fallback's bands. The jitter estimate combines the ring's impulse sensitivity from 31 charge kicks with .noise at the cycle's bias points, and it weights each source by the time-averaged spectrum of the reset that injection makes once a reference cycle, integrated from exactly 10 kHz to exactly 25 MHz. At ss its 5.14 ps is split into 4.18 ps from the V-to-I and band mirrors, 2.19 ps from the ring stages, 1.91 ps from tc_bias, 0.68 ps from the filter resistor and 0.25 ps from the pump, so the stretch goal of 7 ps is met as well. It was 4.34 ps in the CI run of 79a029e, before the starving PMOS were given 1.8 times the leg current (see Closed loop), which made the ring faster at every code, so 750 MHz now lies lower in band 3 and the V-to-I runs at a lower current there. The figure of merit takes the whole loop's supply power at 750 MHz, summed from the model bench's own block runs. The document *Loop model* describes the fits, the equations and the estimate.
 
 The hand-over sweep drives the lowest and highest lock points in manual mode and moves the reference by a quarter period at a time at the first comparison. Since the model's rail comparators trip half a DAC step outside the end taps, as the transistor DAC's do, every setting locks at every corner.
 
