@@ -185,10 +185,90 @@ proc n5_set_delay {table half start stop} {
 # Returns a dict of figures. curve is the ring bench's table, code the SAR's.
 proc transistor_cycles {work header netlist root vdd n code curve {steps 100}} {
     set setup [cycles_align $work $header $netlist $root $vdd $n $code $curve]
+    set result [cycles_start $work $header $netlist $root $vdd $n $code $curve $setup $steps]
+    dict set result cpu [expr {[dict get $setup cpu] + [dict get $result cpu]}]
+    return $result
+}
+
+# Equilibrium from the predicted start, or from the search
+# The short runs start at the predicted zero of the drift, and only when one
+# of them loses the reference from the mux window does the bench fall back to
+# the zero-charge search and start again from its zero.
+proc cycles_start {work header netlist root vdd n code curve setup steps} {
+    set start [predicted_start $curve $setup $n $code]
+    if {![catch {cycles_equilibrium $work $header $netlist $root $vdd $n $code [dict merge $setup $start] $steps} result options]} {
+        return $result
+    }
+    if {[lindex [dict get $options -errorcode] 0] ne "PROBE"} {
+        return -options $options $result
+    }
+    puts "loop: $result, so the zero-charge search runs"
+    set spent [lindex [dict get $options -errorcode] 1]
     set search [cycles_search $work $header $netlist $root $vdd $n $code $curve $setup]
     set result [cycles_equilibrium $work $header $netlist $root $vdd $n $code [dict merge $setup $search] $steps]
-    dict set result cpu [expr {[dict get $setup cpu] + [dict get $search cpu] + [dict get $result cpu]}]
+    dict set result cpu [expr {$spent + [dict get $search cpu] + [dict get $result cpu]}]
     return $result
+}
+
+# Predicted zero of the drift
+# The injected loop's equilibrium lay 0.0% to 0.45% below the lock frequency,
+# corrected by the core's ring against the ring bench's, at tt, ss and ff,
+# so the first short run starts 0.25% below it. The drift then falls by 5 to
+# 13 uV a cycle for each mV of vint (the short-run pairs of the CI run of
+# 9938b6a), and the second short run moves by the middle of that.
+proc predicted_start {curve setup n code} {
+    set offset -0.25
+    set volts [control_voltage $curve [expr {$code >> 4}] [expr {$n * 50e6 * (1 + $offset / 100.0) / [dict get $setup ratio]}]]
+    puts [format "loop: the short runs start at %.4f V, %+.2f%% from the lock frequency" $volts $offset]
+    return [dict create step [expr {$volts - [dict get $setup lock_volts]}] drift_slope -8e-3 cpu 0.0]
+}
+
+# Ring frequency at a control voltage, interpolating ln f between taps of a band
+proc curve_frequency {curve band volts} {
+    for {set tap 0} {$tap < 15} {incr tap} {
+        set low [dict get $curve [expr {$band * 16 + $tap}]]
+        set high [dict get $curve [expr {$band * 16 + $tap + 1}]]
+        if {$tap == 14 || $volts <= [dict get $high volts]} {
+            set fraction [expr {($volts - [dict get $low volts]) / ([dict get $high volts] - [dict get $low volts])}]
+            return [expr {exp(log([dict get $low frequency]) + $fraction * log([dict get $high frequency] / [dict get $low frequency]))}]
+        }
+    }
+}
+
+# Reference timing of a run that starts away from the lock voltage
+# The alignment run places the reference on fb's first window with vint at
+# the lock voltage. A run whose charge pulse moves vint by step runs the ring
+# faster or slower from the pulse's middle on, so its first window, and with
+# it the reference and the PFD's enable, moves by the phase gained up to then.
+# vctrl follows vint through the filter's R and C2 (about 17 ns at tt), which
+# the estimate leaves out, so the first short run measures what share of it
+# the ring gains, or a plain trim when the estimate is too small to scale.
+proc run_timing {setup step} {
+    set band [dict get $setup band]
+    set volts [dict get $setup lock_volts]
+    set ratio [expr {[curve_frequency [dict get $setup curve] $band $volts] / [curve_frequency [dict get $setup curve] $band [expr {$volts + $step}]]}]
+    set elapsed [expr {[dict get $setup first_window] - [dict get $setup step_time] - 5e-9}]
+    set advance [expr {$elapsed * (1 - $ratio)}]
+    set scale [expr {[dict exists $setup advance_scale] ? [dict get $setup advance_scale] : 1.0}]
+    set trim [expr {[dict exists $setup trim] ? [dict get $setup trim] : 0.0}]
+    set anchor [expr {[dict get $setup anchor] - $scale * $advance + $trim}]
+    return [dict create anchor $anchor pfd_on [expr {$anchor - 3e-9}] advance $advance scale $scale trim $trim]
+}
+
+# Advance scale or trim from a short run's first window
+# The first window should see the settled error. What the run's first error
+# lies off it is the share of the estimated advance that the ring did not
+# gain. Returns a dict of advance_scale and trim.
+proc timing_correction {advance scale trim first settled} {
+    set needed [expr {$scale * $advance - $trim - ($first - $settled)}]
+    if {abs($advance) < 20e-12} {
+        return [dict create advance_scale $scale trim [expr {$scale * $advance - $needed}]]
+    }
+    set share [expr {$needed / $advance}]
+    if {$share < 0.0 || $share > 2.0} {
+        error "loop: the first window gives [format %.2f $share] of the estimated advance, outside 0 to 2"
+    }
+    return [dict create advance_scale $share trim 0.0]
 }
 
 # CPU of a finished run, in all and per reference cycle simulated
@@ -258,7 +338,8 @@ proc cycles_align {work header netlist root vdd n code curve} {
         [expr {[lindex $gated 0] * 1e9}] [expr {([lindex $gated 0] - $released) / $ring_period}] [expr {$delay * 1e12}]]
     puts [format "loop: the ring runs at %.4f of the ring bench's frequency in the core" $ratio]
     return [dict create lock_volts $lock_volts release $release anchor $anchor pfd_on [expr {$anchor - 3e-9}] \
-        step_time [expr {$release + 4e-9}] ratio $ratio ring_period $ring_period cpu $cpu]
+        step_time [expr {$release + 4e-9}] ratio $ratio ring_period $ring_period cpu $cpu \
+        band $band curve $curve first_window [lindex $gated 0]]
 }
 
 # Neighbouring search points whose drifts differ in sign
@@ -474,13 +555,14 @@ proc cycles_search {work header netlist root vdd n code curve setup} {
 proc cycles_probe {work header netlist root vdd n code setup step steps name} {
     set period [expr {1.0 / 50e6}]
     set half [expr {$vdd / 2.0}]
-    set anchor [dict get $setup anchor]
+    set timing [run_timing $setup $step]
+    set anchor [dict get $timing anchor]
     set cycles 7
     set window {4 7}
     set edges [reference_grid $anchor $period $cycles]
     set stop [expr {$anchor + $cycles * $period + 1e-9}]
     spice $work $name [cycles_deck $header $netlist $root $vdd $n $code [dict get $setup lock_volts] $edges \
-        [dict get $setup release] [dict get $setup pfd_on] 1 $stop $steps $name $step [dict get $setup step_time]]
+        [dict get $setup release] [dict get $timing pfd_on] 1 $stop $steps $name $step [dict get $setup step_time]]
     set cpu [run_cost $work $name $stop]
     set table [measure::read_table [file join $work $name.txt]]
     set ref_edges [run_ref_edges $table $half [expr {$anchor - $period / 2}]]
@@ -489,14 +571,16 @@ proc cycles_probe {work header netlist root vdd n code setup step steps name} {
     }
     set settled [lrange $ref_edges {*}$window]
     if {[edges_outside_window $table [lrange $ref_edges 1 end] $half] > 0} {
-        error "loop: a reference edge fell outside the mux window in $name"
+        return -code error -errorcode [list PROBE $cpu] "loop: a reference edge fell outside the mux window in $name"
     }
+    set all_errors [measure::phase_errors $ref_edges [gated_edges $table $half]]
+    puts "loop: $name fb error [join [lmap value $all_errors {format %.0f [expr {$value * 1e12}]}] { }] ps"
     set errors [measure::phase_errors $settled [gated_edges $table $half]]
     set drift [vint_slope $table $settled]
     set error [expr {[::tcl::mathop::+ {*}$errors] / [llength $errors]}]
     puts [format "loop: %s at %+.2f mV, vint moves %+.2f uV a cycle with fb %+.1f ps late" \
         $name [expr {$step * 1e3}] [expr {$drift * 1e6}] [expr {$error * 1e12}]]
-    return [dict create step $step drift $drift error $error cpu $cpu]
+    return [dict create step $step drift $drift error $error cpu $cpu first [lindex $all_errors 0] timing $timing]
 }
 
 # Runs for the vint secant, each {step drift}
@@ -525,10 +609,22 @@ proc cycles_equilibrium {work header netlist root vdd n code setup steps} {
     set runs {}
     set step [dict get $setup step]
     foreach name {probe0 probe1} {
-        set probe [cycles_probe $work $header $netlist $root $vdd $n $code $setup $step $steps $name]
+        if {[catch {cycles_probe $work $header $netlist $root $vdd $n $code $setup $step $steps $name} probe options]} {
+            set reason [dict get $options -errorcode]
+            if {[lindex $reason 0] eq "PROBE"} {
+                return -code error -errorcode [list PROBE [expr {$cpu + [lindex $reason 1]}]] $probe
+            }
+            return -options $options $probe
+        }
         set cpu [expr {$cpu + [dict get $probe cpu]}]
         lappend runs [list $step [dict get $probe drift] [dict get $probe error]]
         if {$name eq "probe0"} {
+            set timing [dict get $probe timing]
+            set setup [dict merge $setup [timing_correction [dict get $timing advance] [dict get $timing scale] \
+                [dict get $timing trim] [dict get $probe first] [dict get $probe error]]]
+            puts [format "loop: probe0's first window lay %+.1f ps off its settled error, so later runs take %.3f of the estimated %.0f ps advance, trimmed %+.1f ps" \
+                [expr {([dict get $probe first] - [dict get $probe error]) * 1e12}] [dict get $setup advance_scale] \
+                [expr {[dict get $timing advance] * 1e12}] [expr {[dict get $setup trim] * 1e12}]]
             set move [measure::zero_step [list [list $step [dict get $probe drift]]] [dict get $setup drift_slope]]
             if {abs($move) < $shortest} {
                 set move [expr {$move < 0 ? -$shortest : $shortest}]
@@ -582,7 +678,7 @@ proc cycles_equilibrium {work header netlist root vdd n code setup steps} {
         puts "loop: no lock run started within 3 ps of equilibrium, so the spur, period error, pattern, select margins and power are not printed"
         set estimate [expr {$step + [measure::zero_step [secant_runs $runs]]}]
     }
-    return [dict merge $result [dict create start_error $start static_slope $slope met $met lock_runs $index \
+    return [dict merge $result [dict filter $setup key advance_scale trim] [dict create start_error $start static_slope $slope met $met lock_runs $index \
         equilibrium [expr {$start eq {} ? {} : $error - $start}] step $step estimate $estimate \
         volts [expr {[dict get $setup lock_volts] + $step}] cpu $cpu]]
 }
@@ -603,7 +699,8 @@ proc cycles_lock {work header netlist root vdd n code setup steps name step} {
     set period [expr {1.0 / $f_ref}]
     set half [expr {$vdd / 2.0}]
     set f_target [expr {$n * $f_ref}]
-    set anchor [dict get $setup anchor]
+    set timing [run_timing $setup $step]
+    set anchor [dict get $timing anchor]
     set window {3 13}
     set moves [dict create 14 100e-12 16 0.0]
     set pump_off 17
@@ -612,7 +709,7 @@ proc cycles_lock {work header netlist root vdd n code setup steps name step} {
     set edges [reference_grid $anchor $period $cycles [dict merge $moves $tail_moves]]
     set stop [expr {$anchor + $cycles * $period + 1e-9}]
     spice $work $name [cycles_deck $header $netlist $root $vdd $n $code [dict get $setup lock_volts] $edges \
-        [dict get $setup release] [dict get $setup pfd_on] 1 $stop $steps $name \
+        [dict get $setup release] [dict get $timing pfd_on] 1 $stop $steps $name \
         $step [dict get $setup step_time] {v(xcore.xring.n5)} {} [expr {$anchor + ($pump_off + 0.5) * $period}]]
     set cpu [run_cost $work $name $stop]
     set table [measure::read_table [file join $work $name.txt]]
@@ -738,8 +835,8 @@ proc cycles_lock {work header netlist root vdd n code setup steps name step} {
 }
 
 # Injection entry from a settled pump-only lock
-# The run starts like the others, with vint moved to the injected loop's
-# equilibrium, and the pump alone holds it for six reference cycles from the
+# The run starts like the others, with vint moved by step, and the pump
+# alone holds it for six reference cycles from the
 # PFD's enable on an aligned pair of edges. The request then rises at
 # mid-cycle, as the sequencer raises it after its clean cycles, and injection
 # is held for 20 cycles. The pump-only cycles must already lie inside t_ld,
@@ -748,7 +845,8 @@ proc cycles_entry {work header netlist root vdd n code setup step steps t_ld} {
     set f_ref 50e6
     set period [expr {1.0 / $f_ref}]
     set half [expr {$vdd / 2.0}]
-    set anchor [dict get $setup anchor]
+    set timing [run_timing $setup $step]
+    set anchor [dict get $timing anchor]
     set lock_volts [dict get $setup lock_volts]
     set before 6
     set held 20
@@ -757,7 +855,7 @@ proc cycles_entry {work header netlist root vdd n code setup step steps t_ld} {
     set edges [reference_grid $anchor $period $cycles]
     set stop [expr {$anchor + $cycles * $period + 1e-9}]
     spice $work entry [cycles_deck $header $netlist $root $vdd $n $code $lock_volts $edges \
-        [dict get $setup release] [dict get $setup pfd_on] 1 $stop $steps entry \
+        [dict get $setup release] [dict get $timing pfd_on] 1 $stop $steps entry \
         $step [dict get $setup step_time] {} $request]
     set cpu [run_cost $work entry $stop]
     set table [measure::read_table [file join $work entry.txt]]

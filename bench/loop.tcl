@@ -46,21 +46,18 @@ puts [format "loop: SAR ends on code %d (%.1f MHz), vint steps %+.1f mV after th
     $code [expr {[dict get $handover frequency] / 1e6}] [expr {1e3 * [dict get $handover step]}] [expr {100 * $error}]]
 
 # Injection entry run
-# The pump-only loop starts at the injected loop's equilibrium, found by the
-# transistor cycles, or at the last lock runs' estimate of it when none met
-# the start row.
+# The sequencer raises the request from a pump-only lock, so the run starts
+# at the pump-only loop's own equilibrium, where the free ring in the core
+# runs at N times the reference. The injected loop's equilibrium lies 0.0 to
+# 0.45% of frequency below it, which the pump alone turned into 100 to
+# 170 ps of phase error within three cycles.
 if {$entry} {
     set steps 100
     set setup [cycles_align $work $header $netlist $root $vdd $n $code $curve]
-    set search [cycles_search $work $header $netlist $root $vdd $n $code $curve $setup]
-    set setup [dict merge $setup $search]
-    set equilibrium [cycles_equilibrium $work $header $netlist $root $vdd $n $code $setup $steps]
-    set result [cycles_entry $work $header $netlist $root $vdd $n $code $setup [dict get $equilibrium estimate] $steps $t_ld]
-    if {[dict get $equilibrium start_error] ne {}} {
-        puts [format "entry_start_error_ps = %.2f" [expr {[dict get $equilibrium start_error] * 1e12}]]
-    }
+    set volts [control_voltage $curve [expr {$code >> 4}] [expr {$f_target / [dict get $setup ratio]}]]
+    set result [cycles_entry $work $header $netlist $root $vdd $n $code $setup [expr {$volts - [dict get $setup lock_volts]}] $steps $t_ld]
     puts [format "entry_vint_v = %.5f" [dict get $result volts]]
-    puts [format "entry_cpu_s = %.0f" [expr {[dict get $setup cpu] + [dict get $equilibrium cpu] + [dict get $result cpu]}]]
+    puts [format "entry_cpu_s = %.0f" [expr {[dict get $setup cpu] + [dict get $result cpu]}]]
     puts "entry_settled = [dict get $result settled]"
     puts [format "entry_error_before_ps = %.1f" [expr {[dict get $result error_before] * 1e12}]]
     puts "entry_slip_cycles = [dict get $result slip_cycles]"

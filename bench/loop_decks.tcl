@@ -569,7 +569,10 @@ proc control_voltage {curve band frequency} {
 # run with "Timestep too small" just short of a reference breakpoint, and the
 # rounded step ran through. A charge pulse
 # onto the filter at step_time moves vint by step volts (C1 + C2 at their
-# drawn values), so that runs at different vint stay alike until then. extra
+# drawn values), so that runs at different vint stay alike until then. C2's
+# share goes straight onto vctrl, because through R it would reach vctrl
+# about 17 ns late, and the ring, still slow at the first reference edge,
+# put fb 130 ps late in the cycle after it. extra
 # names more vectors to save, a request time raises the injection request
 # then instead of at the release, and pfd_off drops the PFD's enable, which
 # holds both pump switches off.
@@ -596,12 +599,13 @@ proc cycles_deck {header netlist root vdd n code volts edges release pfd_on inje
         @RELEASE@ $release @PFD_ON@ $pfd_on @NAME@ $name @VECTORS@ $vectors @INJECT@ [expr {$inject * $vdd}] \
         @REQUEST@ [expr {$request eq {} ? $release : $request}] \
         @PFD_OFF@ [expr {$pfd_off eq {} ? "" : " $pfd_off $vdd [expr {$pfd_off + 100e-12}] 0"}] \
-        @STEP_CURRENT@ [expr {$step * 20.67e-12 / 10e-9}] @STEP_TIME@ $step_time] {
+        @STEP_CURRENT@ [expr {$step * 20.0e-12 / 10e-9}] @CTRL_CURRENT@ [expr {$step * 0.67e-12 / 10e-9}] @STEP_TIME@ $step_time] {
 xdrv_ref v_ref ref vdd_bench 0 bench_driver
 v_div_rst v_div_rst 0 pwl(0 @VDD@ @RELEASE@ @VDD@ {@RELEASE@+100p} 0)
 v_pfd_en v_pfd_en 0 pwl(0 0 @PFD_ON@ 0 {@PFD_ON@+100p} @VDD@@PFD_OFF@)
 v_inj_req v_inj_req 0 pwl(0 0 @REQUEST@ 0 {@REQUEST@+100p} @INJECT@)
 istep 0 vint pulse(0 @STEP_CURRENT@ @STEP_TIME@ 100p 100p 9.9n 1)
+istep_ctrl 0 vctrl pulse(0 @CTRL_CURRENT@ @STEP_TIME@ 100p 100p 9.9n 1)
 .ic v(vint)=@VOLTS@ v(vctrl)=@VOLTS@ v(xcore.fb)=0
 
 .save @VECTORS@

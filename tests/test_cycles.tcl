@@ -256,6 +256,73 @@ test queue-order {waiting for a later run first runs the earlier ones in order} 
     list [split $order \n] [expr {[spice_seconds $work first] > 0}] [expr {[spice_seconds $work second] > 0}]
 } -result {{first.sp second.sp} 1 1}
 
+# Ring frequency between taps
+proc test_curve {} {
+    set curve [dict create]
+    for {set code 0} {$code < 64} {incr code} {
+        set tap [expr {$code & 15}]
+        dict set curve $code [dict create volts [expr {0.4 + 0.06 * $tap}] frequency [expr {500e6 * exp(0.05 * $tap + 0.2 * ($code >> 4))}] current 10e-6]
+    }
+    return $curve
+}
+
+test frequency-between-taps {ln f is interpolated between the taps that bound the voltage} -body {
+    set curve [test_curve]
+    list [format %.4f [expr {[curve_frequency $curve 1 0.43] / 1e6}]] [format %.4f [expr {[curve_frequency $curve 1 0.46] / 1e6}]]
+} -result {626.1614 642.0127}
+
+test frequency-past-ends {past the end taps the end pair's line goes on} -body {
+    set curve [test_curve]
+    list [format %.3f [expr {log([curve_frequency $curve 0 1.36] / 500e6)}]] [format %.3f [expr {log([curve_frequency $curve 0 0.34] / 500e6)}]]
+} -result {0.800 -0.050}
+
+# Reference timing from the alignment run
+proc test_setup {} {
+    dict create band 1 lock_volts 0.46 curve [test_curve] first_window 36e-9 step_time 11e-9 anchor 35.6e-9
+}
+
+test timing-faster {a run set above the lock voltage moves the reference earlier by the phase gained} -body {
+    set timing [run_timing [test_setup] 0.012]
+    list [format %.2f [expr {[dict get $timing advance] * 1e12}]] [format %.2f [expr {(35.6e-9 - [dict get $timing anchor]) * 1e12}]] \
+        [format %.2f [expr {([dict get $timing anchor] - [dict get $timing pfd_on]) * 1e9}]]
+} -result {199.00 199.00 3.00}
+
+test timing-slower {a run set below it moves the reference later} -body {
+    expr {[dict get [run_timing [test_setup] -0.012] anchor] > 35.6e-9}
+} -result 1
+
+test timing-scaled {a measured share and trim apply to the estimate} -body {
+    set timing [run_timing [dict merge [test_setup] {advance_scale 0.5 trim 10e-12}] 0.012]
+    format %.2f [expr {(35.6e-9 - [dict get $timing anchor]) * 1e12}]
+} -result 89.50
+
+test predicted-start {the short runs start 0.25% below the lock frequency, corrected by the core's ring} -body {
+    set curve [test_curve]
+    set lock [control_voltage $curve 1 620e6]
+    set start [predicted_start $curve [dict create ratio 0.98 lock_volts $lock] 13 [expr {16 + 3}]]
+    set volts [expr {$lock + [dict get $start step]}]
+    list [format %.5f [expr {[curve_frequency $curve 1 $volts] / 500e6}]] [dict get $start drift_slope]
+} -result {1.32321 -8e-3}
+
+# Share of the advance from the first window
+test correction-share {a first window 108 ps late off the settled error leaves 0.486 of a 211 ps advance} -body {
+    set correction [timing_correction 211e-12 1.0 0.0 96e-12 -12.5e-12]
+    list [format %.3f [dict get $correction advance_scale]] [dict get $correction trim]
+} -result {0.486 0.0}
+
+test correction-early {a first window early off the settled error asks for more than the estimate} -body {
+    format %.3f [dict get [timing_correction 100e-12 1.0 0.0 -30e-12 0.0] advance_scale]
+} -result 1.300
+
+test correction-small {an estimate under 20 ps is kept and the rest trimmed} -body {
+    set correction [timing_correction 10e-12 1.0 0.0 25e-12 5e-12]
+    list [dict get $correction advance_scale] [format %.1f [expr {[dict get $correction trim] * 1e12}]]
+} -result {1.0 20.0}
+
+test correction-wild {a share outside 0 to 2 fails} -body {
+    timing_correction 100e-12 1.0 0.0 300e-12 0.0
+} -returnCodes error -match glob -result {*outside 0 to 2*}
+
 test queue-unknown {waiting for a run that was never queued fails} -body {
     spice_wait [file join [tcltest::temporaryDirectory] nowhere] never
 } -returnCodes error -match glob -result {*never queued*}
