@@ -342,6 +342,43 @@ proc cycles_align {work header netlist root vdd n code curve} {
         band $band curve $curve first_window [lindex $gated 0]]
 }
 
+# Ring frequency of a pump-only lock at a vint step
+# The run starts like the entry run with the request held low and the PFD
+# enabled on an aligned pair of edges, and 2N ring periods from the first
+# ring edge after the second reference edge give the frequency. A free ring
+# with the PFD off ran 0.2% slower than this at tt and 0.3% at ss at the same
+# vint, so only a run with the pump working tells where its lock sits.
+proc cycles_pump_probe {work header netlist root vdd n code setup step name} {
+    set period [expr {1.0 / 50e6}]
+    set half [expr {$vdd / 2.0}]
+    set timing [run_timing $setup $step]
+    set anchor [dict get $timing anchor]
+    set cycles 4
+    set edges [reference_grid $anchor $period $cycles]
+    set stop [expr {$anchor + $cycles * $period + 1e-9}]
+    spice $work $name [cycles_deck $header $netlist $root $vdd $n $code [dict get $setup lock_volts] $edges \
+        [dict get $setup release] [dict get $timing pfd_on] 0 $stop 100 $name $step [dict get $setup step_time]]
+    set table [measure::read_table [file join $work $name.txt]]
+    set times [dict get $table time]
+    set ref_edges [run_ref_edges $table $half [expr {$anchor - $period / 2}]]
+    if {[llength $ref_edges] != $cycles + 1} {
+        error "loop: $name gave [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
+    }
+    set errors [measure::phase_errors $ref_edges [gated_edges $table $half]]
+    puts "loop: $name fb error [join [lmap value $errors {format %.0f [expr {$value * 1e12}]}] { }] ps"
+    set ring_edges [measure::crossings $times [column $table v(xcore.ring_out)] $half rise]
+    return [dict create frequency [cycle_frequency $ring_edges [lindex $ref_edges 1] [expr {2 * $n}]] cpu [run_cost $work $name $stop]]
+}
+
+# Mean frequency of count ring periods from the first edge after a time
+proc cycle_frequency {edges from count} {
+    set edges [measure::between $edges $from [lindex $edges end]]
+    if {[llength $edges] < $count + 1} {
+        error "loop: [llength $edges] ring edges after [format %.3f [expr {$from * 1e9}]] ns, not [expr {$count + 1}]"
+    }
+    expr {$count / ([lindex $edges $count] - [lindex $edges 0])}
+}
+
 # Neighbouring search points whose drifts differ in sign
 # Each point is {reached drift set offset}. The points are ordered by the vint
 # they were set to, and the first such pair is returned, or nothing.

@@ -50,14 +50,26 @@ puts [format "loop: SAR ends on code %d (%.1f MHz), vint steps %+.1f mV after th
 # at the pump-only loop's own equilibrium, where the free ring in the core
 # runs at N times the reference. The injected loop's equilibrium lies 0.0 to
 # 0.45% of frequency below it, which the pump alone turned into 100 to
-# 170 ps of phase error within three cycles.
+# 170 ps of phase error within three cycles. The ring bench's curve, scaled
+# by the alignment run, still left the ring 0.18% fast at tt and 0.32% at ff
+# once the pump worked, so a short pump-only run at that point sets the last
+# step.
 if {$entry} {
     set steps 100
     set setup [cycles_align $work $header $netlist $root $vdd $n $code $curve]
-    set volts [control_voltage $curve [expr {$code >> 4}] [expr {$f_target / [dict get $setup ratio]}]]
-    set result [cycles_entry $work $header $netlist $root $vdd $n $code $setup [expr {$volts - [dict get $setup lock_volts]}] $steps $t_ld]
+    set band [expr {$code >> 4}]
+    set lock_volts [dict get $setup lock_volts]
+    set volts [control_voltage $curve $band [expr {$f_target / [dict get $setup ratio]}]]
+
+    # Check the ring with the pump working and correct along the ring bench's slope
+    set free [cycles_pump_probe $work $header $netlist $root $vdd $n $code $setup [expr {$volts - $lock_volts}] pump_probe]
+    set gain [expr {log([curve_frequency $curve $band [expr {$volts + 1e-3}]] / [curve_frequency $curve $band [expr {$volts - 1e-3}]]) / 2e-3}]
+    set corrected [expr {$volts + log($f_target / [dict get $free frequency]) / $gain}]
+    puts [format "loop: with the pump on the ring runs at %.3f MHz at %.5f V, so the pump-only lock sits near %.5f V" \
+        [expr {[dict get $free frequency] / 1e6}] $volts $corrected]
+    set result [cycles_entry $work $header $netlist $root $vdd $n $code $setup [expr {$corrected - $lock_volts}] $steps $t_ld]
     puts [format "entry_vint_v = %.5f" [dict get $result volts]]
-    puts [format "entry_cpu_s = %.0f" [expr {[dict get $setup cpu] + [dict get $result cpu]}]]
+    puts [format "entry_cpu_s = %.0f" [expr {[dict get $setup cpu] + [dict get $free cpu] + [dict get $result cpu]}]]
     puts "entry_settled = [dict get $result settled]"
     puts [format "entry_error_before_ps = %.1f" [expr {[dict get $result error_before] * 1e12}]]
     puts "entry_slip_cycles = [dict get $result slip_cycles]"

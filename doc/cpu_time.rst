@@ -680,3 +680,100 @@ At tt the same command on 2f3c7eb took ``cycles_cpu_s`` 3135 s under a heavier l
 At ss the first lock run met the start row, so the after column holds one lock run. The 100-step cycles went from 18.9 to 41.7. At the CI run's cost of 12.6 s a cycle (its ss lock run, 238 s for 18.9 cycles) that adds about 287 s, so ``cycles_cpu_s`` would come to about 700 s at ss against the 500 s line, and every correction of a lock run adds about 300 s more. The pins that keep one level now take it through 100 Ohm, which removes 52 bench transistors from every cycles deck. The ss alignment deck of 2f3c7eb and a copy with the bench drivers put back, run one after the other twice on a loaded machine with ``/usr/bin/time``, took 44.1 and 40.1 s against 47.3 and 43.1 s of user and system time (about 7% less), with the same 1942 time points and the ring's last edge and the first divided edge at the same time to 0.1 ps.
 
 The entry run (``signoff sim bench/blocks.toml entry --corner ss``, outside CI) took ``entry_cpu_s`` 2298 s on 2f3c7eb: alignment 52.5 s, search 415.1 s, short runs 511.4 s, one lock run 704.3 s and the entry run 667.2 s (27.9 cycles at 100 steps, 23.9 s a cycle).
+
+Transistor cycles from a predicted start
+----------------------------------------
+
+The transistor cycles now make an alignment run, two short runs from a predicted start and the lock run, and the zero-charge search only when a short run loses the reference from the mux window. Before is each corner's loop bench in the clean-clone CI run of cddb5cb. After is branch commit 39d6fc1, run by a Tcl script outside the project on the same corners' header, netlist and ring table, three corners at once beside another helper's two settling runs, so both sides ran on a loaded machine and their CPU compares only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run or figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - alignment run, s
+     - 45.4
+     - 40.4
+     - 30.6
+     - 39.3
+     - 49.7
+     - 45.4
+   * - search runs at 50 steps, s
+     - 4 runs, 434.7
+     - none
+     - 3 runs, 305.1
+     - none
+     - 3 runs, 417.9
+     - none
+   * - short runs, 2 of 8.9 cycles, s
+     - 356.4
+     - 369.7
+     - 347.6
+     - 408.0
+     - 391.7
+     - 442.3
+   * - lock run, 23.9 cycles, s
+     - 385.1
+     - 463.8
+     - 341.1
+     - 444.1
+     - 415.7
+     - 513.4
+   * - ``cycles_cpu_s``
+     - 1222
+     - 874
+     - 1024
+     - 891
+     - 1275
+     - 1001
+   * - ``start_error_ps``
+     - 0.82
+     - 0.33
+     - 1.29
+     - -0.14
+     - 1.69
+     - 0.73
+   * - ``equilibrium_error_ps``
+     - 0.8
+     - 1.0
+     - -11.6
+     - -12.5
+     - 11.0
+     - 15.2
+   * - ``period_error_ps``
+     - 30.1
+     - 13.9
+     - 20.3
+     - 20.4
+     - 54.7
+     - 29.6
+   * - ``spur_dbc``
+     - -36.6
+     - -37.3
+     - -45.5
+     - -42.5
+     - -29.0
+     - -28.4
+   * - ``power_mw``
+     - 4.331
+     - 4.331
+     - 4.006
+     - 4.006
+     - 4.722
+     - 4.720
+   * - ``slope_lead``, ``slope_lag``
+     - -0.450, -0.188
+     - -0.453, -0.180
+     - -0.425, -0.156
+     - -0.419, -0.150
+     - -0.556, -0.312
+     - -0.588, -0.291
+
+The lock vint moved by at most 0.3 mV. The period error and the spur move because the start's ringing, which reached into the lock cycles from which both are read, is gone (see the design failures, "Start transient and entry, second round"). The slopes agree within 0.03. The same runs cost 16 to 18 s a reference cycle at 100 steps in the CI run and 17 to 25 s here, so on a quiet machine the after column should come to about 650 to 750 s a corner, against the plan's 500 s.
+
+The entry run (``make entry``, outside CI) no longer needs the injected loop's equilibrium. It makes the alignment run, a four-cycle pump-only run and the entry run, 574 to 672 s a corner in the runs above (``entry_cpu_s``), against 2298 s at ss before.

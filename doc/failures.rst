@@ -692,3 +692,20 @@ Entry from the injected equilibrium
    The entry run now starts the pump-only loop at the equilibrium that the lock runs found, at 100 steps a ring cycle. At ss (0.81751 V) the pump-only errors were -121, +56, +112, +105, +69 and +24 ps with the slip flag low, so the start transient of the first divided edge had not died out, and cycle 3 missed t_ld by 4.7 ps (``entry_settled`` 0). After the request the injected loop went -3, -45, -22 and -27 ps and then held -25 ps for 16 cycles with the slip flag low and 15 ring edges in every cycle (``entry_slip_cycles`` 0, ``entry_phase_error_ps`` 45.5). The same early first divided edge, about 120 ps, starts both this run and the lock runs, so a reference grid placed for the ring's speed at the run's own vint is the likely remedy at ss.
 
    The tt entry run of the bench was stopped before it reached its entry, because its lock runs would not have ended in the time left. Its entry deck was run instead from a Tcl script that calls the bench's ``cycles_entry`` with the tt bench run's alignment and the hand-run equilibrium above (0.66314 V, branch commit e8a5ec0). The pump-only errors were -131, +42, +106, +122, +116 and +103 ps with the slip flag low, so the pump-only loop at the injected loop's equilibrium settles towards its own lock point only slowly and sits just outside t_ld after six cycles (``entry_settled`` 0, 121.8 ps). After the request the error went +100, -105, +36, -29 and +9 ps and then held -3 to -4 ps, with the slip flag low in all 20 cycles and 15 ring edges in each (``entry_phase_error_ps`` 104.8). At tt the equilibrium start alone does not settle the pump-only cycles, and more of them, or a start at the pump-only loop's own lock point, is needed. ff was not run, because it waits for the mended ring.
+
+Start transient and entry, second round
+---------------------------------------
+
+The figures below come from a Tcl script outside the project that runs the transistor cycles, or the loop bench's entry path, of branch wip/cycles21 (commit 39d6fc1 and the entry changes after it) on the header, netlist and ring table of each corner's loop bench in the clean-clone CI run of cddb5cb, three corners at once while another helper's benches ran.
+
+vctrl behind vint after the step
+   Every transistor run moves vint from the lock voltage by a charge pulse onto vint 4 ns after the divider's release. vctrl follows through the filter's R and C2, about 17 ns at tt, so at the first reference edge the ring still ran slower than its vint asks, and fb came late in the cycle after it. With the reference placed for the ring's full speed after the step, the first short run at tt went +96, +54 and -10 ps against a settled -12 ps, and with the alignment run's timing the CI run's lock run went -115, +156, -74 and +31 ps. C2's share of the step now goes straight onto vctrl, each run places its reference for the phase that its own step gains, and the first short run measures what share of that estimate the ring really gains (0.94, 0.86 and 1.03 at tt, ss and ff). The tt lock run then went -15, +22, -2 and +3 ps and held +1 ps from the fifth edge. The period error, which the start's ringing in reference cycle 3 had set, fell from 30.1 to 13.9 ps at tt and from 54.7 to 29.6 ps at ff. At ss it went from 20.3 to 20.4 ps, which is the settled pattern: in every lock cycle the period that begins at the injected edge is 1353.7 ps against a mean of 1333.3 ps.
+
+Search dropped from the normal path
+   The first short run now starts 0.25% below the lock frequency, scaled by the core's ring against the ring bench's, because the injected loop's equilibrium lay 0 to 0.45% below it in the CI runs of 9938b6a and cddb5cb. The second moves by the first's drift over -8 uV a cycle per mV, the middle of the -5 to -13 uV of those runs' short-run pairs. The zero-charge search at 50 steps runs only when a short run loses the reference from the mux window. In the runs here the first lock run met the start row at every corner (+0.33, -0.14 and +0.73 ps).
+
+Entry from the pump-only lock
+   The sequencer raises the request from a pump-only lock, and that lock does not sit at the injected loop's equilibrium, which made the pump-only cycles of the entry run miss t_ld before (see "Entry from the injected equilibrium"). Started instead where the ring bench's curve, scaled by the alignment run, puts the ring at 750 MHz, the pump-only loop still drifted: fb went -30, -71, -107, -134 and -152 ps at tt and -104 to -269 ps at ff, with the slip flag high from the fifth cycle at tt and the third at ff. A free ring at that vint with the PFD off, timed over a whole reference cycle, ran at 749.76 MHz at tt, and with the pump working it ran at 751.45 MHz. Why the ring runs 0.2 to 0.3% faster in a pump-only loop than free at the same vint was not found. A four-cycle pump-only run now times the ring with the pump working, and the entry starts where the ring bench's slope puts 750 MHz from there (0.60612, 0.69474 and 0.50473 V at tt, ss and ff). ``entry_settled`` is 1 at every corner. The pump-only errors stayed within 25, 66 and 66 ps, the slip flag stayed low in all 26 cycles, and the injected loop held -16, -5 and -21 ps after its 20 cycles with 15 ring edges in each (``entry_phase_error_ps`` 18.8, 44.2 and 59.2, ``entry_cpu_s`` 596, 574 and 672).
+
+Faster Newton options for the transistor cycles
+   ``.option bypass=1`` cut the tt short run's CPU from 209 to 146 s, but its settled phase error moved from -9.0 to -26.4 ps and vint by about 100 uV, so it was not used. A step cap of a 25th instead of a 50th of a ring period over the settling run's first 2.5 us at tt saved only 4% (407 against 425 s, 103,839 against 114,988 time points, 25,210 of them rejected), because the Verilog-A ring's output edges set the step either way.

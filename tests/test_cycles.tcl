@@ -304,6 +304,21 @@ test predicted-start {the short runs start 0.25% below the lock frequency, corre
     list [format %.5f [expr {[curve_frequency $curve 1 $volts] / 500e6}]] [dict get $start drift_slope]
 } -result {1.32321 -8e-3}
 
+# Free ring frequency
+test cycle-frequency {count periods from the first edge after a time, not the ones before} -body {
+    set edges {}
+    set time 0.0
+    for {set index 0} {$index < 40} {incr index} {
+        lappend edges $time
+        set time [expr {$time + ($index < 20 ? 1.5e-9 : 1.25e-9)}]
+    }
+    list [format %.2f [expr {[cycle_frequency $edges 29.9e-9 10] / 1e6}]] [format %.2f [expr {[cycle_frequency $edges 0.1e-9 2] / 1e6}]]
+} -result {800.00 666.67}
+
+test cycle-frequency-short {too few edges after the time fail} -body {
+    cycle_frequency {1e-9 2e-9 3e-9} 0 10
+} -returnCodes error -match glob -result {*not 11*}
+
 # Share of the advance from the first window
 test correction-share {a first window 108 ps late off the settled error leaves 0.486 of a 211 ps advance} -body {
     set correction [timing_correction 211e-12 1.0 0.0 96e-12 -12.5e-12]
