@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root bench measure.tcl]
 source [file join $root bench loop_decks.tcl]
 source [file join $root bench cycles.tcl]
+source [file join $root model loop_fits.tcl]
 
 # Read the corner
 read_corner loop {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} $root
@@ -30,9 +31,12 @@ set t_ld 100e-12
 set half [expr {$vdd / 2.0}]
 
 # Measure the ring
+# Only what the SAR reads at N = 15 is timed, which is tap 0 of bands 1 to 3
+# and then its final band at every tap. Every other code gives its pump
+# current alone for the model card's reference line.
 puts "loop: ring bench at $corner"
-lassign [spice $work ring [ring_deck $header $netlist $root]] output seconds
-set curve [ring_curve $output]
+spice_start $work ring_1 [ring_deck $header $netlist $root [ring_plan {16 32 48} {}]]
+set curve [used_ring_curve $work $header $netlist $root $f_ref $n sar_search]
 proc ring_frequency {code} {
     global curve
     dict get $curve $code frequency
@@ -101,6 +105,8 @@ if {$full} {
 
 set phase_step [expr {($error >= 0) == !$opposite ? 1e-9 : -1e-9}]
 set schedule [loop_schedule $f_ref $phase_step]
+puts [format "loop: edges 9 to 50 of the bias wait come every %.0f ns, %.0f ns sooner" \
+    [expr {2e9 * [lindex [dict get $schedule widths] 8]}] [expr {1e9 * [dict get $schedule saved]}]]
 puts "loop: [expr {$full ? {full transistor} : {settling}}] run at $corner, N = $n, band [expr {$code >> 4}], DAC code [expr {$code & 15}]"
 set hold [expr {$full ? 0 : 20.5 / $f_ref}]
 spice_start $work settle [loop_deck $header $settle_cells $root $vdd $n $code $schedule $work [dict get $handover step] $full $hold [expr {!$full}]]

@@ -188,26 +188,52 @@ proc lambda_tap {vdd} { list apply {{vdd tap} {expr {$vdd * (0.22 + $tap * 0.56 
 # Reference edges and logic events, in reference cycles
 # rst_n rises at cycle 2, and MANUAL and CTRL are written at edges 6 and 7.
 # The logic waits for the bias until edge 51, so the hold ends at edge 67 and
-# the first comparison is at edge 68.
-proc loop_schedule {f_ref phase_step {cycles 263}} {
+# the first comparison is at edge 68. widths holds each edge's high time.
+# Edges 9 to 50 of the bias wait come every fast seconds instead of every
+# period, because the bench starts the bias at its operating point and the
+# wait has nothing to settle. The ring runs free through the wait, so it
+# reaches the hold at another phase.
+proc loop_schedule {f_ref phase_step {cycles 263} {fast 4e-9}} {
     set period [expr {1.0 / $f_ref}]
+    if {![string is double -strict $fast] || $fast <= 0 || $fast > $period} {
+        error "loop: a bias wait period of '$fast' s does not fit a reference period of $period s"
+    }
     set edges {}
+    set widths {}
     for {set index 0} {$index <= $cycles} {incr index} {
-        set time [expr {5e-9 + $index * $period}]
+        set time [expr {5e-9 + $index * $period - min(max($index - 8, 0), 42) * ($period - $fast)}]
         if {$index >= 68} { set time [expr {$time + $phase_step}] }
         lappend edges $time
+        lappend widths [expr {($index >= 8 && $index < 50 ? $fast : $period) / 2}]
     }
-    return [dict create period $period edges $edges hold_end 67 first_compare 68 \
-        fine_start [lindex $edges end-10] stop [lindex $edges end] write_manual 6 write_ctrl 7]
+    return [dict create period $period edges $edges widths $widths saved [expr {42 * ($period - $fast)}] \
+        hold_end 67 first_compare 68 fine_start [lindex $edges end-10] stop [lindex $edges end] write_manual 6 write_ctrl 7]
+}
+
+# High time of each edge, half the period unless the schedule gives widths
+proc edge_widths {schedule} {
+    set edges [dict get $schedule edges]
+    if {![dict exists $schedule widths]} {
+        return [lrepeat [llength $edges] [expr {[dict get $schedule period] / 2}]]
+    }
+    set widths [dict get $schedule widths]
+    if {[llength $widths] != [llength $edges]} {
+        error "loop: a schedule of [llength $edges] edges has [llength $widths] widths"
+    }
+    foreach width $widths {
+        if {![string is double -strict $width] || $width <= 100e-12} {
+            error "loop: a reference high time of '$width' s is too short for its edges"
+        }
+    }
+    return $widths
 }
 
 # Reference waveform as a PWL source
 proc reference_pwl {schedule vdd} {
-    set period [dict get $schedule period]
     set points "0 0"
-    foreach edge [dict get $schedule edges] {
+    foreach edge [dict get $schedule edges] width [edge_widths $schedule] {
         append points [format " %.6e 0 %.6e %s %.6e %s %.6e 0" [expr {$edge - 50e-12}] [expr {$edge + 50e-12}] $vdd \
-            [expr {$edge + $period / 2 - 50e-12}] $vdd [expr {$edge + $period / 2 + 50e-12}]]
+            [expr {$edge + $width - 50e-12}] $vdd [expr {$edge + $width + 50e-12}]]
     }
     return "vref_in v_ref 0 pwl($points)"
 }
@@ -229,7 +255,7 @@ proc bus_vectors {schedule manual ctrl} {
 
 # Time of the falling reference edge after rising edge index
 proc falling_edge {schedule index} {
-    format %.6e [expr {[lindex [dict get $schedule edges] $index] + [dict get $schedule period] / 2}]
+    format %.6e [expr {[lindex [dict get $schedule edges] $index] + [lindex [edge_widths $schedule] $index]}]
 }
 
 # Digital states of a value, most significant bit first
@@ -495,11 +521,15 @@ proc polyfit {xs ys degree} {
 
 # Ring model card fitted to the ring bench
 # Each band's ln f is a cubic in vctrl above the bottom tap, and the pump
-# reference is a straight line in vctrl. The line's offset can be negative
-# because the transistor pump reference bends upwards.
+# reference is a straight line in vctrl over every code. The line's offset can
+# be negative because the transistor pump reference bends upwards.
+# A band with an untimed tap takes the cubic of the nearest fully timed band,
+# the lower one on a tie. The settling run selects such a band only before the
+# hold, while the divider is held in reset, so its curve sets nothing but the
+# free-running ring's phase when the hold begins.
 proc ring_model_card {curve vdd} {
     set v_low [expr {0.22 * $vdd}]
-    set card ".model tc_ring_curves tc_ring_va\n+ v_low=$v_low v_high=[expr {0.78 * $vdd}]\n"
+    set cubics {}
     set volts_all {}
     set currents {}
     for {set band 0} {$band < 4} {incr band} {
@@ -507,12 +537,37 @@ proc ring_model_card {curve vdd} {
         set ys {}
         for {set tap 0} {$tap < 16} {incr tap} {
             set point [dict get $curve [expr {$band * 16 + $tap}]]
-            lappend xs [expr {[dict get $point volts] - $v_low}]
-            lappend ys [expr {log([dict get $point frequency])}]
             lappend volts_all [dict get $point volts]
             lappend currents [dict get $point current]
+            if {[dict exists $point frequency]} {
+                lappend xs [expr {[dict get $point volts] - $v_low}]
+                lappend ys [expr {log([dict get $point frequency])}]
+            }
         }
-        lassign [polyfit $xs $ys 3] c0 c1 c2 c3
+        if {[llength $xs] == 16} {
+            lappend cubics [polyfit $xs $ys 3]
+        } else {
+            lappend cubics {}
+        }
+    }
+
+    # Fill the untimed bands from their nearest timed band
+    set card ".model tc_ring_curves tc_ring_va\n+ v_low=$v_low v_high=[expr {0.78 * $vdd}]\n"
+    for {set band 0} {$band < 4} {incr band} {
+        set timed_band {}
+        foreach distance {0 1 2 3} {
+            foreach other [list [expr {$band - $distance}] [expr {$band + $distance}]] {
+                if {$other >= 0 && $other < 4 && [llength [lindex $cubics $other]]} {
+                    set timed_band $other
+                    break
+                }
+            }
+            if {$timed_band ne {}} break
+        }
+        if {$timed_band eq {}} {
+            error "loop: the ring card needs one band timed at every tap"
+        }
+        lassign [lindex $cubics $timed_band] c0 c1 c2 c3
         append card "+ f_b$band=[expr {exp($c0)}] c1_b$band=$c1 c2_b$band=$c2 c3_b$band=$c3\n"
     }
     lassign [polyfit $volts_all $currents 1] intercept slope

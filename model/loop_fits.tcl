@@ -75,18 +75,28 @@ proc ring_plan {timed current_only} {
 # Untimed codes that the loop sweep would read
 # Each N's SAR and fallback run on the timed frequencies. A search that reads
 # an untimed code wants that code's band, and one that ends wants its own
-# band, because the band's cubic and lock point read every tap.
-proc sweep_wants {points f_ref} {
+# band, because the band's cubic and lock point read every tap. ns and
+# searches narrow the sweep to the given N and searches.
+proc sweep_wants {points f_ref {ns {10 11 12 13 14 15}} {searches {sar_search fallback_band}}} {
     set lookup [list apply {{points code} {
         if {![dict exists $points $code frequency]} {
             return -code error -errorcode [list RING UNTIMED $code] "loop: code $code is untimed"
         }
         dict get $points $code frequency
     }} $points]
+    if {![llength $ns] || ![llength $searches]} {
+        error "loop: a ring sweep needs at least one N and one search"
+    }
     set bands {}
-    for {set n 10} {$n <= 15} {incr n} {
+    foreach n $ns {
+        if {![string is integer -strict $n] || $n < 10 || $n > 15} {
+            error "loop: N = '$n' is outside 10 to 15"
+        }
         set f_target [expr {$n * $f_ref}]
-        foreach search {sar_search fallback_band} {
+        foreach search $searches {
+            if {$search ni {sar_search fallback_band}} {
+                error "loop: '$search' is neither sar_search nor fallback_band"
+            }
             if {[catch {$search $lookup $f_target} result options]} {
                 lassign [dict get $options -errorcode] kind reason code
                 if {$kind ne "RING" || $reason ne "UNTIMED"} {
@@ -112,12 +122,12 @@ proc sweep_wants {points f_ref} {
 # Ring curve of the codes that the loop sweep reads
 # Each round times what sweep_wants asks for and takes the pump current alone
 # at every code still without one. A round that leaves a wanted code untimed
-# fails, so the rounds end.
-proc used_ring_curve {work header netlist root f_ref} {
+# fails, so the rounds end. ns and searches go to sweep_wants.
+proc used_ring_curve {work header netlist root f_ref {ns {10 11 12 13 14 15}} {searches {sar_search fallback_band}}} {
     set output [spice_wait $work ring_1]
     for {set round 2} {1} {incr round} {
         set points [ring_points $output]
-        set wanted [sweep_wants $points $f_ref]
+        set wanted [sweep_wants $points $f_ref $ns $searches]
         set current_only {}
         for {set code 0} {$code < 64} {incr code} {
             if {$code ni $wanted && ![dict exists $points $code]} { lappend current_only $code }
