@@ -680,3 +680,90 @@ At tt the same command on 2f3c7eb took ``cycles_cpu_s`` 3135 s under a heavier l
 At ss the first lock run met the start row, so the after column holds one lock run. The 100-step cycles went from 18.9 to 41.7. At the CI run's cost of 12.6 s a cycle (its ss lock run, 238 s for 18.9 cycles) that adds about 287 s, so ``cycles_cpu_s`` would come to about 700 s at ss against the 500 s line, and every correction of a lock run adds about 300 s more. The pins that keep one level now take it through 100 Ohm, which removes 52 bench transistors from every cycles deck. The ss alignment deck of 2f3c7eb and a copy with the bench drivers put back, run one after the other twice on a loaded machine with ``/usr/bin/time``, took 44.1 and 40.1 s against 47.3 and 43.1 s of user and system time (about 7% less), with the same 1942 time points and the ring's last edge and the first divided edge at the same time to 0.1 ps.
 
 The entry run (``signoff sim bench/blocks.toml entry --corner ss``, outside CI) took ``entry_cpu_s`` 2298 s on 2f3c7eb: alignment 52.5 s, search 415.1 s, short runs 511.4 s, one lock run 704.3 s and the entry run 667.2 s (27.9 cycles at 100 steps, 23.9 s a cycle).
+
+Settling run and loop ring sweep
+--------------------------------
+
+The loop bench's ring sweep now times only the codes that the SAR reads at N = 15. A first run times tap 0 of bands 1 to 3, and a second run times every tap of the band that the SAR ends in and takes the operating point's pump current at each of the other codes (``used_ring_curve`` with the SAR alone, as the fits bench does for its own searches). At tt, ss and ff the SAR ends in band 3, so 18 codes are timed. The hand-over step, the transistor cycles' control voltage and the model card's band cubic all read that band, and the card's pump reference line still takes every code's current. The card keeps four bands. A band with an untimed tap takes the cubic of the nearest fully timed band, because the settling run selects it only while the logic holds its reset code before the hold, when the divider is in reset and the pump is off.
+
+The settling run's reference gives edges 9 to 50 every 4 ns instead of every 20 ns. This is the sequencer's bias wait, in which drive, the PFD's enable and the injection request are low and the divider is held in reset. The bench starts the bias at its operating point, so the wait has nothing to settle. The register writes at edges 6 and 7, the hold from edge 51 to edge 67 and every later edge keep the 20 ns period and their indices, and the run ends 672 ns sooner. In every run below vint leaves its START level right after edge 51, where drive rises, and the PFD's enable rises right after edge 67, so the hold starts and ends on the same edges as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - ``sar_code``
+     - 51
+     - 51
+     - 53
+     - 53
+   * - ``handover_error_pct``
+     - 6.25
+     - 6.25
+     - 6.25
+     - 6.25
+   * - ``settle_locked``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - lock flag, us
+     - 4.20627
+     - 3.53427
+     - 4.72630
+     - 4.05430
+   * - lock flag after edge 67, ns
+     - 2861.16
+     - 2861.16
+     - 3381.16
+     - 3381.16
+   * - vint at edge 67, V
+     - 0.597726
+     - 0.597726
+     - 0.687014
+     - 0.687014
+   * - ring's next rise after edge 67, ps
+     - 176.1
+     - 7.3
+     - 2.8
+     - 110.3
+   * - ``settle_phase_error_start_ps``
+     - -1351.0
+     - -1514.9
+     - -1515.7
+     - -1410.5
+   * - ``phase_error_ps``
+     - 2.5
+     - 3.4
+     - 4.0
+     - 4.1
+   * - ring sweep CPU, s
+     - 121.1
+     - 38.4 (8.5 and 29.9)
+     - 196.1
+     - 79.2 (17.5 and 61.7)
+   * - settling run CPU, s (``settle_cpu_s``)
+     - 798.5
+     - 754.5
+     - 782.4
+     - 745.2
+   * - settling run, time points
+     - 205,075
+     - 180,153
+     - 222,843
+     - 197,495
+   * - settling run, Newton iterations
+     - 821,099
+     - 749,059
+     - 883,327
+     - 808,962
+
+Before is main at b0f6d4d and after is branch commit f21b2a7. Each column comes from a Tcl script outside the project that runs the tree's loop bench script with the corner's header and netlist from the CI run of 9938b6a and with the transistor cycles left out, so that the bench makes only its ring sweep and its settling run. The two trees were started together at each corner, one ngspice run each, while other helpers' benches ran on the machine. Every timed frequency and its pump current came out the same to every printed digit, and the currents taken from operating points lie within 9 ppm of the timed sweep's.
+
+The lock flag rises exactly 672 ns sooner, and vint and vctrl at the end of the hold agree to 1 uV. The first phase error and the settled error move because the ring runs free through the wait, so its phase when the divider leaves reset depends on how long the wait lasts and on the ring's curve in the reset band. The ring's next rise after edge 67 moved by 169 ps at tt and by 108 ps at ss, and the first phase error by 164 and 105 ps. The first phase error was therefore never set by the design, and any change to the wait moves it by up to a ring period.
+
+The changes save about 127 s at tt and 154 s at ss of each loop bench, most of it in the ring sweep. The settling run's time points fell by 12%, but its CPU by only 5%, because the 672 ns taken out were the run's cheapest stretch. At tt the 24,922 time points that went cost 2.9 Newton iterations each (the difference of the two runs), against 4.0 over the whole old run. The pull-in from the end of the hold to 20.5 cycles past the lock flag now holds 85% of the run's time points.

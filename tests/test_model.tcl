@@ -387,6 +387,25 @@ test used-bands-same-sweep {the sweep on the used bands equals the sweep on the 
     set used [quiet_sweep [curve_fits $points [timed_cubics $points 0.4]]]
     list $rounds [llength $timed] [expr {$used eq $whole}] [llength [dict get $whole label]]
 } -result {1 33 1 18}
+test wants-one-search {the SAR alone at N = 15 wants the rest of its final band, then nothing} -body {
+    set first [sweep_wants [timed_points [bent_curve] {16 32 48}] 50e6 15 sar_search]
+    set timed [concat {16 32 48} $first]
+    list $first [sweep_wants [timed_points [bent_curve] $timed] 50e6 15 sar_search]
+} -result {{33 34 35 36 37 38 39 40 41 42 43 44 45 46 47} {}}
+test wants-one-search-slow {a ring 10% slower ends the SAR in band 3} -body {
+    set curve [bent_curve]
+    dict for {code point} $curve { dict set curve $code frequency [expr {[dict get $point frequency] * 0.9}] }
+    sweep_wants [timed_points $curve {16 32 48}] 50e6 15 sar_search
+} -result {49 50 51 52 53 54 55 56 57 58 59 60 61 62 63}
+test wants-bad-n {an N outside 10 to 15 fails} -body {
+    sweep_wants [timed_points [bent_curve] {16 32 48}] 50e6 16 sar_search
+} -returnCodes error -result {loop: N = '16' is outside 10 to 15}
+test wants-bad-search {an unknown search fails} -body {
+    sweep_wants [timed_points [bent_curve] {16 32 48}] 50e6 15 sar
+} -returnCodes error -result {loop: 'sar' is neither sar_search nor fallback_band}
+test wants-empty {an empty list of N fails} -body {
+    sweep_wants [timed_points [bent_curve] {16 32 48}] 50e6 {} sar_search
+} -returnCodes error -result {loop: a ring sweep needs at least one N and one search}
 test timed-cubics-whole {on a whole curve the timed cubics are the band cubics} -body {
     expr {[timed_cubics [bent_curve] 0.4] eq [band_cubics [bent_curve] 0.4]}
 } -result 1
