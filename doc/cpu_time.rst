@@ -764,6 +764,10 @@ The settling run's reference gives edges 9 to 50 every 4 ns instead of every 20 
 
 Before is main at b0f6d4d and after is branch commit f21b2a7. Each column comes from a Tcl script outside the project that runs the tree's loop bench script with the corner's header and netlist from the CI run of 9938b6a and with the transistor cycles left out, so that the bench makes only its ring sweep and its settling run. The two trees were started together at each corner, one ngspice run each, while other helpers' benches ran on the machine. Every timed frequency and its pump current came out the same to every printed digit, and the currents taken from operating points lie within 9 ppm of the timed sweep's.
 
-The lock flag rises exactly 672 ns sooner, and vint and vctrl at the end of the hold agree to 1 uV. The first phase error and the settled error move because the ring runs free through the wait, so its phase when the divider leaves reset depends on how long the wait lasts and on the ring's curve in the reset band. The ring's next rise after edge 67 moved by 169 ps at tt and by 108 ps at ss, and the first phase error by 164 and 105 ps. The first phase error was therefore never set by the design, and any change to the wait moves it by up to a ring period.
+At tt and ss the lock flag rises exactly 672 ns sooner, and vint and vctrl at the end of the hold agree to 1 uV. The first phase error and the settled error move because the ring runs free through the wait, so its phase when the divider leaves reset depends on how long the wait lasts and on the ring's curve in the reset band. The ring's next rise after edge 67 moved by 169 ps at tt and 108 ps at ss, and the first phase error by 164 and 105 ps. The first phase error was therefore never set by the design, and any change to the wait moves it by up to a ring period.
 
-The changes save about 127 s at tt and 154 s at ss of each loop bench, most of it in the ring sweep. The settling run's time points fell by 12%, but its CPU by only 5%, because the 672 ns taken out were the run's cheapest stretch. At tt the 24,922 time points that went cost 2.9 Newton iterations each (the difference of the two runs), against 4.0 over the whole old run. The pull-in from the end of the hold to 20.5 cycles past the lock flag now holds 85% of the run's time points.
+At ff the new bench was run the same way and set against the CI run of 9938b6a, whose tt settling run has the same time points and iterations as the before run above. It gave ``sar_code`` 49, ``handover_error_pct`` 6.25 and ``settle_locked`` 1 as before, the lock flag at 3.13425 us against 3.78625 us (2461.16 ns after edge 67 against 2441.16 ns, one reference cycle later), ``settle_phase_error_start_ps`` -1241.9 against -1563.4 (the ring's next rise after edge 67 moved by 337 ps, modulo its period) and ``phase_error_ps`` 12.7 against 11.1. The settling run took 166,152 time points and 711,539 iterations against 189,902 and 774,672, and 602 s against 754.6 s of CPU, and the ring sweep 38.2 s (8.0 and 30.2) against 129.2 s, but the CI run ran under another load.
+
+A third tt run used the new schedule with the before run's whole ring table, so that band 0 kept its own curve and only the wait changed. The 672 ns are 140.0056 of the ring's periods in the reset band (4799.81 ps), and the ring's next rise after edge 67 moved by 7.6 ps, from 176.1 to 183.7 ps. The first phase error moved by 7.9 ps to -1343.1 ps and ``phase_error_ps`` stayed 2.5, but the lock flag rose one reference cycle later, 2881.16 ns after edge 67. A few ps of ring phase at the release can therefore move the lock flag by a reference cycle, which is the resolution of that figure. This run took 628 s of CPU for 180,792 time points and 748,698 iterations, against 754.5 s for 180,153 and 749,059 in the after run, which shows how much of the CPU figures the machine's load sets.
+
+The changes save about 127 s at tt and 154 s at ss of each loop bench, most of it in the ring sweep. The settling run's time points fell by 11 to 13% at every corner, but its iterations only by 8 to 9%, because the 672 ns taken out were the run's cheapest stretch. At tt the 24,922 time points that went cost 2.9 Newton iterations each (the difference of the two runs), against 4.0 over the whole old run. Its CPU fell by 5% in the paired runs, which lies within the scatter that the load gives (see the third tt run). The pull-in from the end of the hold to 20.5 cycles past the lock flag now holds 85% of the run's time points.
