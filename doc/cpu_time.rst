@@ -696,12 +696,18 @@ The settling run's reference gives edges 9 to 50 every 4 ns instead of every 20 
      - tt after
      - ss before
      - ss after
+     - ff before
+     - ff after
    * - ``sar_code``
      - 51
      - 51
      - 53
      - 53
+     - 49
+     - 49
    * - ``handover_error_pct``
+     - 6.25
+     - 6.25
      - 6.25
      - 6.25
      - 6.25
@@ -711,63 +717,85 @@ The settling run's reference gives edges 9 to 50 every 4 ns instead of every 20 
      - 1
      - 1
      - 1
+     - 1
+     - 1
    * - lock flag, us
      - 4.20627
      - 3.53427
      - 4.72630
      - 4.05430
+     - 3.78625
+     - 3.13425
    * - lock flag after edge 67, ns
      - 2861.16
      - 2861.16
      - 3381.16
      - 3381.16
+     - 2441.16
+     - 2461.16
    * - vint at edge 67, V
      - 0.597726
      - 0.597726
      - 0.687014
      - 0.687014
+     - 0.486760
+     - 0.486760
    * - ring's next rise after edge 67, ps
      - 176.1
      - 7.3
      - 2.8
      - 110.3
+     - 1098.2
+     - 85.6
    * - ``settle_phase_error_start_ps``
      - -1351.0
      - -1514.9
      - -1515.7
      - -1410.5
+     - -1563.4
+     - -1241.9
    * - ``phase_error_ps``
      - 2.5
      - 3.4
      - 4.0
      - 4.1
+     - 11.1
+     - 12.7
    * - ring sweep CPU, s
      - 121.1
      - 38.4 (8.5 and 29.9)
      - 196.1
      - 79.2 (17.5 and 61.7)
+     - 124.8
+     - 36.2 (8.1 and 28.1)
    * - settling run CPU, s (``settle_cpu_s``)
      - 798.5
      - 754.5
      - 782.4
      - 745.2
+     - 665.2
+     - 648.9
    * - settling run, time points
      - 205,075
      - 180,153
      - 222,843
      - 197,495
+     - 189,902
+     - 166,152
    * - settling run, Newton iterations
      - 821,099
      - 749,059
      - 883,327
      - 808,962
+     - 774,672
+     - 711,539
 
 Before is main at b0f6d4d and after is branch commit f21b2a7. Each column comes from a Tcl script outside the project that runs the tree's loop bench script with the corner's header and netlist from the CI run of 9938b6a and with the transistor cycles left out, so that the bench makes only its ring sweep and its settling run. The two trees were started together at each corner, one ngspice run each, while other helpers' benches ran on the machine. Every timed frequency and its pump current came out the same to every printed digit, and the currents taken from operating points lie within 9 ppm of the timed sweep's.
 
-At tt and ss the lock flag rises exactly 672 ns sooner, and vint and vctrl at the end of the hold agree to 1 uV. The first phase error and the settled error move because the ring runs free through the wait, so its phase when the divider leaves reset depends on how long the wait lasts and on the ring's curve in the reset band. The ring's next rise after edge 67 moved by 169 ps at tt and 108 ps at ss, and the first phase error by 164 and 105 ps. The first phase error was therefore never set by the design, and any change to the wait moves it by up to a ring period.
-
-At ff the new bench was run the same way and set against the CI run of 9938b6a, whose tt settling run has the same time points and iterations as the before run above. It gave ``sar_code`` 49, ``handover_error_pct`` 6.25 and ``settle_locked`` 1 as before, the lock flag at 3.13425 us against 3.78625 us (2461.16 ns after edge 67 against 2441.16 ns, one reference cycle later), ``settle_phase_error_start_ps`` -1241.9 against -1563.4 (the ring's next rise after edge 67 moved by 337 ps, modulo its period) and ``phase_error_ps`` 12.7 against 11.1. The settling run took 166,152 time points and 711,539 iterations against 189,902 and 774,672, and 602 s against 754.6 s of CPU, and the ring sweep 38.2 s (8.0 and 30.2) against 129.2 s, but the CI run ran under another load.
+At tt and ss the lock flag rises exactly 672 ns sooner, and at ff one reference cycle after that. At every corner vint and vctrl at the end of the hold agree to 1 uV. The first phase error and the settled error move because the ring runs free through the wait, so its phase when the divider leaves reset depends on how long the wait lasts and on the ring's curve in the reset band. The ring's next rise after edge 67 moved by 169 ps at tt, 108 ps at ss and 337 ps at ff (modulo its period), and the first phase error by 164, 105 and 322 ps. The first phase error was therefore never set by the design, and any change to the wait moves it by up to a ring period. The before runs at tt and ff took the same time points and iterations as the CI run of 9938b6a, so their figures are also that run's.
 
 A third tt run used the new schedule with the before run's whole ring table, so that band 0 kept its own curve and only the wait changed. The 672 ns are 140.0056 of the ring's periods in the reset band (4799.81 ps), and the ring's next rise after edge 67 moved by 7.6 ps, from 176.1 to 183.7 ps. The first phase error moved by 7.9 ps to -1343.1 ps and ``phase_error_ps`` stayed 2.5, but the lock flag rose one reference cycle later, 2881.16 ns after edge 67. A few ps of ring phase at the release can therefore move the lock flag by a reference cycle, which is the resolution of that figure. This run took 628 s of CPU for 180,792 time points and 748,698 iterations, against 754.5 s for 180,153 and 749,059 in the after run, which shows how much of the CPU figures the machine's load sets.
 
-The changes save about 127 s at tt and 154 s at ss of each loop bench, most of it in the ring sweep. The settling run's time points fell by 11 to 13% at every corner, but its iterations only by 8 to 9%, because the 672 ns taken out were the run's cheapest stretch. At tt the 24,922 time points that went cost 2.9 Newton iterations each (the difference of the two runs), against 4.0 over the whole old run. Its CPU fell by 5% in the paired runs, which lies within the scatter that the load gives (see the third tt run). The pull-in from the end of the hold to 20.5 cycles past the lock flag now holds 85% of the run's time points.
+The fits bench calls the same two procedures with every N and both searches. Run with ``signoff sim signoff/treeclock.toml fits --corner tt`` on branch commit 886a237, it timed the same 33 codes in two runs and printed the same figures and sweep lines as in the CI run of 9938b6a, with ``fits_cpu_s`` 80 against 78 s.
+
+The changes save 127 s at tt, 154 s at ss and 105 s at ff of the loop bench in the paired runs, most of it in the ring sweep. The settling run's time points fell by 11 to 13% at every corner, but its iterations only by 8 to 9%, because the 672 ns taken out were the run's cheapest stretch. At tt the 24,922 time points that went cost 2.9 Newton iterations each (the difference of the two runs), against 4.0 over the whole old run. Its CPU fell by 2 to 6% in the paired runs, which lies within the scatter that the load gives (see the third tt run). The pull-in from the end of the hold to 20.5 cycles past the lock flag now holds 85% of the run's time points.

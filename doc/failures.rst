@@ -294,7 +294,7 @@ Next terms of the settling run
    With the output buffer behavioural, a behavioural DAC cut the run's first 0.6 µs at tt from 106,980 to 99,677 Newton iterations and a behavioural PFD to 102,341, while the CPU time of the three runs (137, 136 and 148 s) lay within the noise of the loaded machine. From a static buffer's cost of about 1.6 µs a transistor and iteration, the DAC's 159 and the PFD's 162 transistors are each estimated at a fifth of the run's time. Both blocks stay transistors in the settling run, and neither was made leaner here.
 
 Ring phase after a shorter bias wait
-   The settling run's bias wait now runs on a 4 ns reference, which ends the run 672 ns sooner, and the bands that the ring sweep leaves untimed take band 3's curve in the model card. Both were expected to leave every figure the same, and the lock flag did rise exactly 672 ns sooner at tt and ss, with vint at the end of the hold the same to 1 uV. The first phase error moved from -1351.0 to -1514.9 ps at tt and from -1515.7 to -1410.5 ps at ss, and ``phase_error_ps`` from 2.5 to 3.4 and from 4.0 to 4.1 ps. The ring runs free through the wait in the logic's reset band, so its phase when the divider leaves reset depends on the wait's length and on that band's curve. Its next rise after edge 67 moved by 169 ps at tt and 108 ps at ss, which accounts for the first phase error's change. With band 0's own curve kept, the shorter wait alone moved that rise by 7.6 ps at tt and the first phase error by 7.9 ps, left ``phase_error_ps`` at 2.5 and moved the lock flag one reference cycle later, so the lock flag's time holds only to a reference cycle. Both changes were kept, because that phase was never set by the design (the runs are listed in "Bench CPU time", section "Settling run and loop ring sweep").
+   The settling run's bias wait now runs on a 4 ns reference, which ends the run 672 ns sooner, and the bands that the ring sweep leaves untimed take band 3's curve in the model card. Both were expected to leave every figure the same. The lock flag did rise exactly 672 ns sooner at tt and ss (at ff one reference cycle after that), with vint at the end of the hold the same to 1 uV at every corner. The first phase error moved from -1351.0 to -1514.9 ps at tt, from -1515.7 to -1410.5 ps at ss and from -1563.4 to -1241.9 ps at ff, and ``phase_error_ps`` from 2.5 to 3.4, from 4.0 to 4.1 and from 11.1 to 12.7 ps. The ring runs free through the wait in the logic's reset band, so its phase when the divider leaves reset depends on the wait's length and on that band's curve. Its next rise after edge 67 moved by 169, 108 and 337 ps at tt, ss and ff, which accounts for the first phase error's change. With band 0's own curve kept, the shorter wait alone moved that rise by 7.6 ps at tt and the first phase error by 7.9 ps, left ``phase_error_ps`` at 2.5 and moved the lock flag one reference cycle later, so the lock flag's time holds only to a reference cycle. Both changes were kept, because that phase was never set by the design (the runs are listed in "Bench CPU time", section "Settling run and loop ring sweep").
 
 Pump offset, second round
 -------------------------
