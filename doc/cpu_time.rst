@@ -681,6 +681,13 @@ At ss the first lock run met the start row, so the after column holds one lock r
 
 The entry run (``signoff sim bench/blocks.toml entry --corner ss``, outside CI) took ``entry_cpu_s`` 2298 s on 2f3c7eb: alignment 52.5 s, search 415.1 s, short runs 511.4 s, one lock run 704.3 s and the entry run 667.2 s (27.9 cycles at 100 steps, 23.9 s a cycle).
 
+Settling run and loop ring sweep
+--------------------------------
+
+The loop bench's ring sweep now times only the codes that the SAR reads at N = 15. A first run times tap 0 of bands 1 to 3, and a second run times every tap of the band that the SAR ends in and takes the operating point's pump current at each of the other codes (``used_ring_curve`` with the SAR alone, as the fits bench does for its own searches). At tt, ss and ff the SAR ends in band 3, so 18 codes are timed. The hand-over step, the transistor cycles' control voltage and the model card's band cubic all read that band, and the card's pump reference line still takes every code's current. The card keeps four bands. A band with an untimed tap takes the cubic of the nearest fully timed band, because the settling run selects it only while the logic holds its reset code before the hold, when the divider is in reset and the pump is off.
+
+The settling run's reference gives edges 9 to 50 every 4 ns instead of every 20 ns. This is the sequencer's bias wait, in which drive, the PFD's enable and the injection request are low and the divider is held in reset. The bench starts the bias at its operating point, so the wait has nothing to settle. The register writes at edges 6 and 7, the hold from edge 51 to edge 67 and every later edge keep the 20 ns period and their indices, and the run ends 672 ns sooner. In every run below vint leaves its START level right after edge 51, where drive rises, and the PFD's enable rises right after edge 67, so the hold starts and ends on the same edges as before.
+
 Transistor cycles from a predicted start
 ----------------------------------------
 
@@ -689,13 +696,18 @@ The transistor cycles now make an alignment run, two short runs from a predicted
 .. list-table::
    :header-rows: 1
 
+<<<<<<< HEAD
    * - Run or figure
+=======
+   * - Figure
+>>>>>>> wip/settle21
      - tt before
      - tt after
      - ss before
      - ss after
      - ff before
      - ff after
+<<<<<<< HEAD
    * - alignment run, s
      - 45.4
      - 40.4
@@ -777,3 +789,106 @@ The transistor cycles now make an alignment run, two short runs from a predicted
 The lock vint moved by at most 0.3 mV. The period error and the spur move because the start's ringing, which reached into the lock cycles from which both are read, is gone (see the design failures, "Start transient and entry, second round"). The slopes agree within 0.03. The same runs cost 16 to 18 s a reference cycle at 100 steps in the CI run and 17 to 25 s here, so on a quiet machine the after column should come to about 650 to 750 s a corner, against the plan's 500 s.
 
 The entry run (``make entry``, outside CI) no longer needs the injected loop's equilibrium. It makes the alignment run, a four-cycle pump-only run and the entry run, 574 to 672 s a corner in the runs above (``entry_cpu_s``), against 2298 s at ss before.
+=======
+   * - ``sar_code``
+     - 51
+     - 51
+     - 53
+     - 53
+     - 49
+     - 49
+   * - ``handover_error_pct``
+     - 6.25
+     - 6.25
+     - 6.25
+     - 6.25
+     - 6.25
+     - 6.25
+   * - ``settle_locked``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - lock flag, us
+     - 4.20627
+     - 3.53427
+     - 4.72630
+     - 4.05430
+     - 3.78625
+     - 3.13425
+   * - lock flag after edge 67, ns
+     - 2861.16
+     - 2861.16
+     - 3381.16
+     - 3381.16
+     - 2441.16
+     - 2461.16
+   * - vint at edge 67, V
+     - 0.597726
+     - 0.597726
+     - 0.687014
+     - 0.687014
+     - 0.486760
+     - 0.486760
+   * - ring's next rise after edge 67, ps
+     - 176.1
+     - 7.3
+     - 2.8
+     - 110.3
+     - 1098.2
+     - 85.6
+   * - ``settle_phase_error_start_ps``
+     - -1351.0
+     - -1514.9
+     - -1515.7
+     - -1410.5
+     - -1563.4
+     - -1241.9
+   * - ``phase_error_ps``
+     - 2.5
+     - 3.4
+     - 4.0
+     - 4.1
+     - 11.1
+     - 12.7
+   * - ring sweep CPU, s
+     - 121.1
+     - 38.4 (8.5 and 29.9)
+     - 196.1
+     - 79.2 (17.5 and 61.7)
+     - 124.8
+     - 36.2 (8.1 and 28.1)
+   * - settling run CPU, s (``settle_cpu_s``)
+     - 798.5
+     - 754.5
+     - 782.4
+     - 745.2
+     - 665.2
+     - 648.9
+   * - settling run, time points
+     - 205,075
+     - 180,153
+     - 222,843
+     - 197,495
+     - 189,902
+     - 166,152
+   * - settling run, Newton iterations
+     - 821,099
+     - 749,059
+     - 883,327
+     - 808,962
+     - 774,672
+     - 711,539
+
+Before is main at b0f6d4d and after is branch commit f21b2a7. Each column comes from a Tcl script outside the project that runs the tree's loop bench script with the corner's header and netlist from the CI run of 9938b6a and with the transistor cycles left out, so that the bench makes only its ring sweep and its settling run. The two trees were started together at each corner, one ngspice run each, while other helpers' benches ran on the machine. Every timed frequency and its pump current came out the same to every printed digit, and the currents taken from operating points lie within 9 ppm of the timed sweep's.
+
+At tt and ss the lock flag rises exactly 672 ns sooner, and at ff one reference cycle after that. At every corner vint and vctrl at the end of the hold agree to 1 uV. The first phase error and the settled error move because the ring runs free through the wait, so its phase when the divider leaves reset depends on how long the wait lasts and on the ring's curve in the reset band. The ring's next rise after edge 67 moved by 169 ps at tt, 108 ps at ss and 337 ps at ff (modulo its period), and the first phase error by 164, 105 and 322 ps. The first phase error was therefore never set by the design, and any change to the wait moves it by up to a ring period. The before runs at tt and ff took the same time points and iterations as the CI run of 9938b6a, so their figures are also that run's.
+
+A third tt run used the new schedule with the before run's whole ring table, so that band 0 kept its own curve and only the wait changed. The 672 ns are 140.0056 of the ring's periods in the reset band (4799.81 ps), and the ring's next rise after edge 67 moved by 7.6 ps, from 176.1 to 183.7 ps. The first phase error moved by 7.9 ps to -1343.1 ps and ``phase_error_ps`` stayed 2.5, but the lock flag rose one reference cycle later, 2881.16 ns after edge 67. A few ps of ring phase at the release can therefore move the lock flag by a reference cycle, which is the resolution of that figure. This run took 628 s of CPU for 180,792 time points and 748,698 iterations, against 754.5 s for 180,153 and 749,059 in the after run, which shows how much of the CPU figures the machine's load sets.
+
+The fits bench calls the same two procedures with every N and both searches. Run with ``signoff sim signoff/treeclock.toml fits --corner tt`` on branch commit 886a237, it timed the same 33 codes in two runs and printed the same figures and sweep lines as in the CI run of 9938b6a, with ``fits_cpu_s`` 80 against 78 s.
+
+The changes save 127 s at tt, 154 s at ss and 105 s at ff of the loop bench in the paired runs, most of it in the ring sweep. The settling run's time points fell by 11 to 13% at every corner, but its iterations only by 8 to 9%, because the 672 ns taken out were the run's cheapest stretch. At tt the 24,922 time points that went cost 2.9 Newton iterations each (the difference of the two runs), against 4.0 over the whole old run. Its CPU fell by 2 to 6% in the paired runs, which lies within the scatter that the load gives (see the third tt run). The pull-in from the end of the hold to 20.5 cycles past the lock flag now holds 85% of the run's time points.
+>>>>>>> wip/settle21
