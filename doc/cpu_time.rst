@@ -688,108 +688,16 @@ The loop bench's ring sweep now times only the codes that the SAR reads at N = 1
 
 The settling run's reference gives edges 9 to 50 every 4 ns instead of every 20 ns. This is the sequencer's bias wait, in which drive, the PFD's enable and the injection request are low and the divider is held in reset. The bench starts the bias at its operating point, so the wait has nothing to settle. The register writes at edges 6 and 7, the hold from edge 51 to edge 67 and every later edge keep the 20 ns period and their indices, and the run ends 672 ns sooner. In every run below vint leaves its START level right after edge 51, where drive rises, and the PFD's enable rises right after edge 67, so the hold starts and ends on the same edges as before.
 
-Transistor cycles from a predicted start
-----------------------------------------
-
-The transistor cycles now make an alignment run, two short runs from a predicted start and the lock run, and the zero-charge search only when a short run loses the reference from the mux window. Before is each corner's loop bench in the clean-clone CI run of cddb5cb. After is branch commit 39d6fc1, run by a Tcl script outside the project on the same corners' header, netlist and ring table, three corners at once beside another helper's two settling runs, so both sides ran on a loaded machine and their CPU compares only roughly.
-
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
-   * - Run or figure
-=======
    * - Figure
->>>>>>> wip/settle21
      - tt before
      - tt after
      - ss before
      - ss after
      - ff before
      - ff after
-<<<<<<< HEAD
-   * - alignment run, s
-     - 45.4
-     - 40.4
-     - 30.6
-     - 39.3
-     - 49.7
-     - 45.4
-   * - search runs at 50 steps, s
-     - 4 runs, 434.7
-     - none
-     - 3 runs, 305.1
-     - none
-     - 3 runs, 417.9
-     - none
-   * - short runs, 2 of 8.9 cycles, s
-     - 356.4
-     - 369.7
-     - 347.6
-     - 408.0
-     - 391.7
-     - 442.3
-   * - lock run, 23.9 cycles, s
-     - 385.1
-     - 463.8
-     - 341.1
-     - 444.1
-     - 415.7
-     - 513.4
-   * - ``cycles_cpu_s``
-     - 1222
-     - 874
-     - 1024
-     - 891
-     - 1275
-     - 1001
-   * - ``start_error_ps``
-     - 0.82
-     - 0.33
-     - 1.29
-     - -0.14
-     - 1.69
-     - 0.73
-   * - ``equilibrium_error_ps``
-     - 0.8
-     - 1.0
-     - -11.6
-     - -12.5
-     - 11.0
-     - 15.2
-   * - ``period_error_ps``
-     - 30.1
-     - 13.9
-     - 20.3
-     - 20.4
-     - 54.7
-     - 29.6
-   * - ``spur_dbc``
-     - -36.6
-     - -37.3
-     - -45.5
-     - -42.5
-     - -29.0
-     - -28.4
-   * - ``power_mw``
-     - 4.331
-     - 4.331
-     - 4.006
-     - 4.006
-     - 4.722
-     - 4.720
-   * - ``slope_lead``, ``slope_lag``
-     - -0.450, -0.188
-     - -0.453, -0.180
-     - -0.425, -0.156
-     - -0.419, -0.150
-     - -0.556, -0.312
-     - -0.588, -0.291
-
-The lock vint moved by at most 0.3 mV. The period error and the spur move because the start's ringing, which reached into the lock cycles from which both are read, is gone (see the design failures, "Start transient and entry, second round"). The slopes agree within 0.03. The same runs cost 16 to 18 s a reference cycle at 100 steps in the CI run and 17 to 25 s here, so on a quiet machine the after column should come to about 650 to 750 s a corner, against the plan's 500 s.
-
-The entry run (``make entry``, outside CI) no longer needs the injected loop's equilibrium. It makes the alignment run, a four-cycle pump-only run and the entry run, 574 to 672 s a corner in the runs above (``entry_cpu_s``), against 2298 s at ss before.
-=======
    * - ``sar_code``
      - 51
      - 51
@@ -891,4 +799,100 @@ A third tt run used the new schedule with the before run's whole ring table, so 
 The fits bench calls the same two procedures with every N and both searches. Run with ``signoff sim signoff/treeclock.toml fits --corner tt`` on branch commit 886a237, it timed the same 33 codes in two runs and printed the same figures and sweep lines as in the CI run of 9938b6a, with ``fits_cpu_s`` 80 against 78 s.
 
 The changes save 127 s at tt, 154 s at ss and 105 s at ff of the loop bench in the paired runs, most of it in the ring sweep. The settling run's time points fell by 11 to 13% at every corner, but its iterations only by 8 to 9%, because the 672 ns taken out were the run's cheapest stretch. At tt the 24,922 time points that went cost 2.9 Newton iterations each (the difference of the two runs), against 4.0 over the whole old run. Its CPU fell by 2 to 6% in the paired runs, which lies within the scatter that the load gives (see the third tt run). The pull-in from the end of the hold to 20.5 cycles past the lock flag now holds 85% of the run's time points.
->>>>>>> wip/settle21
+
+Transistor cycles from a predicted start
+----------------------------------------
+
+The transistor cycles now make an alignment run, two short runs from a predicted start and the lock run, and the zero-charge search only when a short run loses the reference from the mux window. Before is each corner's loop bench in the clean-clone CI run of cddb5cb. After is branch commit 39d6fc1, run by a Tcl script outside the project on the same corners' header, netlist and ring table, three corners at once beside another helper's two settling runs, so both sides ran on a loaded machine and their CPU compares only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run or figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - alignment run, s
+     - 45.4
+     - 40.4
+     - 30.6
+     - 39.3
+     - 49.7
+     - 45.4
+   * - search runs at 50 steps, s
+     - 4 runs, 434.7
+     - none
+     - 3 runs, 305.1
+     - none
+     - 3 runs, 417.9
+     - none
+   * - short runs, 2 of 8.9 cycles, s
+     - 356.4
+     - 369.7
+     - 347.6
+     - 408.0
+     - 391.7
+     - 442.3
+   * - lock run, 23.9 cycles, s
+     - 385.1
+     - 463.8
+     - 341.1
+     - 444.1
+     - 415.7
+     - 513.4
+   * - ``cycles_cpu_s``
+     - 1222
+     - 874
+     - 1024
+     - 891
+     - 1275
+     - 1001
+   * - ``start_error_ps``
+     - 0.82
+     - 0.33
+     - 1.29
+     - -0.14
+     - 1.69
+     - 0.73
+   * - ``equilibrium_error_ps``
+     - 0.8
+     - 1.0
+     - -11.6
+     - -12.5
+     - 11.0
+     - 15.2
+   * - ``period_error_ps``
+     - 30.1
+     - 13.9
+     - 20.3
+     - 20.4
+     - 54.7
+     - 29.6
+   * - ``spur_dbc``
+     - -36.6
+     - -37.3
+     - -45.5
+     - -42.5
+     - -29.0
+     - -28.4
+   * - ``power_mw``
+     - 4.331
+     - 4.331
+     - 4.006
+     - 4.006
+     - 4.722
+     - 4.720
+   * - ``slope_lead``, ``slope_lag``
+     - -0.450, -0.188
+     - -0.453, -0.180
+     - -0.425, -0.156
+     - -0.419, -0.150
+     - -0.556, -0.312
+     - -0.588, -0.291
+
+The lock vint moved by at most 0.3 mV. The period error and the spur move because the start's ringing, which reached into the lock cycles from which both are read, is gone (see the design failures, "Start transient and entry, second round"). The slopes agree within 0.03. The same runs cost 16 to 18 s a reference cycle at 100 steps in the CI run and 17 to 25 s here, so on a quiet machine the after column should come to about 650 to 750 s a corner, against the plan's 500 s.
+
+The entry run (``make entry``, outside CI) no longer needs the injected loop's equilibrium. It makes the alignment run, a four-cycle pump-only run and the entry run, 574 to 672 s a corner in the runs above (``entry_cpu_s``), against 2298 s at ss before.
