@@ -170,7 +170,7 @@ The settling run was profiled again by the swap method over its first 2.0 us at 
 Ring benches
 ------------
 
-Each code now starts from its own operating point with gmin stepping, skips five ring periods and times the first later period that lies within 0.05% of the one before it, where it used to wait 5/f (at most 12 ns) and time four periods. Run as a ring bench, a deck times only the two end taps of every band and then halves the lock band's taps down to the two around 750 MHz (12 codes at tt and ss). The loop and model benches get all 64 codes through ``ring_deck``, which sets the deck's ``sweep_all``, and the fits bench gives the deck a plan of codes (below). The gain figures (``kn_min_per_v``, ``kn_max_per_v``, ``icp_kn_min_uav`` and ``icp_kn_max_uav``) come only from a whole sweep, and no row uses them.
+Each code now starts from its own operating point with gmin stepping, skips five ring periods and times the first later period that lies within 0.05% of the one before it, where it used to wait 5/f (at most 12 ns) and time four periods. Run as a ring bench, a deck times only the two end taps of every band and then halves the lock band's taps down to the two around 750 MHz (12 codes at tt and ss). The model bench gets all 64 codes through ``ring_deck``, which sets the deck's ``sweep_all``, and the fits and loop benches give the deck a plan of codes (below, and in "Settling run and loop ring sweep"). The gain figures (``kn_min_per_v``, ``kn_max_per_v``, ``icp_kn_min_uav`` and ``icp_kn_max_uav``) come only from a whole sweep, and no row uses them.
 
 .. list-table::
    :header-rows: 1
