@@ -5,7 +5,7 @@ ROOT := $(abspath .)
 CONFIG := signoff/treeclock.toml
 CORNERS := tt ss ff
 
-.PHONY: all loop loop-full entry ring blocks test unit-test clean
+.PHONY: all loop loop-full entry spur-samples ring blocks test unit-test clean
 
 all: cosim-lib model
 
@@ -26,6 +26,13 @@ loop-full: all
 # Injection entry on transistors at every corner
 entry: all
 	tclsh bench/watch.tcl bench/blocks.toml entry tt,ss,ff
+
+# Lock at ss with mismatch, outside CI
+# Each sample's lock run starts at its own equilibrium, so its phase error
+# there is that die's static offset, and its spur is read at it.
+SPUR_SAMPLES := 4
+spur-samples: all
+	signoff sim -j $(SPUR_SAMPLES) --out build/spur_samples $(CONFIG) loop --corner ss --samples $(SPUR_SAMPLES)
 
 # Ring bench at every corner
 ring:
