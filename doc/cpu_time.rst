@@ -1,6 +1,64 @@
 Bench CPU time
 ==============
 
+The newest clean-clone run of ``.ci/run`` is on commit 657a9ad, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine while no other work ran. It exited 0 after 1998 s (33.3 minutes) of wall time and 10,386 s of CPU time (10,253 s user and 133 s system), with both sign-offs SIGNOFF OPEN and all three faults caught (146 s of wall time). That is within the plan's 45 minutes but over its 9,000 s. A clean-clone run of cddb5cb, whose benches were those of 9938b6a, took 45.1 minutes and 13,340 s (13,174 s user, 166 s system) on the same machine just before the changes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run of 657a9ad)
+     - tt, s
+     - ss, s
+     - ff, s
+   * - loop bench in all (``loop_cpu_s``)
+     - 1676
+     - 1661
+     - 1698
+   * - settling run (``settle_cpu_s``)
+     - 782
+     - 858
+     - 756
+   * - transistor cycles (``cycles_cpu_s``)
+     - 846
+     - 718
+     - 894
+   * - the loop bench's ring sweep, two runs
+     - 48.3
+     - 84.7
+     - 48.3
+   * - model bench (``model_cpu_s``)
+     - 620
+     - 655
+     - 609
+   * - fits bench (``fits_cpu_s``)
+     - 77
+     - 108
+     - 77
+   * - spo bench, 20 samples (mean a sample, deck to log)
+     - 469 (23.5)
+     - 394 (19.7)
+     - 489 (24.4)
+   * - select bench, the corner and its crossing (deck to log)
+     - 168
+     - 165 and 214 (-40 C)
+     - 244 and 193 (125 C, 1.71 V)
+   * - leakage bench (deck to log)
+     - not run
+     - 14
+     - 12 (125 C, 1.71 V)
+   * - treeclock ring bench (deck to log)
+     - 56
+     - 65
+     - 56
+   * - tc_ring ring bench (deck to log)
+     - 37
+     - 42
+     - 38
+
+The logic bench took 62 s (``logic_cpu_s``). In the transistor cycles the alignment run took 38 to 51 s, the two short runs 143 to 221 s each and the lock run 376 to 468 s. The deck figures are each run's time from its deck to its finished log, which includes any wait for a free core, so they overstate the CPU.
+
+The run of 9938b6a below came before the changes in "Settling run and loop ring sweep" and "Transistor cycles from a predicted start".
+
 The newest clean-clone run of ``.ci/run`` is on commit 9938b6a, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine while no other work ran. It exited 0 after 2715 s (45.2 minutes) of wall time and 12,427 s of CPU time (12,282 s user and 146 s system), with both sign-offs SIGNOFF OPEN and all three faults caught. That is over the plan's 9,000 s. This machine also ran slower than for the runs below: the model bench of e5cba40 took 547 s at tt alone on the quiet machine in the same session, against 412 s in the CI run of 79a029e.
 
 .. list-table::

@@ -23,7 +23,7 @@ treeclock is a multiplying DLL for SKY130 at 1.8 V. It is the fabric clock of a 
 
 ## Results
 
-Unless a paragraph names another run, every figure below comes from the clean-clone run of `.ci/run` on commit 9938b6a (the sign-off of `signoff/treeclock.toml` and `signoff/tc_ring.toml` inside `make test`), which ended in SIGNOFF OPEN for both configurations with all three planted faults caught. Schematic figures come from transistor simulations with junction areas and estimated wire loads. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner, and the random jitter is an estimate. The ring has not been drawn yet, so no figure is extracted. Everything that fails is on the pending list, `signoff/pending`, with its reason.
+Unless a paragraph names another run, every figure below comes from the clean-clone run of `.ci/run` on commit 657a9ad (the sign-off of `signoff/treeclock.toml` and `signoff/tc_ring.toml` inside `make test`), which ended in SIGNOFF OPEN for both configurations with all three planted faults caught. Schematic figures come from transistor simulations with junction areas and estimated wire loads. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner, and the random jitter is an estimate. The ring has not been drawn yet, so no figure is extracted. Everything that fails is on the pending list, `signoff/pending`, with its reason.
 
 ### Ring and model
 
@@ -33,7 +33,7 @@ Unless a paragraph names another run, every figure below comes from the clean-cl
 | highest output, MHz (`f_high_mhz`) | 1315.1 | 1098.1 | 1641.4 | at least 780 | ring bench, schematic |
 | smallest band overlap, % (`overlap_pct`) | 74.4 | 70.7 | 76.5 | at least 10 | ring bench, schematic |
 | smallest band top over next bottom (`band_ratio_min`) | 1.81 | 1.65 | 1.94 | | ring bench, schematic |
-| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | 9.15 | 6.76 | 11.68 | | loop bench's ring sweep, schematic |
+| smallest I_cp·k_n, µA/V (`icp_kn_min_uav`) | 9.15 | 6.76 | 11.68 | | model bench's ring sweep, schematic |
 | period change between reference levels, injection off, % (`ref_level_pct`) | 0.024 | 0.012 | 0.062 | at most 0.1 | ring bench, schematic |
 | period change at the reference's fall, injection off, ps (`ref_fall_ps`) | 0.82 | 0.69 | 1.17 | at most 3 | ring bench, schematic |
 | SAR lock from reset, worst N, µs (`sar_lock_us`) | 10.61 | 11.07 | 10.31 | at most 15 | model bench, model |
@@ -50,34 +50,36 @@ The hand-over sweep drives the lowest and highest lock points in manual mode and
 
 ### Closed loop
 
-The closed loop is judged by the specification's two-run split, because the whole pull-in on transistors takes more than 30 minutes a corner. The settling run takes the ring and divider as models fitted to the ring bench at that corner, keeps every other block as transistors and runs the logic through d_cosim. It starts from the code that the SAR would reach, with the worst hand-over error that the frequency comparator lets through (6.25% fast) and a 1 ns reference phase step that adds to it, and it stops 20 reference cycles after the lock flag rises.
+The closed loop is judged by the specification's two-run split, because the whole pull-in on transistors takes more than 30 minutes a corner. The settling run takes the ring and divider as models fitted to the ring bench at that corner, keeps every other block as transistors and runs the logic through d_cosim. It starts from the code that the SAR would reach, with the worst hand-over error that the frequency comparator lets through (6.25% fast) and a 1 ns reference phase step that adds to it, and it stops 20 reference cycles after the lock flag rises. Through the sequencer's bias wait the bench's reference runs at 4 ns a cycle, because the bench starts the bias at its operating point, so the lock flag rises 672 ns sooner than it would from a cold start. The ring sweep behind the models times only the codes that the SAR reads at N = 15 and the band it ends in.
 
-The transistor cycles run after it on transistors alone, started in lock with injection on. One alignment run places the reference on the divider's first window and the divider's release half a ring period from its sampling clock. Search runs of five reference cycles at 50 steps a ring cycle then find the vint at which the filter takes no net charge over a reference cycle with injection on. The zero must lie between two runs whose drifts differ in sign, and it is never extrapolated. Because the injected loop's integral gain is only about 0.005 a cycle, a lock run keeps nearly all of its start's error, so two probe runs of about nine reference cycles at 100 steps place the lock run at the zero of their drifts. The lock run's own drift over the static slope of drift against settled phase error gives its distance from the loop's equilibrium (`start_error_ps`, at most 3 ps), and a run that misses it is corrected from its own drift, twice at most. Only a run that meets it prints the spur, the power, the select timing and every ring period over its reference cycles 3 to 13. The lock run then moves the reference 100 ps late and back, and the pump must correct each step with the sign of that cycle's own phase error. In its last five cycles the PFD's enable is low and the reference moves 100 ps each way, so that vint stays put and the slope b of fb's error on the cycle before gives what the injection alone does (`slope_lead`, `slope_lag`, between -0.15 and 0.3 in the plan; an ideal MDLL gives 0). `locked` is 1 only when the settling run locks and holds, and the transistor cycles count exactly N ring cycles in every reference cycle, inject on every reference edge and correct both steps with the right sign.
+The transistor cycles run after it on transistors alone, started in lock with injection on. One alignment run places the reference on the divider's first window and the divider's release half a ring period from its sampling clock. Every later run moves vint and vctrl together from there by a charge pulse, and its reference moves by the phase that the ring gains from that step, so fb's first divided edge meets the reference without a start transient. Because the injected loop's integral gain is only about 0.005 a cycle, a lock run keeps nearly all of its start's error. Two short runs of about nine reference cycles at 100 steps a ring cycle therefore come first, the first 0.25% below the lock frequency and the second moved by the first one's drift, and the lock run starts at the zero of their drifts. A search for zero net charge with shorter runs is made only when a short run loses the reference from the mux window. The lock run's own drift over the static slope of drift against settled phase error gives its distance from the loop's equilibrium (`start_error_ps`, at most 3 ps), and a run that misses it is corrected from its own drift, twice at most. Only a run that meets it prints the spur, the power, the select timing and every ring period over its reference cycles 3 to 13. The lock run then moves the reference 100 ps late and back, and the pump must correct each step with the sign of that cycle's own phase error. In its last five cycles the PFD's enable is low and the reference moves 100 ps each way, so that vint stays put and the slope b of fb's error on the cycle before gives what the injection alone does (`slope_lead`, `slope_lag`, between -0.15 and 0.3 in the plan; an ideal MDLL gives 0). `locked` is 1 only when the settling run locks and holds, and the transistor cycles count exactly N ring cycles in every reference cycle, inject on every reference edge and correct both steps with the right sign.
 
 The starving PMOS of every stage carry 1.8 times the leg current, while the starving NMOS carry the leg current as before. With equal currents the starving NMOS sank 1.4 to 1.75 times what the PMOS gave, because vbn is taken from a copy of the PMOS diode at a larger drain voltage. Each rising node then crept towards vdd for most of a half period, and an early injected edge fell through nodes that were still rising, so the ring moved by about twice the reference's lead at ff (b about -0.9) and held a two-cycle pattern there. With the currents balanced every node settles before its next fall, the ring moves by 1.2 to 1.6 times the reference's move, and the loop locks at every corner. The slope rows are still missed. Three attempts and what is left are recorded in the document *Design failures* ("Ring overshoot").
 
 The ring's select is a latch in tc_ring. It is armed on fb's (N-1)th rise while the divider's mux_sel is high and set on fb's next fall, but only while the reference replica (ref_rep) is low, so a reference that leads by more than half a period is not injected in that cycle. It is cleared once fb is high and the injected edge has reached n1, after fb has been high for about 3T/10 through a starved delay, or once the whole ring has settled at a high reference's level, so that no reference phase can hold the ring. The mux's select devices sit next to n5 in both branches, each branch has its own starving pair, and the reference reaches the PFD and the mux through a two-stage replica of ring stages 3 and 4 with loads equal to fb's.
 
-`period_error_ps` is the largest deviation of any of the N periods of an injected reference cycle from their mean, and the bench log prints every period of each cycle on a `period_pattern` line. Each listed period begins at a ring_out rise, the first at the one that the injected edge makes, and ends at the next. In the last lock cycle at tt the first two read 1331.4 and 1319.2 ps and the other thirteen 1334.2 to 1334.8 ps, at ss 1351.5, 1321.1 and 1332.2 to 1333.3 ps, and at ff 1313.6, 1313.1 and 1335.7 to 1336.9 ps. The worst figure at tt (30.1 ps) and ff (54.7 ps) comes from reference cycle 3, where fb's error still rings from the start (its first divided edge arrives about 120 ps early), and at ss the period that begins at the injected edge is 18 ps long in every settled cycle.
+`period_error_ps` is the largest deviation of any of the N periods of an injected reference cycle from their mean, and the bench log prints every period of each cycle on a `period_pattern` line. Each listed period begins at a ring_out rise, the first at the one that the injected edge makes, and ends at the next. In the last lock cycle at tt the first two read 1331.7 and 1319.5 ps and the other thirteen 1334.1 to 1334.7 ps, at ss 1353.7, 1321.2 and 1332.0 to 1333.1 ps, and at ff 1310.6, 1312.5 and 1336.0 to 1337.1 ps. The start no longer rings into the lock cycles at tt and ss, so their figures (13.9 and 20.4 ps) are the settled pattern, in which the second period at tt is 13.8 ps short and the period that begins at the injected edge at ss is 20.4 ps long. At ff fb's error still swings by 24 ps over the first four cycles, and the worst figure, 29.6 ps, is in reference cycle 3, against 22.7 ps once settled.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | lock (`locked`) | 1 | 1 | 1 | 1 | loop bench, both runs |
-| lock flag after reset, µs | 4.21 | 4.73 | 3.79 | | loop bench, settling run |
-| phase error over the last 10 cycles, ps (`phase_error_ps`) | 2.5 | 4.0 | 11.1 | | loop bench, settling run |
+| lock flag after reset, µs | 3.53 | 4.05 | 3.13 | | loop bench, settling run |
+| phase error over the last 10 cycles, ps (`phase_error_ps`) | 3.4 | 4.1 | 12.7 | | loop bench, settling run |
 | transistor cycles held in lock with injection (`cycles_held`) | 1 | 1 | 1 | | loop bench, transistor cycles |
 | corrections of the right sign (`cycles_sign_right`) | 1 | 1 | 1 | | loop bench, transistor cycles |
-| lock run's start from the equilibrium, ps (`start_error_ps`) | 0.82 | 1.29 | 1.69 | at most 3 (plan) | loop bench, transistor cycles |
-| phase error at the equilibrium, ps (`equilibrium_error_ps`) | 0.8 | -11.6 | 11.0 | | loop bench, transistor cycles |
-| pump-off slope, reference leading and lagging (`slope_lead`, `slope_lag`) | -0.450, -0.188 | -0.425, -0.156 | -0.556, -0.312 | -0.15 to 0.3 (plan) | loop bench, transistor cycles |
-| largest period deviation in an injected cycle, ps (`period_error_ps`) | 30.1 | 20.3 | 54.7 | at most 20 at tt and ss (plan) | loop bench, transistor cycles |
-| reference spur, dBc (`spur_dbc`) | -36.6 | -45.5 | -29.0 | at most -30 at ss | loop bench, transistor cycles |
+| lock run's start from the equilibrium, ps (`start_error_ps`) | 0.33 | -0.14 | 0.73 | at most 3 (plan) | loop bench, transistor cycles |
+| phase error at the equilibrium, ps (`equilibrium_error_ps`) | 1.0 | -12.5 | 15.2 | | loop bench, transistor cycles |
+| pump-off slope, reference leading and lagging (`slope_lead`, `slope_lag`) | -0.453, -0.180 | -0.419, -0.150 | -0.588, -0.291 | -0.15 to 0.3 (plan) | loop bench, transistor cycles |
+| largest period deviation in an injected cycle, ps (`period_error_ps`) | 13.9 | 20.4 | 29.6 | at most 20 at tt and ss (plan) | loop bench, transistor cycles |
+| reference spur, dBc (`spur_dbc`) | -37.3 | -42.5 | -28.4 | at most -30 at ss | loop bench, transistor cycles |
 | supply power at 750 MHz, mW (`power_mw`) | 4.33 | 4.01 | 4.72 | at most 8 at tt | loop bench, transistor cycles |
-| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 426 | 344 | 475 | at least T/8 = 167 (plan) | loop bench, transistor cycles |
-| select closing before fb's next fall, ps (`select_close_ps`) | 209 | 157 | 234 | at least 0 (plan) | loop bench, transistor cycles |
+| select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 454 | 373 | 501 | at least T/8 = 167 (plan) | loop bench, transistor cycles |
+| select closing before fb's next fall, ps (`select_close_ps`) | 221 | 180 | 248 | at least 0 (plan) | loop bench, transistor cycles |
 | static phase offset, worst of 20 samples, ps (`offset_ps`) | 72.4 | 79.4 | 77.8 | at most 40 | spo bench, schematic, mismatch |
 
-The transistor cycles hold lock with injection at every corner, so `lock_corners` is met, and every lock run started within 1.7 ps of its equilibrium. The spur meets -30 dBc at ss, the corner where the specification judges it, with 15.5 dB to spare, and misses it by 1 dB at ff. The period error misses the plan's 20 ps at tt and ss, and both slope rows miss at every corner, so they stay on the pending list.
+The transistor cycles hold lock with injection at every corner, so `lock_corners` is met, and every lock run started within 0.8 ps of its equilibrium, the first at each corner. The spur meets -30 dBc at ss, the corner where the specification judges it, with 12.5 dB to spare, and misses it by 1.6 dB at ff. The period error meets the plan's 20 ps at tt and misses it by 0.4 ps at ss, and both slope rows miss at every corner, so those rows stay on the pending list.
+
+The injection entry run (`make entry`, outside CI) starts the pump-only loop at its own lock point, which a four-cycle pump-only run finds, and raises the request after six pump-only cycles. Every pump-only cycle lies within t_ld (`entry_settled` 1, worst 24.6, 58.6 and 65.7 ps at tt, ss and ff), the slip flag stays low in all 26 cycles, and the injected loop holds -16, -5 and -21 ps after 20 cycles (`signoff sim bench/blocks.toml entry --corner C` on commit ab5d44e).
 
 The leakage bench (`bench/leak.sp`) holds vctrl and vint at the ss lock point with the PFD disabled and the DAC's switch open. At 125 °C the pump and the DAC's switch leak 0.262 nA into C1 together, almost all of it the DAC's, against 1.5 nA at ss and at ff, 125 °C and 1.71 V, and UP and DN differ by 0.62% at ss against 1.5%.
 
@@ -99,7 +101,7 @@ The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, 
 
 The PFD and pump testbench, `bench/pfd_cp.sp` (run by `make blocks`), still misses `dn_lag_ok` at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and a new enable case shows that an enable released 250 to 450 ps ahead of an edge pair at tt holds one output for a whole reference period (`signoff sim bench/blocks.toml pfd_cp` on branch commit 164b2b1). Both causes are written in the document *Design failures*, and both misses are listed. The rail comparators' thresholds lie half a DAC step (33.6 mV at 1.8 V) outside the end taps, with offsets of 4.59 and 4.76 mV rms under 20 mismatch samples at tt (branch commit afabc71).
 
-The whole pull-in on transistors (`make loop-full`) has not been run to the end, so its lock result is not recorded yet. This CI run took 45.2 minutes of wall time on 8 cores and 12,427 s of user and system time, over the plan's 45 minutes and 9,000 s, so it may not finish on a two-core machine inside CI's 120 minutes. The loop bench alone took about 2,390 s a corner, of which the transistor cycles took 1,285 to 1,485 s: the equilibrium start's two probe runs and the longer lock run doubled their reference cycles at 100 steps, and every run cost more a reference cycle than in earlier CI runs. The document *Bench CPU time* gives each bench's share, and the row `ci_time` of the pending list says what is left.
+The whole pull-in on transistors (`make loop-full`) has not been run to the end, so its lock result is not recorded yet. This CI run took 33.3 minutes of wall time on 8 cores and 10,386 s of user and system time (10,253 s user, 133 s system), under the plan's 45 minutes but over its 9,000 s, so it may not finish on a two-core machine inside CI's 120 minutes. The loop bench took 1,661 to 1,698 s a corner, against about 2,400 s before: the transistor cycles no longer search for the zero-charge vint (718 to 894 s), the bench's ring sweep times only the SAR's codes (48 to 85 s), and the settling run's bias wait runs on a fast reference (756 to 858 s). The document *Bench CPU time* gives each bench's share, and the row `ci_time` of the pending list says what is left.
 
 ## Using it
 
