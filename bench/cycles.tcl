@@ -258,17 +258,19 @@ proc run_timing {setup step} {
 # Advance scale or trim from a short run's first window
 # The first window should see the settled error. What the run's first error
 # lies off it is the share of the estimated advance that the ring did not
-# gain. Returns a dict of advance_scale and trim.
+# gain. An estimate under 20 ps, or a share outside 0.3 to 2, says that the
+# first error comes from something other than the step (a mismatch die at ss
+# put fb 78 ps early with a 40 ps estimate), so the run is trimmed by the
+# whole difference instead. Returns a dict of advance_scale and trim.
 proc timing_correction {advance scale trim first settled} {
     set needed [expr {$scale * $advance - $trim - ($first - $settled)}]
-    if {abs($advance) < 20e-12} {
-        return [dict create advance_scale $scale trim [expr {$scale * $advance - $needed}]]
+    if {abs($advance) >= 20e-12} {
+        set share [expr {$needed / $advance}]
+        if {$share >= 0.3 && $share <= 2.0} {
+            return [dict create advance_scale $share trim 0.0]
+        }
     }
-    set share [expr {$needed / $advance}]
-    if {$share < 0.0 || $share > 2.0} {
-        error "loop: the first window gives [format %.2f $share] of the estimated advance, outside 0 to 2"
-    }
-    return [dict create advance_scale $share trim 0.0]
+    return [dict create advance_scale $scale trim [expr {$scale * $advance - $needed}]]
 }
 
 # CPU of a finished run, in all and per reference cycle simulated

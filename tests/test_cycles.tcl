@@ -334,9 +334,16 @@ test correction-small {an estimate under 20 ps is kept and the rest trimmed} -bo
     list [dict get $correction advance_scale] [format %.1f [expr {[dict get $correction trim] * 1e12}]]
 } -result {1.0 20.0}
 
-test correction-wild {a share outside 0 to 2 fails} -body {
-    timing_correction 100e-12 1.0 0.0 300e-12 0.0
-} -returnCodes error -match glob -result {*outside 0 to 2*}
+test correction-wild {a share outside 0.3 to 2 trims the whole difference instead} -body {
+    set late [timing_correction 100e-12 1.0 0.0 300e-12 0.0]
+    set early [timing_correction -39.5e-12 1.0 0.0 -97e-12 -19.2e-12]
+    list [dict get $late advance_scale] [format %.1f [expr {[dict get $late trim] * 1e12}]] \
+        [dict get $early advance_scale] [format %.1f [expr {[dict get $early trim] * 1e12}]]
+} -result {1.0 300.0 1.0 -77.8}
+
+test correction-trim-adds {a trim adds to the trim already made} -body {
+    format %.1f [expr {[dict get [timing_correction 10e-12 1.0 5e-12 25e-12 5e-12] trim] * 1e12}]
+} -result 25.0
 
 test queue-unknown {waiting for a run that was never queued fails} -body {
     spice_wait [file join [tcltest::temporaryDirectory] nowhere] never
