@@ -925,3 +925,90 @@ proc cycles_entry {work header netlist root vdd n code setup step steps t_ld} {
         count_right [expr {[lsort -unique [lrange $counts $before end]] eq $n}] \
         volts [expr {$lock_volts + $step}] cpu $cpu]
 }
+
+# Reference edges with a frequency step
+# The grid of reference_grid through anchor, with every edge after step_edge
+# (counted from the anchor edge) moved so that the periods from there on are
+# ratio times the period.
+proc stepped_grid {anchor period cycles step_edge ratio} {
+    if {![string is integer -strict $step_edge] || $step_edge < 1 || $step_edge >= $cycles} {
+        error "loop: a frequency step at edge '$step_edge' lies outside 1 to [expr {$cycles - 1}]"
+    }
+    if {![string is double -strict $ratio] || $ratio <= 0.5 || $ratio >= 2.0} {
+        error "loop: a period ratio of '$ratio' is not a frequency step"
+    }
+    set step_time [expr {$anchor + $step_edge * $period}]
+    lmap edge [reference_grid $anchor $period $cycles] {
+        expr {$edge > $step_time + $period / 4 ? $step_time + ($edge - $step_time) * $ratio : $edge}
+    }
+}
+
+# Largest gap between two vctrl step responses, as a share of the step
+# Each list holds vctrl at the reference edges from the step edge on, and
+# each is taken relative to its own first value. Returns percent.
+proc step_response_error {reference other step} {
+    if {[llength $reference] < 2 || [llength $reference] != [llength $other]} {
+        error "loop: the step responses hold [llength $reference] and [llength $other] samples"
+    }
+    foreach value [concat $reference $other] {
+        if {![string is double -strict $value]} {
+            error "loop: a step response holds '$value'"
+        }
+    }
+    if {![string is double -strict $step] || $step == 0.0} {
+        error "loop: a vctrl step of '$step' V gives no share"
+    }
+    set worst 0.0
+    foreach first $reference second $other {
+        set gap [expr {($first - [lindex $reference 0]) - ($second - [lindex $other 0])}]
+        if {abs($gap) > $worst} { set worst [expr {abs($gap)}] }
+    }
+    expr {100.0 * $worst / abs($step)}
+}
+
+# Pump-only lock of the transistor loop
+# As in the entry run, the ring bench's curve scaled by the alignment run
+# gives a first vint, and a short pump-only run corrects it along the curve.
+# Returns a dict of the step from the alignment's lock voltage and the CPU.
+proc cycles_pump_lock {work header netlist root vdd n code curve setup name} {
+    set f_target [expr {$n * 50e6}]
+    set band [expr {$code >> 4}]
+    set lock_volts [dict get $setup lock_volts]
+    set volts [control_voltage $curve $band [expr {$f_target / [dict get $setup ratio]}]]
+    set free [cycles_pump_probe $work $header $netlist $root $vdd $n $code $setup [expr {$volts - $lock_volts}] $name]
+    set gain [expr {log([curve_frequency $curve $band [expr {$volts + 1e-3}]] / [curve_frequency $curve $band [expr {$volts - 1e-3}]]) / 2e-3}]
+    set corrected [expr {$volts + log($f_target / [dict get $free frequency]) / $gain}]
+    puts [format "loop: with the pump on the ring runs at %.3f MHz at %.5f V, so the pump-only lock sits near %.5f V" \
+        [expr {[dict get $free frequency] / 1e6}] $volts $corrected]
+    return [dict create step [expr {$corrected - $lock_volts}] cpu [dict get $free cpu]]
+}
+
+# Transistor loop's response to a reference frequency step
+# The run starts like the entry run with injection never requested. The
+# reference periods shrink by ratio after edge before, and the run goes on
+# for after more cycles. Returns a dict of vctrl and vint at each reference
+# edge at the PFD from the step edge on, fb's error at every edge, and the
+# CPU.
+proc cycles_step_run {work header netlist root vdd n code setup step steps name before after ratio} {
+    set period [expr {1.0 / 50e6}]
+    set half [expr {$vdd / 2.0}]
+    set timing [run_timing $setup $step]
+    set anchor [dict get $timing anchor]
+    set cycles [expr {$before + $after}]
+    set edges [stepped_grid $anchor $period $cycles $before $ratio]
+    set stop [expr {[lindex $edges end] + 1e-9}]
+    spice $work $name [cycles_deck $header $netlist $root $vdd $n $code [dict get $setup lock_volts] $edges \
+        [dict get $setup release] [dict get $timing pfd_on] 0 $stop $steps $name $step [dict get $setup step_time]]
+    set cpu [run_cost $work $name $stop]
+    set table [measure::read_table [file join $work $name.txt]]
+    set ref_edges [run_ref_edges $table $half [expr {$anchor - $period / 2}]]
+    if {[llength $ref_edges] != $cycles + 1} {
+        error "loop: $name gave [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
+    }
+    set errors [measure::phase_errors $ref_edges [gated_edges $table $half]]
+    puts "loop: $name fb error [join [lmap value $errors {format %.0f [expr {$value * 1e12}]}] { }] ps"
+    set sampled [lrange $ref_edges $before end]
+    set times [dict get $table time]
+    return [dict create vctrl [measure::resample_at $times [column $table v(vctrl)] $sampled] \
+        vint [measure::resample_at $times [column $table v(vint)] $sampled] errors $errors cpu $cpu]
+}

@@ -4,6 +4,8 @@ set root [pwd]
 source [file join $root bench measure.tcl]
 source [file join $root bench loop_decks.tcl]
 source [file join $root bench cycles.tcl]
+source [file join $root model fit_decks.tcl]
+source [file join $root model behav_loop.tcl]
 source [file join $root model loop_fits.tcl]
 
 # Read the corner
@@ -133,6 +135,51 @@ if {!$full} {
     }
 }
 
+# Model against transistors on a frequency step
+# Both loops start in their own pump-only lock with injection never
+# requested, and take the same reference, whose frequency rises 0.5% after
+# three settled cycles. vctrl is read at each reference edge at the PFD from
+# the step on, and the largest gap between the two responses is taken as a
+# share of the vctrl step that the ring card's gain gives. The runs go in a
+# folder of their own, because the alignment run keeps its name.
+set compare_error {}
+if {!$full} {
+    set compare_work [file join $work compare]
+    file mkdir $compare_work
+    set compare_before 3
+    set compare_after 10
+    set compare_steps 100
+    set compare_ratio [expr {1.0 / 1.005}]
+    if {[catch {
+        set compare_card [ring_model_card $curve $vdd]
+        set compare_fits [loop_block_fits $compare_work $header $netlist $vdd $curve]
+        set channel [open [file join $compare_work fitted_blocks.spice] w]
+        puts $channel [fitted_blocks $root $compare_fits $compare_card]
+        close $channel
+        set compare_setup [cycles_align $compare_work $header $netlist $root $vdd $n $code $curve]
+        set compare_lock [cycles_pump_lock $compare_work $header $netlist $root $vdd $n $code $curve $compare_setup pump_probe]
+        set transistor_step [cycles_step_run $compare_work $header $netlist $root $vdd $n $code $compare_setup \
+            [dict get $compare_lock step] $compare_steps step_run $compare_before $compare_after $compare_ratio]
+        set model_step [model_step_response $compare_work $root $vdd $n $code $compare_card \
+            $compare_before $compare_after $compare_ratio $compare_steps]
+
+        # Print both responses
+        foreach label {transistor model} response [list $transistor_step $model_step] {
+            set first [lindex [dict get $response vctrl] 0]
+            puts [format "loop: %s vctrl from %.5f V, then %s mV" $label $first \
+                [join [lmap value [lrange [dict get $response vctrl] 1 end] {format %+.3f [expr {($value - $first) * 1e3}]}] { }]]
+        }
+        set compare_error [step_response_error [dict get $transistor_step vctrl] [dict get $model_step vctrl] [dict get $model_step step]]
+        set compare_cpu [expr {[dict get $compare_fits cpu] + [dict get $compare_setup cpu] + [dict get $compare_lock cpu] \
+            + [dict get $transistor_step cpu] + [dict get $model_step cpu]}]
+        puts [format "loop: the vctrl step for 0.5%% is %.3f mV on the ring card's gain, and the comparison took %.0f s of CPU" \
+            [expr {[dict get $model_step step] * 1e3}] $compare_cpu]
+    } reason]} {
+        puts "loop: the model comparison failed: [lindex [split $reason \n] 0]"
+        set compare_error {}
+    }
+}
+
 set output [spice_wait $work settle]
 set settle_seconds [spice_seconds $work settle]
 set table [measure::read_table [file join $work loop.txt]]
@@ -167,6 +214,9 @@ if {$full} {
 }
 
 # Report
+if {$compare_error ne {}} {
+    puts [format "model_error_pct = %.2f" $compare_error]
+}
 set locked [expr {$settled && $cycles_held && [dict get $cycles count_right] && [dict get $cycles sign_right] && [dict get $cycles outside] == 0}]
 puts [format "settle_phase_error_start_ps = %.1f" [expr {[lindex $start_errors 0] * 1e12}]]
 puts [format "handover_error_pct = %.2f" [expr {100 * $error}]]

@@ -248,3 +248,198 @@ echo "run @NAME@ lock_us $&lock_us locked_end $&locked_end code $&code pull_us $
 }]
     return $text
 }
+
+# One band's curve from a ring model card
+# Returns v_low, ln f at v_low and the three coefficients of x = vctrl - v_low.
+proc card_band {card band} {
+    set values [dict create]
+    foreach name [list v_low f_b$band c1_b$band c2_b$band c3_b$band] {
+        if {![regexp "\[ +\]$name=(\[^ \n\]+)" $card -> value] || ![string is double -strict $value]} {
+            error "model: the ring card has no number for $name"
+        }
+        dict set values $name $value
+    }
+    if {[dict get $values f_b$band] <= 0} {
+        error "model: the ring card's f_b$band is not positive"
+    }
+    list [dict get $values v_low] [expr {log([dict get $values f_b$band])}] \
+        [dict get $values c1_b$band] [dict get $values c2_b$band] [dict get $values c3_b$band]
+}
+
+# Control voltage where a band of the card runs at a frequency, and its gain
+# The card's cubic is solved by bisection over span volts above v_low, where
+# it must rise. Returns the voltage and d ln f / d vctrl there, per volt.
+proc card_lock {card band frequency span} {
+    lassign [card_band $card $band] v_low lnf c1 c2 c3
+    set target [expr {log($frequency)}]
+    set low 0.0
+    set high $span
+    foreach x [list $low $high] {
+        lappend ends [expr {$lnf + $c1 * $x + $c2 * $x * $x + $c3 * $x * $x * $x - $target}]
+    }
+    if {[lindex $ends 0] > 0 || [lindex $ends 1] < 0} {
+        error "model: band $band of the ring card does not reach [format %.2f [expr {$frequency / 1e6}]] MHz"
+    }
+    for {set round 0} {$round < 60} {incr round} {
+        set x [expr {($low + $high) / 2}]
+        if {$lnf + $c1 * $x + $c2 * $x * $x + $c3 * $x * $x * $x < $target} { set low $x } else { set high $x }
+    }
+    set x [expr {($low + $high) / 2}]
+    set gain [expr {$c1 + 2 * $c2 * $x + 3 * $c3 * $x * $x}]
+    if {$gain <= 0} {
+        error "model: band $band of the ring card falls at [format %.2f [expr {$frequency / 1e6}]] MHz"
+    }
+    list [expr {$v_low + $x}] $gain
+}
+
+# Behavioural loop with held pins and a given reference
+# The fitted blocks come from fitted_blocks.spice in the run folder. There is
+# no logic, so the pins hold their levels as in the transistor cycles, and
+# the request stays low. The divider leaves reset at release and the PFD is
+# enabled at pfd_on.
+proc model_step_deck {root name vdd n code volts edges release pfd_on stop steps} {
+    set period [expr {1.0 / 50e6}]
+    set levels [dict create band0 [expr {($code >> 4) & 1}] band1 [expr {($code >> 5) & 1}] \
+        c0 [expr {$code & 1}] c1 [expr {($code >> 1) & 1}] c2 [expr {($code >> 2) & 1}] c3 [expr {($code >> 3) & 1}] \
+        drive 0 dac_en 1 oe_req 1 inj_req 0 \
+        n0 [expr {$n & 1}] n1 [expr {($n >> 1) & 1}] n2 [expr {($n >> 2) & 1}] n3 [expr {($n >> 3) & 1}]]
+    set text "treeclock behavioural loop on a reference step\n"
+    append text [string map [list @VDD@ $vdd] {
+.include fitted_blocks.spice
+.param vdd=@VDD@
+.option method=trap
+
+vdd vdd 0 @VDD@
+rref v_ref ref 200
+cw_ref ref 0 8f
+}]
+    append text [reference_pwl [dict create period $period edges $edges] $vdd]\n
+    dict for {pin level} $levels {
+        append text "v_$pin $pin 0 [expr {$level * $vdd}]\n"
+    }
+    append text [string map [list @VDD@ $vdd @STOP@ $stop @STEP@ [expr {floor($period / $n / $steps * 1e14) / 1e14}] \
+        @VOLTS@ $volts @RELEASE@ $release @PFD_ON@ $pfd_on @NAME@ $name @OSDI@ [file join $root build model tc_ring_va.osdi]] {
+v_div_rst div_rst 0 pwl(0 @VDD@ @RELEASE@ @VDD@ {@RELEASE@+100p} 0)
+v_pfd_en pfd_en 0 pwl(0 0 @PFD_ON@ 0 {@PFD_ON@+100p} @VDD@)
+
+* blocks as tc_core wires them
+xbias vdd 0 ibias_cp ibias_amp ibias_ring ibias_dac tc_bias
+rspare vdd ibias_amp 70k
+xpfd vdd 0 ref_rep fb sel pfd_en up upb dn dnb slip tc_pfd
+xcp vdd 0 up upb dn dnb ibias_cp icp_ref vctrl vrep tc_cp
+xlf vctrl vint 0 tc_lf
+xring vdd 0 vctrl band0 band1 ref mux_sel fb tap ring_out icp_ref ibias_ring ref_rep tc_ring
+xdiv vdd 0 ring_out tap fb n0 n1 n2 n3 div_rst inj_req oe_req sel divclk mux_sel oe tc_div
+xdac vdd 0 ibias_dac dac_en c0 c1 c2 c3 drive vint vrep ref rail_hi rail_lo tc_dac
+xout vdd 0 ring_out oe clk_out tc_outbuf
+cspine clk_out 0 200f
+
+* wire loads of tc_core
+cw_fb fb 0 3f
+cw_tap tap 0 3f
+cw_sel sel 0 3f
+cw_mux_sel mux_sel 0 3f
+cw_ring_out ring_out 0 5f
+cw_up up 0 2f
+cw_dn dn 0 2f
+cw_upb upb 0 2f
+cw_dnb dnb 0 2f
+cw_icp_ref icp_ref 0 3f
+cw_vrep vrep 0 4f
+cw_oe oe 0 3f
+cw_divclk divclk 0 3f
+cw_vctrl vctrl 0 5f
+cw_vint vint 0 5f
+.ic v(vint)=@VOLTS@ v(vctrl)=@VOLTS@
+
+.save v(ref) v(fb) v(sel) v(ring_out) v(vctrl) v(vint)
+
+.control
+pre_osdi @OSDI@
+set num_threads=1
+tran 10p @STOP@ 0 @STEP@
+rusage all
+set wr_singlescale
+set wr_vecnames
+set wr_precision = 9
+wrdata @NAME@.txt v(ref) v(fb) v(sel) v(ring_out) v(vctrl) v(vint)
+.endc
+.end
+}]
+    return $text
+}
+
+# Model loop's response to a reference frequency step
+# A free run with the PFD off places the reference on the divider's first
+# window and corrects the card's lock voltage by the ring's measured
+# frequency. The step run then starts there with the PFD enabled 3 ns before
+# that window, and takes the same grid as the transistor run. Returns a dict
+# of vctrl at each reference edge from the step edge on, the vctrl step that
+# ratio needs from the card's gain, and the CPU.
+proc model_step_response {work root vdd n code card before after ratio steps} {
+    set period [expr {1.0 / 50e6}]
+    set half [expr {$vdd / 2.0}]
+    set f_target [expr {$n * 50e6}]
+    set band [expr {$code >> 4}]
+    lassign [card_lock $card $band $f_target [expr {0.56 * $vdd}]] volts gain
+    set release [expr {5e-9 + 0.5 * $period}]
+
+    # Free run for the window and the frequency
+    set edges [reference_grid 5e-9 $period 3]
+    set stop [expr {$release + 2.5 * $period}]
+    spice $work model_align [model_step_deck $root model_align $vdd $n $code $volts $edges $release $stop $stop $steps]
+    set cpu [spice_seconds $work model_align]
+    set table [measure::read_table [file join $work model_align.txt]]
+    set times [dict get $table time]
+    set ring_edges [measure::between [measure::crossings $times [column $table v(ring_out)] $half rise] $release $stop]
+    if {[llength $ring_edges] < 2 * $n} {
+        error "loop: the model's ring gave [llength $ring_edges] edges after the release"
+    }
+    set measured [expr {(2 * $n) / ([lindex $ring_edges end] - [lindex $ring_edges end-[expr {2 * $n}]])}]
+    set fb_edges [measure::crossings $times [column $table v(fb)] $half rise]
+    set gated {}
+    foreach edge $fb_edges gate [measure::resample_at $times [column $table v(sel)] $fb_edges] {
+        if {$gate > $half && $edge > $release + 1e-9} { lappend gated $edge }
+    }
+    if {![llength $gated]} {
+        error "loop: the model's divider gave no window after its release"
+    }
+    set driven [measure::crossings $times [column $table v(ref)] $half rise]
+    set delays {}
+    foreach edge $edges {
+        foreach time $driven {
+            if {$time > $edge && $time < $edge + 1e-9} { lappend delays [expr {$time - $edge}] }
+        }
+    }
+    if {![llength $delays]} {
+        error "loop: the model's reference gave no edge"
+    }
+    set anchor [expr {[lindex $gated 0] - [::tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    set corrected [expr {$volts + log($f_target / $measured) / $gain}]
+    puts [format "loop: the model's ring runs at %.3f MHz at %.5f V on its card, so its lock sits at %.5f V" \
+        [expr {$measured / 1e6}] $volts $corrected]
+
+    # Step run
+    set cycles [expr {$before + $after}]
+    set edges [stepped_grid $anchor $period $cycles $before $ratio]
+    set stop [expr {[lindex $edges end] + 1e-9}]
+    spice $work model_step [model_step_deck $root model_step $vdd $n $code $corrected $edges $release [expr {$anchor - 3e-9}] $stop $steps]
+    set cpu [expr {$cpu + [spice_seconds $work model_step]}]
+    set table [measure::read_table [file join $work model_step.txt]]
+    set times [dict get $table time]
+    set ref_edges [measure::between [measure::crossings $times [column $table v(ref)] $half rise] [expr {$anchor - $period / 2}] $stop]
+    if {[llength $ref_edges] != $cycles + 1} {
+        error "loop: the model's step run gave [llength $ref_edges] reference edges, not [expr {$cycles + 1}]"
+    }
+    set fb_edges [measure::crossings $times [column $table v(fb)] $half rise]
+    set feedback {}
+    foreach edge $fb_edges gate [measure::resample_at $times [column $table v(sel)] $fb_edges] {
+        if {$gate > $half} { lappend feedback $edge }
+    }
+    set errors [measure::phase_errors $ref_edges $feedback]
+    puts "loop: model_step fb error [join [lmap value $errors {format %.0f [expr {$value * 1e12}]}] { }] ps"
+    set sampled [lrange $ref_edges $before end]
+    return [dict create vctrl [measure::resample_at $times [column $table v(vctrl)] $sampled] \
+        vint [measure::resample_at $times [column $table v(vint)] $sampled] \
+        volts $corrected step [expr {log(1.0 / $ratio) / $gain}] errors $errors cpu $cpu]
+}

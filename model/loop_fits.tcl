@@ -284,3 +284,46 @@ proc finished_runs_cpu {} {
     close $channel
     children_cpu $text [exec getconf CLK_TCK]
 }
+
+# Filter, pump and PFD fits for a behavioural loop
+# Fits what a loop with the DAC undriven and no logic needs, at the ring
+# curve's own reference current, and returns the figures that fitted_blocks
+# takes. The DAC, rail and divider clock figures are typed, because with
+# drive low the DAC never reaches vint and divclk only feeds the logic.
+proc loop_block_fits {work header netlist vdd curve} {
+    spice_start $work filter [filter_deck $header $netlist $vdd]
+    set volts_all {}
+    set currents {}
+    dict for {code point} $curve {
+        lappend volts_all [dict get $point volts]
+        lappend currents [dict get $point current]
+    }
+    set fits [dict create reference [polyfit $volts_all $currents 1]]
+    set pump_points {}
+    foreach volts [list [expr {0.22 * $vdd}] [expr {0.5 * $vdd}] [expr {0.78 * $vdd}]] {
+        lappend pump_points [list $volts [reference_current $fits $volts]]
+    }
+    set middle [expr {0.5 * $vdd}]
+    spice_start $work pump [pump_deck $header $netlist $vdd $pump_points]
+    spice_start $work pfd [pfd_deck $header $netlist $vdd $middle [reference_current $fits $middle]]
+    set filter [fit_values [spice_wait $work filter] "fit filter" {r_ohm c1_f c2_f}]
+    set pump [pump_table [fit_rows [spice_wait $work pump] "fit pump" {vctrl iref up dn}]]
+    set pfd [fit_values [spice_wait $work pfd] "fit pfd" {up_s dn_s charge_c}]
+    set cpu 0.0
+    foreach name {filter pump pfd} {
+        set cpu [expr {$cpu + [spice_seconds $work $name]}]
+    }
+
+    # Mean pump gains over the fitted points
+    set gain_up 0.0
+    set gain_dn 0.0
+    foreach point $pump {
+        lassign $point volts up dn
+        set gain_up [expr {$gain_up + $up / [llength $pump]}]
+        set gain_dn [expr {$gain_dn + $dn / [llength $pump]}]
+    }
+    return [dict create on_time_s [expr {max([dict get $pfd up_s], [dict get $pfd dn_s])}] gain_up $gain_up gain_dn $gain_dn \
+        r_ohm [dict get $filter r_ohm] c1_f [dict get $filter c1_f] c2_f [dict get $filter c2_f] \
+        tap_first_v [expr {0.22 * $vdd}] tap_step_v [expr {0.56 * $vdd / 15}] dac_ohms 4e3 \
+        rail_low_v [expr {0.22 * $vdd}] rail_high_v [expr {0.78 * $vdd}] divclk_s 100e-12 cpu $cpu]
+}

@@ -346,6 +346,62 @@ test queue-not-run {asking the CPU of a run that has not run fails} -body {
     spice_seconds [file join [tcltest::temporaryDirectory] nowhere] never
 } -returnCodes error -match glob -result {*has not run*}
 
+# Frequency-step grid
+test stepped-grid-known {edges after the step come 0.5% sooner each} -body {
+    lmap edge [stepped_grid 40e-9 20e-9 5 2 0.995] {format %.1f [expr {$edge * 1e9}]}
+} -result {1.0 40.0 60.0 80.0 99.9 119.8 139.7}
+
+test stepped-grid-slower {a ratio above one moves the edges later} -body {
+    lmap edge [lrange [stepped_grid 40e-9 20e-9 5 2 1.005] end-1 end] {format %.1f [expr {$edge * 1e9}]}
+} -result {120.2 140.3}
+
+test stepped-grid-edge {a step at the anchor or the last edge fails} -body {
+    list [catch {stepped_grid 40e-9 20e-9 5 0 0.995}] [catch {stepped_grid 40e-9 20e-9 5 5 0.995}]
+} -result {1 1}
+
+test stepped-grid-garbled {a garbled ratio fails} -body {
+    stepped_grid 40e-9 20e-9 5 2 fast
+} -returnCodes error -match glob -result {*not a frequency step*}
+
+# Step response gap
+test step-gap-known {the worst gap over the vctrl step} -body {
+    format %.2f [step_response_error {0.600 0.601 0.603} {0.500 0.5012 0.5026} 0.004]
+} -result {10.00}
+
+test step-gap-double {a response twice as large gives 100%} -body {
+    format %.2f [step_response_error {0.600 0.602 0.604} {0.500 0.504 0.508} 0.004]
+} -result {100.00}
+
+test step-gap-sign {a response of the wrong sign gives 200%} -body {
+    format %.2f [step_response_error {0.600 0.602 0.604} {0.500 0.498 0.496} 0.004]
+} -result {200.00}
+
+test step-gap-orders {the worst gap is found wherever it lies and in either order} -body {
+    list [format %.2f [step_response_error {0.6 0.601 0.602} {0.6 0.600 0.605} 0.004]] \
+        [format %.2f [step_response_error {0.6 0.600 0.605} {0.6 0.601 0.602} 0.004]] \
+        [format %.2f [step_response_error {0.6 0.604 0.602} {0.6 0.601 0.603} 0.004]]
+} -result {75.00 75.00 75.00}
+
+test step-gap-negative-step {a falling step gives the same share} -body {
+    format %.2f [step_response_error {0.600 0.599 0.597} {0.500 0.4988 0.4974} -0.004]
+} -result {10.00}
+
+test step-gap-length {responses of unequal length fail} -body {
+    step_response_error {0.6 0.601 0.602} {0.6 0.601} 0.004
+} -returnCodes error -match glob -result {*samples*}
+
+test step-gap-single {a single sample fails} -body {
+    step_response_error {0.6} {0.6} 0.004
+} -returnCodes error -match glob -result {*samples*}
+
+test step-gap-garbled {a garbled sample fails} -body {
+    step_response_error {0.6 0.601 nan?} {0.6 0.601 0.602} 0.004
+} -returnCodes error -match glob -result {*holds*}
+
+test step-gap-zero {a zero or missing step fails} -body {
+    list [catch {step_response_error {0.6 0.601} {0.6 0.602} 0.0}] [catch {step_response_error {0.6 0.601} {0.6 0.602} {}}]
+} -result {1 1}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -472,4 +472,38 @@ test children-live {a finished child's CPU is counted} -body {
     expr {[finished_runs_cpu] - $before > 0.05}
 } -result 1
 
+
+# Ring card lock point
+set step_card ".model tc_ring_curves tc_ring_va\n+ v_low=0.396 v_high=1.404\n+ f_b3=500000000.0 c1_b3=1.0 c2_b3=-0.5 c3_b3=0.0\n"
+
+test card-lock-known {the cubic's root and slope} -body {
+    lassign [card_lock $step_card 3 [expr {500e6 * exp(0.18)}] 1.008] volts gain
+    list [format %.5f $volts] [format %.4f $gain]
+} -result {0.59600 0.8000}
+
+test card-lock-straight {a straight band gives its slope} -body {
+    set card [string map {c2_b3=-0.5 c2_b3=0.0} $step_card]
+    lassign [card_lock $card 3 [expr {500e6 * exp(0.3)}] 1.008] volts gain
+    list [format %.5f $volts] [format %.4f $gain]
+} -result {0.69600 1.0000}
+
+test card-lock-missing {a card without the band's coefficient fails} -body {
+    card_lock [string map {c2_b3=-0.5 {}} $step_card] 3 600e6 1.008
+} -returnCodes error -match glob -result {*no number for c2_b3*}
+
+test card-lock-garbled {a garbled coefficient fails} -body {
+    card_lock [string map {c1_b3=1.0 c1_b3=fast} $step_card] 3 600e6 1.008
+} -returnCodes error -match glob -result {*no number for c1_b3*}
+
+test card-lock-reach {a frequency outside the band fails} -body {
+    card_lock $step_card 3 2e9 1.008
+} -returnCodes error -match glob -result {*does not reach*}
+
+# Step deck
+test step-deck-pins {the deck holds the code, N and a low request} -body {
+    set text [model_step_deck $root step 1.8 15 51 0.6 {1e-9 40e-9} 15e-9 37e-9 80e-9 100]
+    list [regexp {v_inj_req inj_req 0 0\.0} $text] [regexp {v_band1 band1 0 1\.8} $text] [regexp {v_c2 c2 0 0\.0} $text] \
+        [regexp {v_n3 n3 0 1\.8} $text] [regexp {\.ic v\(vint\)=0\.6 v\(vctrl\)=0\.6} $text] [regexp {tran 10p 80e-9 0 1\.333e-11} $text]
+} -result {1 1 1 1 1 1}
+
 cleanupTests
