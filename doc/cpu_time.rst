@@ -954,3 +954,42 @@ The transistor cycles now make an alignment run, two short runs from a predicted
 The lock vint moved by at most 0.3 mV. The period error and the spur move because the start's ringing, which reached into the lock cycles from which both are read, is gone (see the design failures, "Start transient and entry, second round"). The slopes agree within 0.03. The same runs cost 16 to 18 s a reference cycle at 100 steps in the CI run and 17 to 25 s here, so on a quiet machine the after column should come to about 650 to 750 s a corner, against the plan's 500 s.
 
 The entry run (``make entry``, outside CI) no longer needs the injected loop's equilibrium. It makes the alignment run, a four-cycle pump-only run and the entry run, 574 to 672 s a corner in the runs above (``entry_cpu_s``), against 2298 s at ss before.
+
+Model comparison
+----------------
+
+The loop bench's comparison with the model (see the loop model, "Model against transistors") adds these runs at every corner. They come from a Tcl script outside the project that runs the bench's comparison section of branch commit 3429b4c on the header, netlist and ring tables of each corner's loop bench in the clean-clone CI run of 657a9ad, with two corners at once while four mismatch loop benches ran on the machine. Each figure is the kernel's CPU for the run, as the bench counts it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt, s
+     - ss, s
+     - ff, s
+   * - Filter, pump and PFD fits
+     - 16.4
+     - 15.3
+     - 15.5
+   * - Alignment run, 2.5 cycles at 50 steps
+     - 33.1
+     - 22.8
+     - 31.4
+   * - Pump-only run, 5.9 cycles at 100 steps
+     - 101.9
+     - 93.4
+     - 105.5
+   * - Step run, 14.8 cycles at 100 steps
+     - 196.7
+     - 234.4
+     - 274.0
+   * - Model free run and step run
+     - 2.5
+     - 2.7
+     - 2.9
+   * - In all
+     - 351
+     - 368
+     - 429
+
+That is 351 to 429 s a corner, about 1,150 s in all, against the 250 s a corner set aside for it, so ``ci_time`` moves further from its line. The step run costs 13.3 to 18.5 s a reference cycle here, against 16 to 20 s for the transistor cycles' runs in the CI run of 657a9ad. Two savings are left. The alignment run is the transistor cycles' own deck run again, because ``transistor_cycles`` does not return its alignment, and sharing it would save 23 to 33 s. The step run's 14.8 cycles are 1.9 cycles before the anchor edge, three settled cycles and ten after the step, and two settled cycles would save one. A step run at 50 steps took 144.2 s at tt against 196.7 s, but its start drifted (see the design failures, "Model comparison at 50 steps").

@@ -712,3 +712,9 @@ Entry from the pump-only lock
 
 Faster Newton options for the transistor cycles
    ``.option bypass=1`` cut the tt short run's CPU from 209 to 146 s, but its settled phase error moved from -9.0 to -26.4 ps and vint by about 100 uV, so it was not used. A step cap of a 25th instead of a 50th of a ring period over the settling run's first 2.5 us at tt saved only 4% (407 against 425 s, 103,839 against 114,988 time points, 25,210 of them rejected), because the Verilog-A ring's output edges set the step either way.
+
+Model comparison
+----------------
+
+Model comparison at 50 steps
+   The transistor step run of the model comparison was made at 50 and at 100 steps a ring cycle at tt from the same pump-only lock (0.60612 V, found by the four-cycle pump-only run at 100 steps), with a Tcl script outside the project on branch commit 3429b4c and the tt loop bench's inputs from the clean-clone CI run of 657a9ad. At 100 steps fb went -5, 0, -5 and -12 ps over the three cycles before the step and ``model_error_pct`` was 3.99. At 50 steps fb went +88, +129, +143 and +146 ps, so the ring ran slow and vctrl was still climbing at the step (+0.130 mV in the first cycle after it, against -0.047 mV at 100 steps), and ``model_error_pct`` was 16.67. As in the lock runs, the ring settles at another phase and speed at 50 steps, so the lock point found at 100 steps does not hold there. The step run stays at 100 steps. A pump-only run at 50 steps would be needed before the step run could drop to 50, which was not tried.

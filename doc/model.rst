@@ -60,6 +60,102 @@ The behavioural loop is tc_core's wiring with the stand-ins of ``model/behav`` c
 
 A run that does not raise the lock flag prints its reason and no figure, so its row fails.
 
+Model against transistors
+-------------------------
+
+The loop bench (``loop`` in ``signoff/treeclock.toml``) checks the model against the transistor loop on a reference frequency step and prints ``model_error_pct``. The settling run cannot serve, because its ring is the model's own ring card. Both runs start in their own pump-only lock with the injection request held low, take three settled reference cycles, and then see the reference frequency rise by 0.5% for ten more cycles. The loop's time constant is about 110 ns, so the ten cycles cover about two of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - How it starts
+   * - Transistor step run
+     - The whole transistor core at 100 steps a ring cycle. An alignment run places the reference on the divider's first window, and a four-cycle pump-only run times the ring with the pump working, as in the entry run. The step run then starts where the ring bench's slope puts 750 MHz from there, with the PFD enabled 3 ns before an aligned pair of edges
+   * - Model step run
+     - tc_core's wiring with the stand-ins, no logic, the pins held as in the transistor runs and the DAC undriven. The filter, pump and PFD are fitted in the loop bench itself, and the ring takes its card from the loop bench's ring sweep. A free run with the PFD off places the reference and corrects the card's 750 MHz point in the SAR's band by the ring's measured frequency
+
+vctrl is read at each reference edge at the PFD from the step edge on (ref_rep on transistors, where the reference driver and replica add about 420 ps at tt, and the reference itself in the model, which has no replica delay). Each run's samples are taken less their value at the step edge, and ``model_error_pct`` is the largest difference between the two, as a share of the vctrl step that 0.5% needs on the ring card's gain at the model's lock point, ln(1.005)/k_n. The transistor run's own settled change cannot serve, because ten cycles do not settle it. The bench prints both rows of samples, so you can check the figure from the log. A comparison that fails prints its reason and no figure, so the row fails.
+
+The runs go in the ``compare`` folder of the bench's run folder, where ``fitted_blocks.spice`` and the model decks can be rerun by hand. Their CPU is listed in the bench CPU times, "Model comparison".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor lock vint, V
+     - Model lock vctrl, V
+     - vctrl step, mV
+     - ``model_error_pct``
+   * - tt
+     - 0.60612
+     - 0.59169
+     - 4.444
+     - 3.99
+   * - ss
+     - 0.69474
+     - 0.67185
+     - 5.909
+     - 5.81
+   * - ff
+     - 0.50473
+     - 0.49473
+     - 3.511
+     - 4.39
+
+These figures come from a Tcl script outside the project that runs the loop bench's comparison section of branch commit 3429b4c on the header, netlist and ring tables of each corner's loop bench in the clean-clone CI run of 657a9ad. The model locks 10 to 23 mV below the transistor loop, because its card is the ring bench's ring, which runs about 1.9% faster than the ring in the core. At tt and ss the largest gap lies at the fifth reference edge after the step, where the transistor vctrl leads the model's by 0.18 and 0.34 mV. At ff it lies at the tenth and last, where the transistor vctrl lags by 0.15 mV and the gap is still growing, so a longer run would give a larger figure there. The transistor run was also made at 50 steps a ring cycle at tt, which gave 16.67% because its start drifted (see the design failures, "Model comparison at 50 steps").
+
+Typed parameters
+~~~~~~~~~~~~~~~~
+
+Every figure that a fit does not set is typed into the stand-ins or the decks. The table lists them with the reason each is not fitted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Reason
+   * - Ring edge sharpness
+     - 3
+     - It is set for the time step, not the ring. Each output still crosses half the supply where the phase says, and at 3 its edges no longer cut the time step below 53.2 ps
+   * - Ring injection strength, reference time constant and catch rate
+     - k_inj 8, tau_ref 20 ps, catch_rate 128
+     - No fit deck measures the pull of an injected edge. The select bench judges the transistor ring's injection instead, and the comparison runs with injection off
+   * - Ring tap and output phase offsets, output resistance, logic threshold width
+     - tap_lead 0.2, out_lag 0.15 cycles, r_out 100 Ohm, v_logic 50 mV
+     - They place the tap and output crossings within a ring cycle and set their drive, which moves the divider's windows and clk_out but not the ring's frequency
+   * - Reference replica delay
+     - 0
+     - The transistor ring delays the reference alike to the PFD and to the mux, so the model drops the delay from both
+   * - PFD gate, flip-flop and output delays
+     - 30 ps, 50 ps, 40 ps edges
+     - Only the reset path's sum is fitted, through the on-time. The stand-in's own 110 ps are taken off the fitted reset delay
+   * - PFD slip sampling delay
+     - 150 ps
+     - The PFD fit times UP and DN only, and this delay sets only when the slip flag is sampled
+   * - Pump input and rail softness
+     - 50 mV input, 100 mV from each rail
+     - They smooth the switching for the solver. At the fitted control voltages, 0.22 and 0.78 of the supply, the fade is about 0.1%
+   * - Pump ratios
+     - One UP and one DN ratio
+     - The mean of the three fitted control voltages, because the stand-in scales icp_ref by a constant
+   * - Bias sinks
+     - 10 uA each
+     - icp_ref comes from the ring card's line, so the bias outputs only terminate the blocks' inputs
+   * - Divider gate and flip-flop delays
+     - 20 ps, 40 ps
+     - Only the clock-to-divclk delay is fitted. The count and the windows keep the stand-in's timing against fb
+   * - DAC line, switch and rail thresholds in the comparison
+     - 0.22 and 0.78 of the supply, 4 kOhm, divclk 100 ps
+     - The comparison holds drive low, so the DAC never reaches vint, and divclk feeds only the logic. The model bench fits all of them
+   * - Output buffer delays and drive
+     - 5 to 30 ps, 50 ps edges, 100 Ohm
+     - The buffer lies outside the loop
+   * - Wire loads and reference drive
+     - 2 to 5 fF a net, 200 Ohm and 8 fF on ref
+     - tc_core's estimated loads, until the drawn blocks give extracted ones
+
 Random jitter estimate
 ----------------------
 
