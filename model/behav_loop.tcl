@@ -384,7 +384,7 @@ proc model_step_response {work root vdd n code card before after ratio steps} {
     lassign [card_lock $card $band $f_target [expr {0.56 * $vdd}]] volts gain
     set release [expr {5e-9 + 0.5 * $period}]
 
-    # Free run for the window and the frequency
+    # Time the free ring and place the reference
     set edges [reference_grid 5e-9 $period 3]
     set stop [expr {$release + 2.5 * $period}]
     spice $work model_align [model_step_deck $root model_align $vdd $n $code $volts $edges $release $stop $stop $steps]
@@ -419,7 +419,7 @@ proc model_step_response {work root vdd n code card before after ratio steps} {
     puts [format "loop: the model's ring runs at %.3f MHz at %.5f V on its card, so its lock sits at %.5f V" \
         [expr {$measured / 1e6}] $volts $corrected]
 
-    # Step run
+    # Run the step from the corrected lock
     set cycles [expr {$before + $after}]
     set edges [stepped_grid $anchor $period $cycles $before $ratio]
     set stop [expr {[lindex $edges end] + 1e-9}]

@@ -314,7 +314,7 @@ proc loop_block_fits {work header netlist vdd curve} {
         set cpu [expr {$cpu + [spice_seconds $work $name]}]
     }
 
-    # Mean pump gains over the fitted points
+    # Average the pump ratios over the fitted points
     set gain_up 0.0
     set gain_dn 0.0
     foreach point $pump {
