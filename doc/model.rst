@@ -103,7 +103,7 @@ The runs go in the ``compare`` folder of the bench's run folder, where ``fitted_
      - 3.511
      - 4.39
 
-These figures come from a Tcl script outside the project that runs the loop bench's comparison section of branch commit 3429b4c on the header, netlist and ring tables of each corner's loop bench in the clean-clone CI run of 657a9ad. The model locks 10 to 23 mV below the transistor loop, because its card is the ring bench's ring, which runs about 1.9% faster than the ring in the core. At tt and ss the largest gap lies at the fifth reference edge after the step, where the transistor vctrl leads the model's by 0.18 and 0.34 mV. At ff it lies at the tenth and last, where the transistor vctrl lags by 0.15 mV and the gap is still growing. The same script with twenty cycles after the step at ff gave 9.48%, with the largest gap at the nineteenth edge, where the model's vctrl had risen 0.33 mV further than the transistor loop's. The bench keeps ten cycles for their CPU. The transistor run was also made at 50 steps a ring cycle at tt, which gave 16.67% because its start drifted (see the design failures, "Model comparison at 50 steps").
+These figures come from a Tcl script outside the project that runs the loop bench's comparison section of branch commit 3429b4c on the header, netlist and ring tables of each corner's loop bench in the clean-clone CI run of 657a9ad. The model locks 10 to 23 mV below the transistor loop, because its card is the ring bench's ring, which runs about 1.9% faster than the ring in the core. At tt and ss the largest gap lies at the fifth reference edge after the step, where the transistor vctrl leads the model's by 0.18 and 0.34 mV. At ff it lies at the tenth and last, where the transistor vctrl lags by 0.15 mV and the gap is still growing. The same script with twenty cycles after the step at ff gave 9.48%, with the largest gap at the nineteenth edge, where the model's vctrl had risen 0.33 mV further than the transistor loop's. The bench keeps ten cycles for their CPU. The whole bench, ``signoff sim -j 1 --out build/cmp_tt signoff/treeclock.toml loop --corner tt`` on branch commit 3429b4c, gave the same 3.99% at tt from the same samples, and ss and ff were not run through the bench. The transistor run was also made at 50 steps a ring cycle at tt, which gave 16.67% because its start drifted (see the design failures, "Model comparison at 50 steps").
 
 Typed parameters
 ~~~~~~~~~~~~~~~~
