@@ -994,4 +994,4 @@ The loop bench's comparison with the model (see the loop model, "Model against t
 
 That is 351 to 429 s a corner, about 1,150 s in all, against the 250 s a corner set aside for it, so ``ci_time`` moves further from its line. The step run costs 13.3 to 18.5 s a reference cycle here, against 16 to 20 s for the transistor cycles' runs in the CI run of 657a9ad. Two savings are left. The alignment run is the transistor cycles' own deck run again, because ``transistor_cycles`` does not return its alignment, and sharing it would save 23 to 33 s. The step run's 14.8 cycles are 1.9 cycles before the anchor edge, three settled cycles and ten after the step, and two settled cycles would save one. A step run at 50 steps took 144.2 s at tt against 196.7 s, but its start drifted (see the design failures, "Model comparison at 50 steps").
 
-The whole loop bench at tt (``signoff sim -j 1 --out build/cmp_tt signoff/treeclock.toml loop --corner tt`` on branch commit 3429b4c, beside four mismatch loop benches) spent 493 s on the comparison: fits 24.1 s, alignment 41.4 s, pump-only run 120.8 s, step run 303.3 s (20.5 s a cycle) and model runs 3.0 s. Its ``loop_cpu_s`` was 2162 s against 1,676 s in the CI run of 657a9ad, and its ``cycles_cpu_s`` 954 s against 846 s, so the load added about 13% to the runs that both made. ss and ff were not run through the bench.
+The whole loop bench at tt (``signoff sim -j 1 --out build/cmp_tt signoff/treeclock.toml loop --corner tt`` on branch commit 3429b4c, beside four mismatch loop benches) spent 493 s on the comparison: fits 24.1 s, alignment 41.4 s, pump-only run 120.8 s, step run 303.3 s (20.5 s a cycle) and model runs 3.0 s. Its ``loop_cpu_s`` was 2162 s, or 1,669 s without the comparison, against 1,676 s in the CI run of 657a9ad. Its transistor cycles took 13% more than there (``cycles_cpu_s`` 954 s against 846 s) and its settling run 677 s against 782 s. ss and ff were not run through the bench.
