@@ -187,6 +187,7 @@ proc transistor_cycles {work header netlist root vdd n code curve {steps 100}} {
     set setup [cycles_align $work $header $netlist $root $vdd $n $code $curve]
     set result [cycles_start $work $header $netlist $root $vdd $n $code $curve $setup $steps]
     dict set result cpu [expr {[dict get $setup cpu] + [dict get $result cpu]}]
+    dict set result align $setup
     return $result
 }
 

@@ -141,7 +141,9 @@ if {!$full} {
 # three settled cycles. vctrl is read at each reference edge at the PFD from
 # the step on, and the largest gap between the two responses is taken as a
 # share of the vctrl step that the ring card's gain gives. The runs go in a
-# folder of their own, because the alignment run keeps its name.
+# folder of their own. They take the transistor cycles' alignment, which
+# depends only on the corner and the SAR's code, or make their own when the
+# cycles failed before it.
 set compare_error {}
 if {!$full} {
     set compare_work [file join $work compare]
@@ -156,7 +158,11 @@ if {!$full} {
         set channel [open [file join $compare_work fitted_blocks.spice] w]
         puts $channel [fitted_blocks $root $compare_fits $compare_card]
         close $channel
-        set compare_setup [cycles_align $compare_work $header $netlist $root $vdd $n $code $curve]
+        if {$cycles_held} {
+            set compare_setup [dict merge [dict get $cycles align] {cpu 0.0}]
+        } else {
+            set compare_setup [cycles_align $compare_work $header $netlist $root $vdd $n $code $curve]
+        }
         set compare_lock [cycles_pump_lock $compare_work $header $netlist $root $vdd $n $code $curve $compare_setup pump_probe]
         set transistor_step [cycles_step_run $compare_work $header $netlist $root $vdd $n $code $compare_setup \
             [dict get $compare_lock step] $compare_steps step_run $compare_before $compare_after $compare_ratio]
