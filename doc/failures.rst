@@ -718,3 +718,11 @@ Model comparison
 
 Model comparison at 50 steps
    The transistor step run of the model comparison was made at 50 and at 100 steps a ring cycle at tt from the same pump-only lock (0.60612 V, found by the four-cycle pump-only run at 100 steps), with a Tcl script outside the project on branch commit 3429b4c and the tt loop bench's inputs from the clean-clone CI run of 657a9ad. At 100 steps fb went -5, 0, -5 and -12 ps over the three cycles before the step and ``model_error_pct`` was 3.99. At 50 steps fb went +88, +129, +143 and +146 ps, so the ring ran slow and vctrl was still climbing at the step (+0.130 mV in the first cycle after it, against -0.047 mV at 100 steps), and ``model_error_pct`` was 16.67. As in the lock runs, the ring settles at another phase and speed at 50 steps, so the lock point found at 100 steps does not hold there. The step run stays at 100 steps. A pump-only run at 50 steps would be needed before the step run could drop to 50, which was not tried.
+
+Spur under mismatch at ss
+-------------------------
+
+``make spur-samples`` runs the loop bench at ss under mismatch seeds 1 to 4 (``signoff sim -j 4 --out build/spur_samples signoff/treeclock.toml loop --corner ss --samples 4`` on commit 22bf98b). Every lock run started within 0.6 ps of its own equilibrium, whose phase error is that die's static offset. The spur follows the offset: -42.5 dBc at -12.5 ps (nominal), -35.3 and -32.8 dBc at +15.0 and +16.6 ps, -31.3 dBc at -34.4 ps and -25.7 dBc at +40.9 ps, so a die at the edge of the offset row misses -30 dBc by 4.3 dB. The period that begins at the injected edge grows with the offset as well (period errors 15.5 to 42.3 ps). The spur row is judged at the nominal ss die, and the offset row, which the spo bench misses with up to 79.4 ps, is where a fix has to come from.
+
+First window far from the estimated advance
+   In sample 4 the core's ring ran at 1.0006 of the ring bench's frequency, so the short runs' vint step was only -3.7 mV and its estimated advance -39 ps, while fb reached the first window 78 ps ahead of its settled error for another reason. The share of the advance came out at -0.98, and the transistor cycles stopped. A share outside 0.3 to 2, or an estimate under 20 ps, now trims the reference by the whole difference instead (commit 2131dbf). Rerun on the same header, netlist and ring tables by a script outside the project, the short runs were trimmed by -77.7 ps, and the lock run met the start row (+0.32 ps).
