@@ -1,6 +1,68 @@
 Bench CPU time
 ==============
 
+The newest clean-clone run of ``.ci/run`` is on commit 38a9012, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine while no other work ran. It exited 0 after 2154 s (35.9 minutes) of wall time and 10,043 s of CPU time (9,921 s user and 123 s system), with both sign-offs SIGNOFF OPEN and all three faults caught (173 s of wall time). It adds the loop bench's model comparison (see "Model comparison"). A clean clone of 325e29f, the same benches, took 31.8 minutes and 9,288 s just before, and stopped only on a pending row that the comparison had made stale, which shows how far this machine's CPU figures move from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run of 38a9012)
+     - tt, s
+     - ss, s
+     - ff, s
+   * - loop bench in all (``loop_cpu_s``)
+     - 1734
+     - 1724
+     - 1851
+   * - settling run (``settle_cpu_s``)
+     - 648
+     - 693
+     - 632
+   * - transistor cycles (``cycles_cpu_s``)
+     - 696
+     - 630
+     - 753
+   * - model comparison
+     - 355
+     - 344
+     - 432
+   * - the loop bench's ring sweep, two runs
+     - 35.8
+     - 56.9
+     - 34.1
+   * - model bench (``model_cpu_s``)
+     - 529
+     - 565
+     - 531
+   * - fits bench (``fits_cpu_s``)
+     - 77
+     - 114
+     - 78
+   * - spo bench, 20 samples (mean a sample, deck to log)
+     - 347 (17.3)
+     - 343 (17.2)
+     - 371 (18.6)
+   * - select bench, the corner and its crossing (deck to log)
+     - 160
+     - 159 and 175 (-40 C)
+     - 204 and 156 (125 C, 1.71 V)
+   * - leakage bench (deck to log)
+     - not run
+     - 10
+     - 11 (125 C, 1.71 V)
+   * - treeclock ring bench (deck to log)
+     - 39
+     - 42
+     - 36
+   * - tc_ring ring bench (deck to log)
+     - 47
+     - 48
+     - 49
+
+The logic bench took 69 s (``logic_cpu_s``).
+
+The run of 657a9ad below came before the model comparison.
+
 The newest clean-clone run of ``.ci/run`` is on commit 657a9ad, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine while no other work ran. It exited 0 after 1998 s (33.3 minutes) of wall time and 10,386 s of CPU time (10,253 s user and 133 s system), with both sign-offs SIGNOFF OPEN and all three faults caught (146 s of wall time). That is within the plan's 45 minutes but over its 9,000 s. A clean-clone run of cddb5cb, whose benches were those of 9938b6a, took 45.1 minutes and 13,340 s (13,174 s user, 166 s system) on the same machine just before the changes below.
 
 .. list-table::

@@ -23,7 +23,7 @@ treeclock is a multiplying DLL for SKY130 at 1.8 V. It is the fabric clock of a 
 
 ## Results
 
-Unless a paragraph names another run, every figure below comes from the clean-clone run of `.ci/run` on commit 657a9ad (the sign-off of `signoff/treeclock.toml` and `signoff/tc_ring.toml` inside `make test`), which ended in SIGNOFF OPEN for both configurations with all three planted faults caught. Schematic figures come from transistor simulations with junction areas and estimated wire loads. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner, and the random jitter is an estimate. The ring has not been drawn yet, so no figure is extracted. Everything that fails is on the pending list, `signoff/pending`, with its reason.
+Unless a paragraph names another run, every figure below comes from the clean-clone run of `.ci/run` on commit 38a9012 (the sign-off of `signoff/treeclock.toml` and `signoff/tc_ring.toml` inside `make test`), which ended in SIGNOFF OPEN for both configurations with all three planted faults caught. Schematic figures come from transistor simulations with junction areas and estimated wire loads. Model figures come from the behavioural loop that the model bench fits to the blocks at the same corner, and the random jitter is an estimate. The ring has not been drawn yet, so no figure is extracted. Everything that fails is on the pending list, `signoff/pending`, with its reason.
 
 ### Ring and model
 
@@ -75,9 +75,14 @@ The ring's select is a latch in tc_ring. It is armed on fb's (N-1)th rise while 
 | supply power at 750 MHz, mW (`power_mw`) | 4.33 | 4.01 | 4.72 | at most 8 at tt | loop bench, transistor cycles |
 | select lead before the earlier edge at the mux, ps (`select_lead_ps`) | 454 | 373 | 501 | at least T/8 = 167 (plan) | loop bench, transistor cycles |
 | select closing before fb's next fall, ps (`select_close_ps`) | 221 | 180 | 248 | at least 0 (plan) | loop bench, transistor cycles |
+| model against transistors on a 0.5% frequency step, % (`model_error_pct`) | 3.99 | 5.81 | 4.39 | at most 20 | loop bench, comparison runs |
 | static phase offset, worst of 20 samples, ps (`offset_ps`) | 72.4 | 79.4 | 77.8 | at most 40 | spo bench, schematic, mismatch |
 
 The transistor cycles hold lock with injection at every corner, so `lock_corners` is met, and every lock run started within 0.8 ps of its equilibrium, the first at each corner. The spur meets -30 dBc at ss, the corner where the specification judges it, with 12.5 dB to spare, and misses it by 1.6 dB at ff. The period error meets the plan's 20 ps at tt and misses it by 0.4 ps at ss, and both slope rows miss at every corner, so those rows stay on the pending list.
+
+The loop bench also compares the model with transistors on the loop's response to a frequency step. A transistor loop and the behavioural loop, fitted at the same corner from the filter, pump and PFD runs and the ring's model card, each start in their own pump-only lock with injection off. After three settled cycles the reference frequency rises by 0.5%, and vctrl is read at every reference edge for ten cycles. `model_error_pct` is the largest gap between the two responses as a share of the vctrl step that the card's gain gives for 0.5%. The model agrees within 3.99, 5.81 and 4.39% at tt, ss and ff, so `model_agreement` is met. At ff the gap still grows at the tenth cycle, and a run of 20 cycles after the step gave 9.48% (a script outside the project on branch commit 3429b4c). The document *Loop model* lists the model's parameters that are still typed, with their reasons.
+
+Under mismatch the spur follows the static offset. `make spur-samples` (outside CI) runs the loop bench at ss under four mismatch seeds, each lock run at its own equilibrium: the spur is -35.3 and -32.8 dBc at offsets of +15.0 and +16.6 ps, -31.3 dBc at -34.4 ps and -25.7 dBc at +40.9 ps, so a die at the edge of the offset row misses -30 dBc by 4.3 dB (the document *Design failures*, "Spur under mismatch at ss"). The spo bench's worst die cannot be carried into the loop bench, as the pending row `worst_sample_spur` says.
 
 The injection entry run (`make entry`, outside CI) starts the pump-only loop at its own lock point, which a four-cycle pump-only run finds, and raises the request after six pump-only cycles. Every pump-only cycle lies within t_ld (`entry_settled` 1, worst 24.6, 58.6 and 65.7 ps at tt, ss and ff), the slip flag stays low in all 26 cycles, and the injected loop holds -16, -5 and -21 ps after 20 cycles (`signoff sim bench/blocks.toml entry --corner C` on commit ab5d44e).
 
@@ -101,7 +106,7 @@ The ring also has its own configuration of kind analog, `signoff/tc_ring.toml`, 
 
 The PFD and pump testbench, `bench/pfd_cp.sp` (run by `make blocks`), still misses `dn_lag_ok` at ss, where UP minus DN overshoots a lagging fb by 46 to 64 ps, and a new enable case shows that an enable released 250 to 450 ps ahead of an edge pair at tt holds one output for a whole reference period (`signoff sim bench/blocks.toml pfd_cp` on branch commit 164b2b1). Both causes are written in the document *Design failures*, and both misses are listed. The rail comparators' thresholds lie half a DAC step (33.6 mV at 1.8 V) outside the end taps, with offsets of 4.59 and 4.76 mV rms under 20 mismatch samples at tt (branch commit afabc71).
 
-The whole pull-in on transistors (`make loop-full`) has not been run to the end, so its lock result is not recorded yet. This CI run took 33.3 minutes of wall time on 8 cores and 10,386 s of user and system time (10,253 s user, 133 s system), under the plan's 45 minutes but over its 9,000 s, so it may not finish on a two-core machine inside CI's 120 minutes. The loop bench took 1,661 to 1,698 s a corner, against about 2,400 s before: the transistor cycles no longer search for the zero-charge vint (718 to 894 s), the bench's ring sweep times only the SAR's codes (48 to 85 s), and the settling run's bias wait runs on a fast reference (756 to 858 s). The document *Bench CPU time* gives each bench's share, and the row `ci_time` of the pending list says what is left.
+The whole pull-in on transistors (`make loop-full`) has not been run to the end, so its lock result is not recorded yet. This CI run took 35.9 minutes of wall time on 8 cores and 10,043 s of user and system time (9,921 s user, 123 s system), under the plan's 45 minutes but over its 9,000 s, so it may not finish on a two-core machine inside CI's 120 minutes. The loop bench took 1,724 to 1,851 s a corner with the model comparison (344 to 432 s of it), against about 2,400 s without it before: the transistor cycles no longer search for the zero-charge vint (630 to 753 s), the bench's ring sweep times only the SAR's codes (34 to 57 s), and the settling run's bias wait runs on a fast reference (632 to 693 s). The document *Bench CPU time* gives each bench's share, and the row `ci_time` of the pending list says what is left.
 
 ## Using it
 
