@@ -63,19 +63,10 @@ puts [format "loop: SAR ends on code %d (%.1f MHz), vint steps %+.1f mV after th
 if {$entry} {
     set steps 100
     set setup [cycles_align $work $header $netlist $root $vdd $n $code $curve]
-    set band [expr {$code >> 4}]
-    set lock_volts [dict get $setup lock_volts]
-    set volts [control_voltage $curve $band [expr {$f_target / [dict get $setup ratio]}]]
-
-    # Check the ring with the pump working and correct along the ring bench's slope
-    set free [cycles_pump_probe $work $header $netlist $root $vdd $n $code $setup [expr {$volts - $lock_volts}] pump_probe]
-    set gain [expr {log([curve_frequency $curve $band [expr {$volts + 1e-3}]] / [curve_frequency $curve $band [expr {$volts - 1e-3}]]) / 2e-3}]
-    set corrected [expr {$volts + log($f_target / [dict get $free frequency]) / $gain}]
-    puts [format "loop: with the pump on the ring runs at %.3f MHz at %.5f V, so the pump-only lock sits near %.5f V" \
-        [expr {[dict get $free frequency] / 1e6}] $volts $corrected]
-    set result [cycles_entry $work $header $netlist $root $vdd $n $code $setup [expr {$corrected - $lock_volts}] $steps $t_ld]
+    set lock [cycles_pump_lock $work $header $netlist $root $vdd $n $code $curve $setup pump_probe]
+    set result [cycles_entry $work $header $netlist $root $vdd $n $code $setup [dict get $lock step] $steps $t_ld]
     puts [format "entry_vint_v = %.5f" [dict get $result volts]]
-    puts [format "entry_cpu_s = %.0f" [expr {[dict get $setup cpu] + [dict get $free cpu] + [dict get $result cpu]}]]
+    puts [format "entry_cpu_s = %.0f" [expr {[dict get $setup cpu] + [dict get $lock cpu] + [dict get $result cpu]}]]
     puts "entry_settled = [dict get $result settled]"
     puts [format "entry_error_before_ps = %.1f" [expr {[dict get $result error_before] * 1e12}]]
     puts "entry_slip_cycles = [dict get $result slip_cycles]"
