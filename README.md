@@ -94,7 +94,9 @@ The static phase offset misses 40 ps at every corner, in 34 of the 60 samples. F
 
 ### Logic and faults
 
-The SAR, the frequency comparator, the fallback stepper, the acquisition timer and the register block are built. The logic bench closes the loop around a behavioural core typed from the ring bench at tt and runs 31 cases, among them SAR lock for N = 10 to 15, targets that no band reaches, a stuck PFD pairing, every illegal write, searches that end on DAC code 0 and 15, and the recovery paths: a slip right after the injection request (two searches, then out_of_range), a manual write and a mode change in lock (the output enable must have fallen before the band moves), four separate drifts that each relock, the hand-over at the end of a search, strap values outside 10 to 15, and the bias wait. It reports `failures = 0`, and the Icarus reset test reports `reset_unknowns = 0`. The straps are taken once after reset release, and a value outside 10 to 15 sets bad_write and leaves N at 10.
+The SAR, the frequency comparator, the fallback stepper, the acquisition timer and the register block are built. The logic bench closes the loop around a behavioural core typed from the ring bench at tt and runs 31 cases, among them SAR lock for N = 10 to 15, targets that no band reaches, a stuck PFD pairing, every illegal write, searches that end on DAC code 0 and 15, and the recovery paths: a slip right after the injection request (two searches, then out_of_range), a manual write and a mode change in lock (the output enable must have fallen before the band moves), four separate drifts that each relock, the hand-over at the end of a search, strap values outside 10 to 15, and the bias wait. It reports `failures = 0`, and the Icarus reset test reports `reset_unknowns = 0`. The straps are taken once after reset release, and a value outside 10 to 15 sets bad_write and leaves N at 10. The registers take writes from the third rising reference edge after rst_n rises. A write before that is lost.
+
+The band and DAC code are found once, at the temperature and supply of the search, and are not tracked afterwards. A search made cold may not hold once the die is hot. At the fast corner a band found at -40 °C does not reach some N at 125 °C (schematic runs of the whole core outside CI), so vint reaches the low rail, and the sequencer clears `locked`, gates the output, sets `loss_of_lock`, steps one band and relocks. Where the clock must not stop, restart the search (a CTRL write) once the die has reached its working temperature.
 
 | planted fault | slip | caught by |
 |---|---|---|
