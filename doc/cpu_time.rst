@@ -3,6 +3,8 @@ Bench CPU time
 
 The newest clean-clone run of ``.ci/run`` is on commit 38a9012, started with an empty HOME under ``/usr/bin/time -v`` on this 8-core machine while no other work ran. It exited 0 after 2154 s (35.9 minutes) of wall time and 10,043 s of CPU time (9,921 s user and 123 s system), with both sign-offs SIGNOFF OPEN and all three faults caught (173 s of wall time). It adds the loop bench's model comparison (see "Model comparison"). A clean clone of 325e29f, the same benches, took 31.8 minutes and 9,288 s just before, and stopped only on a pending row that the comparison had made stale, which shows how far this machine's CPU figures move from run to run.
 
+Two clean-clone runs of commit 0858095, which changes only the README and the design review, were made later on the same machine with no other work running. The first was started through ``env -i`` with an empty HOME. It exited 0 after 45:13 of wall time and 12,818 s of CPU time (12,657 s user and 161 s system). The second was started as CI starts it, with the shared folder copied beside the clone. It exited 0 after 44:07 and 12,605 s (12,452 s user and 154 s system). Both ended SIGNOFF OPEN for both configurations with all three faults caught, and every loop figure was the same as in the run of 38a9012. In the second run the loop bench took 2,223, 2,179 and 2,290 s at tt, ss and ff, the settling run 881, 905 and 822 s, the transistor cycles 879, 799 and 940 s, the model bench 635, 698 and 646 s, the fits bench 98, 137 and 90 s, and the logic bench 78 s. The tree's benches are the same as in 38a9012, so the rise of about a quarter in every bench is this machine's, not the tree's. No cause was looked for.
+
 .. list-table::
    :header-rows: 1
 
